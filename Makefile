@@ -1,0 +1,60 @@
+# ------------------------------------------------------------------
+# Makefile : builds the agtile views and runs the tests
+# ------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH   := tclsh
+ROOT    := $(CURDIR)
+
+CELLS := ag_tap ag_inv_1 ag_clkbuf_4
+MAGS  := $(CELLS:%=layout/%.mag)
+GDS   := $(CELLS:%=build/gds/%.gds)
+LEFS  := $(CELLS:%=build/lef/%.lef) build/lef/ag_site.lef
+
+.PHONY: all views layout test tcltest signoff pending clean
+
+all: views
+
+views: $(GDS) $(LEFS)
+
+# stream and abstract
+build/gds/%.gds build/lef/%.lef: layout/%.mag tech/views.tcl
+	@mkdir -p build/run/views-$*
+	cd build/run/views-$* && AGTILE_ROOT=$(ROOT) AGTILE_CELLS=$* AGTILE_VIEWS="gds lef" \
+	    $(MAGIC) $(ROOT)/tech/views.tcl > magic.out 2>&1 \
+	    || { cat magic.out; exit 1; }
+
+build/lef/ag_site.lef: tech/site_lef.tcl tech/template.tcl
+	$(TCLSH) tech/site_lef.tcl $@
+
+# redraw the leaf .mag files from their drawing scripts
+layout: tech/draw.tcl tech/draw_cell.tcl tech/template.tcl
+	@for cell in $(CELLS); do \
+	    dir=build/run/draw-$$cell; rm -rf $$dir; mkdir -p $$dir; \
+	    rm -f layout/$$cell.mag; \
+	    (cd $$dir && AGTILE_ROOT=$(ROOT) AGTILE_CELL=$$cell \
+	        $(MAGIC) $(ROOT)/tech/draw_cell.tcl > magic.out 2>&1) \
+	        && test -s layout/$$cell.mag \
+	        || { cat $$dir/magic.out; exit 1; }; \
+	    echo "drew layout/$$cell.mag"; \
+	done
+
+test: views
+	$(TCLSH) tests/all.tcl
+	@$(MAKE) --no-print-directory pending
+	signoff run signoff/agtile.toml
+
+tcltest:
+	$(TCLSH) tests/all.tcl
+
+pending:
+	@echo "signoff/pending:"
+	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
+
+clean:
+	rm -rf build

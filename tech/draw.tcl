@@ -1,0 +1,155 @@
+# ------------------------------------------------------------------
+# draw.tcl : Magic painting helpers for template leaf cells
+# ------------------------------------------------------------------
+# Sourced inside Magic after tech/template.tcl. Coordinates are in um.
+
+namespace eval draw {
+    variable cell  ""
+    variable width 0
+    variable ports {}
+
+    # kit rule values used to place contacts
+    variable cont      0.16
+    variable cont_gap  0.18
+    variable cont_encl 0.07
+    variable endcap    0.05
+}
+
+proc draw::um {value} {
+    return "[format %.3f $value]um"
+}
+
+proc draw::rect {type x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $type
+}
+
+# new cell of the template height, with rails and optional well
+proc draw::begin {name cell_width {with_well 1}} {
+    variable cell
+    variable width
+    variable ports
+    set cell  $name
+    set width $cell_width
+    set ports {}
+
+    if {[file exists $name.mag]} {
+        error "draw: $name.mag exists in [pwd]; draw in an empty folder"
+    }
+    load $name -silent
+    select top cell
+    erase *
+
+    set half [expr {$template::rail_width / 2.0}]
+    set top  $template::height
+    rect m1 0 [expr {-$half}] $width $half
+    rect m1 0 [expr {$top - $half}] $width [expr {$top + $half}]
+    if {$with_well} {
+        lassign [template::nwell $width] x1 y1 x2 y2
+        rect nwell $x1 $y1 $x2 $y2
+    }
+}
+
+# a column of square contacts centred on xc, spread over ylo..yhi
+proc draw::contact_column {type xc ylo yhi} {
+    variable cont
+    variable cont_gap
+    set span  [expr {$yhi - $ylo}]
+    set count [expr {int(floor(($span + $cont_gap) / ($cont + $cont_gap) + 1e-9))}]
+    if {$count < 1} {
+        error "draw: no room for a $type contact between $ylo and $yhi um"
+    }
+    set used  [expr {$count * $cont + ($count - 1) * $cont_gap}]
+    set first [expr {$ylo + floor(($span - $used) / 2.0 * 200 + 1e-9) / 200.0}]
+    set half  [expr {$cont / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set y [expr {$first + $i * ($cont + $cont_gap)}]
+        rect $type [expr {$xc - $half}] $y [expr {$xc + $half}] [expr {$y + $cont}]
+    }
+    return [list $first [expr {$first + $used}]]
+}
+
+# a row of square contacts centred on yc, spread over xlo..xhi
+proc draw::contact_row {type yc xlo xhi} {
+    variable cont
+    variable cont_gap
+    set span  [expr {$xhi - $xlo}]
+    set count [expr {int(floor(($span + $cont_gap) / ($cont + $cont_gap) + 1e-9))}]
+    if {$count < 1} {
+        error "draw: no room for a $type contact between $xlo and $xhi um"
+    }
+    set used  [expr {$count * $cont + ($count - 1) * $cont_gap}]
+    set first [expr {$xlo + floor(($span - $used) / 2.0 * 200 + 1e-9) / 200.0}]
+    set half  [expr {$cont / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$first + $i * ($cont + $cont_gap)}]
+        rect $type $x [expr {$yc - $half}] [expr {$x + $cont}] [expr {$yc + $half}]
+    }
+    return [list $first [expr {$first + $used}]]
+}
+
+# a poly contact with its poly landing and a Metal1 cover
+proc draw::poly_contact {xc yc} {
+    variable cont
+    variable cont_encl
+    set half [expr {$cont / 2.0}]
+    set pad  [expr {$half + $cont_encl}]
+    rect poly [expr {$xc - $pad}] [expr {$yc - $pad}] [expr {$xc + $pad}] [expr {$yc + $pad}]
+    rect pc [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+}
+
+# a labelled port on Metal1
+proc draw::pin {name x1 y1 x2 y2 class use} {
+    variable ports
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c m1
+    lappend ports $name
+    port make [llength $ports]
+    port $name class $class
+    port $name use $use
+}
+
+# supply ports on the rails
+proc draw::rail_pins {} {
+    variable width
+    set half [expr {$template::rail_width / 2.0}]
+    set top  $template::height
+    pin VDD 0 [expr {$top - $half}] $width [expr {$top + $half}] inout power
+    pin VSS 0 [expr {-$half}] $width $half inout ground
+}
+
+# LEF properties, save, and put back the pSD band that Magic drops
+proc draw::finish {path generator {with_band 1}} {
+    variable cell
+    variable width
+    property FIXED_BBOX "0 0 [format %.3f $width] [format %.3f $template::height]"
+    property LEFclass   "CORE"
+    property LEFsite    $template::site_name
+    property LEFsymmetry "Y"
+    property generator  $generator
+    if {$with_band} {
+        property MASKHINTS_PSD "0 0 0 0"
+    }
+    save $path
+
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {[string match "timestamp *" $line]} {
+            set line "timestamp 0"
+        }
+        if {[string match "string MASKHINTS_PSD*" $line]} {
+            set line "string MASKHINTS_PSD [template::band $width]"
+        }
+        lappend lines $line
+    }
+    if {[lsearch -exact $lines "magscale 1 2"] < 0} {
+        error "draw: $path is not on the 0.005 um grid (no magscale 1 2)"
+    }
+    set handle [open $path.part w]
+    puts $handle [join $lines \n]
+    close $handle
+    file rename -force $path.part $path
+}

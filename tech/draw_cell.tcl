@@ -1,0 +1,16 @@
+# ------------------------------------------------------------------
+# draw_cell.tcl : runs one cell's drawing script inside Magic
+# ------------------------------------------------------------------
+# Magic is started in an empty folder; AGTILE_ROOT and AGTILE_CELL name
+# the project and the cell.
+
+set root $env(AGTILE_ROOT)
+set cell $env(AGTILE_CELL)
+source $root/tech/template.tcl
+source $root/tech/draw.tcl
+
+if {[catch {source $root/layout/draw/$cell.tcl} message]} {
+    puts stderr "draw_cell: $cell: $message"
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,57 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------
+# site_lef.tcl : writes the ag_site LEF from the template
+# ------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] template.tcl]
+
+proc site_lef {} {
+    foreach name {site_name site_width height} {
+        set value [set template::$name]
+        if {$value eq ""} {
+            error "site_lef: template has no $name"
+        }
+    }
+    if {![string is double -strict $template::site_width] || $template::site_width <= 0} {
+        error "site_lef: site width '$template::site_width' is not a positive length"
+    }
+    if {![string is double -strict $template::height] || $template::height <= 0} {
+        error "site_lef: cell height '$template::height' is not a positive length"
+    }
+    template::units $template::site_width
+    template::units $template::height
+
+    set lines {}
+    lappend lines "VERSION 5.7 ;"
+    lappend lines "BUSBITCHARS \"\[\]\" ;"
+    lappend lines "DIVIDERCHAR \"/\" ;"
+    lappend lines ""
+    lappend lines "SITE $template::site_name"
+    lappend lines "  CLASS CORE ;"
+    lappend lines "  SYMMETRY Y ;"
+    lappend lines [format "  SIZE %.3f BY %.3f ;" $template::site_width $template::height]
+    lappend lines "END $template::site_name"
+    lappend lines ""
+    lappend lines "END LIBRARY"
+    return [join $lines \n]\n
+}
+
+proc write_site_lef {path} {
+    set text [site_lef]
+    file mkdir [file dirname $path]
+    set handle [open $path.part w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $path.part $path
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: site_lef.tcl OUTPUT.lef"
+        exit 2
+    }
+    if {[catch {write_site_lef [lindex $argv 0]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,50 @@
+# ------------------------------------------------------------------
+# views.tcl : streams and abstracts leaf cells inside Magic
+# ------------------------------------------------------------------
+# AGTILE_ROOT names the project, AGTILE_CELLS the cells and
+# AGTILE_VIEWS the views (gds, lef) to write under build/.
+
+set root  $env(AGTILE_ROOT)
+set cells $env(AGTILE_CELLS)
+set views $env(AGTILE_VIEWS)
+
+proc fail {message} {
+    puts stderr "views: $message"
+    exit 1
+}
+
+# write to a part file first, so a failed run leaves no view behind
+proc write_view {kind cell path} {
+    file delete -force $path
+    set part $path.part
+    switch -- $kind {
+        gds {
+            gds write $part
+        }
+        lef {
+            lef write $part
+        }
+    }
+    if {![file exists $part] || [file size $part] == 0} {
+        fail "$cell: Magic wrote no $kind view"
+    }
+    file rename -force $part $path
+}
+
+file mkdir $root/build/gds $root/build/lef
+foreach cell $cells {
+    set mag $root/layout/$cell.mag
+    if {![file exists $mag]} {
+        fail "$mag does not exist"
+    }
+    if {[catch {load $mag -silent} message]} {
+        fail "$mag: $message"
+    }
+    if {[lindex [cellname list self] 0] ne $cell} {
+        fail "$mag holds [cellname list self], not $cell"
+    }
+    foreach view $views {
+        write_view $view $cell $root/build/$view/$cell.$view
+    }
+}
+quit -noprompt

@@ -1,0 +1,152 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------
+# check_template.tcl : pSD band and outline of every leaf .mag
+# ------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] template.tcl]
+
+namespace eval check_template {}
+
+# the lines of a .mag, refusing a file that is not one
+proc check_template::read_mag {path} {
+    if {![file exists $path]} {
+        error "$path: no such file"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set lines [split [string trimright $text \n] \n]
+    if {[lindex $lines 0] ne "magic"} {
+        error "$path: not a Magic layout (first line is not 'magic')"
+    }
+    return $lines
+}
+
+# file units per um, from the magscale line (default 1 1 is 0.01 um)
+proc check_template::scale {path lines} {
+    set found [lsearch -all -inline -glob $lines "magscale *"]
+    if {[llength $found] == 0} {
+        return 100
+    }
+    if {[llength $found] > 1} {
+        error "$path: more than one magscale line"
+    }
+    set words [lrange [lindex $found 0] 1 end]
+    if {[llength $words] != 2 || ![string is integer -strict [lindex $words 0]] \
+            || ![string is integer -strict [lindex $words 1]] || [lindex $words 0] <= 0} {
+        error "$path: garbled magscale line '[lindex $found 0]'"
+    }
+    lassign $words numerator denominator
+    return [expr {100 * $denominator / double($numerator)}]
+}
+
+# values of a 'string NAME ...' property line, or the word absent
+proc check_template::property {path lines name} {
+    set pattern "^string [string map {. \\.} $name](\\s|\$)"
+    set found [lsearch -all -inline -regexp $lines $pattern]
+    if {[llength $found] == 0} {
+        return absent
+    }
+    if {[llength $found] > 1} {
+        error "$path: $name is given more than once"
+    }
+    return [lrange [regexp -inline -all {\S+} [lindex $found 0]] 2 end]
+}
+
+# four integers, or an error naming what is wrong
+proc check_template::box_values {path name values} {
+    if {[llength $values] == 0} {
+        error "$path: $name has no value (Magic drops it on save; restore the line)"
+    }
+    if {[llength $values] != 4} {
+        error "$path: $name has [llength $values] values, not 4 ('$values')"
+    }
+    foreach value $values {
+        if {![string is integer -strict $value]} {
+            error "$path: $name value '$value' is not an integer"
+        }
+    }
+    return $values
+}
+
+# cell width in um from FIXED_BBOX, checked against the site and height
+proc check_template::outline {path lines units} {
+    set values [property $path $lines FIXED_BBOX]
+    if {$values eq "absent"} {
+        error "$path: no FIXED_BBOX property (the cell outline)"
+    }
+    lassign [box_values $path FIXED_BBOX $values] x1 y1 x2 y2
+    if {$x1 != 0 || $y1 != 0} {
+        error "$path: outline does not start at the origin ($x1 $y1)"
+    }
+    set width  [expr {$x2 / $units}]
+    set height [expr {$y2 / $units}]
+    if {abs($height - $template::height) > 1e-6} {
+        error "$path: outline is [format %.3f $height] um high, not $template::height um"
+    }
+    set sites [expr {$width / $template::site_width}]
+    if {$width <= 0 || abs($sites - round($sites)) > 1e-6} {
+        error "$path: width [format %.3f $width] um is not a whole number of $template::site_width um sites"
+    }
+    return $width
+}
+
+# the check of one leaf .mag; returns a one-line summary
+proc check_template::cell {path} {
+    set lines [read_mag $path]
+    set units [scale $path $lines]
+    set width [outline $path $lines $units]
+    set cell  [file rootname [file tail $path]]
+    set hint  [property $path $lines MASKHINTS_PSD]
+
+    if {$cell eq $template::tap_cell} {
+        if {$hint ne "absent"} {
+            error "$path: $cell must draw no pSD band, but has MASKHINTS_PSD '$hint'"
+        }
+        return "$cell: no band, as the tap cell must"
+    }
+    if {$hint eq "absent"} {
+        error "$path: no MASKHINTS_PSD line, so the cell has no pSD band"
+    }
+    set band [box_values $path MASKHINTS_PSD $hint]
+
+    # compare in 0.005 um units
+    set factor [expr {$template::units_per_um / double($units)}]
+    set found {}
+    foreach value $band {
+        lappend found [expr {$value * $factor}]
+    }
+    set wanted [template::band $width]
+    foreach have $found want $wanted {
+        if {abs($have - $want) > 1e-6} {
+            set shown {}
+            foreach value $found {
+                lappend shown [format %g $value]
+            }
+            error "$path: pSD band is {$shown}, the template's is {$wanted} (0.005 um units)"
+        }
+    }
+    return "$cell: band {$wanted} for a width of [format %.2f $width] um"
+}
+
+# every .mag given; prints a line each and returns the failures
+proc check_template::run {paths} {
+    set failures 0
+    if {[llength $paths] == 0} {
+        puts stderr "check_template: no .mag file given"
+        return 1
+    }
+    foreach path $paths {
+        if {[catch {cell $path} message]} {
+            puts stderr "FAIL $message"
+            incr failures
+        } else {
+            puts "ok   $message"
+        }
+    }
+    return $failures
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [expr {[check_template::run $argv] > 0}]
+}

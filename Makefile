@@ -16,7 +16,7 @@ MAGS  := $(CELLS:%=layout/%.mag)
 GDS   := $(CELLS:%=build/gds/%.gds)
 LEFS  := $(CELLS:%=build/lef/%.lef) build/lef/ag_site.lef
 
-.PHONY: all views layout test tcltest signoff pending clean
+.PHONY: all views layout copy-views test tcltest pending clean
 
 all: views
 
@@ -31,6 +31,11 @@ build/gds/%.gds build/lef/%.lef: layout/%.mag tech/views.tcl
 
 build/lef/ag_site.lef: tech/site_lef.tcl tech/template.tcl
 	$(TCLSH) tech/site_lef.tcl $@
+
+# committed copies, held equal to the built views by signoff's rebuilt
+copy-views: views
+	mkdir -p lef
+	cp $(LEFS) lef/
 
 # redraw the leaf .mag files from their drawing scripts
 layout: tech/draw.tcl tech/draw_cell.tcl tech/template.tcl

@@ -1,0 +1,65 @@
+# agtile
+
+agtile is a dual-edge register macro for IHP SG13G2. A bank is tiled by abutment from leaf cells drawn in Magic on a dense 8-track template, 3.36 um high. Every bit captures D on both edges of CLK through a pulse that one shared dual pulse generator (ag_dpg) makes for a group of flops. The macro is meant for a sensor-interface chip whose data path sleeps most of the time, so the worst standby leakage state matters more than active power.
+
+The flow is Tcl. Magic 8.3 Tcl draws, streams and abstracts the cells, and tclsh runs the benches, the checks and the tests. The sign-off is the machine's `signoff` command, configured by signoff/agtile.toml.
+
+## 1. Cells
+
+The cells below are drawn and pass signoff's drc, abutment, lvs, pex, lef and original checks. Widths and areas are those of the drawn outline, as `signoff run signoff/agtile.toml` reports them (figure CELL.area_um2). The kit column gives the kit cell of the same function, which is 3.78 um high.
+
+| cell        | function                      | ports          | width (um) | area (um²) | kit cell, area (um²)  |
+|-------------|-------------------------------|----------------|-----------:|-----------:|-----------------------|
+| ag_tap      | NWell and substrate ties      | VDD VSS        | 0.96       | 3.226      | none                  |
+| ag_inv_1    | Y = !A                        | A Y VDD VSS    | 1.44       | 4.838      | sg13g2_inv_1, 5.443   |
+| ag_clkbuf_4 | X = A, matched rise and fall  | A X VDD VSS    | 3.84       | 12.902     | sg13g2_buf_4, 14.515  |
+
+ag_inv_1 has the kit inverter's devices (nMOS 0.74 um, pMOS 1.12 um, L = 0.13 um). ag_clkbuf_4 has a first stage of 0.60 um and 1.13 um and a second stage of four fingers of 0.72 um and 1.13 um. Its rise and fall delays at tt differ by at most 4.8 % over loads of 5 to 60 fF and input slews of 20 to 200 ps, from the clkbuf bench (bench/clkbuf_skew.sp) in `signoff run` on the extracted netlist. The specification row clkbuf_skew allows 10 %.
+
+Every other cell of the plan, every bench and the bank are still listed in signoff/pending under `unbuilt:`.
+
+## 2. Template
+
+The template numbers are held once, in tech/template.tcl. The site LEF (build/lef/ag_site.lef) is written from them, and the drawing scripts and the template check read them. The values below are final for the cells drawn so far.
+
+| item             | value                                                                      |
+|------------------|----------------------------------------------------------------------------|
+| cell height      | 3.36 um, 8 Metal1 tracks of 0.42 um                                        |
+| site             | ag_site, 0.48 x 3.36 um, CLASS CORE, SYMMETRY Y                            |
+| rails            | Metal1, 0.28 um wide, centred on y = 0 (VSS) and y = 3.36 um (VDD)         |
+| signal tracks    | Metal1 at y = 0.42 k um, k = 1 to 7                                        |
+| pin access       | each signal pin covers at least two Via1 points at x = 0.24 + 0.48 i, y = 0.42 k (k = 2 to 6) |
+| NWell            | x from -0.24 to W + 0.24 um, y from 1.62 to 3.70 um                        |
+| pSD band         | x from -0.08 to W + 0.08 um, y from 1.62 to 3.36 um, the MASKHINTS_PSD property |
+| nMOS region      | ndiff y from 0.27 to 1.31 um, single finger up to 1.04 um                  |
+| pMOS region      | pdiff y from 1.93 to 3.06 um, single finger up to 1.13 um                  |
+| gate contacts    | in the gap between the regions, on track 4 (y = 1.68 um)                   |
+| side keep-out    | Activ 0.105 um, GatPoly and Metal1 (rails aside) 0.09 um from each side    |
+| well ties        | only in ag_tap: nsd and nsc in the NWell, psd and psc on the substrate     |
+| ag_tap           | no pSD band; N tie 0.11 um from each side; P tie 0.185 um from the sides and the VSS edge |
+| tap spacing      | taps at most 36 um apart in a row, so no P+Activ lies over 18 um from an N tie (LU.a) |
+
+Two numbers differ from the plan. The pMOS region ends at y = 3.06 um, not 3.09 um, because Magic grows pSD 0.30 um past a pMOS gate (pSD.i). From 3.09 um that pSD reached 0.03 um past the VDD edge, and where a flipped row put an ag_tap above the cell, the sliver failed pSD.b in the abutment check. The widest single pMOS finger is therefore 1.13 um. The P tie of ag_tap keeps 0.185 um from the sides and the VSS edge, because the pSD that Magic grows 0.03 um around it otherwise came within 0.31 um (pSD.b) of the next tap's, side by side and across a flipped row.
+
+Magic 8.3.629 drops the value of MASKHINTS_PSD when it saves a cell. The drawing scripts therefore write the line back after every save (`string MASKHINTS_PSD x1 y1 x2 y2`, in units of 0.005 um), and the template check (tech/check_template.tcl) fails any leaf .mag whose band is missing, garbled or not the template's. ag_tap is the one cell that must carry none.
+
+## 3. Layout sources
+
+Each leaf cell is a committed layout/CELL.mag, written by its drawing script layout/draw/CELL.tcl through the helpers in tech/draw.tcl (`make layout`). The .mag records its generator in the `generator` property. Schematics are hand-written CDL in schematic/, never extracted from the layout. `make` streams (`gds write`) and abstracts (`lef write`) each .mag into build/ with tech/views.tcl. The committed LEF in lef/ is a copy (`make copy-views`) that signoff's rebuilt check holds equal to the built one.
+
+## 4. Building and testing
+
+Two commands are needed:
+
+| command     | what it does                                                                  |
+|-------------|-------------------------------------------------------------------------------|
+| `make`      | builds every view under build/                                                |
+| `make test` | builds, runs the tcltests, prints signoff/pending, then runs `signoff run signoff/agtile.toml` |
+
+`make test` fails when a tcltest fails or when signoff ends SIGNOFF FAIL. The tcltest runner (tests/all.tcl) ends with a line `N passed, N failed`. .ci/run installs what the build uses and calls `make test`.
+
+The project needs the machine's `signoff` command, with Magic 8.3, KLayout, Netgen and ngspice 45, and the ihp-sg13g2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which is not a sign-off.
+
+## 5. Open items
+
+signoff/pending holds every item that signoff runs and that is not met yet, under keys such as `agtile:spec:hold_shift`, and every part of the plan that is not built yet, under the project's own key `unbuilt:`. It is empty only when everything is built and met. doc/design_review.rst traces each finding of the design review to the test or run that covers it.

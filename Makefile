@@ -41,7 +41,6 @@ copy-views: views
 layout: tech/draw.tcl tech/draw_cell.tcl tech/template.tcl
 	@for cell in $(CELLS); do \
 	    dir=build/run/draw-$$cell; rm -rf $$dir; mkdir -p $$dir; \
-	    rm -f layout/$$cell.mag; \
 	    (cd $$dir && AGTILE_ROOT=$(ROOT) AGTILE_CELL=$$cell \
 	        $(MAGIC) $(ROOT)/tech/draw_cell.tcl > magic.out 2>&1) \
 	        && test -s layout/$$cell.mag \

@@ -26,7 +26,7 @@ proc check_template::read_mag {path} {
 proc check_template::scale {path lines} {
     set found [lsearch -all -inline -glob $lines "magscale *"]
     if {[llength $found] == 0} {
-        return 100
+        return 100.0
     }
     if {[llength $found] > 1} {
         error "$path: more than one magscale line"
@@ -91,6 +91,83 @@ proc check_template::outline {path lines units} {
     return $width
 }
 
+# signal ports as {name x1 y1 x2 y2} in um, from rlabel and port lines
+proc check_template::signal_ports {path lines units} {
+    set ports {}
+    set count [llength $lines]
+    for {set index 0} {$index < $count} {incr index} {
+        set line [lindex $lines $index]
+        if {![string match "rlabel *" $line]} {
+            continue
+        }
+        set next [lindex $lines [expr {$index + 1}]]
+        if {![string match "port *" $next]} {
+            continue
+        }
+        set words [regexp -inline -all {\S+} $line]
+        if {[llength $words] < 8} {
+            error "$path: garbled label line '$line'"
+        }
+        lassign $words - layer x1 y1 x2 y2
+        set name [lindex $words end]
+        foreach value [list $x1 $y1 $x2 $y2] {
+            if {![string is integer -strict $value]} {
+                error "$path: label $name has coordinate '$value', not an integer"
+            }
+        }
+        set use [lindex [regexp -inline -all {\S+} $next] 3]
+        if {$use ne "signal"} {
+            continue
+        }
+        if {$layer ne "metal1"} {
+            error "$path: signal pin $name is labelled on $layer, not metal1"
+        }
+        set box [list $name]
+        foreach value [list $x1 $y1 $x2 $y2] {
+            lappend box [expr {$value / $units}]
+        }
+        lappend ports $box
+    }
+    return $ports
+}
+
+# Via1 landings inside one pin box: cut 0.19 um, 0.01 um of Metal1
+# around it and 0.05 um at the ends along one axis (V1.c, V1.c1)
+proc check_template::landings {width x1 y1 x2 y2} {
+    set side 0.105
+    set end  0.145
+    set points {}
+    set columns [expr {int(round($width / $template::site_width))}]
+    for {set i 0} {$i < $columns} {incr i} {
+        set x [template::pin_x $i]
+        foreach k $template::pin_tracks {
+            set y [template::track_y $k]
+            foreach {half_x half_y} [list $side $end $end $side] {
+                if {$x - $half_x >= $x1 - 1e-6 && $x + $half_x <= $x2 + 1e-6
+                        && $y - $half_y >= $y1 - 1e-6 && $y + $half_y <= $y2 + 1e-6} {
+                    lappend points [list $x $y]
+                    break
+                }
+            }
+        }
+    }
+    return $points
+}
+
+# every signal pin covers the template's number of access points
+proc check_template::pin_access {path lines units width} {
+    set names {}
+    foreach port [signal_ports $path $lines $units] {
+        lassign $port name x1 y1 x2 y2
+        set points [landings $width $x1 $y1 $x2 $y2]
+        if {[llength $points] < $template::pin_points} {
+            error "$path: pin $name covers [llength $points] Via1 access point(s), the template needs $template::pin_points"
+        }
+        lappend names $name
+    }
+    return $names
+}
+
 # the check of one leaf .mag; returns a one-line summary
 proc check_template::cell {path} {
     set lines [read_mag $path]
@@ -98,6 +175,7 @@ proc check_template::cell {path} {
     set width [outline $path $lines $units]
     set cell  [file rootname [file tail $path]]
     set hint  [property $path $lines MASKHINTS_PSD]
+    set pins  [pin_access $path $lines $units $width]
 
     if {$cell eq $template::tap_cell} {
         if {$hint ne "absent"} {
@@ -126,7 +204,11 @@ proc check_template::cell {path} {
             error "$path: pSD band is {$shown}, the template's is {$wanted} (0.005 um units)"
         }
     }
-    return "$cell: band {$wanted} for a width of [format %.2f $width] um"
+    set reach "no signal pin"
+    if {[llength $pins] > 0} {
+        set reach "pins [join $pins {, }] reachable"
+    }
+    return "$cell: band {$wanted} for a width of [format %.2f $width] um, $reach"
 }
 
 # every .mag given; prints a line each and returns the failures

@@ -130,9 +130,11 @@ proc draw::finish {path generator {with_band 1}} {
     if {$with_band} {
         property MASKHINTS_PSD "0 0 0 0"
     }
-    save $path
 
-    set handle [open $path r]
+    # Magic saves into the run folder; the layout is replaced only once
+    # the band is restored
+    save $cell
+    set handle [open $cell.mag r]
     set text [read $handle]
     close $handle
     set lines {}
@@ -146,7 +148,10 @@ proc draw::finish {path generator {with_band 1}} {
         lappend lines $line
     }
     if {[lsearch -exact $lines "magscale 1 2"] < 0} {
-        error "draw: $path is not on the 0.005 um grid (no magscale 1 2)"
+        error "draw: $cell is not on the 0.005 um grid (no magscale 1 2)"
+    }
+    if {$with_band && [lsearch -glob $lines "string MASKHINTS_PSD *"] < 0} {
+        error "draw: Magic wrote no MASKHINTS_PSD line for $cell"
     }
     set handle [open $path.part w]
     puts $handle [join $lines \n]

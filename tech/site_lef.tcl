@@ -37,12 +37,23 @@ proc site_lef {} {
 }
 
 proc write_site_lef {path} {
-    set text [site_lef]
+    if {[catch {site_lef} text]} {
+        error "$path: $text"
+    }
+    if {[file isdirectory $path]} {
+        error "$path: is a folder, not a LEF file"
+    }
     file mkdir [file dirname $path]
-    set handle [open $path.part w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $path.part $path
+    set part $path.part
+    if {[catch {
+        set handle [open $part w]
+        puts -nonewline $handle $text
+        close $handle
+        file rename -force $part $path
+    } message]} {
+        file delete -force $part
+        error "$path: $message"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,0 +1,126 @@
+=====================================
+agtile design review, findings traced
+=====================================
+
+1. Findings of the design review
+================================
+
+The plan was reviewed once before any design work, and eleven findings remained after merging. The table below gives, for each one, the failing case, its severity, the fix, and the test or run that covers it. Where that test belongs to a part that is not built yet, the part keeps its ``unbuilt:`` row in signoff/pending, named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - high
+     - A bank row of tap, ag_dpg, four flops and tap puts the middle flops more than 20 um from an NWell tie, so LU.a fails the bank's DRC.
+     - Rows are tap, ag_dpg, two flops, tap, two flops, tap. The tiler computes every gap from the drawn widths and stops past 36 um (``tap_max_gap`` in tech/template.tcl). PULS runs on Metal3 over the taps.
+     - signoff drc on ag_bank16, and a tiler tcltest with a gap just past 36 um. Not built: ``unbuilt:bank:ag_bank16``.
+   * - 2
+     - high
+     - A 3 by 3 constraint grid on the 520-device bank takes about an hour of CI on 2 cores, before signoff's own logic walk.
+     - Bank setup and hold are scalar, bisected with every bit switching in one run. The bank's logic check has its own ``vectors`` and ``step_ns``. The bank part measures the real run times.
+     - The CI time of the bank's landing. Not built: ``unbuilt:bank:ag_bank16``.
+   * - 3
+     - high
+     - ag_dpg's stand-in bench had only a bank row to bind, and the bank does not exist when ag_dpg is signed off.
+     - The locked row dpg_peak binds ag_dpg alone, into four flop PULS loads and a group's wire RC.
+     - spec:dpg_peak, pending as ``agtile:spec:dpg_peak``. Not built: ``unbuilt:cell:ag_dpg``, ``unbuilt:bench:dpg_pulse``.
+   * - 4
+     - high
+     - A chain cut to one stacked long-L stage still gives a full pulse, and an even cut makes PULS rest high, which a bare lowest peak scores as a pass.
+     - The fault replaces the chain with one minimum-L inverter. The peak is taken above the rest level before the edge, and is 0 where PULS rests above 10 % of vdd.
+     - The [[fault]] dpg_short_chain, which must fail spec:dpg_peak. Not built: ``unbuilt:fault:dpg_short_chain``.
+   * - 5
+     - high
+     - A bare .op on a latch with its pass devices off converges to the metastable point and reports leakage about 23,000 times too high.
+     - Each state is set by a short transient, whose end voltages are passed as .nodeset. The run is rejected unless Q, QB, SB and RB lie within 10 % of a rail.
+     - A leakage tcltest with a half-rail state that must fail. Not built: ``unbuilt:char:characteriser``, ``unbuilt:bench:leakage``.
+   * - 6
+     - medium
+     - A falling_edge arc relabelled rising_edge is simulated on a rising edge and passes while the two edges agree within 5 %.
+     - The fault names the liberty check, where the CLK fall to Q arc of that bit is then missing.
+     - The [[fault]] for the relabelled arc. Not built: ``unbuilt:fault:bank_falling_relabelled``.
+   * - 7
+     - medium
+     - SB floats only while PULS is low and D is high, so a hold bench run with D = 0 alone misses a missing keeper.
+     - The hold bench runs D = 0 and D = 1 with Q = D, and both states with D changed after the capture, at both clock states.
+     - spec:hold_shift and the [[fault]] saff_no_keeper. Not built: ``unbuilt:bench:hold``, ``unbuilt:fault:saff_no_keeper``.
+   * - 8
+     - medium
+     - The kit's lv nMOS leaks more at longer L, so a long-L nMOS stack leaks several times a single minimum-L device.
+     - Longer L on pMOS only. nMOS devices are cut by stacks at minimum L. The project measures the device table itself. ag_inv_1 and ag_clkbuf_4 lie on the data and clock paths and use minimum L throughout.
+     - bench/device_leakage and spec:leak_00 to leak_11. Not built: ``unbuilt:bench:device_leakage``, ``unbuilt:bench:leakage``.
+   * - 9
+     - medium
+     - The kit platform's pdn.tcl draws Metal1 followpins 0.44 um wide, which leaves 0.12 um to a track 1 wire on 3.36 um rows (M1.b).
+     - The block's platform copy has its own pdn.tcl with 0.28 um followpins, the template's rail width.
+     - signoff routed, pending as ``agtile:routed``. Not built: ``unbuilt:block:agtile_block``.
+   * - 10
+     - medium
+     - A pSD band over ag_tap's N tie makes it P+Activ, so the NWell has no tie and LU.a flags every pMOS.
+     - ag_tap draws no band. Its N tie starts 0.11 um from each side, 0.03 um (pSD.d1) clear of the 0.08 um of band that each neighbour brings in.
+     - signoff drc and abutment, which pass on ag_tap, ag_inv_1 and ag_clkbuf_4, and the template tcltest, which fails an ag_tap that carries a band.
+   * - 11
+     - medium
+     - A PULS Metal1 track running edge to edge meets a neighbour's pin 0.135 um away (M1.b), and signoff's lef check refuses an inner wire that ends on a row cell's side.
+     - No signal joins by abutment. PULS is an ordinary pin that the tiler wires on Metal3. All Metal1 but the rails stays 0.09 um from the sides.
+     - signoff lef and abutment, which pass on the three drawn cells. The PULS wiring is part of ``unbuilt:bank:ag_bank16``.
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan raised five cases, none of them simulated. Each concerns a part that is not built yet, so each stands in signoff/pending as an ``unbuilt:case:`` row that states the rule the part must keep. The table below gives each case and its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - #
+     - case
+     - rule for the part
+     - pending row
+   * - 1
+     - Setup bisected on capture alone accepts a late D that is still captured while PULS is high, but Q then switches well after the CLK to Q delay in the Liberty, so timing analysis is optimistic.
+     - A setup point passes only if Q captures and CLK to Q stays within a stated few per cent of its early-D delay, for both edges and both D values.
+     - ``unbuilt:case:setup_delay_bound``
+   * - 2
+     - The pass devices write Q directly. With Q at the largest table load, a pulse sized at light load can end before Q has switched, and D returning just after the hold time lets the old value come back.
+     - Capture window, setup, hold and capture_missed are run with Q at the largest Liberty load, with D changing back at the hold time after each edge.
+     - ``unbuilt:case:capture_at_max_load``
+   * - 3
+     - The pass devices join the D net to Q, which holds the old value and the output load, so a real D driver is pulled back while every bench drives D from an ideal source.
+     - D drives only gates inside the flop. Internal inverters feed the pass devices, and the capture window is measured with them.
+     - ``unbuilt:case:d_pin_gates_only``
+   * - 4
+     - No shortest CLK high or low time is specified. A phase shorter than the chain delay cuts both pulses short, and one just over it merges them, and timing analysis accepts either.
+     - The shortest CLK high and low times that give two separate full pulses and correct captures are characterised and written as min_pulse_width on CLK of ag_dpg and of the bank.
+     - ``unbuilt:case:clk_min_pulse_width``
+   * - 5
+     - Scalar bank setup and hold measured at typical slews are optimistic for a slow CLK or D edge that the delay tables allow.
+     - Setup and hold are bisected at the four extreme pairs of CLK and D slew, each search starting from the typical result, and the largest values are written.
+     - ``unbuilt:case:constraint_slew_corners``
+
+3. Findings on the drawn template
+=================================
+
+Two template numbers changed when the first cells were drawn and run through signoff's abutment check. Both are stated in the README's template table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - case
+     - fix
+     - covered by
+   * - Magic grows pSD 0.30 um past a pMOS gate (pSD.i). With pdiff up to y = 3.09 um, that pSD reached 0.03 um past the VDD edge and failed pSD.b where a flipped row put an ag_tap above the cell.
+     - pdiff ends at y = 3.06 um, so the widest single pMOS finger is 1.13 um.
+     - signoff abutment on the three drawn cells, every pair and flip.
+   * - The pSD that Magic grows 0.03 um around ag_tap's P tie came within 0.31 um (pSD.b) of the next tap's, side by side and across a flipped row.
+     - The P tie keeps 0.185 um from the sides and from the VSS edge.
+     - signoff abutment, ag_tap beside and across from itself.

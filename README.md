@@ -41,7 +41,7 @@ The template numbers are held once, in tech/template.tcl. The site LEF (build/le
 
 Two numbers differ from the plan. The pMOS region ends at y = 3.06 um, not 3.09 um, because Magic grows pSD 0.30 um past a pMOS gate (pSD.i). From 3.09 um that pSD reached 0.03 um past the VDD edge, and where a flipped row put an ag_tap above the cell, the sliver failed pSD.b in the abutment check. The widest single pMOS finger is therefore 1.13 um. The P tie of ag_tap keeps 0.185 um from the sides and the VSS edge, because the pSD that Magic grows 0.03 um around it otherwise came within 0.31 um (pSD.b) of the next tap's, side by side and across a flipped row.
 
-Magic 8.3.629 drops the value of MASKHINTS_PSD when it saves a cell. The drawing scripts therefore write the line back after every save (`string MASKHINTS_PSD x1 y1 x2 y2`, in units of 0.005 um), and the template check (tech/check_template.tcl) fails any leaf .mag whose band is missing, garbled or not the template's. ag_tap is the one cell that must carry none.
+Magic 8.3.629 drops the value of MASKHINTS_PSD when it saves a cell. The drawing scripts therefore write the line back after every save (`string MASKHINTS_PSD x1 y1 x2 y2`, in units of 0.005 um), and the template check (tech/check_template.tcl) fails any leaf .mag whose band is missing, garbled or not the template's. ag_tap is the one cell that must carry none. The same check fails a cell whose outline is off the site grid, and a signal pin whose Metal1 label covers fewer than two Via1 access points.
 
 ## 3. Layout sources
 

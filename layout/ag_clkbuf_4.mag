@@ -272,6 +272,6 @@ string FIXED_BBOX 0 0 768 672
 string generator layout/draw/ag_clkbuf_4.tcl
 string LEFclass CORE
 string LEFsite ag_site
-string LEFsymmetry Y
+string LEFsymmetry X Y
 string MASKHINTS_PSD -16 324 784 672
 << end >>

@@ -114,6 +114,6 @@ string FIXED_BBOX 0 0 288 672
 string generator layout/draw/ag_inv_1.tcl
 string LEFclass CORE
 string LEFsite ag_site
-string LEFsymmetry Y
+string LEFsymmetry X Y
 string MASKHINTS_PSD -16 324 304 672
 << end >>

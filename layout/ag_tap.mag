@@ -43,7 +43,7 @@ port 2 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX 0 0 192 672
 string generator layout/draw/ag_tap.tcl
-string LEFclass CORE
+string LEFclass CORE WELLTAP
 string LEFsite ag_site
-string LEFsymmetry Y
+string LEFsymmetry X Y
 << end >>

@@ -1,3 +1,4 @@
+# ag_site.lef : written by tech/site_lef.tcl from tech/template.tcl
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -119,13 +119,13 @@ proc draw::rail_pins {} {
 }
 
 # LEF properties, save, and put back the pSD band that Magic drops
-proc draw::finish {path generator {with_band 1}} {
+proc draw::finish {path generator {with_band 1} {lef_class CORE}} {
     variable cell
     variable width
-    property FIXED_BBOX "0 0 [format %.3f $width] [format %.3f $template::height]"
-    property LEFclass   "CORE"
-    property LEFsite    $template::site_name
-    property LEFsymmetry "Y"
+    property FIXED_BBOX  "0 0 [format %.3f $width] [format %.3f $template::height]"
+    property LEFclass    $lef_class
+    property LEFsite     $template::site_name
+    property LEFsymmetry "X Y"
     property generator  $generator
     if {$with_band} {
         property MASKHINTS_PSD "0 0 0 0"

@@ -22,6 +22,7 @@ proc site_lef {} {
     template::units $template::height
 
     set lines {}
+    lappend lines "# $template::site_name.lef : written by tech/site_lef.tcl from tech/template.tcl"
     lappend lines "VERSION 5.7 ;"
     lappend lines "BUSBITCHARS \"\[\]\" ;"
     lappend lines "DIVIDERCHAR \"/\" ;"

@@ -26,7 +26,17 @@ proc write_view {kind cell path} {
         }
     }
     if {![file exists $part] || [file size $part] == 0} {
+        file delete -force $part
         fail "$cell: Magic wrote no $kind view"
+    }
+    if {$kind eq "lef"} {
+        set handle [open $part r]
+        set text [read $handle]
+        close $handle
+        set handle [open $part w]
+        puts $handle "# $cell.lef : written by tech/views.tcl (Magic lef write) from layout/$cell.mag"
+        puts -nonewline $handle $text
+        close $handle
     }
     file rename -force $part $path
 }

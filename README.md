@@ -26,6 +26,7 @@ The template numbers are held once, in tech/template.tcl. The site LEF (build/le
 |------------------|----------------------------------------------------------------------------|
 | cell height      | 3.36 um, 8 Metal1 tracks of 0.42 um                                        |
 | site             | ag_site, 0.48 x 3.36 um, CLASS CORE, SYMMETRY Y                            |
+| cell abstract    | LEF CLASS CORE (ag_tap: CORE WELLTAP), SYMMETRY X Y, so rows can be flipped |
 | rails            | Metal1, 0.28 um wide, centred on y = 0 (VSS) and y = 3.36 um (VDD)         |
 | signal tracks    | Metal1 at y = 0.42 k um, k = 1 to 7                                        |
 | pin access       | each signal pin covers at least two Via1 points at x = 0.24 + 0.48 i, y = 0.42 k (k = 2 to 6) |

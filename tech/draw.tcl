@@ -50,42 +50,44 @@ proc draw::begin {name cell_width {with_well 1}} {
     }
 }
 
-# a column of square contacts centred on xc, spread over ylo..yhi
-proc draw::contact_column {type xc ylo yhi} {
+# starts of the contacts that fit in lo..hi, centred on the 0.005 um grid
+proc draw::spread {type low high} {
     variable cont
     variable cont_gap
-    set span  [expr {$yhi - $ylo}]
+    set span  [expr {$high - $low}]
     set count [expr {int(floor(($span + $cont_gap) / ($cont + $cont_gap) + 1e-9))}]
     if {$count < 1} {
-        error "draw: no room for a $type contact between $ylo and $yhi um"
+        error "draw: no room for a $type contact between $low and $high um"
     }
     set used  [expr {$count * $cont + ($count - 1) * $cont_gap}]
-    set first [expr {$ylo + floor(($span - $used) / 2.0 * 200 + 1e-9) / 200.0}]
-    set half  [expr {$cont / 2.0}]
+    set first [expr {$low + floor(($span - $used) / 2.0 * 200 + 1e-9) / 200.0}]
+    set starts {}
     for {set i 0} {$i < $count} {incr i} {
-        set y [expr {$first + $i * ($cont + $cont_gap)}]
-        rect $type [expr {$xc - $half}] $y [expr {$xc + $half}] [expr {$y + $cont}]
+        lappend starts [expr {$first + $i * ($cont + $cont_gap)}]
     }
-    return [list $first [expr {$first + $used}]]
+    return $starts
 }
 
-# a row of square contacts centred on yc, spread over xlo..xhi
+# a column of square contacts centred on xc; returns the span they fill
+proc draw::contact_column {type xc ylo yhi} {
+    variable cont
+    set half [expr {$cont / 2.0}]
+    set starts [spread $type $ylo $yhi]
+    foreach y $starts {
+        rect $type [expr {$xc - $half}] $y [expr {$xc + $half}] [expr {$y + $cont}]
+    }
+    return [list [lindex $starts 0] [expr {[lindex $starts end] + $cont}]]
+}
+
+# a row of square contacts centred on yc; returns the span they fill
 proc draw::contact_row {type yc xlo xhi} {
     variable cont
-    variable cont_gap
-    set span  [expr {$xhi - $xlo}]
-    set count [expr {int(floor(($span + $cont_gap) / ($cont + $cont_gap) + 1e-9))}]
-    if {$count < 1} {
-        error "draw: no room for a $type contact between $xlo and $xhi um"
-    }
-    set used  [expr {$count * $cont + ($count - 1) * $cont_gap}]
-    set first [expr {$xlo + floor(($span - $used) / 2.0 * 200 + 1e-9) / 200.0}]
-    set half  [expr {$cont / 2.0}]
-    for {set i 0} {$i < $count} {incr i} {
-        set x [expr {$first + $i * ($cont + $cont_gap)}]
+    set half [expr {$cont / 2.0}]
+    set starts [spread $type $xlo $xhi]
+    foreach x $starts {
         rect $type $x [expr {$yc - $half}] [expr {$x + $cont}] [expr {$yc + $half}]
     }
-    return [list $first [expr {$first + $used}]]
+    return [list [lindex $starts 0] [expr {[lindex $starts end] + $cont}]]
 }
 
 # a poly contact with its poly landing and a Metal1 cover
@@ -96,6 +98,16 @@ proc draw::poly_contact {xc yc} {
     set pad  [expr {$half + $cont_encl}]
     rect poly [expr {$xc - $pad}] [expr {$yc - $pad}] [expr {$xc + $pad}] [expr {$yc + $pad}]
     rect pc [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+}
+
+# input at the left edge: gate contact on track 4 under a Metal1 pin
+# over tracks 3 and 4, joined to the gate whose right edge is gate_x2
+proc draw::left_input {name gate_x2} {
+    set y [template::track_y $template::gate_track]
+    rect poly $template::keepout_activ [expr {$y - 0.15}] $gate_x2 [expr {$y + 0.15}]
+    poly_contact 0.255 $y
+    rect m1 0.13 [expr {$y - 0.57}] 0.35 [expr {$y + 0.15}]
+    pin $name 0.13 [expr {$y - 0.57}] 0.35 [expr {$y + 0.15}] input signal
 }
 
 # a labelled port on Metal1

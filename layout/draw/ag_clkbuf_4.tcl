@@ -18,8 +18,7 @@ draw::rect pdiff 1.155 1.93 3.495 $template::pdiff_y2
 
 # stage 1 gate and the A contact under the pin
 draw::rect poly 0.445 0.09 0.575 3.24
-draw::rect poly 0.105 1.53 0.575 1.83
-draw::poly_contact 0.255 1.68
+draw::left_input A 0.575
 
 # stage 2 gates, joined by a bar in the gap
 foreach x {1.495 2.005 2.515 3.025} {
@@ -52,10 +51,6 @@ foreach xc {1.815 2.835} {
 }
 draw::rect m1 1.735 1.57 2.915 1.79
 
-# A on Metal1 over tracks 3 and 4
-draw::rect m1 0.13 1.11 0.35 1.83
-
-draw::pin A 0.13 1.11 0.35 1.83 input signal
 draw::pin X 1.735 1.57 2.915 1.79 output signal
 draw::rail_pins
 draw::finish $root/layout/ag_clkbuf_4.mag layout/draw/ag_clkbuf_4.tcl

@@ -11,8 +11,7 @@ draw::rect pdiff 0.105 1.94 0.915 $template::pdiff_y2
 
 # gate, with its contact in the gap under the A pin
 draw::rect poly 0.445 0.09 0.575 3.24
-draw::rect poly 0.105 1.53 0.575 1.83
-draw::poly_contact 0.255 1.68
+draw::left_input A 0.575
 
 # sources to the rails
 draw::contact_column ndc 0.255 0.37 0.87
@@ -25,10 +24,6 @@ draw::contact_column ndc 0.765 0.37 0.87
 draw::contact_column pdc 0.765 2.15 2.99
 draw::rect m1 0.61 0.32 0.85 3.04
 
-# A on Metal1 over tracks 3 and 4
-draw::rect m1 0.13 1.11 0.35 1.83
-
-draw::pin A 0.13 1.11 0.35 1.83 input signal
 draw::pin Y 0.61 0.32 0.85 3.04 output signal
 draw::rail_pins
 draw::finish $root/layout/ag_inv_1.mag layout/draw/ag_inv_1.tcl

@@ -38,7 +38,7 @@ The plan was reviewed once before any design work, and eleven findings remained 
      - The [[fault]] dpg_short_chain, which must fail spec:dpg_peak. Not built: ``unbuilt:fault:dpg_short_chain``.
    * - 5
      - high
-     - A bare .op on a latch with its pass devices off converges to the metastable point and reports leakage about 23,000 times too high.
+     - A bare .op on a latch with its pass devices off converges to the metastable point. The design review's own ngspice run at ss gave leakage about 23,000 times too high.
      - Each state is set by a short transient, whose end voltages are passed as .nodeset. The run is rejected unless Q, QB, SB and RB lie within 10 % of a rail.
      - A leakage tcltest with a half-rail state that must fail. Not built: ``unbuilt:char:characteriser``, ``unbuilt:bench:leakage``.
    * - 6

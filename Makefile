@@ -12,7 +12,6 @@ TCLSH   := tclsh
 ROOT    := $(CURDIR)
 
 CELLS := ag_tap ag_inv_1 ag_clkbuf_4
-MAGS  := $(CELLS:%=layout/%.mag)
 GDS   := $(CELLS:%=build/gds/%.gds)
 LEFS  := $(CELLS:%=build/lef/%.lef) build/lef/ag_site.lef
 

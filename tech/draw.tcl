@@ -12,7 +12,6 @@ namespace eval draw {
     variable cont      0.16
     variable cont_gap  0.18
     variable cont_encl 0.07
-    variable endcap    0.05
 }
 
 proc draw::um {value} {
@@ -24,8 +23,8 @@ proc draw::rect {type x1 y1 x2 y2} {
     paint $type
 }
 
-# new cell of the template height, with rails and optional well
-proc draw::begin {name cell_width {with_well 1}} {
+# new cell of the template height, with rails and NWell
+proc draw::begin {name cell_width} {
     variable cell
     variable width
     variable ports
@@ -37,17 +36,13 @@ proc draw::begin {name cell_width {with_well 1}} {
         error "draw: $name.mag exists in [pwd]; draw in an empty folder"
     }
     load $name -silent
-    select top cell
-    erase *
 
     set half [expr {$template::rail_width / 2.0}]
     set top  $template::height
     rect m1 0 [expr {-$half}] $width $half
     rect m1 0 [expr {$top - $half}] $width [expr {$top + $half}]
-    if {$with_well} {
-        lassign [template::nwell $width] x1 y1 x2 y2
-        rect nwell $x1 $y1 $x2 $y2
-    }
+    lassign [template::nwell $width] x1 y1 x2 y2
+    rect nwell $x1 $y1 $x2 $y2
 }
 
 # starts of the contacts that fit in lo..hi, centred on the 0.005 um grid

@@ -126,9 +126,14 @@ proc draw::rail_pins {} {
 }
 
 # LEF properties, save, and put back the pSD band that Magic drops
-proc draw::finish {path generator {with_band 1} {lef_class CORE}} {
+# The tap cell alone draws no band and is a WELLTAP.
+proc draw::finish {root} {
     variable cell
     variable width
+    set path      $root/layout/$cell.mag
+    set generator layout/draw/$cell.tcl
+    set with_band [expr {$cell ne $template::tap_cell}]
+    set lef_class [expr {$with_band ? "CORE" : "CORE WELLTAP"}]
     property FIXED_BBOX  "0 0 [format %.3f $width] [format %.3f $template::height]"
     property LEFclass    $lef_class
     property LEFsite     $template::site_name

@@ -48,7 +48,7 @@ foreach path $files {
     }
 
     # read its summary
-    if {![regexp -line $summary_pattern $output -> script total pass skip fail]} {
+    if {![regexp -line $summary_pattern $output -> - - pass skip fail]} {
         set reason [expr {$crash eq "" ? "no tcltest summary" : "$crash, no tcltest summary"}]
         puts [format "%-24s FAILED  %s" $name $reason]
         show $output

@@ -29,29 +29,6 @@ test template-1.3 {band in 0.01 um units without magscale passes} -body {
 } -result {no_magscale_band_in_10nm_units: band {-16 324 304 672} for a width of 1.44 um, no signal pin}
 
 # ------------------------------------------------------------------
-# pin access
-# ------------------------------------------------------------------
-
-test template-6.1 {pin covering exactly two access points passes} -body {
-    check_template::cell [file join $cases pin_two_points.mag]
-} -result {pin_two_points: band {-16 324 304 672} for a width of 1.44 um, pins A reachable}
-
-test template-6.2 {pin one unit short of its second point fails} -body {
-    check_template::cell [file join $cases pin_one_unit_short.mag]
-} -returnCodes error -match glob \
-  -result {*/pin_one_unit_short.mag: pin A covers 1 Via1 access point(s), the template needs 2}
-
-test template-6.3 {signal pin labelled off Metal1 fails} -body {
-    check_template::cell [file join $cases pin_on_metal2.mag]
-} -returnCodes error -match glob \
-  -result {*/pin_on_metal2.mag: signal pin A is labelled on metal2, not metal1}
-
-test template-6.4 {garbled pin coordinate fails} -body {
-    check_template::cell [file join $cases pin_garbled.mag]
-} -returnCodes error -match glob \
-  -result {*/pin_garbled.mag: label A has coordinate '2x3', not an integer}
-
-# ------------------------------------------------------------------
 # pSD band errors
 # ------------------------------------------------------------------
 
@@ -124,5 +101,28 @@ test template-5.2 {run counts and names each failing file} -body {
                              [file join $cases band_missing.mag]]
 } -result 1 -match glob -output {ok   band_correct:*} \
   -errorOutput {FAIL */band_missing.mag: no MASKHINTS_PSD line*}
+
+# ------------------------------------------------------------------
+# pin access
+# ------------------------------------------------------------------
+
+test template-6.1 {pin covering exactly two access points passes} -body {
+    check_template::cell [file join $cases pin_two_points.mag]
+} -result {pin_two_points: band {-16 324 304 672} for a width of 1.44 um, pins A reachable}
+
+test template-6.2 {pin one unit short of its second point fails} -body {
+    check_template::cell [file join $cases pin_one_unit_short.mag]
+} -returnCodes error -match glob \
+  -result {*/pin_one_unit_short.mag: pin A covers 1 Via1 access point(s), the template needs 2}
+
+test template-6.3 {signal pin labelled off Metal1 fails} -body {
+    check_template::cell [file join $cases pin_on_metal2.mag]
+} -returnCodes error -match glob \
+  -result {*/pin_on_metal2.mag: signal pin A is labelled on metal2, not metal1}
+
+test template-6.4 {garbled pin coordinate fails} -body {
+    check_template::cell [file join $cases pin_garbled.mag]
+} -returnCodes error -match glob \
+  -result {*/pin_garbled.mag: label A has coordinate '2x3', not an integer}
 
 cleanupTests

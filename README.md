@@ -6,7 +6,7 @@ The flow is Tcl. Magic 8.3 Tcl draws, streams and abstracts the cells, and tclsh
 
 ## 1. Cells
 
-The cells below are drawn and pass signoff's drc, abutment, lvs, pex, lef and original checks. Widths and areas are those of the drawn outline, as `signoff run signoff/agtile.toml` reports them (figure CELL.area_um2). The kit column gives the kit cell of the same function, which is 3.78 um high.
+The cells below are drawn and pass signoff's drc, abutment, lvs, pex, lef and original checks. Widths and areas are those of the drawn outline, as `signoff run signoff/agtile.toml` reports them (figure CELL.area_um2). The kit column gives the kit cell of the same function, with its area taken from the SIZE of the kit's sg13g2_stdcell LEF (cells 3.78 um high).
 
 | cell        | function                      | ports          | width (um) | area (um²) | kit cell, area (um²)  |
 |-------------|-------------------------------|----------------|-----------:|-----------:|-----------------------|

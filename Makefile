@@ -11,15 +11,21 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH   := tclsh
 ROOT    := $(CURDIR)
 
-CELLS := ag_tap ag_inv_1 ag_clkbuf_4
-GDS   := $(CELLS:%=build/gds/%.gds)
-LEFS  := $(CELLS:%=build/lef/%.lef) build/lef/ag_site.lef
+CELLS     := ag_tap ag_inv_1 ag_clkbuf_4
+GDS       := $(CELLS:%=build/gds/%.gds)
+LEFS      := $(CELLS:%=build/lef/%.lef) build/lef/ag_site.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS      := build/lib/agtile_tt_1p20V_25C.lib build/lib/agtile_ss_1p08V_125C.lib
+VERILOG   := $(CELLS:%=build/verilog/%.v)
+CHAR      := $(wildcard char/*.tcl)
 
-.PHONY: all views layout copy-views test tcltest pending clean
+.PHONY: all views models layout copy-views test tcltest pending clean
 
-all: views
+all: views models
 
 views: $(GDS) $(LEFS)
+
+models: $(LIBS) $(VERILOG)
 
 # stream and abstract
 build/gds/%.gds build/lef/%.lef: layout/%.mag tech/views.tcl
@@ -31,10 +37,23 @@ build/gds/%.gds build/lef/%.lef: layout/%.mag tech/views.tcl
 build/lef/ag_site.lef: tech/site_lef.tcl tech/template.tcl
 	$(TCLSH) tech/site_lef.tcl $@
 
+# flat netlists with parasitics, the ones signoff simulates
+$(EXTRACTED) &: $(CELLS:%=layout/%.mag) $(CELLS:%=schematic/%.cdl)
+	signoff extract signoff/agtile.toml $(CELLS)
+
+# Liberty at every corner of the locked specification
+$(LIBS) &: $(EXTRACTED) $(LEFS) $(CHAR)
+	$(TCLSH) char/char.tcl -cells "$(CELLS)"
+
+$(VERILOG) &: $(LIBS) char/verilog.tcl char/liberty.tcl
+	$(TCLSH) char/verilog.tcl build/verilog $(LIBS)
+
 # committed copies, held equal to the built views by signoff's rebuilt
-copy-views: views
-	mkdir -p lef
+copy-views: views models
+	mkdir -p lef lib verilog
 	cp $(LEFS) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 
 # redraw the leaf .mag files from their drawing scripts
 layout: tech/draw.tcl tech/draw_cell.tcl tech/template.tcl
@@ -47,7 +66,7 @@ layout: tech/draw.tcl tech/draw_cell.tcl tech/template.tcl
 	    echo "drew layout/$$cell.mag"; \
 	done
 
-test: views
+test: views models
 	$(TCLSH) tests/all.tcl
 	@$(MAKE) --no-print-directory pending
 	signoff run signoff/agtile.toml

@@ -1,0 +1,138 @@
+# ------------------------------------------------------------------
+# cells.tcl : what the characteriser measures on each cell
+# ------------------------------------------------------------------
+
+namespace eval cells {
+
+    # input slew grid (20 to 80 %), ns
+    variable slews {0.01 0.04 0.12 0.35 1.0}
+
+    # Per cell: kind (comb or tap), the outputs with their Liberty
+    # function, the load grid in pF and the settling time in ns that
+    # each half period allows after the input ramp.
+    variable table {
+        ag_tap {
+            kind    tap
+        }
+        ag_inv_1 {
+            kind    comb
+            outputs {Y "!A"}
+            loads   {0.001 0.004 0.012 0.03 0.08}
+            settle  2.0
+        }
+        ag_clkbuf_4 {
+            kind    comb
+            outputs {X "A"}
+            loads   {0.002 0.01 0.035 0.1 0.25}
+            settle  2.0
+        }
+    }
+}
+
+proc cells::names {} {
+    variable table
+    return [dict keys $table]
+}
+
+proc cells::get {cell} {
+    variable table
+    if {![dict exists $table $cell]} {
+        error "cells: no description of $cell"
+    }
+    return [dict get $table $cell]
+}
+
+# ------------------------------------------------------------------
+# Liberty functions
+# ------------------------------------------------------------------
+
+# input pins named in a function, in order of appearance
+proc cells::inputs {function} {
+    set names {}
+    foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function] {
+        if {$name ni $names} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# Value of a Liberty function (! & * | + ^ and parentheses) for a
+# dict of input values 0 or 1.
+proc cells::evaluate {function values} {
+    if {[regexp {[^A-Za-z0-9_!&*|+^() \t]} $function bad]} {
+        error "evaluate: '$bad' is not a Liberty operator this reader takes, in '$function'"
+    }
+    set text [string map {* & + |} $function]
+    set expression ""
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&|^()]} $text] {
+        switch -- $token {
+            ! { append expression "!" }
+            & { append expression " && " }
+            | { append expression " || " }
+            ^ { append expression " ^ " }
+            ( - ) { append expression $token }
+            default {
+                if {![dict exists $values $token]} {
+                    error "evaluate: no value for $token in '$function'"
+                }
+                append expression "([dict get $values $token] != 0)"
+            }
+        }
+    }
+    if {[catch {expr $expression} result]} {
+        error "evaluate: cannot evaluate '$function'"
+    }
+    return [expr {$result ? 1 : 0}]
+}
+
+# every combination of values of a list of pins, first pin slowest
+proc cells::states {pins} {
+    set states {{}}
+    foreach pin $pins {
+        set next {}
+        foreach state $states {
+            lappend next [concat $state [list $pin 0]] [concat $state [list $pin 1]]
+        }
+        set states $next
+    }
+    return $states
+}
+
+# Timing sense of output function against one input, with the side
+# states in which the input toggles the output.
+proc cells::sense {function pin} {
+    set others [lsearch -all -inline -not -exact [inputs $function] $pin]
+    set up 0
+    set down 0
+    set sides {}
+    foreach side [states $others] {
+        set low  [evaluate $function [dict merge $side [list $pin 0]]]
+        set high [evaluate $function [dict merge $side [list $pin 1]]]
+        if {$low == $high} {
+            continue
+        }
+        lappend sides $side
+        if {$high > $low} {
+            incr up
+        } else {
+            incr down
+        }
+    }
+    if {[llength $sides] == 0} {
+        error "sense: $pin does not reach the output of '$function'"
+    }
+    if {$up && $down} {
+        error "sense: '$function' is not unate in $pin"
+    }
+    return [list [expr {$up ? "positive_unate" : "negative_unate"}] $sides]
+}
+
+# Liberty when string of a state, as A&!B
+proc cells::when {state} {
+    set terms {}
+    foreach {pin value} $state {
+        lappend terms [expr {$value ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}

@@ -1,0 +1,477 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------
+# char.tcl : characterises the leaf cells into one Liberty a corner
+# ------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+foreach file {spice.tcl pool.tcl deck.tcl cells.tcl liberty.tcl} {
+    source [file join $here $file]
+}
+
+namespace eval char {
+    variable root [file dirname $::here]
+
+    # a level is settled within this share of vdd of its rail
+    variable settled 0.02
+
+    # a leakage state's checked nodes must lie this close to a rail
+    variable rail_margin 0.10
+
+    # a sharp bend: neighbouring slopes of a table differ by this factor
+    variable bend_ratio 5.0
+}
+
+# ------------------------------------------------------------------
+# inputs
+# ------------------------------------------------------------------
+
+# area from the SIZE of the cell's LEF
+proc char::area {lef cell} {
+    if {![file readable $lef]} {
+        error "area: cannot read $lef"
+    }
+    set handle [open $lef r]
+    set text [read $handle]
+    close $handle
+    if {![regexp "MACRO $cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]} {
+        error "area: no SIZE of $cell in $lef"
+    }
+    if {![string is double -strict $width] || ![string is double -strict $height]} {
+        error "area: garbled SIZE $width BY $height in $lef"
+    }
+    return [expr {round($width * $height * 1e4) / 1e4}]
+}
+
+# ------------------------------------------------------------------
+# jobs
+# ------------------------------------------------------------------
+
+# The arcs of a combinational cell: one for each output, input and
+# side state in which the input toggles the output.
+proc char::arcs {cell} {
+    set arcs {}
+    foreach {output function} [dict get [cells::get $cell] outputs] {
+        foreach pin [cells::inputs $function] {
+            lassign [cells::sense $function $pin] sense sides
+            set index 0
+            foreach side $sides {
+                lappend arcs [dict create output $output pin $pin sense $sense \
+                                  side $side index $index]
+                incr index
+            }
+        }
+    }
+    return $arcs
+}
+
+proc char::arc_job {run corner cell netlist arc slews loads} {
+    set name [dict get $corner name]
+    set folder [file join $run $name $cell arc_[dict get $arc pin]_[dict get $arc output]_[dict get $arc index]]
+    set text [deck::arc cell $cell corner $corner header [spice::header $corner] \
+                  netlist $netlist pin [dict get $arc pin] output [dict get $arc output] \
+                  sense [dict get $arc sense] side [dict get $arc side] \
+                  slews $slews loads $loads settle [dict get [cells::get $cell] settle]]
+    return [list $name/$cell/[file tail $folder] $folder [spice::prepare $folder $text]]
+}
+
+# the input states of a cell, and the nodes checked in each
+proc char::leakage_plan {cell} {
+    set description [cells::get $cell]
+    if {[dict get $description kind] eq "tap"} {
+        return [list {{}} {}]
+    }
+    set inputs {}
+    set outputs {}
+    foreach {output function} [dict get $description outputs] {
+        lappend outputs $output
+        foreach pin [cells::inputs $function] {
+            if {$pin ni $inputs} {
+                lappend inputs $pin
+            }
+        }
+    }
+    return [list [cells::states $inputs] $outputs]
+}
+
+proc char::leakage_job {run corner cell netlist} {
+    lassign [leakage_plan $cell] states nodes
+    set name [dict get $corner name]
+    set folder [file join $run $name $cell leakage]
+    set header [spice::header $corner]
+    set settle [spice::prepare $folder [deck::leakage_settle $cell $corner $header $netlist $states] settle]
+    set op [spice::prepare $folder [deck::leakage_op $cell $corner $header $netlist $states $nodes]]
+    return [list $name/$cell/leakage $folder "$settle && $op"]
+}
+
+# ------------------------------------------------------------------
+# results
+# ------------------------------------------------------------------
+
+# Tables of one arc run, checked point by point against the grid.
+proc char::arc_tables {folder corner cell arc slews loads} {
+    variable settled
+    set vdd [dict get $corner vdd]
+    set rows [spice::results [spice::log $folder]]
+    set expected [expr {[llength $slews] * [llength $loads]}]
+    if {[llength $rows] != $expected} {
+        error "$folder: [llength $rows] result lines for $expected grid points"
+    }
+    set first [expr {[dict get $arc sense] eq "positive_unate" ? "rise" : "fall"}]
+    set start_level [expr {$first eq "rise" ? 0 : $vdd}]
+
+    set tables [dict create]
+    set index 0
+    foreach slew $slews {
+        foreach load $loads {
+            set row [lindex $rows $index]
+            incr index
+            if {[dict get $row name] ne "point"} {
+                error "$folder: result line $index is '[dict get $row name]', not a point"
+            }
+            foreach {key value scale} [list slew $slew 1e-9 load $load 1e-12] {
+                if {abs([dict get $row $key] - $value * $scale) > 1e-6 * $value * $scale} {
+                    error "$folder: point $index has $key [dict get $row $key], the grid $value"
+                }
+            }
+            # each half period must end settled
+            foreach {time level} [list t1 $start_level t2 [expr {$vdd - $start_level}] t3 $start_level] {
+                if {abs([dict get $row level_$time] - $level) > $settled * $vdd} {
+                    error "$folder: [dict get [cells::get $cell] settle] ns is too short to settle\
+                           at slew $slew, load $load ([dict get $arc output] is\
+                           [dict get $row level_$time] V before $time)"
+                }
+            }
+            set values [point_values $row $vdd [expr {$load * 1e-12}] $first]
+            dict for {key value} $values {
+                dict lappend tables $key $value
+            }
+        }
+    }
+
+    # fold each flat list into rows of loads
+    set result [dict create]
+    set width [llength $loads]
+    dict for {key flat} $tables {
+        set rows {}
+        for {set i 0} {$i < [llength $flat]} {incr i $width} {
+            lappend rows [lrange $flat $i [expr {$i + $width - 1}]]
+        }
+        dict set result $key $rows
+    }
+    return $result
+}
+
+# Figures of one grid point in Liberty units (ns, pJ, pF). Energy is
+# the charge drawn from VDD over the half period, less the resting
+# current over that time and less the load's C V^2 on a rising output.
+proc char::point_values {row vdd load first} {
+    set second [expr {$first eq "rise" ? "fall" : "rise"}]
+    set values [dict create]
+    foreach edge {rise fall} {
+        set delay [dict get $row delay_$edge]
+        set transition [dict get $row transition_$edge]
+        if {$delay <= 0 || $transition <= 0} {
+            error "point at slew [dict get $row slew]: $edge delay $delay s or transition $transition s is not positive"
+        }
+        dict set values cell_$edge [expr {$delay * 1e9}]
+        dict set values ${edge}_transition [expr {$transition * 1e9}]
+    }
+    foreach {edge from to} [list $first t1 t2 $second t2 t3] {
+        set window [expr {[dict get $row $to] - [dict get $row $from]}]
+        set rest [expr {-$vdd * ([dict get $row rest_$from] + [dict get $row rest_$to]) / 2.0}]
+        set energy [expr {-$vdd * [dict get $row charge_$edge] - $rest * $window}]
+        if {$edge eq "rise"} {
+            set energy [expr {$energy - $load * $vdd * $vdd}]
+        }
+        dict set values ${edge}_power [expr {$energy * 1e12}]
+    }
+    dict set values rise_capacitance [expr {-[dict get $row input_rise] / $vdd * 1e12}]
+    dict set values fall_capacitance [expr {[dict get $row input_fall] / $vdd * 1e12}]
+    return $values
+}
+
+# Leakage of each state in pW, rejecting any state whose checked nodes
+# are not at a rail, or whose outputs are not the function's.
+proc char::leakage_states {folder corner cell} {
+    variable rail_margin
+    set vdd [dict get $corner vdd]
+    lassign [leakage_plan $cell] states nodes
+    set rows [spice::results [spice::log $folder]]
+    if {[llength $rows] != [llength $states]} {
+        error "$folder: [llength $rows] result lines for [llength $states] states"
+    }
+    set functions [expr {[dict get [cells::get $cell] kind] eq "tap" ? {} : [dict get [cells::get $cell] outputs]}]
+    set result {}
+    foreach state $states row $rows {
+        foreach node $nodes {
+            if {![dict exists $row node_$node]} {
+                error "$folder: no level of $node in state [cells::when $state]"
+            }
+            set level [dict get $row node_$node]
+            if {$level > $rail_margin * $vdd && $level < (1 - $rail_margin) * $vdd} {
+                error "$folder: $node rests at $level V in state [cells::when $state], not within [expr {round($rail_margin * 100)}] % of a rail"
+            }
+            if {[dict exists $functions $node]} {
+                set logic [cells::evaluate [dict get $functions $node] $state]
+                if {($level > $vdd / 2) != $logic} {
+                    error "$folder: $node rests at $level V in state [cells::when $state], where its function gives $logic"
+                }
+            }
+        }
+        lappend result [list [cells::when $state] [expr {[dict get $row power] * 1e12}]]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------
+# grid refinement
+# ------------------------------------------------------------------
+
+# Index values to add to an axis where a table bends sharply: the
+# middle of the steeper segment at a bend, where the slopes on the two
+# sides differ in sign or by more than bend_ratio.
+proc char::bends {axis rows {along index_1}} {
+    variable bend_ratio
+    set added {}
+    if {$along eq "index_2"} {
+        set lines $rows
+    } else {
+        set lines {}
+        for {set column 0} {$column < [llength [lindex $rows 0]]} {incr column} {
+            lappend lines [lmap row $rows {lindex $row $column}]
+        }
+    }
+    foreach line $lines {
+        for {set i 1} {$i < [llength $axis] - 1} {incr i} {
+            set x0 [lindex $axis [expr {$i - 1}]]
+            set x1 [lindex $axis $i]
+            set x2 [lindex $axis [expr {$i + 1}]]
+            set s1 [expr {([lindex $line $i] - [lindex $line [expr {$i - 1}]]) / ($x1 - $x0)}]
+            set s2 [expr {([lindex $line [expr {$i + 1}]] - [lindex $line $i]) / ($x2 - $x1)}]
+            set small [expr {min(abs($s1), abs($s2))}]
+            set large [expr {max(abs($s1), abs($s2))}]
+            if {$large == 0} {
+                continue
+            }
+            if {$s1 * $s2 < 0 || $small * $bend_ratio < $large} {
+                set middle [expr {abs($s1) > abs($s2) ? ($x0 + $x1) / 2.0 : ($x1 + $x2) / 2.0}]
+                set middle [format %.4g $middle]
+                if {$middle ni $added && $middle ni $axis} {
+                    lappend added $middle
+                }
+            }
+        }
+    }
+    return $added
+}
+
+# ------------------------------------------------------------------
+# one run
+# ------------------------------------------------------------------
+
+proc char::run {options} {
+    variable root
+    set corners [spice::corners]
+    set run      [dict get $options run]
+    set netlists [dict get $options netlists]
+    set lefs     [dict get $options lef]
+    set out      [dict get $options out]
+    set names    [dict get $options cells]
+    file delete -force $run
+
+    # first pass on the plain grid
+    set grids [dict create]
+    set jobs {}
+    dict for {corner_name corner} $corners {
+        foreach cell $names {
+            set netlist [file join $netlists $cell.spice]
+            if {![file readable $netlist]} {
+                error "char: no extracted netlist $netlist (run signoff extract)"
+            }
+            lappend jobs [leakage_job $run $corner $cell $netlist]
+            if {[dict get [cells::get $cell] kind] ne "comb"} {
+                continue
+            }
+            foreach arc [arcs $cell] {
+                set key [list $corner_name $cell [dict get $arc pin] [dict get $arc output] [dict get $arc index]]
+                set grid [list $cells::slews [dict get [cells::get $cell] loads]]
+                dict set grids $key $grid
+                lappend jobs [arc_job $run $corner $cell $netlist $arc {*}$grid]
+            }
+        }
+    }
+    set started [clock milliseconds]
+    set seconds [pool::run $jobs]
+
+    # a second pass where a table bends sharply
+    set again {}
+    dict for {key grid} $grids {
+        lassign $key corner_name cell pin output index
+        lassign $grid slews loads
+        set arc [lsearch -inline -index 0 [lmap a [arcs $cell] {list [list [dict get $a pin] [dict get $a output] [dict get $a index]] $a}] [list $pin $output $index]]
+        set arc [lindex $arc 1]
+        set folder [file join $run $corner_name $cell arc_${pin}_${output}_$index]
+        set tables [arc_tables $folder [dict get $corners $corner_name] $cell $arc $slews $loads]
+        set add_slews {}
+        set add_loads {}
+        foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            lappend add_slews {*}[bends $slews [dict get $tables $table] index_1]
+            lappend add_loads {*}[bends $loads [dict get $tables $table] index_2]
+        }
+        if {[llength $add_slews] + [llength $add_loads] > 0} {
+            set slews [lsort -real -unique [concat $slews $add_slews]]
+            set loads [lsort -real -unique [concat $loads $add_loads]]
+            dict set grids $key [list $slews $loads]
+            set netlist [file join $netlists $cell.spice]
+            set job [arc_job $run [dict get $corners $corner_name] $cell $netlist $arc $slews $loads]
+            lappend again $job
+            puts "char: [lindex $job 0]: sharp bend, slews $slews, loads $loads"
+        }
+    }
+    if {[llength $again] > 0} {
+        set seconds [dict merge $seconds [pool::run $again]]
+    }
+    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    # one Liberty a corner
+    set written {}
+    dict for {corner_name corner} $corners {
+        set library [spice::library_name $corner]
+        set entries {}
+        foreach cell $names {
+            lappend entries [cell_entry $run $corner $cell $lefs $grids]
+        }
+        set path [file join $out $library.lib]
+        liberty::write $path $library $corner $entries
+        lappend written $path
+    }
+
+    # run times
+    set handle [open [file join $run times.txt] w]
+    dict for {name time} $seconds {
+        puts $handle [format "%-40s %6.2f s" $name $time]
+    }
+    puts $handle [format "%-40s %6.2f s on %d job slots" wall $wall [pool::slots]]
+    close $handle
+    puts "char: [dict size $seconds] runs in $wall s; wrote [join $written {, }]"
+    return $written
+}
+
+# Liberty entry of one cell at one corner. Tables of the same arc in
+# several side states are merged by taking the slowest of each entry.
+proc char::cell_entry {run corner cell lefs grids} {
+    set corner_name [dict get $corner name]
+    set description [cells::get $cell]
+    set entry [dict create name $cell area [area [file join $lefs $cell.lef] $cell]]
+    dict set entry leakage [leakage_states [file join $run $corner_name $cell leakage] $corner $cell]
+    if {[dict get $description kind] eq "tap"} {
+        dict set entry filler 1
+        dict set entry pins {}
+        return $entry
+    }
+
+    set merged [dict create]
+    foreach arc [arcs $cell] {
+        set key [list $corner_name $cell [dict get $arc pin] [dict get $arc output] [dict get $arc index]]
+        lassign [dict get $grids $key] slews loads
+        set folder [file join $run $corner_name $cell arc_[dict get $arc pin]_[dict get $arc output]_[dict get $arc index]]
+        set tables [arc_tables $folder $corner $cell $arc $slews $loads]
+        set pair [list [dict get $arc pin] [dict get $arc output]]
+        if {[dict exists $merged $pair]} {
+            set previous [dict get $merged $pair tables]
+            if {[dict get $merged $pair grid] ne [list $slews $loads]} {
+                error "char: side states of $cell $pair were run on different grids"
+            }
+            dict for {name rows} $tables {
+                set rows [lmap new $rows old [dict get $previous $name] {
+                    lmap a $new b $old {expr {max($a, $b)}}
+                }]
+                dict set previous $name $rows
+            }
+            dict set merged $pair tables $previous
+        } else {
+            dict set merged $pair [dict create grid [list $slews $loads] tables $tables \
+                                       sense [dict get $arc sense]]
+        }
+    }
+
+    # inputs: capacitance at the middle of the grid
+    set pins {}
+    set inputs {}
+    dict for {pair arc} $merged {
+        lassign $pair pin output
+        lassign [dict get $arc grid] slews loads
+        set middle_slew [expr {[llength $slews] / 2}]
+        set middle_load [expr {[llength $loads] / 2}]
+        foreach key {rise_capacitance fall_capacitance} {
+            set value [lindex [dict get $arc tables $key] $middle_slew $middle_load]
+            if {![dict exists $inputs $pin $key] || $value > [dict get $inputs $pin $key]} {
+                dict set inputs $pin $key $value
+            }
+        }
+        set slew_max [lindex $slews end]
+        if {![dict exists $inputs $pin max_transition] || $slew_max < [dict get $inputs $pin max_transition]} {
+            dict set inputs $pin max_transition $slew_max
+        }
+    }
+    dict for {pin values} $inputs {
+        set capacitance [expr {([dict get $values rise_capacitance] + [dict get $values fall_capacitance]) / 2.0}]
+        lappend pins [dict merge [dict create name $pin direction input capacitance $capacitance] $values]
+    }
+
+    # outputs: timing and energy tables
+    foreach {output function} [dict get $description outputs] {
+        set timing {}
+        set power {}
+        set max_capacitance ""
+        dict for {pair arc} $merged {
+            if {[lindex $pair 1] ne $output} {
+                continue
+            }
+            lassign [dict get $arc grid] slews loads
+            set tables [dict get $arc tables]
+            set record [dict create related_pin [lindex $pair 0] timing_sense [dict get $arc sense]]
+            foreach name {cell_rise rise_transition cell_fall fall_transition} {
+                dict set record $name [dict create index_1 $slews index_2 $loads values [dict get $tables $name]]
+            }
+            lappend timing $record
+            set record [dict create related_pin [lindex $pair 0]]
+            foreach name {rise_power fall_power} {
+                dict set record $name [dict create index_1 $slews index_2 $loads values [dict get $tables $name]]
+            }
+            lappend power $record
+            if {$max_capacitance eq "" || [lindex $loads end] < $max_capacitance} {
+                set max_capacitance [lindex $loads end]
+            }
+        }
+        lappend pins [dict create name $output direction output function $function \
+                          max_capacitance $max_capacitance timing $timing power $power]
+    }
+    dict set entry pins $pins
+    return $entry
+}
+
+# ------------------------------------------------------------------
+# command line
+# ------------------------------------------------------------------
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set options [dict create \
+        cells    [cells::names] \
+        netlists [file join $char::root build extracted] \
+        lef      [file join $char::root build lef] \
+        out      [file join $char::root build lib] \
+        run      [file join $char::root build char]]
+    foreach {flag value} $argv {
+        set key [string trimleft $flag -]
+        if {![dict exists $options $key]} {
+            puts stderr "char: unknown option $flag"
+            exit 2
+        }
+        dict set options $key $value
+    }
+    if {[catch {char::run $options} message]} {
+        puts stderr "char: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,212 @@
+# ------------------------------------------------------------------
+# deck.tcl : ngspice decks for delay, slew, energy and leakage
+# ------------------------------------------------------------------
+
+namespace eval deck {
+    # first input edge, and the longest internal time step, s
+    variable start    1e-10
+    variable max_step 5e-12
+
+    # resting current and level are read this long before an edge, s
+    variable guard    5e-12
+}
+
+# port order of a subcircuit, from its .subckt line
+proc deck::ports {netlist cell} {
+    if {![file readable $netlist]} {
+        error "ports: cannot read $netlist"
+    }
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    set text [regsub -all {\n\+} $text " "]
+    foreach line [split $text \n] {
+        if {[string tolower [lindex $line 0]] eq ".subckt"
+            && [lindex $line 1] eq $cell} {
+            return [lrange $line 2 end]
+        }
+    }
+    error "ports: no .subckt $cell in $netlist"
+}
+
+# instance line of the cell, every port on the net of its own name
+proc deck::instance {netlist cell {prefix ""}} {
+    set nets {}
+    foreach port [ports $netlist $cell] {
+        lappend nets $prefix$port
+    }
+    return "xdut $nets $cell"
+}
+
+proc deck::supplies {} {
+    return "vvdd VDD 0 {vdd}\nvvss VSS 0 0"
+}
+
+# ------------------------------------------------------------------
+# delay, slew and energy over the grid
+# ------------------------------------------------------------------
+
+# One combinational arc, both input edges, over every slew (ns) and
+# load (pF). The input rises at t1 and falls at t2; each half period
+# is the ramp plus settle ns. Side inputs are held at their state.
+proc deck::arc {args} {
+    variable start
+    variable max_step
+    variable guard
+    set options [dict create {*}$args]
+    foreach key {cell corner header netlist pin output sense side slews loads settle} {
+        if {![dict exists $options $key]} {
+            error "arc: no $key given"
+        }
+    }
+    dict with options {}
+    if {$sense ni {positive_unate negative_unate}} {
+        error "arc: sense '$sense' is not positive_unate or negative_unate"
+    }
+    foreach list {slews loads} {
+        if {[llength [set $list]] == 0} {
+            error "arc: no $list"
+        }
+        foreach value [set $list] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "arc: $list holds '$value', not a positive number"
+            }
+        }
+    }
+    if {![string is double -strict $settle] || $settle <= 0} {
+        error "arc: settle '$settle' is not a positive number"
+    }
+
+    # output edge after the rising and the falling input
+    if {$sense eq "positive_unate"} {
+        lassign {rise fall} first second
+    } else {
+        lassign {fall rise} first second
+    }
+    set vdd [dict get $corner vdd]
+    set settle_s [format %g [expr {$settle * 1e-9}]]
+
+    set lines {}
+    lappend lines "* $cell $pin to $output at [dict get $corner name]"
+    lappend lines $header
+    lappend lines ".include $netlist"
+    lappend lines ".param slew=[format %g [expr {[lindex $slews 0] * 1e-9}]] cload=[format %g [expr {[lindex $loads 0] * 1e-12}]]"
+    lappend lines ".param ramp={slew/0.6} t1=$start t2={t1+ramp+$settle_s}"
+    lappend lines [supplies]
+    lappend lines "vin $pin 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)"
+    foreach {side_pin value} $side {
+        lappend lines "vside_$side_pin $side_pin 0 [expr {$value ? "{vdd}" : 0}]"
+    }
+    lappend lines [instance $netlist $cell]
+    lappend lines "cload $output 0 {cload}"
+
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "let low = [expr {0.2 * $vdd}]"
+    lappend lines "let mid = [expr {0.5 * $vdd}]"
+    lappend lines "let high = [expr {0.8 * $vdd}]"
+    lappend lines "foreach slew [lmap value $slews {format %g [expr {$value * 1e-9}]}]"
+    lappend lines "foreach load [lmap value $loads {format %g [expr {$value * 1e-12}]}]"
+    lappend lines "alterparam slew = \$slew"
+    lappend lines "alterparam cload = \$load"
+    lappend lines "reset"
+    lappend lines "let t1 = $start"
+    lappend lines "let t2 = t1 + \$slew / 0.6 + $settle_s"
+    lappend lines "let t3 = t2 + \$slew / 0.6 + $settle_s"
+    lappend lines "let tstop = t3 + 1e-11"
+    lappend lines "tran 1e-12 \$&tstop 0 $max_step"
+
+    # delays and slews, each edge in its own half period
+    foreach {edge input_edge from} [list $first rise t1 $second fall t2] {
+        set output_from [expr {$edge eq "rise" ? "low" : "high"}]
+        set output_to   [expr {$edge eq "rise" ? "high" : "low"}]
+        lappend lines "meas tran delay_$edge trig v($pin) val=\$&mid $input_edge=1 targ v($output) val=\$&mid td=\$&$from $edge=1"
+        lappend lines "meas tran transition_$edge trig v($output) val=\$&$output_from td=\$&$from $edge=1 targ v($output) val=\$&$output_to td=\$&$from $edge=1"
+    }
+
+    # charge from VDD and into the input, and the resting current
+    foreach {edge from to} [list $first t1 t2 $second t2 t3] {
+        lappend lines "meas tran charge_$edge integ i(vvdd) from=\$&$from to=\$&$to"
+    }
+    lappend lines "meas tran input_rise integ i(vin) from=\$&t1 to=\$&t2"
+    lappend lines "meas tran input_fall integ i(vin) from=\$&t2 to=\$&t3"
+    foreach time {t1 t2 t3} {
+        lappend lines "let before = $time - $guard"
+        lappend lines "meas tran rest_$time find i(vvdd) at=\$&before"
+        lappend lines "meas tran level_$time find v($output) at=\$&before"
+    }
+
+    set fields "slew=\$slew load=\$load t1=\$&t1 t2=\$&t2 t3=\$&t3"
+    foreach name [list delay_rise delay_fall transition_rise transition_fall \
+                      charge_rise charge_fall input_rise input_fall \
+                      rest_t1 rest_t2 rest_t3 level_t1 level_t2 level_t3] {
+        append fields " $name=\$&$name"
+    }
+    lappend lines "echo \"result point $fields\""
+    lappend lines "end"
+    lappend lines "end"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]\n
+}
+
+# ------------------------------------------------------------------
+# leakage states
+# ------------------------------------------------------------------
+
+# Each state is one subcircuit instance with its own supplies and
+# inputs. The transient deck settles every state and writes the end
+# voltages as .nodeset lines; the operating point deck reads them.
+proc deck::leakage_states {cell header netlist states} {
+    set lines {}
+    set index 0
+    foreach state $states {
+        lappend lines ".subckt state$index"
+        lappend lines [supplies]
+        foreach {pin value} $state {
+            lappend lines "vin_$pin $pin 0 [expr {$value ? "{vdd}" : 0}]"
+        }
+        lappend lines [instance $netlist $cell]
+        lappend lines ".ends"
+        lappend lines "xstate$index state$index"
+        incr index
+    }
+    return [join $lines \n]
+}
+
+proc deck::leakage_settle {cell corner header netlist states} {
+    set lines [list "* $cell leakage states, settling at [dict get $corner name]" \
+                   $header ".include $netlist" \
+                   [leakage_states $cell $header $netlist $states]]
+    lappend lines ".control" "set num_threads=1" "tran 1e-12 2e-9" \
+        "wrnodev nodes.txt" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Operating point from the settled voltages. Power is that of every
+# source; the nodes given are printed for the rail check.
+proc deck::leakage_op {cell corner header netlist states nodes} {
+    set vdd [dict get $corner vdd]
+    set lines [list "* $cell leakage states at [dict get $corner name]" \
+                   $header ".include $netlist" \
+                   [leakage_states $cell $header $netlist $states] \
+                   ".include nodes.txt"]
+    lappend lines ".control" "set num_threads=1" "op"
+    set index 0
+    foreach state $states {
+        set terms [list "$vdd * i(v.xstate$index.vvdd)"]
+        foreach {pin value} $state {
+            lappend terms "[expr {$value ? $vdd : 0}] * i(v.xstate$index.vin_$pin)"
+        }
+        lappend lines "let power$index = -([join $terms { + }])"
+        set fields "power=\$&power$index"
+        foreach node $nodes {
+            lappend lines "let node_${node}_$index = v(xstate$index.$node)"
+            append fields " node_$node=\$&node_${node}_$index"
+        }
+        lappend lines "echo \"result state$index $fields\""
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}

@@ -1,0 +1,285 @@
+library (agtile_ss_1p08V_125C) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 125;
+  nom_voltage : 1.08;
+  operating_conditions (agtile_ss_1p08V_125C) {
+    process : 1;
+    temperature : 125;
+    voltage : 1.08;
+  }
+  default_operating_conditions : agtile_ss_1p08V_125C;
+  lu_table_template (delay_template) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+  }
+  power_lut_template (energy_template) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+  }
+  cell (ag_tap) {
+    area : 3.2256;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+  }
+  cell (ag_inv_1) {
+    area : 4.8384;
+    cell_leakage_power : 474.996;
+    leakage_power () {
+      value : 131.915;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 474.996;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00311302;
+      rise_capacitance : 0.00311256;
+      fall_capacitance : 0.00311349;
+      max_transition : 1;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.08;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
+          values ( \
+            "0.0228722, 0.0364544, 0.0714303, 0.149237, 0.364953", \
+            "0.0295126, 0.0431096, 0.0782504, 0.156225, 0.372027", \
+            "0.0362501, 0.0497971, 0.0850179, 0.163112, 0.379003", \
+            "0.0511365, 0.0678898, 0.103034, 0.181275, 0.397338", \
+            "0.0619213, 0.0836182, 0.121194, 0.199437, 0.4156", \
+            "0.0835897, 0.116695, 0.171107, 0.251911, 0.46812", \
+            "0.0986161, 0.140744, 0.210596, 0.304619, 0.520758", \
+            "0.126677, 0.187676, 0.292109, 0.433342, 0.669975", \
+            "0.145091, 0.219971, 0.351119, 0.531381, 0.819118" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
+          values ( \
+            "0.0190445, 0.0374514, 0.0867292, 0.197845, 0.506642", \
+            "0.0191102, 0.0374172, 0.0867029, 0.197821, 0.506639", \
+            "0.0210164, 0.0373625, 0.0867187, 0.19783, 0.506636", \
+            "0.0308991, 0.0426677, 0.086838, 0.197832, 0.506636", \
+            "0.0400953, 0.0521186, 0.0902168, 0.197834, 0.506636", \
+            "0.0620318, 0.0801205, 0.112557, 0.202659, 0.506643", \
+            "0.0802813, 0.103717, 0.142592, 0.219308, 0.506641", \
+            "0.121969, 0.158163, 0.216369, 0.295699, 0.529331", \
+            "0.156673, 0.202832, 0.278245, 0.377679, 0.584156" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
+          values ( \
+            "0.0208718, 0.0322925, 0.0618526, 0.127917, 0.311186", \
+            "0.0275754, 0.0391926, 0.0690015, 0.135209, 0.318548", \
+            "0.0345162, 0.0460693, 0.0759924, 0.142306, 0.325711", \
+            "0.0491817, 0.0645007, 0.0945735, 0.161014, 0.344542", \
+            "0.0602443, 0.0800099, 0.113281, 0.179704, 0.363297", \
+            "0.0833726, 0.113578, 0.163178, 0.233708, 0.417238", \
+            "0.100226, 0.138816, 0.202594, 0.28801, 0.471316", \
+            "0.133855, 0.190445, 0.286312, 0.415247, 0.624892", \
+            "0.15797, 0.228046, 0.34916, 0.514131, 0.776284" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
+          values ( \
+            "0.0152349, 0.029876, 0.0691042, 0.157673, 0.403785", \
+            "0.0153896, 0.0299059, 0.0691338, 0.15768, 0.403788", \
+            "0.0174993, 0.0300967, 0.0691367, 0.157678, 0.40379", \
+            "0.026799, 0.0358225, 0.069602, 0.15768, 0.403787", \
+            "0.0354321, 0.0454963, 0.0735509, 0.15768, 0.403784", \
+            "0.0563689, 0.0716275, 0.0972406, 0.164416, 0.403792", \
+            "0.0741551, 0.0940936, 0.126146, 0.182629, 0.40393", \
+            "0.115568, 0.146974, 0.19605, 0.261018, 0.4329", \
+            "0.150354, 0.191216, 0.255547, 0.338117, 0.492125" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
+          values ( \
+            "0.00315377, 0.00323908, 0.00334545, 0.00337126, 0.0031894", \
+            "0.00309689, 0.00320865, 0.00330462, 0.0033543, 0.00318926", \
+            "0.00306242, 0.00317197, 0.00328647, 0.00335667, 0.00320853", \
+            "0.0030637, 0.00311901, 0.00323331, 0.00333105, 0.00321905", \
+            "0.0030863, 0.00310617, 0.00319668, 0.00329982, 0.00321363", \
+            "0.00315841, 0.00315057, 0.00316973, 0.00324522, 0.00319654", \
+            "0.00327873, 0.00323061, 0.00320628, 0.00323523, 0.00319286", \
+            "0.0036971, 0.00356178, 0.00341758, 0.00332891, 0.00323742", \
+            "0.0041756, 0.00396525, 0.0037155, 0.00351667, 0.00334129" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
+          values ( \
+            "-0.000184958, -9.26716e-05, -3.87152e-05, -1.61215e-05, -5.59938e-06", \
+            "-0.000298824, -0.000176185, -8.08575e-05, -3.47801e-05, -1.19034e-05", \
+            "-0.000357451, -0.000233628, -0.000118417, -5.44484e-05, -2.05853e-05", \
+            "-0.000395141, -0.000316003, -0.000191444, -9.83282e-05, -4.05794e-05", \
+            "-0.00039352, -0.000345125, -0.000236475, -0.000132535, -5.79725e-05", \
+            "-0.00031418, -0.000319312, -0.000277633, -0.00018974, -9.53581e-05", \
+            "-0.000188449, -0.000234707, -0.000250181, -0.000203623, -0.000116527", \
+            "0.000251355, 0.000117724, -2.805e-05, -0.000110853, -0.000108855", \
+            "0.000748335, 0.000544615, 0.000291173, 8.78651e-05, -2.83332e-05" \
+          );
+        }
+      }
+    }
+  }
+  cell (ag_clkbuf_4) {
+    area : 12.9024;
+    cell_leakage_power : 2016.27;
+    leakage_power () {
+      value : 2016.27;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 986.94;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00285947;
+      rise_capacitance : 0.00285919;
+      fall_capacitance : 0.00285975;
+      max_transition : 1;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.25;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0995571, 0.114299, 0.146944, 0.218855, 0.379992", \
+            "0.106583, 0.121323, 0.153957, 0.225889, 0.38703", \
+            "0.113505, 0.12824, 0.160849, 0.23279, 0.393944", \
+            "0.132033, 0.146744, 0.179286, 0.25122, 0.41242", \
+            "0.150787, 0.165458, 0.197944, 0.269869, 0.431116", \
+            "0.203988, 0.218759, 0.251203, 0.323007, 0.484294", \
+            "0.249551, 0.266115, 0.299877, 0.371391, 0.532402", \
+            "0.347265, 0.368129, 0.40785, 0.481201, 0.640983", \
+            "0.421933, 0.445901, 0.491271, 0.567694, 0.727007" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.032401, 0.0431364, 0.0767945, 0.172262, 0.400751", \
+            "0.0324064, 0.0430873, 0.0767737, 0.172275, 0.400743", \
+            "0.0324282, 0.0431096, 0.0767827, 0.172281, 0.400747", \
+            "0.0324219, 0.0431232, 0.0768142, 0.172285, 0.400747", \
+            "0.0324129, 0.0431523, 0.0768529, 0.172289, 0.400744", \
+            "0.0351256, 0.0448301, 0.0774692, 0.172383, 0.400756", \
+            "0.0426793, 0.0515493, 0.080871, 0.172998, 0.400766", \
+            "0.0612547, 0.0705054, 0.0962577, 0.179585, 0.401984", \
+            "0.0769358, 0.0869725, 0.111713, 0.188099, 0.404828" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0953733, 0.109803, 0.141379, 0.207174, 0.350251", \
+            "0.102337, 0.116762, 0.148342, 0.214148, 0.357232", \
+            "0.109119, 0.12353, 0.1551, 0.220915, 0.364012", \
+            "0.127186, 0.141548, 0.173068, 0.238922, 0.382066", \
+            "0.145331, 0.159637, 0.191118, 0.257011, 0.40021", \
+            "0.194977, 0.209524, 0.24111, 0.307047, 0.450312", \
+            "0.23505, 0.251129, 0.284309, 0.350475, 0.493473", \
+            "0.317084, 0.336699, 0.374865, 0.443884, 0.586763", \
+            "0.375669, 0.397981, 0.44083, 0.513058, 0.656044" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0312713, 0.0414827, 0.0709998, 0.149647, 0.337843", \
+            "0.0313108, 0.0415099, 0.0710297, 0.149629, 0.337841", \
+            "0.0313463, 0.0415324, 0.0710219, 0.149619, 0.337838", \
+            "0.0313593, 0.0415707, 0.0710562, 0.149632, 0.337836", \
+            "0.0313956, 0.0416377, 0.0711073, 0.149648, 0.337835", \
+            "0.0349076, 0.0440066, 0.0721661, 0.149906, 0.337856", \
+            "0.0422365, 0.0507649, 0.0765434, 0.151288, 0.337975", \
+            "0.0603054, 0.0687136, 0.0917543, 0.160052, 0.340638", \
+            "0.0758253, 0.0845974, 0.106427, 0.169552, 0.345138" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0101482, 0.0103987, 0.0109029, 0.0113111, 0.0114215", \
+            "0.0101003, 0.0103482, 0.0108468, 0.0112624, 0.0113777", \
+            "0.0100607, 0.0103067, 0.0107929, 0.0112127, 0.011336", \
+            "0.00998777, 0.0102186, 0.0106586, 0.0110776, 0.0112364", \
+            "0.0099421, 0.0101483, 0.0105485, 0.0109684, 0.0111656", \
+            "0.00993317, 0.0100375, 0.010339, 0.0107403, 0.011005", \
+            "0.0100852, 0.0100802, 0.0103089, 0.0106719, 0.0109641", \
+            "0.0106953, 0.010492, 0.0105229, 0.0107737, 0.011079", \
+            "0.0114663, 0.0110359, 0.010893, 0.0110418, 0.0113194" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0134688, 0.0137754, 0.0142778, 0.0146399, 0.014731", \
+            "0.0134453, 0.0137525, 0.0142892, 0.0146567, 0.0147497", \
+            "0.0134203, 0.0137232, 0.0142526, 0.014628, 0.0147286", \
+            "0.0133608, 0.0136307, 0.0141207, 0.0145207, 0.0146569", \
+            "0.0133065, 0.0135343, 0.0139869, 0.0144101, 0.0145878", \
+            "0.0133088, 0.0134291, 0.013784, 0.0142207, 0.0144796", \
+            "0.013464, 0.0134808, 0.0137404, 0.0141517, 0.0144508", \
+            "0.0141103, 0.0138758, 0.0139119, 0.0142129, 0.0145429", \
+            "0.0148957, 0.0144306, 0.0142638, 0.0144504, 0.0147619" \
+          );
+        }
+      }
+    }
+  }
+}

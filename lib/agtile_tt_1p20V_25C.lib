@@ -1,0 +1,279 @@
+library (agtile_tt_1p20V_25C) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  operating_conditions (agtile_tt_1p20V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  default_operating_conditions : agtile_tt_1p20V_25C;
+  lu_table_template (delay_template) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+  }
+  power_lut_template (energy_template) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+  }
+  cell (ag_tap) {
+    area : 3.2256;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+  }
+  cell (ag_inv_1) {
+    area : 4.8384;
+    cell_leakage_power : 78.5144;
+    leakage_power () {
+      value : 37.4812;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 78.5144;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00323069;
+      rise_capacitance : 0.00322982;
+      fall_capacitance : 0.00323156;
+      max_transition : 1;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.08;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
+          values ( \
+            "0.0155206, 0.0244554, 0.0469187, 0.0966435, 0.234326", \
+            "0.0221015, 0.0307606, 0.0531958, 0.103043, 0.240825", \
+            "0.0275655, 0.0372262, 0.0596887, 0.109603, 0.247458", \
+            "0.037433, 0.0520636, 0.0770187, 0.126938, 0.264903", \
+            "0.04434, 0.0629064, 0.0939916, 0.144307, 0.282298", \
+            "0.0576717, 0.0846252, 0.130835, 0.194402, 0.332405", \
+            "0.066661, 0.0997899, 0.157771, 0.238187, 0.382655", \
+            "0.0829153, 0.128524, 0.210857, 0.328733, 0.522814", \
+            "0.0930256, 0.14775, 0.247928, 0.394503, 0.639149" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
+          values ( \
+            "0.0124276, 0.024177, 0.055912, 0.127786, 0.327579", \
+            "0.0139147, 0.0242563, 0.0559647, 0.127812, 0.327565", \
+            "0.0175846, 0.0260122, 0.0559399, 0.127807, 0.327573", \
+            "0.0269447, 0.035592, 0.0592575, 0.127794, 0.327577", \
+            "0.0342836, 0.0453109, 0.0668947, 0.128941, 0.327578", \
+            "0.0510905, 0.0677716, 0.0958799, 0.145669, 0.327678", \
+            "0.0648411, 0.0860379, 0.121521, 0.172214, 0.33491", \
+            "0.0970942, 0.12753, 0.180115, 0.252061, 0.390217", \
+            "0.124716, 0.161986, 0.227652, 0.318754, 0.469796" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
+          values ( \
+            "0.0138572, 0.0208561, 0.0386627, 0.0779993, 0.187569", \
+            "0.020657, 0.0275917, 0.0454879, 0.0851094, 0.194743", \
+            "0.0259654, 0.0344407, 0.0523399, 0.0920273, 0.201714", \
+            "0.0363007, 0.0491474, 0.0705747, 0.110287, 0.220049", \
+            "0.043796, 0.0602565, 0.087603, 0.128556, 0.238321", \
+            "0.0590994, 0.0834925, 0.124577, 0.180349, 0.290929", \
+            "0.0701472, 0.100508, 0.152542, 0.223563, 0.343711", \
+            "0.0921192, 0.134791, 0.210132, 0.31564, 0.486509", \
+            "0.107881, 0.159641, 0.252441, 0.384999, 0.601867" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
+          values ( \
+            "0.0092788, 0.0181528, 0.0416721, 0.0949445, 0.243306", \
+            "0.0112143, 0.0184272, 0.0415831, 0.094965, 0.243305", \
+            "0.0148285, 0.0203793, 0.0416291, 0.094971, 0.24331", \
+            "0.0229554, 0.0299124, 0.0459276, 0.0949763, 0.24331", \
+            "0.0297442, 0.0385211, 0.0539669, 0.0972201, 0.243311", \
+            "0.0461127, 0.0596646, 0.081629, 0.116009, 0.244427", \
+            "0.059674, 0.0771726, 0.105404, 0.143945, 0.254722", \
+            "0.0919102, 0.117985, 0.161001, 0.217757, 0.315691", \
+            "0.119641, 0.152334, 0.207203, 0.280173, 0.39696" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
+          values ( \
+            "0.00378628, 0.00403362, 0.00415455, 0.00421023, 0.00423376", \
+            "0.003714, 0.00388657, 0.00404451, 0.00413979, 0.00419016", \
+            "0.00376465, 0.00385792, 0.00402135, 0.00414243, 0.00421723", \
+            "0.00390632, 0.00388403, 0.00397382, 0.00410462, 0.00421706", \
+            "0.00396573, 0.00396651, 0.00396938, 0.00407366, 0.00419648", \
+            "0.00428769, 0.00418579, 0.00410317, 0.00408301, 0.0041626", \
+            "0.00467356, 0.00449903, 0.00431124, 0.00419064, 0.00418143", \
+            "0.0058966, 0.00555653, 0.0051193, 0.00473098, 0.00442651", \
+            "0.00721352, 0.00674443, 0.00609259, 0.00545623, 0.00485474" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
+          values ( \
+            "-0.000463563, -0.000291092, -0.000188617, -0.000149802, -0.00012851", \
+            "-0.000615507, -0.000427346, -0.000270936, -0.000185574, -0.000140593", \
+            "-0.000631112, -0.000501955, -0.000332166, -0.000221381, -0.000157026", \
+            "-0.000604954, -0.00055488, -0.00042634, -0.00029195, -0.000192645", \
+            "-0.000539912, -0.000530616, -0.000458574, -0.000335055, -0.000219944", \
+            "-0.000234066, -0.000326371, -0.000384658, -0.000354738, -0.000258515", \
+            "0.000140459, -2.96569e-05, -0.000199658, -0.000276979, -0.000249001", \
+            "0.00134907, 0.00100312, 0.000568172, 0.000205364, -4.10915e-05", \
+            "0.00265786, 0.00217715, 0.00151381, 0.000890757, 0.000345268" \
+          );
+        }
+      }
+    }
+  }
+  cell (ag_clkbuf_4) {
+    area : 12.9024;
+    cell_leakage_power : 345.453;
+    leakage_power () {
+      value : 345.453;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 221.151;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00296656;
+      rise_capacitance : 0.00296559;
+      fall_capacitance : 0.00296753;
+      max_transition : 1;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.25;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0618327, 0.0712273, 0.0921494, 0.138079, 0.240912", \
+            "0.0687249, 0.0780972, 0.0989988, 0.144945, 0.247788", \
+            "0.075525, 0.0848963, 0.105765, 0.151717, 0.254584", \
+            "0.0938001, 0.10312, 0.123918, 0.169856, 0.272775", \
+            "0.111695, 0.121045, 0.14182, 0.18771, 0.290655", \
+            "0.154569, 0.165363, 0.187471, 0.233241, 0.335897", \
+            "0.187393, 0.199542, 0.223607, 0.270038, 0.372231", \
+            "0.309144, 0.32534, 0.358452, 0.411243, 0.512731" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0207243, 0.0275676, 0.0492973, 0.110936, 0.25872", \
+            "0.0205082, 0.0276158, 0.0493627, 0.110941, 0.25872", \
+            "0.020462, 0.0276198, 0.0493601, 0.110955, 0.258716", \
+            "0.020419, 0.0276249, 0.0493835, 0.110963, 0.258715", \
+            "0.0211625, 0.0281403, 0.0495575, 0.110997, 0.258711", \
+            "0.028279, 0.0342304, 0.0530786, 0.111838, 0.258732", \
+            "0.0344709, 0.0407642, 0.0583965, 0.114033, 0.259126", \
+            "0.0606171, 0.0678207, 0.0854585, 0.130439, 0.264824" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.061988, 0.071124, 0.0908291, 0.130852, 0.216618", \
+            "0.0686172, 0.0777213, 0.0974131, 0.137449, 0.223222", \
+            "0.0751138, 0.0842076, 0.103889, 0.14394, 0.229728", \
+            "0.0924678, 0.101501, 0.121133, 0.16122, 0.247058", \
+            "0.109085, 0.118165, 0.137824, 0.177941, 0.263817", \
+            "0.146806, 0.157132, 0.178242, 0.218889, 0.304554", \
+            "0.174175, 0.185664, 0.208488, 0.250258, 0.336014", \
+            "0.264202, 0.27927, 0.309924, 0.358452, 0.445423" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0203252, 0.0264612, 0.0443184, 0.0913476, 0.204281", \
+            "0.020049, 0.0265718, 0.0444218, 0.0913774, 0.204277", \
+            "0.0201957, 0.0265142, 0.0443837, 0.0913705, 0.204267", \
+            "0.0202894, 0.0265466, 0.0443785, 0.0913652, 0.204279", \
+            "0.0211739, 0.0272115, 0.0447926, 0.0914581, 0.204294", \
+            "0.0280142, 0.0335819, 0.0490884, 0.0931523, 0.204512", \
+            "0.034142, 0.03974, 0.0544784, 0.096516, 0.205604", \
+            "0.0606177, 0.0664806, 0.0808964, 0.115464, 0.214663" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0127181, 0.0129971, 0.01363, 0.0141738, 0.0144388", \
+            "0.0126402, 0.0129036, 0.0135119, 0.0140658, 0.0143428", \
+            "0.0125817, 0.0128514, 0.0134259, 0.0139818, 0.0142828", \
+            "0.0125313, 0.0127685, 0.0132652, 0.0138222, 0.0141916", \
+            "0.0124934, 0.0126259, 0.013039, 0.0135834, 0.0139984", \
+            "0.0129523, 0.0128984, 0.0129751, 0.0134297, 0.0138712", \
+            "0.0135293, 0.013215, 0.0132456, 0.0135449, 0.013972", \
+            "0.0176205, 0.016235, 0.0153724, 0.0152006, 0.0153998" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0169196, 0.0172546, 0.0179218, 0.0184004, 0.0186178", \
+            "0.0168971, 0.0172263, 0.0178845, 0.0183746, 0.0185987", \
+            "0.0168467, 0.0171651, 0.0178026, 0.0183125, 0.0185572", \
+            "0.0167865, 0.0170137, 0.017565, 0.0181185, 0.0184342", \
+            "0.0167965, 0.0169546, 0.0174307, 0.0179954, 0.0183645", \
+            "0.0172876, 0.0171719, 0.0174021, 0.0179127, 0.0183476", \
+            "0.0179124, 0.0175465, 0.0176023, 0.0180115, 0.018454", \
+            "0.0221738, 0.020718, 0.0197629, 0.019659, 0.0199329" \
+          );
+        }
+      }
+    }
+  }
+}

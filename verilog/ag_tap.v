@@ -1,0 +1,6 @@
+// ag_tap.v : written by char/verilog.tcl from the agtile Liberty
+`timescale 1ns/1ps
+`celldefine
+module ag_tap ();
+endmodule
+`endcelldefine

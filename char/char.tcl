@@ -64,9 +64,17 @@ proc char::arcs {cell} {
     return $arcs
 }
 
+proc char::arc_key {corner_name cell arc} {
+    return [list $corner_name $cell [dict get $arc pin] [dict get $arc output] [dict get $arc index]]
+}
+
+proc char::arc_folder {run corner_name cell arc} {
+    return [file join $run $corner_name $cell arc_[dict get $arc pin]_[dict get $arc output]_[dict get $arc index]]
+}
+
 proc char::arc_job {run corner cell netlist arc slews loads} {
     set name [dict get $corner name]
-    set folder [file join $run $name $cell arc_[dict get $arc pin]_[dict get $arc output]_[dict get $arc index]]
+    set folder [arc_folder $run $name $cell $arc]
     set text [deck::arc cell $cell corner $corner header [spice::header $corner] \
                   netlist $netlist pin [dict get $arc pin] output [dict get $arc output] \
                   sense [dict get $arc sense] side [dict get $arc side] \
@@ -265,6 +273,17 @@ proc char::bends {axis rows {along index_1}} {
     return $added
 }
 
+# the grid with the points that the delay and slew tables ask for
+proc char::refine {slews loads tables} {
+    set new_slews $slews
+    set new_loads $loads
+    foreach table {cell_rise cell_fall rise_transition fall_transition} {
+        lappend new_slews {*}[bends $slews [dict get $tables $table] index_1]
+        lappend new_loads {*}[bends $loads [dict get $tables $table] index_2]
+    }
+    return [list [lsort -real -unique $new_slews] [lsort -real -unique $new_loads]]
+}
+
 # ------------------------------------------------------------------
 # one run
 # ------------------------------------------------------------------
@@ -281,6 +300,7 @@ proc char::run {options} {
 
     # first pass on the plain grid
     set grids [dict create]
+    set planned {}
     set jobs {}
     dict for {corner_name corner} $corners {
         foreach cell $names {
@@ -293,9 +313,9 @@ proc char::run {options} {
                 continue
             }
             foreach arc [arcs $cell] {
-                set key [list $corner_name $cell [dict get $arc pin] [dict get $arc output] [dict get $arc index]]
                 set grid [list $cells::slews [dict get [cells::get $cell] loads]]
-                dict set grids $key $grid
+                dict set grids [arc_key $corner_name $cell $arc] $grid
+                lappend planned [list $corner $cell $arc]
                 lappend jobs [arc_job $run $corner $cell $netlist $arc {*}$grid]
             }
         }
@@ -305,28 +325,21 @@ proc char::run {options} {
 
     # a second pass where a table bends sharply
     set again {}
-    dict for {key grid} $grids {
-        lassign $key corner_name cell pin output index
-        lassign $grid slews loads
-        set arc [lsearch -inline -index 0 [lmap a [arcs $cell] {list [list [dict get $a pin] [dict get $a output] [dict get $a index]] $a}] [list $pin $output $index]]
-        set arc [lindex $arc 1]
-        set folder [file join $run $corner_name $cell arc_${pin}_${output}_$index]
-        set tables [arc_tables $folder [dict get $corners $corner_name] $cell $arc $slews $loads]
-        set add_slews {}
-        set add_loads {}
-        foreach table {cell_rise cell_fall rise_transition fall_transition} {
-            lappend add_slews {*}[bends $slews [dict get $tables $table] index_1]
-            lappend add_loads {*}[bends $loads [dict get $tables $table] index_2]
+    foreach item $planned {
+        lassign $item corner cell arc
+        set key [arc_key [dict get $corner name] $cell $arc]
+        lassign [dict get $grids $key] slews loads
+        set tables [arc_tables [arc_folder $run [dict get $corner name] $cell $arc] \
+                        $corner $cell $arc $slews $loads]
+        set grid [refine $slews $loads $tables]
+        if {$grid eq [list $slews $loads]} {
+            continue
         }
-        if {[llength $add_slews] + [llength $add_loads] > 0} {
-            set slews [lsort -real -unique [concat $slews $add_slews]]
-            set loads [lsort -real -unique [concat $loads $add_loads]]
-            dict set grids $key [list $slews $loads]
-            set netlist [file join $netlists $cell.spice]
-            set job [arc_job $run [dict get $corners $corner_name] $cell $netlist $arc $slews $loads]
-            lappend again $job
-            puts "char: [lindex $job 0]: sharp bend, slews $slews, loads $loads"
-        }
+        dict set grids $key $grid
+        set job [arc_job $run $corner $cell [file join $netlists $cell.spice] $arc {*}$grid]
+        lset job 0 "[lindex $job 0] (bend)"
+        lappend again $job
+        puts "char: [lindex $job 0]: slews [lindex $grid 0], loads [lindex $grid 1]"
     }
     if {[llength $again] > 0} {
         set seconds [dict merge $seconds [pool::run $again]]
@@ -372,10 +385,8 @@ proc char::cell_entry {run corner cell lefs grids} {
 
     set merged [dict create]
     foreach arc [arcs $cell] {
-        set key [list $corner_name $cell [dict get $arc pin] [dict get $arc output] [dict get $arc index]]
-        lassign [dict get $grids $key] slews loads
-        set folder [file join $run $corner_name $cell arc_[dict get $arc pin]_[dict get $arc output]_[dict get $arc index]]
-        set tables [arc_tables $folder $corner $cell $arc $slews $loads]
+        lassign [dict get $grids [arc_key $corner_name $cell $arc]] slews loads
+        set tables [arc_tables [arc_folder $run $corner_name $cell $arc] $corner $cell $arc $slews $loads]
         set pair [list [dict get $arc pin] [dict get $arc output]]
         if {[dict exists $merged $pair]} {
             set previous [dict get $merged $pair tables]

@@ -29,31 +29,30 @@ proc verilog::range {table} {
     return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
 }
 
-# the cells of a library group, each as a dict of pins and arcs
+# The cells of a library group. Each cell is a dict of its pins in
+# Liberty order, and each output pin holds its arcs by input pin.
 proc verilog::cells {library} {
     set result [dict create]
     foreach group [liberty::groups [lindex $library 3] cell] {
         set name [lindex $group 2 0]
-        set pins {}
+        set pins [dict create]
         foreach pin [liberty::groups [lindex $group 3] pin] {
             set body [lindex $pin 3]
-            set record [dict create name [lindex $pin 2 0] \
-                            direction [liberty::attribute $body direction] arcs {}]
+            set record [dict create direction [liberty::attribute $body direction] arcs {}]
             if {[dict get $record direction] eq "output"} {
                 dict set record function [liberty::attribute $body function]
                 foreach timing [liberty::groups $body timing] {
-                    set arc [dict create related_pin [liberty::attribute [lindex $timing 3] related_pin]]
+                    set input [liberty::attribute [lindex $timing 3] related_pin]
                     foreach table {cell_rise cell_fall} {
                         set groups [liberty::groups [lindex $timing 3] $table]
                         if {[llength $groups] != 1} {
-                            error "cell $name: pin [dict get $record name] has [llength $groups] $table tables"
+                            error "cell $name: pin [lindex $pin 2 0] has [llength $groups] $table tables"
                         }
-                        dict set arc $table [liberty::table [lindex $groups 0]]
+                        dict set record arcs $input $table [liberty::table [lindex $groups 0]]
                     }
-                    dict lappend record arcs $arc
                 }
             }
-            lappend pins $record
+            dict set pins [lindex $pin 2 0] $record
         }
         dict set result $name $pins
     }
@@ -64,34 +63,29 @@ proc verilog::cells {library} {
 # must lie within the range of its table in every library.
 proc verilog::model {cell libraries} {
     set pins [dict get [lindex $libraries 0] $cell]
-    set ports [lmap pin $pins {dict get $pin name}]
     set lines {}
     lappend lines "// $cell.v : written by char/verilog.tcl from the agtile Liberty"
     lappend lines "`timescale 1ns/1ps"
     lappend lines "`celldefine"
-    lappend lines "module $cell ([join $ports {, }]);"
-    foreach pin $pins {
-        lappend lines "  [dict get $pin direction] [dict get $pin name];"
+    lappend lines "module $cell ([join [dict keys $pins] {, }]);"
+    dict for {name pin} $pins {
+        lappend lines "  [dict get $pin direction] $name;"
     }
     set paths {}
-    foreach pin $pins {
+    dict for {output pin} $pins {
         if {[dict get $pin direction] ne "output"} {
             continue
         }
-        set output [dict get $pin name]
         lappend lines "  assign $output = [expression [dict get $pin function]];"
-        foreach arc [dict get $pin arcs] {
-            set input [dict get $arc related_pin]
+        dict for {input arc} [dict get $pin arcs] {
             set delays {}
             foreach table {cell_rise cell_fall} {
                 set delay [format %.3f [middle [dict get $arc $table]]]
                 foreach library $libraries {
-                    set other [lsearch -inline -index 0 [lmap p [dict get $library $cell] {list [dict get $p name] $p}] $output]
-                    set other_arc [lsearch -inline -index 0 [lmap a [dict get [lindex $other 1] arcs] {list [dict get $a related_pin] $a}] $input]
-                    if {$other_arc eq ""} {
-                        error "$cell: no $input to $output arc in every library"
+                    if {![dict exists $library $cell $output arcs $input $table]} {
+                        error "$cell: a library has no $table table of $input to $output"
                     }
-                    lassign [range [dict get [lindex $other_arc 1] $table]] low high
+                    lassign [range [dict get $library $cell $output arcs $input $table]] low high
                     if {$delay < $low || $delay > $high} {
                         error "$cell: $table delay $delay ns of $input to $output lies outside $low to $high ns of a library"
                     }

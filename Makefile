@@ -25,7 +25,7 @@ all: views models
 
 views: $(GDS) $(LEFS)
 
-models: $(LIBS) $(VERILOG)
+models: $(LIBS) $(VERILOG) build/bench/device_leakage.txt
 
 # stream and abstract
 build/gds/%.gds build/lef/%.lef: layout/%.mag tech/views.tcl
@@ -47,6 +47,10 @@ $(LIBS) &: $(EXTRACTED) $(LEFS) $(CHAR)
 
 $(VERILOG) &: $(LIBS) char/verilog.tcl char/liberty.tcl
 	$(TCLSH) char/verilog.tcl build/verilog $(LIBS)
+
+# off current per um of the lv devices
+build/bench/device_leakage.txt: bench/device_leakage.sp bench/device_leakage.tcl char/spice.tcl char/pool.tcl
+	$(TCLSH) bench/device_leakage.tcl $@
 
 # committed copies, held equal to the built views by signoff's rebuilt
 copy-views: views models

@@ -16,7 +16,7 @@ The cells below are drawn and pass signoff's drc, abutment, lvs, pex, lef and or
 
 ag_inv_1 has the kit inverter's devices (nMOS 0.74 um, pMOS 1.12 um, L = 0.13 um). ag_clkbuf_4 has a first stage of 0.60 um and 1.13 um and a second stage of four fingers of 0.72 um and 1.13 um. Its rise and fall delays at tt differ by at most 4.8 % over loads of 5 to 60 fF and input slews of 20 to 200 ps, from the clkbuf bench (bench/clkbuf_skew.sp) in `signoff run` on the extracted netlist. The specification row clkbuf_skew allows 10 %.
 
-Every other cell of the plan, every bench and the bank are still listed in signoff/pending under `unbuilt:`.
+ag_tap, ag_inv_1 and ag_clkbuf_4 also pass signoff's logic, liberty, arcs and rebuilt checks at tt and ss (section 4). Every other cell of the plan, every bench but the device leakage bench (section 5), and the bank are still listed in signoff/pending under `unbuilt:`.
 
 ## 2. Template
 
@@ -46,21 +46,76 @@ Magic 8.3.629 drops the value of MASKHINTS_PSD when it saves a cell. The drawing
 
 ## 3. Layout sources
 
-Each leaf cell is a committed layout/CELL.mag, written by its drawing script layout/draw/CELL.tcl through the helpers in tech/draw.tcl (`make layout`). The .mag records its generator in the `generator` property. Schematics are hand-written CDL in schematic/, never extracted from the layout. `make` streams (`gds write`) and abstracts (`lef write`) each .mag into build/ with tech/views.tcl. The committed LEF in lef/ is a copy (`make copy-views`) that signoff's rebuilt check holds equal to the built one.
+Each leaf cell is a committed layout/CELL.mag, written by its drawing script layout/draw/CELL.tcl through the helpers in tech/draw.tcl (`make layout`). The .mag records its generator in the `generator` property. Schematics are hand-written CDL in schematic/, never extracted from the layout. `make` streams (`gds write`) and abstracts (`lef write`) each .mag into build/ with tech/views.tcl. The committed views in lef/, lib/ and verilog/ are copies (`make copy-views`) that signoff's rebuilt check holds equal to the built ones.
 
-## 4. Building and testing
+## 4. Characterisation and models
+
+The Liberty of every cell is the project's own, from tclsh driving ngspice 45 (char/char.tcl) on the flat netlists that `signoff extract` writes into build/extracted/, which are the netlists that signoff simulates. One Liberty file is written for each corner of the locked specification, for the whole library. Verilog models (char/verilog.tcl) are then written from the Liberty.
+
+| corner | models                      | supply | temperature | Liberty                               |
+|--------|-----------------------------|-------:|------------:|---------------------------------------|
+| tt     | cornerMOSlv.lib, mos_tt     | 1.20 V | 25 C        | build/lib/agtile_tt_1p20V_25C.lib     |
+| ss     | cornerMOSlv.lib, mos_ss     | 1.08 V | 125 C       | build/lib/agtile_ss_1p08V_125C.lib    |
+
+The method is given in the table below.
+
+| item              | method                                                                                     |
+|-------------------|--------------------------------------------------------------------------------------------|
+| runs              | one ngspice process for each arc and corner, over the whole grid in a `.control` loop (alterparam, reset, tran, meas), `set num_threads=1` |
+| job pool          | one process for each core (AGTILE_JOBS overrides), each in its own folder under build/char/; any run that fails stops the characterisation |
+| input             | a straight ramp of 0 to vdd, its 20 to 80 % time equal to the slew index                   |
+| thresholds        | delay at 50 % in and out, transition from 20 % to 80 %                                      |
+| grid              | slews 0.01, 0.04, 0.12, 0.35 and 1.0 ns by five loads for each cell, then a second run with a point added in the middle of the steeper segment wherever neighbouring slopes of a delay or slew table differ in sign or by more than five times |
+| side inputs       | every side state in which the input switches the output is run, and the slowest entry is kept |
+| pin capacitance   | input charge over one transition divided by vdd, at the middle point of the grid, rise and fall |
+| internal energy   | charge from VDD over each half period times vdd, less the resting current over that time, less C vdd² of the load on a rising output |
+| leakage           | each input state is settled by a 2 ns transient, whose end voltages become the .nodeset of an .op; the state is refused unless every output lies within 10 % of the rail that its function gives |
+| cell_leakage_power | the worst input state, not the mean                                                       |
+| max_transition    | the largest slew index of the input's tables                                                |
+| max_capacitance   | the largest load index of the output's tables                                               |
+| Verilog delays    | the middle entry (middle slew and middle load index) of cell_rise and cell_fall at tt, refused unless it lies within every corner's table |
+
+Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1 and 2 to 250 fF for ag_clkbuf_4.
+
+The table below sets the figures that need no interpolation beside those of the kit cells of the same function. They are taken from lib/ as built by `make` at this commit, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
+
+| cell         | corner | A capacitance (fF) | leakage, A low (pW) | leakage, A high (pW) | kit cell     | kit A capacitance (fF) | kit leakage, A low / high (pW) |
+|--------------|--------|-------------------:|--------------------:|---------------------:|--------------|-----------------------:|-------------------------------:|
+| ag_inv_1     | tt     | 3.23               | 37.5                | 78.5                 | sg13g2_inv_1 | 2.87                   | 43.5 / 82.5                    |
+| ag_inv_1     | ss     | 3.11               | 131.9               | 475.0                | sg13g2_inv_1 | 2.70                   | 135.3 / 477.8                  |
+| ag_clkbuf_4  | tt     | 2.97               | 345.5               | 221.2                | sg13g2_buf_4 | 3.70                   | 382.8 / 291.9                  |
+| ag_clkbuf_4  | ss     | 2.86               | 2016.3              | 986.9                | sg13g2_buf_4 | 3.46                   | 2048.9 / 1257.5                |
+
+signoff's arcs check simulates the tables again at one grid point and at sharp bends, the pin capacitance, every leakage state and the energy of each pin, and its logic check runs the Verilog and the Liberty function against the transistors. The figures that it does not simulate again (max_transition, max_capacitance and the choice of the specify entry) are compared with a separate ngspice deck and with crafted tables in tests/char.test and tests/verilog.test.
+
+## 5. Device leakage
+
+The leakage policy rests on the off current of the kit's lv devices, which bench/device_leakage.sp measures at each corner of the specification (`make` runs it through bench/device_leakage.tcl into build/bench/device_leakage.txt). Each device is 1 um wide, with gate, source and bulk at its off rail and the drain at the other, so |Vds| is the corner's vdd. The table below is the output of that run at this commit, in pA per um of width.
+
+| device       | L (um) | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C |
+|--------------|-------:|-----------------:|------------------:|
+| sg13_lv_nmos | 0.13   | 23.9             | 176               |
+| sg13_lv_nmos | 0.50   | 219              | 3080              |
+| sg13_lv_nmos | 1.00   | 250              | 3510              |
+| sg13_lv_pmos | 0.13   | 42.0             | 390               |
+| sg13_lv_pmos | 0.50   | 4.67             | 221               |
+| sg13_lv_pmos | 1.00   | 3.00             | 171               |
+
+The nMOS leaks about nine times more at L = 0.5 um than at the minimum length at tt, and about 17 times more at ss, while the pMOS leaks about nine times less at tt and 1.8 times less at ss. Longer L is therefore used on pMOS devices only, and nMOS devices are cut in leakage by stacks at minimum L. The agtile architecture (section 4.4, Leakage policy) quotes 0.19 nA and 3.3 nA per um for the nMOS at ss. A one-off run of the same deck at ss with vdd set to 1.2 V, which is not part of `make`, gave 190 pA and 3.26 nA, so those figures are at 1.2 V, whereas the table is at the ss corner's 1.08 V.
+
+## 6. Building and testing
 
 Two commands are needed:
 
 | command     | what it does                                                                  |
 |-------------|-------------------------------------------------------------------------------|
-| `make`      | builds every view under build/                                                |
+| `make`      | builds every view under build/: GDS, LEF, extracted netlists, Liberty and Verilog |
 | `make test` | builds, runs the tcltests, prints signoff/pending, then runs `signoff run signoff/agtile.toml` |
 
 `make test` fails when a tcltest fails or when signoff ends SIGNOFF FAIL. The tcltest runner (tests/all.tcl) ends with a line `N passed, N failed`. .ci/run installs what the build uses and calls `make test`.
 
 The project needs the machine's `signoff` command, with Magic 8.3, KLayout, Netgen and ngspice 45, and the ihp-sg13g2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which is not a sign-off.
 
-## 5. Open items
+## 7. Open items
 
 signoff/pending holds every item that signoff runs and that is not met yet, under keys such as `agtile:spec:hold_shift`, and every part of the plan that is not built yet, under the project's own key `unbuilt:`. It is empty only when everything is built and met. doc/design_review.rst traces each finding of the design review to the test or run that covers it.

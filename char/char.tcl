@@ -216,7 +216,7 @@ proc char::leakage_states {folder corner cell} {
                 error "$folder: no level of $node in state [cells::when $state]"
             }
             set level [dict get $row node_$node]
-            if {$level > $rail_margin * $vdd && $level < (1 - $rail_margin) * $vdd} {
+            if {min(abs($level), abs($level - $vdd)) > $rail_margin * $vdd} {
                 error "$folder: $node rests at $level V in state [cells::when $state], not within [expr {round($rail_margin * 100)}] % of a rail"
             }
             if {[dict exists $functions $node]} {
@@ -370,6 +370,17 @@ proc char::run {options} {
     return $written
 }
 
+# tables of two side states, each entry the larger of the two
+proc char::slowest {previous tables} {
+    dict for {name rows} $tables {
+        set rows [lmap new $rows old [dict get $previous $name] {
+            lmap a $new b $old {expr {max($a, $b)}}
+        }]
+        dict set previous $name $rows
+    }
+    return $previous
+}
+
 # Liberty entry of one cell at one corner. Tables of the same arc in
 # several side states are merged by taking the slowest of each entry.
 proc char::cell_entry {run corner cell lefs grids} {
@@ -389,17 +400,10 @@ proc char::cell_entry {run corner cell lefs grids} {
         set tables [arc_tables [arc_folder $run $corner_name $cell $arc] $corner $cell $arc $slews $loads]
         set pair [list [dict get $arc pin] [dict get $arc output]]
         if {[dict exists $merged $pair]} {
-            set previous [dict get $merged $pair tables]
             if {[dict get $merged $pair grid] ne [list $slews $loads]} {
                 error "char: side states of $cell $pair were run on different grids"
             }
-            dict for {name rows} $tables {
-                set rows [lmap new $rows old [dict get $previous $name] {
-                    lmap a $new b $old {expr {max($a, $b)}}
-                }]
-                dict set previous $name $rows
-            }
-            dict set merged $pair tables $previous
+            dict set merged $pair tables [slowest [dict get $merged $pair tables] $tables]
         } else {
             dict set merged $pair [dict create grid [list $slews $loads] tables $tables \
                                        sense [dict get $arc sense]]

@@ -67,7 +67,11 @@ proc spice::corners {{path ""}} {
                 error "corners: $path:$start: corner has no $key"
             }
         }
-        dict set corners [dict get $fields($start) name] $fields($start)
+        set name [dict get $fields($start) name]
+        if {[dict exists $corners $name]} {
+            error "corners: $path:$start: a second corner named $name"
+        }
+        dict set corners $name $fields($start)
     }
     if {[dict size $corners] == 0} {
         error "corners: $path holds no \[\[corner\]\]"
@@ -143,11 +147,11 @@ proc spice::results {log} {
     set rows {}
     foreach line [split $log \n] {
         set text [string trim $line]
-        if {[regexp -nocase {(^|\s)(error|failed)([\s:!]|$)} $text]
-            && ![string match "result *" $text]} {
+        set result [regexp {^result(\s|$)} $text]
+        if {[regexp -nocase {(^|\s)(error|failed)([\s:!]|$)} $text] && !$result} {
             error "results: ngspice reported: $text"
         }
-        if {![string match "result *" $text]} {
+        if {!$result} {
             continue
         }
         set fields [lassign $text - name]
@@ -159,8 +163,8 @@ proc spice::results {log} {
             if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $field -> key value]} {
                 error "results: garbled field '$field' in '$text'"
             }
-            if {![string is double -strict $value]} {
-                error "results: $key is '$value', not a number, in '$text'"
+            if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
+                error "results: $key is '$value', not a finite number, in '$text'"
             }
             dict set row $key $value
         }

@@ -108,17 +108,25 @@ proc verilog::write {folder paths} {
     foreach path $paths {
         lappend libraries [cells [liberty::read_library $path]]
     }
-    file mkdir $folder
-    set written {}
+
+    # every model is made before any is written, so a failure leaves
+    # no mix of fresh and stale files
+    set models [dict create]
     foreach cell [dict keys [lindex $libraries 0]] {
         foreach library [lrange $libraries 1 end] {
             if {![dict exists $library $cell]} {
                 error "$cell is missing from a library"
             }
         }
+        dict set models $cell [model $cell $libraries]
+    }
+
+    file mkdir $folder
+    set written {}
+    dict for {cell text} $models {
         set path [file join $folder $cell.v]
         set handle [open $path.part w]
-        puts -nonewline $handle [model $cell $libraries]
+        puts -nonewline $handle $text
         close $handle
         file rename -force $path.part $path
         lappend written $path

@@ -40,7 +40,7 @@ The plan was reviewed once before any design work, and eleven findings remained 
      - high
      - A bare .op on a latch with its pass devices off converges to the metastable point. The design review's own ngspice run at ss gave leakage about 23,000 times too high.
      - Each state is set by a short transient, whose end voltages are passed as .nodeset. The run is rejected unless Q, QB, SB and RB lie within 10 % of a rail.
-     - A leakage tcltest with a half-rail state that must fail. Not built: ``unbuilt:char:characteriser``, ``unbuilt:bench:leakage``.
+     - The characteriser settles every leakage state with a transient and passes its end voltages as .nodeset to the .op, and refuses a state whose outputs are not within 10 % of the rail of their function. tests/char.test feeds it a state resting at half rail, which must fail. The flop states and the bank's leakage bench are not built: ``unbuilt:bench:leakage``.
    * - 6
      - medium
      - A falling_edge arc relabelled rising_edge is simulated on a rising edge and passes while the two edges agree within 5 %.
@@ -55,7 +55,7 @@ The plan was reviewed once before any design work, and eleven findings remained 
      - medium
      - The kit's lv nMOS leaks more at longer L, so a long-L nMOS stack leaks several times a single minimum-L device.
      - Longer L on pMOS only. nMOS devices are cut by stacks at minimum L. The project measures the device table itself. ag_inv_1 and ag_clkbuf_4 lie on the data and clock paths and use minimum L throughout.
-     - bench/device_leakage and spec:leak_00 to leak_11. Not built: ``unbuilt:bench:device_leakage``, ``unbuilt:bench:leakage``.
+     - bench/device_leakage.sp, whose table is in the README (section 5): at tt the nMOS leaks 23.9 pA per um at L = 0.13 um and 219 pA at 0.5 um, the pMOS 42.0 and 4.67 pA. spec:leak_00 to leak_11 are not built: ``unbuilt:bench:leakage``.
    * - 9
      - medium
      - The kit platform's pdn.tcl draws Metal1 followpins 0.44 um wide, which leaves 0.12 um to a track 1 wire on 3.36 um rows (M1.b).

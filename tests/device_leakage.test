@@ -155,7 +155,7 @@ test device_leakage-5.1 {good logs at both corners give the table} -body {
 
 foreach {label corner case problem} {
     garbled    tt garbled    {*/tt: results: garbled field 'off_a_per_um' in*}
-    not_number tt not_number {*off_a_per_um is '2.19118E-1O', not a number*}
+    not_number tt not_number {*off_a_per_um is '2.19118E-1O', not a finite number*}
     missing    ss missing    {*/ss: no result for sg13_lv_pmos at L = 1.0 um}
     failed     tt failed     {*ngspice reported: Error: RHS "i(vn050) / width_um" invalid}
     zero       tt zero       {*/tt: sg13_lv_nmos at L = 1.0 um has off current 0 A, not a positive finite number}

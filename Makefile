@@ -45,11 +45,11 @@ $(EXTRACTED) &: $(CELLS:%=layout/%.mag) $(CELLS:%=schematic/%.cdl)
 $(LIBS) &: $(EXTRACTED) $(LEFS) $(CHAR)
 	$(TCLSH) char/char.tcl -cells "$(CELLS)"
 
-$(VERILOG) &: $(LIBS) char/verilog.tcl char/liberty.tcl
+$(VERILOG) &: $(LIBS) char/verilog.tcl char/liberty.tcl char/files.tcl
 	$(TCLSH) char/verilog.tcl build/verilog $(LIBS)
 
 # off current per um of the lv devices
-build/bench/device_leakage.txt: bench/device_leakage.sp bench/device_leakage.tcl char/spice.tcl char/pool.tcl
+build/bench/device_leakage.txt: bench/device_leakage.sp bench/device_leakage.tcl char/spice.tcl char/pool.tcl char/files.tcl
 	$(TCLSH) bench/device_leakage.tcl $@
 
 # committed copies, held equal to the built views by signoff's rebuilt

@@ -34,12 +34,7 @@ if {![info exists env(PDK_ROOT)]} {
 # ngspice still reads the title as the first line.
 proc device_leakage::deck {corner} {
     variable template
-    if {![file readable $template]} {
-        error "deck: cannot read $template"
-    }
-    set handle [open $template r]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [files::read_text $template deck] \n]
 
     set index 0
     while {$index < [llength $lines] && [string index [lindex $lines $index] 0] eq "*"} {
@@ -159,19 +154,7 @@ proc device_leakage::report {corners run output} {
     dict for {name corner} $corners {
         dict set currents $name [currents [file join $run $name]]
     }
-    set text [table $corners $currents]
-
-    file mkdir [file dirname $output]
-    set part $output.part
-    if {[catch {
-        set handle [open $part w]
-        puts -nonewline $handle $text
-        close $handle
-        file rename -force $part $output
-    } message]} {
-        file delete -force $part
-        error "$output: $message"
-    }
+    files::write_text $output [table $corners $currents]
     return $currents
 }
 

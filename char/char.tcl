@@ -27,12 +27,7 @@ namespace eval char {
 
 # area from the SIZE of the cell's LEF
 proc char::area {lef cell} {
-    if {![file readable $lef]} {
-        error "area: cannot read $lef"
-    }
-    set handle [open $lef r]
-    set text [read $handle]
-    close $handle
+    set text [files::read_text $lef area]
     if {![regexp "MACRO $cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]} {
         error "area: no SIZE of $cell in $lef"
     }
@@ -360,12 +355,12 @@ proc char::run {options} {
     }
 
     # run times
-    set handle [open [file join $run times.txt] w]
+    set times ""
     dict for {name time} $seconds {
-        puts $handle [format "%-40s %6.2f s" $name $time]
+        append times [format "%-40s %6.2f s\n" $name $time]
     }
-    puts $handle [format "%-40s %6.2f s on %d job slots" wall $wall [pool::slots]]
-    close $handle
+    append times [format "%-40s %6.2f s on %d job slots\n" wall $wall [pool::slots]]
+    files::write_text [file join $run times.txt] $times
     puts "char: [dict size $seconds] runs in $wall s; wrote [join $written {, }]"
     return $written
 }

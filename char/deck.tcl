@@ -13,13 +13,7 @@ namespace eval deck {
 
 # port order of a subcircuit, from its .subckt line
 proc deck::ports {netlist cell} {
-    if {![file readable $netlist]} {
-        error "ports: cannot read $netlist"
-    }
-    set handle [open $netlist r]
-    set text [read $handle]
-    close $handle
-    set text [regsub -all {\n\+} $text " "]
+    set text [regsub -all {\n\+} [files::read_text $netlist ports] " "]
     foreach line [split $text \n] {
         if {[string tolower [lindex $line 0]] eq ".subckt"
             && [lindex $line 1] eq $cell} {

@@ -2,6 +2,8 @@
 # liberty.tcl : writes and reads the Liberty subset of agtile
 # ------------------------------------------------------------------
 
+source [file join [file dirname [info script]] files.tcl]
+
 namespace eval liberty {}
 
 # ------------------------------------------------------------------
@@ -202,15 +204,8 @@ proc liberty::pin_text {cell pin} {
     return [join $lines \n]
 }
 
-# writes through a part file, so a failed write leaves no Liberty
 proc liberty::write {path library corner cells} {
-    set text [text $library $corner $cells]
-    file mkdir [file dirname $path]
-    set part $path.part
-    set handle [open $part w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $part $path
+    files::write_text $path [text $library $corner $cells]
 }
 
 # ------------------------------------------------------------------
@@ -325,13 +320,7 @@ proc liberty::table {group} {
 
 # the library group of a file
 proc liberty::read_library {path} {
-    if {![file readable $path]} {
-        error "liberty: cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set libraries [groups [parse $text] library]
+    set libraries [groups [parse [files::read_text $path liberty]] library]
     if {[llength $libraries] != 1} {
         error "liberty: $path holds [llength $libraries] library groups"
     }

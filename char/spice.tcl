@@ -2,6 +2,8 @@
 # spice.tcl : corners, ngspice decks and runs, result parsing
 # ------------------------------------------------------------------
 
+source [file join [file dirname [info script]] files.tcl]
+
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable limits [file join $root signoff agtile.limits.toml]
@@ -20,12 +22,7 @@ proc spice::corners {{path ""}} {
     if {$path eq ""} {
         set path $limits
     }
-    if {![file readable $path]} {
-        error "corners: cannot read $path"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [files::read_text $path corners] \n]
 
     # collect the fields of each corner table, by its first line
     set starts {}
@@ -123,10 +120,7 @@ proc spice::header {corner} {
 # and returns the shell command that runs it in batch mode, its log
 # in NAME.log.
 proc spice::prepare {folder deck {name run}} {
-    file mkdir $folder
-    set handle [open [file join $folder $name.sp] w]
-    puts -nonewline $handle $deck
-    close $handle
+    files::write_text [file join $folder $name.sp] $deck
     set init [file join [pdk_models] .spiceinit]
     if {![file readable $init]} {
         error "prepare: no kit .spiceinit at $init"
@@ -185,8 +179,5 @@ proc spice::log {folder {name run}} {
     if {![file readable $path]} {
         error "log: no $name.log in $folder"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [files::read_text $path log]
 }

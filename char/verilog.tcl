@@ -121,14 +121,10 @@ proc verilog::write {folder paths} {
         dict set models $cell [model $cell $libraries]
     }
 
-    file mkdir $folder
     set written {}
     dict for {cell text} $models {
         set path [file join $folder $cell.v]
-        set handle [open $path.part w]
-        puts -nonewline $handle $text
-        close $handle
-        file rename -force $path.part $path
+        files::write_text $path $text
         lappend written $path
     }
     return $written

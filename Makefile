@@ -34,7 +34,7 @@ build/gds/%.gds build/lef/%.lef: layout/%.mag tech/views.tcl
 	    $(MAGIC) $(ROOT)/tech/views.tcl > magic.out 2>&1 \
 	    || { cat magic.out; exit 1; }
 
-build/lef/ag_site.lef: tech/site_lef.tcl tech/template.tcl
+build/lef/ag_site.lef: tech/site_lef.tcl tech/template.tcl tech/files.tcl
 	$(TCLSH) tech/site_lef.tcl $@
 
 # flat netlists with parasitics, the ones signoff simulates
@@ -42,14 +42,14 @@ $(EXTRACTED) &: $(CELLS:%=layout/%.mag) $(CELLS:%=schematic/%.cdl)
 	signoff extract signoff/agtile.toml $(CELLS)
 
 # Liberty at every corner of the locked specification
-$(LIBS) &: $(EXTRACTED) $(LEFS) $(CHAR)
+$(LIBS) &: $(EXTRACTED) $(LEFS) $(CHAR) tech/files.tcl
 	$(TCLSH) char/char.tcl -cells "$(CELLS)"
 
-$(VERILOG) &: $(LIBS) char/verilog.tcl char/liberty.tcl char/files.tcl
+$(VERILOG) &: $(LIBS) char/verilog.tcl char/liberty.tcl tech/files.tcl
 	$(TCLSH) char/verilog.tcl build/verilog $(LIBS)
 
 # off current per um of the lv devices
-build/bench/device_leakage.txt: bench/device_leakage.sp bench/device_leakage.tcl char/spice.tcl char/pool.tcl char/files.tcl
+build/bench/device_leakage.txt: bench/device_leakage.sp bench/device_leakage.tcl char/spice.tcl char/pool.tcl tech/files.tcl
 	$(TCLSH) bench/device_leakage.tcl $@
 
 # committed copies, held equal to the built views by signoff's rebuilt

@@ -2,7 +2,7 @@
 # liberty.tcl : writes and reads the Liberty subset of agtile
 # ------------------------------------------------------------------
 
-source [file join [file dirname [info script]] files.tcl]
+source [file join [file dirname [file normalize [info script]]] .. tech files.tcl]
 
 namespace eval liberty {}
 

@@ -2,7 +2,7 @@
 # spice.tcl : corners, ngspice decks and runs, result parsing
 # ------------------------------------------------------------------
 
-source [file join [file dirname [info script]] files.tcl]
+source [file join [file dirname [file normalize [info script]]] .. tech files.tcl]
 
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]

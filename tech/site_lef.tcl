@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] template.tcl]
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 proc site_lef {} {
     foreach name {site_name site_width height} {
@@ -44,17 +45,7 @@ proc write_site_lef {path} {
     if {[file isdirectory $path]} {
         error "$path: is a folder, not a LEF file"
     }
-    file mkdir [file dirname $path]
-    set part $path.part
-    if {[catch {
-        set handle [open $part w]
-        puts -nonewline $handle $text
-        close $handle
-        file rename -force $part $path
-    } message]} {
-        file delete -force $part
-        error "$path: $message"
-    }
+    files::write_text $path $text
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

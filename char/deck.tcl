@@ -151,7 +151,7 @@ proc deck::arc {args} {
 # Each state is one subcircuit instance with its own supplies and
 # inputs. The transient deck settles every state and writes the end
 # voltages as .nodeset lines; the operating point deck reads them.
-proc deck::leakage_states {cell header netlist states} {
+proc deck::leakage_states {cell netlist states} {
     set lines {}
     set index 0
     foreach state $states {
@@ -171,7 +171,7 @@ proc deck::leakage_states {cell header netlist states} {
 proc deck::leakage_settle {cell corner header netlist states} {
     set lines [list "* $cell leakage states, settling at [dict get $corner name]" \
                    $header ".include $netlist" \
-                   [leakage_states $cell $header $netlist $states]]
+                   [leakage_states $cell $netlist $states]]
     lappend lines ".control" "set num_threads=1" "tran 1e-12 2e-9" \
         "wrnodev nodes.txt" ".endc" ".end"
     return [join $lines \n]\n
@@ -183,7 +183,7 @@ proc deck::leakage_op {cell corner header netlist states nodes} {
     set vdd [dict get $corner vdd]
     set lines [list "* $cell leakage states at [dict get $corner name]" \
                    $header ".include $netlist" \
-                   [leakage_states $cell $header $netlist $states] \
+                   [leakage_states $cell $netlist $states] \
                    ".include nodes.txt"]
     lappend lines ".control" "set num_threads=1" "op"
     set index 0

@@ -284,7 +284,6 @@ proc char::refine {slews loads tables} {
 # ------------------------------------------------------------------
 
 proc char::run {options} {
-    variable root
     set corners [spice::corners]
     set run      [dict get $options run]
     set netlists [dict get $options netlists]
@@ -319,6 +318,7 @@ proc char::run {options} {
     set seconds [pool::run $jobs]
 
     # a second pass where a table bends sharply
+    set measured [dict create]
     set again {}
     foreach item $planned {
         lassign $item corner cell arc
@@ -328,6 +328,7 @@ proc char::run {options} {
                         $corner $cell $arc $slews $loads]
         set grid [refine $slews $loads $tables]
         if {$grid eq [list $slews $loads]} {
+            dict set measured $key [list $grid $tables]
             continue
         }
         dict set grids $key $grid
@@ -339,6 +340,16 @@ proc char::run {options} {
     if {[llength $again] > 0} {
         set seconds [dict merge $seconds [pool::run $again]]
     }
+    foreach item $planned {
+        lassign $item corner cell arc
+        set key [arc_key [dict get $corner name] $cell $arc]
+        if {![dict exists $measured $key]} {
+            lassign [dict get $grids $key] slews loads
+            set tables [arc_tables [arc_folder $run [dict get $corner name] $cell $arc] \
+                            $corner $cell $arc $slews $loads]
+            dict set measured $key [list [dict get $grids $key] $tables]
+        }
+    }
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
 
     # one Liberty a corner
@@ -347,7 +358,7 @@ proc char::run {options} {
         set library [spice::library_name $corner]
         set entries {}
         foreach cell $names {
-            lappend entries [cell_entry $run $corner $cell $lefs $grids]
+            lappend entries [cell_entry $run $corner $cell $lefs $measured]
         }
         set path [file join $out $library.lib]
         liberty::write $path $library $corner $entries
@@ -376,64 +387,57 @@ proc char::slowest {previous tables} {
     return $previous
 }
 
-# Liberty entry of one cell at one corner. Tables of the same arc in
-# several side states are merged by taking the slowest of each entry.
-proc char::cell_entry {run corner cell lefs grids} {
+# Liberty entry of one cell at one corner, from the measured grid and
+# tables of each arc. Tables of the same arc in several side states
+# are merged by taking the slowest of each entry.
+proc char::cell_entry {run corner cell lefs measured} {
     set corner_name [dict get $corner name]
     set description [cells::get $cell]
     set entry [dict create name $cell area [area [file join $lefs $cell.lef] $cell]]
     dict set entry leakage [leakage_states [file join $run $corner_name $cell leakage] $corner $cell]
     if {[dict get $description kind] eq "tap"} {
-        dict set entry filler 1
+        dict set entry dont_use 1
         dict set entry pins {}
         return $entry
     }
 
     set merged [dict create]
     foreach arc [arcs $cell] {
-        lassign [dict get $grids [arc_key $corner_name $cell $arc]] slews loads
-        set tables [arc_tables [arc_folder $run $corner_name $cell $arc] $corner $cell $arc $slews $loads]
+        lassign [dict get $measured [arc_key $corner_name $cell $arc]] grid tables
         set pair [list [dict get $arc pin] [dict get $arc output]]
         if {[dict exists $merged $pair]} {
-            if {[dict get $merged $pair grid] ne [list $slews $loads]} {
+            if {[dict get $merged $pair grid] ne $grid} {
                 error "char: side states of $cell $pair were run on different grids"
             }
             dict set merged $pair tables [slowest [dict get $merged $pair tables] $tables]
         } else {
-            dict set merged $pair [dict create grid [list $slews $loads] tables $tables \
-                                       sense [dict get $arc sense]]
+            dict set merged $pair [dict create grid $grid tables $tables sense [dict get $arc sense]]
         }
     }
 
-    # inputs: capacitance at the middle of the grid
+    # inputs: capacitance at the middle of each grid, the largest over outputs
     set pins {}
-    set inputs {}
+    set rise [dict create]
+    set fall [dict create]
     dict for {pair arc} $merged {
-        lassign $pair pin output
         lassign [dict get $arc grid] slews loads
-        set middle_slew [expr {[llength $slews] / 2}]
-        set middle_load [expr {[llength $loads] / 2}]
-        foreach key {rise_capacitance fall_capacitance} {
-            set value [lindex [dict get $arc tables $key] $middle_slew $middle_load]
-            if {![dict exists $inputs $pin $key] || $value > [dict get $inputs $pin $key]} {
-                dict set inputs $pin $key $value
-            }
-        }
-        set slew_max [lindex $slews end]
-        if {![dict exists $inputs $pin max_transition] || $slew_max < [dict get $inputs $pin max_transition]} {
-            dict set inputs $pin max_transition $slew_max
-        }
+        set middle [list [expr {[llength $slews] / 2}] [expr {[llength $loads] / 2}]]
+        dict lappend rise [lindex $pair 0] [lindex [dict get $arc tables rise_capacitance] {*}$middle]
+        dict lappend fall [lindex $pair 0] [lindex [dict get $arc tables fall_capacitance] {*}$middle]
     }
-    dict for {pin values} $inputs {
-        set capacitance [expr {([dict get $values rise_capacitance] + [dict get $values fall_capacitance]) / 2.0}]
-        lappend pins [dict merge [dict create name $pin direction input capacitance $capacitance] $values]
+    dict for {pin values} $rise {
+        set rise_capacitance [tcl::mathfunc::max {*}$values]
+        set fall_capacitance [tcl::mathfunc::max {*}[dict get $fall $pin]]
+        lappend pins [dict create name $pin direction input \
+                          capacitance [expr {($rise_capacitance + $fall_capacitance) / 2.0}] \
+                          rise_capacitance $rise_capacitance fall_capacitance $fall_capacitance \
+                          max_transition [lindex $cells::slews end]]
     }
 
     # outputs: timing and energy tables
     foreach {output function} [dict get $description outputs] {
         set timing {}
         set power {}
-        set max_capacitance ""
         dict for {pair arc} $merged {
             if {[lindex $pair 1] ne $output} {
                 continue
@@ -450,12 +454,10 @@ proc char::cell_entry {run corner cell lefs grids} {
                 dict set record $name [dict create index_1 $slews index_2 $loads values [dict get $tables $name]]
             }
             lappend power $record
-            if {$max_capacitance eq "" || [lindex $loads end] < $max_capacitance} {
-                set max_capacitance [lindex $loads end]
-            }
         }
         lappend pins [dict create name $output direction output function $function \
-                          max_capacitance $max_capacitance timing $timing power $power]
+                          max_capacitance [lindex [dict get $description loads] end] \
+                          timing $timing power $power]
     }
     dict set entry pins $pins
     return $entry

@@ -24,12 +24,8 @@ proc deck::ports {netlist cell} {
 }
 
 # instance line of the cell, every port on the net of its own name
-proc deck::instance {netlist cell {prefix ""}} {
-    set nets {}
-    foreach port [ports $netlist $cell] {
-        lappend nets $prefix$port
-    }
-    return "xdut $nets $cell"
+proc deck::instance {netlist cell} {
+    return "xdut [ports $netlist $cell] $cell"
 }
 
 proc deck::supplies {} {

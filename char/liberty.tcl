@@ -88,6 +88,7 @@ proc liberty::text {library corner cells} {
     set vdd  [number [dict get $corner vdd]]
     set temp [number [dict get $corner temp]]
     set lines {}
+    lappend lines "/* $library.lib : written by char/char.tcl from ngspice runs on the netlists of signoff extract */"
     lappend lines "library ($library) \{"
     foreach {key value} {
         delay_model table_lookup
@@ -147,7 +148,7 @@ proc liberty::cell_text {cell} {
     }
     set worst [tcl::mathfunc::max {*}[lmap state $leakage {lindex $state 1}]]
     lappend lines "    cell_leakage_power : [number $worst];"
-    if {[dict exists $cell filler] && [dict get $cell filler]} {
+    if {[dict exists $cell dont_use] && [dict get $cell dont_use]} {
         lappend lines "    dont_touch : true;" "    dont_use : true;"
     }
     foreach state $leakage {

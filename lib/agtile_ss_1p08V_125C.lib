@@ -1,3 +1,4 @@
+/* agtile_ss_1p08V_125C.lib : written by char/char.tcl from ngspice runs on the netlists of signoff extract */
 library (agtile_ss_1p08V_125C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);

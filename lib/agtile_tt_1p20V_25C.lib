@@ -1,3 +1,4 @@
+/* agtile_tt_1p20V_25C.lib : written by char/char.tcl from ngspice runs on the netlists of signoff extract */
 library (agtile_tt_1p20V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);

@@ -75,7 +75,7 @@ The method is given in the table below.
 | max_capacitance   | the largest load index of the output's tables                                               |
 | Verilog delays    | the middle entry (middle slew and middle load index) of cell_rise and cell_fall at tt, refused unless it lies within every corner's table |
 
-Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1 and 2 to 250 fF for ag_clkbuf_4. The three cells take 14 ngspice runs at the two corners, six of them leakage runs and four of them second runs at sharp bends. Each run's time is written to build/char/times.txt. On the 8-core development machine, `tclsh char/char.tcl` at this commit took 14 to 23 s of wall time on all cores and 29 to 34 s under `taskset -c 0,1`. One arc loop took 2.3 s for ag_inv_1 over 25 points and 7 to 9 s for ag_clkbuf_4 over 25 points.
+Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1 and 2 to 250 fF for ag_clkbuf_4. The three cells take 14 ngspice runs at the two corners, six of them leakage runs and four of them second runs at sharp bends. Each run's time is written to build/char/times.txt. On the 8-core development machine, several runs of `tclsh char/char.tcl` at this commit and the ones before it took 14 to 23 s of wall time on all cores and 26 to 34 s under `taskset -c 0,1`. One arc loop took 1.3 to 2.4 s for ag_inv_1 over 25 points and 4.7 to 9.1 s for ag_clkbuf_4 over 25 points.
 
 The table below sets the figures that need no interpolation beside those of the kit cells of the same function. They are taken from lib/ as built by `make` at this commit, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
 

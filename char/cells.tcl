@@ -7,9 +7,13 @@ namespace eval cells {
     # input slew grid (20 to 80 %), ns
     variable slews {0.01 0.04 0.12 0.35 1.0}
 
-    # Per cell: kind (comb or tap), the outputs with their Liberty
-    # function, the load grid in pF and the settling time in ns that
-    # each half period allows after the input ramp.
+    # Per cell: kind (comb, pulse or tap), the outputs with their
+    # Liberty function, the load grid in pF and the settling time in ns
+    # that each half period allows after the input ramp. A pulse cell
+    # names its clock input and pulse output, and the CLK high and low
+    # times in ns between which its min_pulse_width is searched.
+    # ag_dpg still makes a full pulse at ss into about 55 fF, so its
+    # grid ends at 45 fF, past a group of four flops (about 37 fF).
     variable table {
         ag_tap {
             kind    tap
@@ -25,6 +29,14 @@ namespace eval cells {
             outputs {X "A"}
             loads   {0.002 0.01 0.035 0.1 0.25}
             settle  2.0
+        }
+        ag_dpg {
+            kind    pulse
+            clock   CLK
+            output  PULS
+            loads   {0.004 0.01 0.02 0.03 0.045}
+            settle  1.2
+            widths  {0.25 1.5}
         }
     }
 }

@@ -18,7 +18,17 @@ namespace eval char {
     variable rail_margin 0.10
 
     # a sharp bend: neighbouring slopes of a table differ by this factor
+    # and the point between them lies this far (ns) off their chord
     variable bend_ratio 5.0
+    variable bend_floor 0.001
+
+    # a full pulse peaks this share of vdd above a rest level that lies
+    # below pulse_rest of vdd
+    variable pulse_peak 0.95
+    variable pulse_rest 0.10
+
+    # halvings of the min_pulse_width bracket after its two ends
+    variable width_steps 8
 }
 
 # ------------------------------------------------------------------
@@ -42,8 +52,14 @@ proc char::area {lef cell} {
 # ------------------------------------------------------------------
 
 # The arcs of a combinational cell: one for each output, input and
-# side state in which the input toggles the output.
+# side state in which the input toggles the output. A pulse cell has
+# one, from its clock to its pulse output, for both clock edges.
 proc char::arcs {cell} {
+    set description [cells::get $cell]
+    if {[dict get $description kind] eq "pulse"} {
+        return [list [dict create output [dict get $description output] \
+                          pin [dict get $description clock] sense pulse side {} index 0]]
+    }
     set arcs {}
     foreach {output function} [dict get [cells::get $cell] outputs] {
         foreach pin [cells::inputs $function] {
@@ -70,10 +86,14 @@ proc char::arc_folder {run corner_name cell arc} {
 proc char::arc_job {run corner cell netlist arc slews loads} {
     set name [dict get $corner name]
     set folder [arc_folder $run $name $cell $arc]
-    set text [deck::arc cell $cell corner $corner header [spice::header $corner] \
-                  netlist $netlist pin [dict get $arc pin] output [dict get $arc output] \
-                  sense [dict get $arc sense] side [dict get $arc side] \
-                  slews $slews loads $loads settle [dict get [cells::get $cell] settle]]
+    set common [list cell $cell corner $corner header [spice::header $corner] \
+                    netlist $netlist pin [dict get $arc pin] output [dict get $arc output] \
+                    slews $slews loads $loads settle [dict get [cells::get $cell] settle]]
+    if {[dict get $arc sense] eq "pulse"} {
+        set text [deck::pulse_arc {*}$common]
+    } else {
+        set text [deck::arc {*}$common sense [dict get $arc sense] side [dict get $arc side]]
+    }
     return [list $name/$cell/[file tail $folder] $folder [spice::prepare $folder $text]]
 }
 
@@ -82,6 +102,10 @@ proc char::leakage_plan {cell} {
     set description [cells::get $cell]
     if {[dict get $description kind] eq "tap"} {
         return [list {{}} {}]
+    }
+    if {[dict get $description kind] eq "pulse"} {
+        return [list [cells::states [list [dict get $description clock]]] \
+                    [list [dict get $description output]]]
     }
     set inputs {}
     set outputs {}
@@ -128,14 +152,7 @@ proc char::arc_tables {folder corner cell arc slews loads} {
         foreach load $loads {
             set row [lindex $rows $index]
             incr index
-            if {[dict get $row name] ne "point"} {
-                error "$folder: result line $index is '[dict get $row name]', not a point"
-            }
-            foreach {key value scale} [list slew $slew 1e-9 load $load 1e-12] {
-                if {abs([dict get $row $key] - $value * $scale) > 1e-6 * $value * $scale} {
-                    error "$folder: point $index has $key [dict get $row $key], the grid $value"
-                }
-            }
+            check_point $folder $index $row $slew $load
             # each half period must end settled
             foreach {time level} [list t1 $start_level t2 [expr {$vdd - $start_level}] t3 $start_level] {
                 if {abs([dict get $row level_$time] - $level) > $settled * $vdd} {
@@ -151,9 +168,27 @@ proc char::arc_tables {folder corner cell arc slews loads} {
         }
     }
 
-    # fold each flat list into rows of loads
+    return [fold $tables [llength $loads]]
+}
+
+# a result line that is the grid point it should be
+proc char::check_point {folder index row slew load} {
+    if {[dict get $row name] ne "point"} {
+        error "$folder: result line $index is '[dict get $row name]', not a point"
+    }
+    foreach {key value scale} [list slew $slew 1e-9 load $load 1e-12] {
+        if {![dict exists $row $key]} {
+            error "$folder: point $index has no $key"
+        }
+        if {abs([dict get $row $key] - $value * $scale) > 1e-6 * $value * $scale} {
+            error "$folder: point $index has $key [dict get $row $key], the grid $value"
+        }
+    }
+}
+
+# each flat list of a dict folded into rows of loads
+proc char::fold {tables width} {
     set result [dict create]
-    set width [llength $loads]
     dict for {key flat} $tables {
         set rows {}
         for {set i 0} {$i < [llength $flat]} {incr i $width} {
@@ -203,7 +238,9 @@ proc char::leakage_states {folder corner cell} {
     if {[llength $rows] != [llength $states]} {
         error "$folder: [llength $rows] result lines for [llength $states] states"
     }
-    set functions [expr {[dict get [cells::get $cell] kind] eq "tap" ? {} : [dict get [cells::get $cell] outputs]}]
+    set description [cells::get $cell]
+    set functions [expr {[dict get $description kind] eq "comb" ? [dict get $description outputs] : {}}]
+    set pulse [expr {[dict get $description kind] eq "pulse" ? [dict get $description output] : ""}]
     set result {}
     foreach state $states row $rows {
         foreach node $nodes {
@@ -220,10 +257,309 @@ proc char::leakage_states {folder corner cell} {
                     error "$folder: $node rests at $level V in state [cells::when $state], where its function gives $logic"
                 }
             }
+            if {$node eq $pulse && $level > $vdd / 2} {
+                error "$folder: $node rests at $level V in state [cells::when $state], where a pulse output rests low"
+            }
         }
         lappend result [list [cells::when $state] [expr {[dict get $row power] * 1e12}]]
     }
     return $result
+}
+
+# ------------------------------------------------------------------
+# pulse cells
+# ------------------------------------------------------------------
+
+# Why a pulse is not full, or "" if it is. Its rest level must lie
+# below pulse_rest of vdd, and its peak pulse_peak of vdd above that.
+proc char::pulse_fault {rest peak vdd} {
+    variable pulse_peak
+    variable pulse_rest
+    if {$rest >= $pulse_rest * $vdd} {
+        return "rests at [format %.4f $rest] V, not below [format %g [expr {$pulse_rest * 100}]] % of vdd"
+    }
+    if {$peak - $rest < $pulse_peak * $vdd} {
+        return "peaks [format %.4f [expr {$peak - $rest}]] V above its rest, under [format %g [expr {$pulse_peak * 100}]] % of vdd"
+    }
+    return ""
+}
+
+# Tables of one pulse cell run, checked point by point against the
+# grid. After each clock edge the output must make a full pulse and
+# be settled low again before the next edge.
+proc char::pulse_tables {folder corner cell slews loads} {
+    variable settled
+    set vdd [dict get $corner vdd]
+    set rows [spice::results [spice::log $folder]]
+    set expected [expr {[llength $slews] * [llength $loads]}]
+    if {[llength $rows] != $expected} {
+        error "$folder: [llength $rows] result lines for $expected grid points"
+    }
+    set output [dict get [cells::get $cell] output]
+
+    set tables [dict create]
+    set index 0
+    foreach slew $slews {
+        foreach load $loads {
+            set row [lindex $rows $index]
+            incr index
+            check_point $folder $index $row $slew $load
+            foreach time {t1 t2 t3} {
+                if {abs([dict get $row level_$time]) > $settled * $vdd} {
+                    error "$folder: [dict get [cells::get $cell] settle] ns is too short to settle\
+                           at slew $slew, load $load ($output is [dict get $row level_$time] V before $time)"
+                }
+            }
+            foreach {edge time} {rising t1 falling t2} {
+                set fault [pulse_fault [dict get $row level_$time] [dict get $row ${edge}_peak] $vdd]
+                if {$fault ne ""} {
+                    error "$folder: at slew $slew, load $load the pulse after the $edge clock edge $fault"
+                }
+            }
+            dict for {key value} [pulse_values $row $vdd [expr {$load * 1e-12}]] {
+                dict lappend tables $key $value
+            }
+        }
+    }
+    return [fold $tables [llength $loads]]
+}
+
+# Figures of one grid point in Liberty units (ns, pJ, pF), the timing
+# keyed by edge,table. Each clock edge makes one whole output pulse,
+# whose energy is the charge drawn from VDD over its half period, less
+# the resting current over that time and less the load's C V^2 once.
+# A clock period holds two output rises and two falls, so rise_power
+# and fall_power each carry a quarter of the energy of both pulses.
+proc char::pulse_values {row vdd load} {
+    set values [dict create]
+    set energy 0.0
+    foreach {edge from to} {rising t1 t2 falling t2 t3} {
+        foreach transition {rise fall} {
+            set delay [dict get $row ${edge}_delay_$transition]
+            set slope [dict get $row ${edge}_transition_$transition]
+            if {$delay <= 0 || $slope <= 0} {
+                error "point at slew [dict get $row slew]: $edge edge $transition delay $delay s or transition $slope s is not positive"
+            }
+            dict set values ${edge}_edge,cell_$transition [expr {$delay * 1e9}]
+            dict set values ${edge}_edge,${transition}_transition [expr {$slope * 1e9}]
+        }
+        set window [expr {[dict get $row $to] - [dict get $row $from]}]
+        set rest [expr {-$vdd * ([dict get $row rest_$from] + [dict get $row rest_$to]) / 2.0}]
+        set energy [expr {$energy - $vdd * [dict get $row ${edge}_charge] - $rest * $window - $load * $vdd * $vdd}]
+    }
+    dict set values rise_power [expr {$energy / 4.0 * 1e12}]
+    dict set values fall_power [expr {$energy / 4.0 * 1e12}]
+    dict set values rise_capacitance [expr {-[dict get $row input_rise] / $vdd * 1e12}]
+    dict set values fall_capacitance [expr {[dict get $row input_fall] / $vdd * 1e12}]
+    return $values
+}
+
+# Samples {time clock output} of a wrdata file with a header line,
+# every value a finite number and time never falling.
+proc char::wave {path} {
+    set lines [split [string trim [files::read_text $path wave]] \n]
+    set header [lindex $lines 0]
+    if {[llength $header] != 3 || [lindex $header 0] ne "time"} {
+        error "wave: $path starts with '$header', not time and two signals"
+    }
+    set samples {}
+    set previous -Inf
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {llength $line} count] || $count != 3} {
+            error "wave: $path:$number: '$line' is not three values"
+        }
+        foreach value $line {
+            if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
+                error "wave: $path:$number: '$value' is not a finite number"
+            }
+        }
+        if {[lindex $line 0] < $previous} {
+            error "wave: $path:$number: time goes back to [lindex $line 0]"
+        }
+        set previous [lindex $line 0]
+        lappend samples [list {*}$line]
+    }
+    if {[llength $samples] < 2} {
+        error "wave: $path holds fewer than two samples"
+    }
+    return $samples
+}
+
+# The output excursions after the first clock edge (50 % of vdd), each
+# as {rest peak}. An excursion rises to pulse_rest of vdd and ends
+# back below it. The first rests at the level just before the edge,
+# each later one at the lowest level since the end of the one before.
+# An excursion still open at the end of the samples is not counted.
+proc char::pulses {samples vdd} {
+    variable pulse_rest
+    set limit [expr {$pulse_rest * $vdd}]
+    set first [lindex $samples 0 1]
+    set edge ""
+    for {set i 1} {$i < [llength $samples]} {incr i} {
+        set level [lindex $samples $i 1]
+        if {($first < $vdd / 2) != ($level < $vdd / 2)} {
+            set edge $i
+            break
+        }
+    }
+    if {$edge eq ""} {
+        error "pulses: the clock never crosses [expr {$vdd / 2}] V"
+    }
+
+    set found {}
+    set floor [lindex $samples [expr {$edge - 1}] 2]
+    set peak ""
+    foreach sample [lrange $samples $edge end] {
+        set level [lindex $sample 2]
+        if {$peak eq ""} {
+            if {$level >= $limit} {
+                set peak $level
+            } else {
+                set floor [expr {min($floor, $level)}]
+            }
+        } elseif {$level < $limit} {
+            lappend found [list $floor $peak]
+            set peak ""
+            set floor $level
+        } else {
+            set peak [expr {max($peak, $level)}]
+        }
+    }
+    return $found
+}
+
+# number of full pulses in a wave file
+proc char::full_pulses {path vdd} {
+    set count 0
+    foreach pulse [pulses [wave $path] $vdd] {
+        if {[pulse_fault {*}$pulse $vdd] eq ""} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# ------------------------------------------------------------------
+# min_pulse_width
+# ------------------------------------------------------------------
+
+# A search for the shortest clock phase (high or low) that still gives
+# two separate full pulses, at the largest load of the grid. Step 0
+# runs both ends of the cell's bracket, and each later step halves it.
+proc char::width_search {corner cell netlist phase slew} {
+    lassign [dict get [cells::get $cell] widths] low high
+    return [dict create corner $corner cell $cell netlist $netlist phase $phase \
+                slew $slew low $low high $high step 0]
+}
+
+proc char::width_folder {run search} {
+    return [file join $run [dict get $search corner name] [dict get $search cell] \
+                width_[dict get $search phase]_[dict get $search slew]_[dict get $search step]]
+}
+
+proc char::width_tries {search} {
+    if {[dict get $search step] == 0} {
+        return [list [dict get $search low] [dict get $search high]]
+    }
+    return [list [expr {([dict get $search low] + [dict get $search high]) / 2.0}]]
+}
+
+proc char::width_done {search} {
+    variable width_steps
+    return [expr {[dict get $search step] > $width_steps}]
+}
+
+# The chain switches away from 50 % of vdd, so a slower clock edge
+# lengthens the shortest high phase and shortens the low one (about
+# 10 ps each at tt from 0.01 to 0.12 ns). Each phase is therefore
+# searched at the first and the middle slew of the grid, and the longer
+# result is kept. Slower edges take longer than the phases themselves.
+proc char::width_job {run search} {
+    set corner [dict get $search corner]
+    set cell [dict get $search cell]
+    set description [cells::get $cell]
+    set folder [width_folder $run $search]
+    set text [deck::pulse_width cell $cell corner $corner header [spice::header $corner] \
+                  netlist [dict get $search netlist] pin [dict get $description clock] \
+                  output [dict get $description output] \
+                  slew [dict get $search slew] \
+                  load [lindex [dict get $description loads] end] phase [dict get $search phase] \
+                  widths [width_tries $search] settle [dict get $description settle]]
+    return [list [dict get $corner name]/$cell/[file tail $folder] $folder [spice::prepare $folder $text]]
+}
+
+# the search moved on by the finished run of its step
+proc char::width_next {run search} {
+    set folder [width_folder $run $search]
+    set phase [dict get $search phase]
+    set tries [width_tries $search]
+    set rows [spice::results [spice::log $folder]]
+    if {[llength $rows] != [llength $tries]} {
+        error "$folder: [llength $rows] result lines for [llength $tries] widths"
+    }
+    set passes {}
+    set index 0
+    foreach width $tries row $rows {
+        if {[dict get $row name] ne "width" || ![dict exists $row width]
+            || abs([dict get $row width] - $width * 1e-9) > 1e-6 * $width * 1e-9} {
+            error "$folder: result line [expr {$index + 1}] is not the run of width $width ns"
+        }
+        set count [full_pulses [file join $folder width$index.txt] [dict get $search corner vdd]]
+        lappend passes [expr {$count == 2}]
+        incr index
+    }
+
+    if {[dict get $search step] == 0} {
+        lassign $passes low high
+        if {$low} {
+            error "$folder: a $phase phase of [dict get $search low] ns, the bottom of the search, already gives two full pulses"
+        }
+        if {!$high} {
+            error "$folder: a $phase phase of [dict get $search high] ns, the top of the search, gives no two full pulses"
+        }
+    } elseif {[lindex $passes 0]} {
+        dict set search high [lindex $tries 0]
+    } else {
+        dict set search low [lindex $tries 0]
+    }
+    dict incr search step
+    return $search
+}
+
+# Liberty entry of a pulse cell at one corner. The clock's capacitance
+# is taken at the middle of the grid, and the shortest phases are the
+# passing ends of the searches.
+proc char::pulse_pins {cell tables grid widths} {
+    set description [cells::get $cell]
+    lassign $grid slews loads
+    set middle [list [expr {[llength $slews] / 2}] [expr {[llength $loads] / 2}]]
+    set rise [lindex [dict get $tables rise_capacitance] {*}$middle]
+    set fall [lindex [dict get $tables fall_capacitance] {*}$middle]
+    set clock [dict create name [dict get $description clock] direction input clock true \
+                   capacitance [expr {($rise + $fall) / 2.0}] \
+                   rise_capacitance $rise fall_capacitance $fall \
+                   max_transition [lindex $cells::slews end] \
+                   min_pulse_width_high [dict get $widths high] \
+                   min_pulse_width_low [dict get $widths low]]
+
+    set timing {}
+    foreach type {rising_edge falling_edge} {
+        set record [dict create related_pin [dict get $description clock] timing_type $type]
+        foreach name {cell_rise rise_transition cell_fall fall_transition} {
+            dict set record $name [dict create index_1 $slews index_2 $loads \
+                                       values [dict get $tables $type,$name]]
+        }
+        lappend timing $record
+    }
+    set power [dict create related_pin [dict get $description clock]]
+    foreach name {rise_power fall_power} {
+        dict set power $name [dict create index_1 $slews index_2 $loads values [dict get $tables $name]]
+    }
+    set output [dict create name [dict get $description output] direction output \
+                    max_capacitance [lindex $loads end] timing $timing power [list $power]]
+    return [list $clock $output]
 }
 
 # ------------------------------------------------------------------
@@ -232,9 +568,12 @@ proc char::leakage_states {folder corner cell} {
 
 # Index values to add to an axis where a table bends sharply: the
 # middle of the steeper segment at a bend, where the slopes on the two
-# sides differ in sign or by more than bend_ratio.
+# sides differ in sign or by more than bend_ratio. A point within
+# bend_floor of the chord of its neighbours is no bend, so that
+# simulator noise on a flat table adds no points.
 proc char::bends {axis rows {along index_1}} {
     variable bend_ratio
+    variable bend_floor
     set added {}
     if {$along eq "index_2"} {
         set lines $rows
@@ -253,7 +592,8 @@ proc char::bends {axis rows {along index_1}} {
             set s2 [expr {([lindex $line [expr {$i + 1}]] - [lindex $line $i]) / ($x2 - $x1)}]
             set small [expr {min(abs($s1), abs($s2))}]
             set large [expr {max(abs($s1), abs($s2))}]
-            if {$large == 0} {
+            set chord [expr {[lindex $line [expr {$i - 1}]] + ($x1 - $x0) * ([lindex $line [expr {$i + 1}]] - [lindex $line [expr {$i - 1}]]) / ($x2 - $x0)}]
+            if {$large == 0 || abs([lindex $line $i] - $chord) <= $bend_floor} {
                 continue
             }
             if {$s1 * $s2 < 0 || $small * $bend_ratio < $large} {
@@ -269,10 +609,10 @@ proc char::bends {axis rows {along index_1}} {
 }
 
 # the grid with the points that the delay and slew tables ask for
-proc char::refine {slews loads tables} {
+proc char::refine {slews loads tables {names {cell_rise cell_fall rise_transition fall_transition}}} {
     set new_slews $slews
     set new_loads $loads
-    foreach table {cell_rise cell_fall rise_transition fall_transition} {
+    foreach table $names {
         lappend new_slews {*}[bends $slews [dict get $tables $table] index_1]
         lappend new_loads {*}[bends $loads [dict get $tables $table] index_2]
     }
@@ -292,8 +632,9 @@ proc char::run {options} {
     set names    [dict get $options cells]
     file delete -force $run
 
-    # first pass on the plain grid
+    # first pass on the plain grid, with the ends of each width search
     set grids [dict create]
+    set searches [dict create]
     set planned {}
     set jobs {}
     dict for {corner_name corner} $corners {
@@ -303,7 +644,15 @@ proc char::run {options} {
                 error "char: no extracted netlist $netlist (run signoff extract)"
             }
             lappend jobs [leakage_job $run $corner $cell $netlist]
-            if {[dict get [cells::get $cell] kind] ne "comb"} {
+            if {[dict get [cells::get $cell] kind] eq "pulse"} {
+                foreach phase {high low} {
+                    foreach slew [width_slews] {
+                        dict set searches [list $corner_name $cell $phase $slew] \
+                            [width_search $corner $cell $netlist $phase $slew]
+                    }
+                }
+            }
+            if {[dict get [cells::get $cell] kind] ni {comb pulse}} {
                 continue
             }
             foreach arc [arcs $cell] {
@@ -314,19 +663,22 @@ proc char::run {options} {
             }
         }
     }
+    dict for {key search} $searches {
+        lappend jobs [width_job $run $search]
+    }
     set started [clock milliseconds]
     set seconds [pool::run $jobs]
+    set searches [width_step $run $searches]
 
-    # a second pass where a table bends sharply
+    # a second pass where a table bends sharply, with the next halving
     set measured [dict create]
     set again {}
     foreach item $planned {
         lassign $item corner cell arc
         set key [arc_key [dict get $corner name] $cell $arc]
         lassign [dict get $grids $key] slews loads
-        set tables [arc_tables [arc_folder $run [dict get $corner name] $cell $arc] \
-                        $corner $cell $arc $slews $loads]
-        set grid [refine $slews $loads $tables]
+        set tables [tables $run $corner $cell $arc $slews $loads]
+        set grid [refine $slews $loads $tables [table_names $arc]]
         if {$grid eq [list $slews $loads]} {
             dict set measured $key [list $grid $tables]
             continue
@@ -337,16 +689,37 @@ proc char::run {options} {
         lappend again $job
         puts "char: [lindex $job 0]: slews [lindex $grid 0], loads [lindex $grid 1]"
     }
+    dict for {key search} $searches {
+        if {![width_done $search]} {
+            lappend again [width_job $run $search]
+        }
+    }
     if {[llength $again] > 0} {
         set seconds [dict merge $seconds [pool::run $again]]
+        set searches [width_step $run $searches]
     }
+
+    # the rest of the halvings
+    while {1} {
+        set jobs {}
+        dict for {key search} $searches {
+            if {![width_done $search]} {
+                lappend jobs [width_job $run $search]
+            }
+        }
+        if {[llength $jobs] == 0} {
+            break
+        }
+        set seconds [dict merge $seconds [pool::run $jobs]]
+        set searches [width_step $run $searches]
+    }
+    set widths [width_worst $searches]
     foreach item $planned {
         lassign $item corner cell arc
         set key [arc_key [dict get $corner name] $cell $arc]
         if {![dict exists $measured $key]} {
             lassign [dict get $grids $key] slews loads
-            set tables [arc_tables [arc_folder $run [dict get $corner name] $cell $arc] \
-                            $corner $cell $arc $slews $loads]
+            set tables [tables $run $corner $cell $arc $slews $loads]
             dict set measured $key [list [dict get $grids $key] $tables]
         }
     }
@@ -358,7 +731,7 @@ proc char::run {options} {
         set library [spice::library_name $corner]
         set entries {}
         foreach cell $names {
-            lappend entries [cell_entry $run $corner $cell $lefs $measured]
+            lappend entries [cell_entry $run $corner $cell $lefs $measured $widths]
         }
         set path [file join $out $library.lib]
         liberty::write $path $library $corner $entries
@@ -376,6 +749,60 @@ proc char::run {options} {
     return $written
 }
 
+# the clock slews of the min_pulse_width searches: first and middle
+proc char::width_slews {} {
+    return [list [lindex $cells::slews 0] \
+                [lindex $cells::slews [expr {[llength $cells::slews] / 2}]]]
+}
+
+# the longest passing phase over the slews of each corner, cell and phase
+proc char::width_worst {searches} {
+    set widths [dict create]
+    dict for {key search} $searches {
+        lassign $key corner_name cell phase
+        set width [dict get $search high]
+        if {![dict exists $widths $corner_name $cell $phase]
+            || $width > [dict get $widths $corner_name $cell $phase]} {
+            dict set widths $corner_name $cell $phase $width
+        }
+    }
+    return $widths
+}
+
+# every unfinished search moved on by its finished run
+proc char::width_step {run searches} {
+    dict for {key search} $searches {
+        if {![width_done $search]} {
+            dict set searches $key [width_next $run $search]
+        }
+    }
+    return $searches
+}
+
+# the tables of an arc's run, by the kind of arc
+proc char::tables {run corner cell arc slews loads} {
+    set folder [arc_folder $run [dict get $corner name] $cell $arc]
+    if {[dict get $arc sense] eq "pulse"} {
+        return [pulse_tables $folder $corner $cell $slews $loads]
+    }
+    return [arc_tables $folder $corner $cell $arc $slews $loads]
+}
+
+# the delay and slew tables that the bend pass reads
+proc char::table_names {arc} {
+    set names {cell_rise cell_fall rise_transition fall_transition}
+    if {[dict get $arc sense] ne "pulse"} {
+        return $names
+    }
+    set edges {}
+    foreach type {rising_edge falling_edge} {
+        foreach name $names {
+            lappend edges $type,$name
+        }
+    }
+    return $edges
+}
+
 # tables of two side states, each entry the larger of the two
 proc char::slowest {previous tables} {
     dict for {name rows} $tables {
@@ -389,8 +816,9 @@ proc char::slowest {previous tables} {
 
 # Liberty entry of one cell at one corner, from the measured grid and
 # tables of each arc. Tables of the same arc in several side states
-# are merged by taking the slowest of each entry.
-proc char::cell_entry {run corner cell lefs measured} {
+# are merged by taking the slowest of each entry. A pulse cell also
+# takes the shortest clock phases of its width searches.
+proc char::cell_entry {run corner cell lefs measured {widths {}}} {
     set corner_name [dict get $corner name]
     set description [cells::get $cell]
     set entry [dict create name $cell area [area [file join $lefs $cell.lef] $cell]]
@@ -398,6 +826,15 @@ proc char::cell_entry {run corner cell lefs measured} {
     if {[dict get $description kind] eq "tap"} {
         dict set entry dont_use 1
         dict set entry pins {}
+        return $entry
+    }
+    if {[dict get $description kind] eq "pulse"} {
+        set arc [lindex [arcs $cell] 0]
+        lassign [dict get $measured [arc_key $corner_name $cell $arc]] grid tables
+        if {![dict exists $widths $corner_name $cell]} {
+            error "char: no min_pulse_width search of $cell at $corner_name"
+        }
+        dict set entry pins [pulse_pins $cell $tables $grid [dict get $widths $corner_name $cell]]
         return $entry
     }
 

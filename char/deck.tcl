@@ -32,6 +32,23 @@ proc deck::supplies {} {
     return "vvdd VDD 0 {vdd}\nvvss VSS 0 0"
 }
 
+# slews, loads and settling time of a deck
+proc deck::check_grid {caller slews loads settle} {
+    foreach list {slews loads} {
+        if {[llength [set $list]] == 0} {
+            error "$caller: no $list"
+        }
+        foreach value [set $list] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$caller: $list holds '$value', not a positive number"
+            }
+        }
+    }
+    if {![string is double -strict $settle] || $settle <= 0} {
+        error "$caller: settle '$settle' is not a positive number"
+    }
+}
+
 # ------------------------------------------------------------------
 # delay, slew and energy over the grid
 # ------------------------------------------------------------------
@@ -53,19 +70,7 @@ proc deck::arc {args} {
     if {$sense ni {positive_unate negative_unate}} {
         error "arc: sense '$sense' is not positive_unate or negative_unate"
     }
-    foreach list {slews loads} {
-        if {[llength [set $list]] == 0} {
-            error "arc: no $list"
-        }
-        foreach value [set $list] {
-            if {![string is double -strict $value] || $value <= 0} {
-                error "arc: $list holds '$value', not a positive number"
-            }
-        }
-    }
-    if {![string is double -strict $settle] || $settle <= 0} {
-        error "arc: settle '$settle' is not a positive number"
-    }
+    check_grid arc $slews $loads $settle
 
     # output edge after the rising and the falling input
     if {$sense eq "positive_unate"} {
@@ -135,6 +140,154 @@ proc deck::arc {args} {
     lappend lines "echo \"result point $fields\""
     lappend lines "end"
     lappend lines "end"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]\n
+}
+
+# ------------------------------------------------------------------
+# pulse cells
+# ------------------------------------------------------------------
+
+# Both edges of a pulse cell's clock over every slew (ns) and load
+# (pF). The clock rises at t1 and falls at t2, and each edge gives one
+# output pulse, whose rise and fall delays, transitions, peak and
+# supply charge are measured within the half period that follows.
+proc deck::pulse_arc {args} {
+    variable start
+    variable max_step
+    variable guard
+    set options [dict create {*}$args]
+    foreach key {cell corner header netlist pin output slews loads settle} {
+        if {![dict exists $options $key]} {
+            error "pulse_arc: no $key given"
+        }
+    }
+    dict with options {}
+    check_grid pulse_arc $slews $loads $settle
+    set vdd [dict get $corner vdd]
+    set settle_s [format %g [expr {$settle * 1e-9}]]
+
+    set lines {}
+    lappend lines "* $cell $pin to $output pulses at [dict get $corner name]"
+    lappend lines $header
+    lappend lines ".include $netlist"
+    lappend lines ".param slew=[format %g [expr {[lindex $slews 0] * 1e-9}]] cload=[format %g [expr {[lindex $loads 0] * 1e-12}]]"
+    lappend lines ".param ramp={slew/0.6} t1=$start t2={t1+ramp+$settle_s}"
+    lappend lines [supplies]
+    lappend lines "vin $pin 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)"
+    lappend lines [instance $netlist $cell]
+    lappend lines "cload $output 0 {cload}"
+
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "let low = [expr {0.2 * $vdd}]"
+    lappend lines "let mid = [expr {0.5 * $vdd}]"
+    lappend lines "let high = [expr {0.8 * $vdd}]"
+    lappend lines "foreach slew [lmap value $slews {format %g [expr {$value * 1e-9}]}]"
+    lappend lines "foreach load [lmap value $loads {format %g [expr {$value * 1e-12}]}]"
+    lappend lines "alterparam slew = \$slew"
+    lappend lines "alterparam cload = \$load"
+    lappend lines "reset"
+    lappend lines "let t1 = $start"
+    lappend lines "let t2 = t1 + \$slew / 0.6 + $settle_s"
+    lappend lines "let t3 = t2 + \$slew / 0.6 + $settle_s"
+    lappend lines "let tstop = t3 + 1e-11"
+    lappend lines "tran 1e-12 \$&tstop 0 $max_step"
+
+    # one pulse in each half period
+    set names {}
+    foreach {edge input_edge from to} {rising rise t1 t2 falling fall t2 t3} {
+        lappend lines "meas tran ${edge}_delay_rise trig v($pin) val=\$&mid $input_edge=1 targ v($output) val=\$&mid td=\$&$from rise=1"
+        lappend lines "meas tran ${edge}_delay_fall trig v($pin) val=\$&mid $input_edge=1 targ v($output) val=\$&mid td=\$&$from fall=1"
+        lappend lines "meas tran ${edge}_transition_rise trig v($output) val=\$&low td=\$&$from rise=1 targ v($output) val=\$&high td=\$&$from rise=1"
+        lappend lines "meas tran ${edge}_transition_fall trig v($output) val=\$&high td=\$&$from fall=1 targ v($output) val=\$&low td=\$&$from fall=1"
+        lappend lines "meas tran ${edge}_peak max v($output) from=\$&$from to=\$&$to"
+        lappend lines "meas tran ${edge}_charge integ i(vvdd) from=\$&$from to=\$&$to"
+        foreach name {delay_rise delay_fall transition_rise transition_fall peak charge} {
+            lappend names ${edge}_$name
+        }
+    }
+
+    # charge into the input, and the resting current and level
+    lappend lines "meas tran input_rise integ i(vin) from=\$&t1 to=\$&t2"
+    lappend lines "meas tran input_fall integ i(vin) from=\$&t2 to=\$&t3"
+    foreach time {t1 t2 t3} {
+        lappend lines "let before = $time - $guard"
+        lappend lines "meas tran rest_$time find i(vvdd) at=\$&before"
+        lappend lines "meas tran level_$time find v($output) at=\$&before"
+    }
+
+    set fields "slew=\$slew load=\$load t1=\$&t1 t2=\$&t2 t3=\$&t3"
+    foreach name [concat $names input_rise input_fall rest_t1 rest_t2 rest_t3 level_t1 level_t2 level_t3] {
+        append fields " $name=\$&$name"
+    }
+    lappend lines "echo \"result point $fields\""
+    lappend lines "end"
+    lappend lines "end"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]\n
+}
+
+# One clock phase of each given width (ns, 50 % to 50 %) per
+# transient, at one slew (ns) and load (pF). The phase is high or low,
+# and the clock rests at the other level before t1 and after the
+# phase. Each transient writes time, clock and output to widthN.txt.
+proc deck::pulse_width {args} {
+    variable start
+    variable max_step
+    set options [dict create {*}$args]
+    foreach key {cell corner header netlist pin output slew load phase widths settle} {
+        if {![dict exists $options $key]} {
+            error "pulse_width: no $key given"
+        }
+    }
+    dict with options {}
+    check_grid pulse_width [list $slew] [list $load] $settle
+    if {$phase ni {high low}} {
+        error "pulse_width: phase '$phase' is not high or low"
+    }
+    if {[llength $widths] == 0} {
+        error "pulse_width: no widths"
+    }
+    set ramp [expr {$slew / 0.6}]
+    foreach width $widths {
+        if {![string is double -strict $width] || $width <= $ramp} {
+            error "pulse_width: width '$width' is not a number above the ramp, $ramp ns"
+        }
+    }
+    if {$phase eq "high"} {
+        lassign {0 "{vdd}"} rest active
+    } else {
+        lassign {"{vdd}" 0} rest active
+    }
+
+    set lines {}
+    lappend lines "* $cell $pin $phase phase at [dict get $corner name]"
+    lappend lines $header
+    lappend lines ".include $netlist"
+    lappend lines ".param width=[format %.9g [expr {[lindex $widths 0] * 1e-9}]]"
+    lappend lines ".param ramp=[format %g [expr {$ramp * 1e-9}]] t1=$start"
+    lappend lines [supplies]
+    lappend lines "vin $pin 0 pwl(0 $rest {t1} $rest {t1+ramp} $active {t1+width} $active {t1+width+ramp} $rest)"
+    lappend lines [instance $netlist $cell]
+    lappend lines "cload $output 0 [format %g [expr {$load * 1e-12}]]"
+
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    set index 0
+    foreach width $widths {
+        set stop [expr {($start + 1e-9 * ($width + $ramp + $settle))}]
+        lappend lines "alterparam width = [format %.9g [expr {$width * 1e-9}]]"
+        lappend lines "reset"
+        lappend lines "tran 1e-12 [format %g $stop] 0 $max_step"
+        lappend lines "wrdata width$index.txt v($pin) v($output)"
+        lappend lines "echo \"result width index=$index width=[format %.9g [expr {$width * 1e-9}]]\""
+        incr index
+    }
     lappend lines ".endc"
     lappend lines ".end"
     return [join $lines \n]\n

@@ -173,20 +173,33 @@ proc liberty::pin_text {cell pin} {
     set direction [dict get $pin direction]
     set lines [list "    pin ($name) \{" "      direction : $direction;"]
     if {$direction eq "input"} {
+        if {[dict exists $pin clock] && [dict get $pin clock]} {
+            lappend lines "      clock : true;"
+        }
         foreach key {capacitance rise_capacitance fall_capacitance max_transition} {
             if {![dict exists $pin $key]} {
                 error "cell $cell: input $name has no $key"
             }
             lappend lines "      $key : [number [dict get $pin $key]];"
         }
+        foreach key {min_pulse_width_high min_pulse_width_low} {
+            if {[dict exists $pin $key]} {
+                lappend lines "      $key : [number [dict get $pin $key]];"
+            }
+        }
     } else {
-        lappend lines "      function : \"[dict get $pin function]\";"
+        if {[dict exists $pin function]} {
+            lappend lines "      function : \"[dict get $pin function]\";"
+        }
         lappend lines "      max_capacitance : [number [dict get $pin max_capacitance]];"
         foreach arc [dict get $pin timing] {
+            set type [expr {[dict exists $arc timing_type] ? [dict get $arc timing_type] : "combinational"}]
             lappend lines "      timing () \{"
             lappend lines "        related_pin : \"[dict get $arc related_pin]\";"
-            lappend lines "        timing_sense : [dict get $arc timing_sense];"
-            lappend lines "        timing_type : combinational;"
+            if {$type eq "combinational"} {
+                lappend lines "        timing_sense : [dict get $arc timing_sense];"
+            }
+            lappend lines "        timing_type : $type;"
             foreach table {cell_rise rise_transition cell_fall fall_transition} {
                 lappend lines [table_text 8 $table delay_template [dict get $arc $table]]
             }
@@ -298,11 +311,15 @@ proc liberty::groups {body type} {
     return $found
 }
 
-proc liberty::attribute {body name} {
+# A missing attribute is an error unless a default is given.
+proc liberty::attribute {body name args} {
     foreach item $body {
         if {[lindex $item 0] eq "attribute" && [lindex $item 1] eq $name} {
             return [lindex $item 2]
         }
+    }
+    if {[llength $args] == 1} {
+        return [lindex $args 0]
     }
     error "liberty: no attribute $name"
 }

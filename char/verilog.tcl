@@ -30,7 +30,9 @@ proc verilog::range {table} {
 }
 
 # The cells of a library group. Each cell is a dict of its pins in
-# Liberty order, and each output pin holds its arcs by input pin.
+# Liberty order. An output pin holds its combinational arcs by input
+# pin, and its rising_edge and falling_edge arcs by input pin and type.
+# An output without a function has an empty one.
 proc verilog::cells {library} {
     set result [dict create]
     foreach group [liberty::groups [lindex $library 3] cell] {
@@ -38,17 +40,25 @@ proc verilog::cells {library} {
         set pins [dict create]
         foreach pin [liberty::groups [lindex $group 3] pin] {
             set body [lindex $pin 3]
-            set record [dict create direction [liberty::attribute $body direction] arcs {}]
+            set record [dict create direction [liberty::attribute $body direction] arcs {} edges {}]
             if {[dict get $record direction] eq "output"} {
-                dict set record function [liberty::attribute $body function]
+                dict set record function [liberty::attribute $body function ""]
                 foreach timing [liberty::groups $body timing] {
                     set input [liberty::attribute [lindex $timing 3] related_pin]
+                    set type [liberty::attribute [lindex $timing 3] timing_type combinational]
+                    if {$type ni {combinational rising_edge falling_edge}} {
+                        error "cell $name: pin [lindex $pin 2 0] has a $type arc, which this writer does not model"
+                    }
                     foreach table {cell_rise cell_fall} {
                         set groups [liberty::groups [lindex $timing 3] $table]
                         if {[llength $groups] != 1} {
                             error "cell $name: pin [lindex $pin 2 0] has [llength $groups] $table tables"
                         }
-                        dict set record arcs $input $table [liberty::table [lindex $groups 0]]
+                        if {$type eq "combinational"} {
+                            dict set record arcs $input $table [liberty::table [lindex $groups 0]]
+                        } else {
+                            dict set record edges $input $type $table [liberty::table [lindex $groups 0]]
+                        }
                     }
                 }
             }
@@ -76,6 +86,18 @@ proc verilog::model {cell libraries} {
         if {[dict get $pin direction] ne "output"} {
             continue
         }
+        if {[dict get $pin function] eq "" && [dict size [dict get $pin arcs]] > 0} {
+            error "$cell: $output has combinational arcs and no function"
+        }
+        if {[dict get $pin function] ne "" && [dict size [dict get $pin edges]] > 0} {
+            error "$cell: $output has a function and edge arcs, which this writer does not model together"
+        }
+        if {[dict get $pin function] eq ""} {
+            lassign [pulse $cell $output $libraries] body pulse_paths
+            lappend lines {*}$body
+            lappend paths {*}$pulse_paths
+            continue
+        }
         lappend lines "  assign $output = [expression [dict get $pin function]];"
         dict for {input arc} [dict get $pin arcs] {
             set delays {}
@@ -101,6 +123,68 @@ proc verilog::model {cell libraries} {
     lappend lines "endmodule"
     lappend lines "`endcelldefine"
     return [join $lines \n]\n
+}
+
+# Body and specify paths of an output without a function that pulses
+# after both edges of one input. The body's pulse falls after the
+# shorter cell_fall, and icarus counts the paths from the clock edge,
+# so that fall must come after both cell_rise delays or the rise is
+# lost. A delay chain sets these delays, so the ss tables lie wholly
+# above the tt ones; each delay is held to its own library's range,
+# and the other libraries need only hold the table.
+proc verilog::pulse {cell output libraries} {
+    set edges [dict get [lindex $libraries 0] $cell $output edges]
+    if {[dict size $edges] != 1} {
+        error "$cell: $output has no function and edge arcs from [dict size $edges] inputs, not one"
+    }
+    set input [lindex [dict keys $edges] 0]
+    set paths {}
+    set rises {}
+    set falls {}
+    foreach {type edge} {rising_edge posedge falling_edge negedge} {
+        if {![dict exists $edges $input $type]} {
+            error "$cell: $output has no function and no $type arc of $input"
+        }
+        set delays {}
+        foreach table {cell_rise cell_fall} {
+            set delay [format %.3f [middle [dict get $edges $input $type $table]]]
+            lassign [range [dict get $edges $input $type $table]] low high
+            if {$delay < $low || $delay > $high} {
+                error "$cell: $type $table delay $delay ns of $input to $output lies outside $low to $high ns"
+            }
+            foreach library [lrange $libraries 1 end] {
+                if {![dict exists $library $cell $output edges $input $type $table]} {
+                    error "$cell: a library has no $type $table table of $input to $output"
+                }
+            }
+            lappend delays $delay
+        }
+        lappend rises [lindex $delays 0]
+        lappend falls [lindex $delays 1]
+        lappend paths "    ($edge $input => ($output +: 1'b1)) = ([join $delays {, }]);"
+    }
+    set width [tcl::mathfunc::min {*}$falls]
+    if {$width <= [tcl::mathfunc::max {*}$rises]} {
+        error "$cell: $output falls at $width ns, before it has risen at [tcl::mathfunc::max {*}$rises] ns"
+    }
+
+    set body {}
+    lappend body "  reg previous, pulse;"
+    lappend body "  initial begin"
+    lappend body "    previous = 1'bx;"
+    lappend body "    pulse = 1'b0;"
+    lappend body "  end"
+    lappend body "  always @($input) begin"
+    lappend body "    if ($input !== 1'b0 && $input !== 1'b1)"
+    lappend body "      pulse = 1'bx;"
+    lappend body "    else if (previous === 1'b0 || previous === 1'b1) begin"
+    lappend body "      pulse = 1'b1;"
+    lappend body "      pulse <= #$width 1'b0;"
+    lappend body "    end"
+    lappend body "    previous = $input;"
+    lappend body "  end"
+    lappend body "  buf ($output, pulse);"
+    return [list $body $paths]
 }
 
 proc verilog::write {folder paths} {

@@ -52,9 +52,9 @@ library (agtile_ss_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00311302;
-      rise_capacitance : 0.00311256;
-      fall_capacitance : 0.00311349;
+      capacitance : 0.00311224;
+      rise_capacitance : 0.00311305;
+      fall_capacitance : 0.00311144;
       max_transition : 1;
     }
     pin (Y) {
@@ -66,11 +66,10 @@ library (agtile_ss_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
             "0.0228722, 0.0364544, 0.0714303, 0.149237, 0.364953", \
-            "0.0295126, 0.0431096, 0.0782504, 0.156225, 0.372027", \
             "0.0362501, 0.0497971, 0.0850179, 0.163112, 0.379003", \
             "0.0511365, 0.0678898, 0.103034, 0.181275, 0.397338", \
             "0.0619213, 0.0836182, 0.121194, 0.199437, 0.4156", \
@@ -81,11 +80,10 @@ library (agtile_ss_1p08V_125C) {
           );
         }
         rise_transition (delay_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
             "0.0190445, 0.0374514, 0.0867292, 0.197845, 0.506642", \
-            "0.0191102, 0.0374172, 0.0867029, 0.197821, 0.506639", \
             "0.0210164, 0.0373625, 0.0867187, 0.19783, 0.506636", \
             "0.0308991, 0.0426677, 0.086838, 0.197832, 0.506636", \
             "0.0400953, 0.0521186, 0.0902168, 0.197834, 0.506636", \
@@ -96,11 +94,10 @@ library (agtile_ss_1p08V_125C) {
           );
         }
         cell_fall (delay_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
             "0.0208718, 0.0322925, 0.0618526, 0.127917, 0.311186", \
-            "0.0275754, 0.0391926, 0.0690015, 0.135209, 0.318548", \
             "0.0345162, 0.0460693, 0.0759924, 0.142306, 0.325711", \
             "0.0491817, 0.0645007, 0.0945735, 0.161014, 0.344542", \
             "0.0602443, 0.0800099, 0.113281, 0.179704, 0.363297", \
@@ -111,11 +108,10 @@ library (agtile_ss_1p08V_125C) {
           );
         }
         fall_transition (delay_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
             "0.0152349, 0.029876, 0.0691042, 0.157673, 0.403785", \
-            "0.0153896, 0.0299059, 0.0691338, 0.15768, 0.403788", \
             "0.0174993, 0.0300967, 0.0691367, 0.157678, 0.40379", \
             "0.026799, 0.0358225, 0.069602, 0.15768, 0.403787", \
             "0.0354321, 0.0454963, 0.0735509, 0.15768, 0.403784", \
@@ -129,11 +125,10 @@ library (agtile_ss_1p08V_125C) {
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
             "0.00315377, 0.00323908, 0.00334545, 0.00337126, 0.0031894", \
-            "0.00309689, 0.00320865, 0.00330462, 0.0033543, 0.00318926", \
             "0.00306242, 0.00317197, 0.00328647, 0.00335667, 0.00320853", \
             "0.0030637, 0.00311901, 0.00323331, 0.00333105, 0.00321905", \
             "0.0030863, 0.00310617, 0.00319668, 0.00329982, 0.00321363", \
@@ -144,11 +139,10 @@ library (agtile_ss_1p08V_125C) {
           );
         }
         fall_power (energy_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
             "-0.000184958, -9.26716e-05, -3.87152e-05, -1.61215e-05, -5.59938e-06", \
-            "-0.000298824, -0.000176185, -8.08575e-05, -3.47801e-05, -1.19034e-05", \
             "-0.000357451, -0.000233628, -0.000118417, -5.44484e-05, -2.05853e-05", \
             "-0.000395141, -0.000316003, -0.000191444, -9.83282e-05, -4.05794e-05", \
             "-0.00039352, -0.000345125, -0.000236475, -0.000132535, -5.79725e-05", \
@@ -174,9 +168,9 @@ library (agtile_ss_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00285947;
-      rise_capacitance : 0.00285919;
-      fall_capacitance : 0.00285975;
+      capacitance : 0.00285915;
+      rise_capacitance : 0.00285979;
+      fall_capacitance : 0.00285852;
       max_transition : 1;
     }
     pin (X) {
@@ -188,13 +182,11 @@ library (agtile_ss_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
           index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
           values ( \
             "0.0995571, 0.114299, 0.146944, 0.218855, 0.379992", \
-            "0.106583, 0.121323, 0.153957, 0.225889, 0.38703", \
             "0.113505, 0.12824, 0.160849, 0.23279, 0.393944", \
-            "0.132033, 0.146744, 0.179286, 0.25122, 0.41242", \
             "0.150787, 0.165458, 0.197944, 0.269869, 0.431116", \
             "0.203988, 0.218759, 0.251203, 0.323007, 0.484294", \
             "0.249551, 0.266115, 0.299877, 0.371391, 0.532402", \
@@ -203,13 +195,11 @@ library (agtile_ss_1p08V_125C) {
           );
         }
         rise_transition (delay_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
           index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
           values ( \
             "0.032401, 0.0431364, 0.0767945, 0.172262, 0.400751", \
-            "0.0324064, 0.0430873, 0.0767737, 0.172275, 0.400743", \
             "0.0324282, 0.0431096, 0.0767827, 0.172281, 0.400747", \
-            "0.0324219, 0.0431232, 0.0768142, 0.172285, 0.400747", \
             "0.0324129, 0.0431523, 0.0768529, 0.172289, 0.400744", \
             "0.0351256, 0.0448301, 0.0774692, 0.172383, 0.400756", \
             "0.0426793, 0.0515493, 0.080871, 0.172998, 0.400766", \
@@ -218,13 +208,11 @@ library (agtile_ss_1p08V_125C) {
           );
         }
         cell_fall (delay_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
           index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
           values ( \
             "0.0953733, 0.109803, 0.141379, 0.207174, 0.350251", \
-            "0.102337, 0.116762, 0.148342, 0.214148, 0.357232", \
             "0.109119, 0.12353, 0.1551, 0.220915, 0.364012", \
-            "0.127186, 0.141548, 0.173068, 0.238922, 0.382066", \
             "0.145331, 0.159637, 0.191118, 0.257011, 0.40021", \
             "0.194977, 0.209524, 0.24111, 0.307047, 0.450312", \
             "0.23505, 0.251129, 0.284309, 0.350475, 0.493473", \
@@ -233,13 +221,11 @@ library (agtile_ss_1p08V_125C) {
           );
         }
         fall_transition (delay_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
           index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
           values ( \
             "0.0312713, 0.0414827, 0.0709998, 0.149647, 0.337843", \
-            "0.0313108, 0.0415099, 0.0710297, 0.149629, 0.337841", \
             "0.0313463, 0.0415324, 0.0710219, 0.149619, 0.337838", \
-            "0.0313593, 0.0415707, 0.0710562, 0.149632, 0.337836", \
             "0.0313956, 0.0416377, 0.0711073, 0.149648, 0.337835", \
             "0.0349076, 0.0440066, 0.0721661, 0.149906, 0.337856", \
             "0.0422365, 0.0507649, 0.0765434, 0.151288, 0.337975", \
@@ -251,13 +237,11 @@ library (agtile_ss_1p08V_125C) {
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
           index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
           values ( \
             "0.0101482, 0.0103987, 0.0109029, 0.0113111, 0.0114215", \
-            "0.0101003, 0.0103482, 0.0108468, 0.0112624, 0.0113777", \
             "0.0100607, 0.0103067, 0.0107929, 0.0112127, 0.011336", \
-            "0.00998777, 0.0102186, 0.0106586, 0.0110776, 0.0112364", \
             "0.0099421, 0.0101483, 0.0105485, 0.0109684, 0.0111656", \
             "0.00993317, 0.0100375, 0.010339, 0.0107403, 0.011005", \
             "0.0100852, 0.0100802, 0.0103089, 0.0106719, 0.0109641", \
@@ -266,18 +250,163 @@ library (agtile_ss_1p08V_125C) {
           );
         }
         fall_power (energy_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
           index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
           values ( \
             "0.0134688, 0.0137754, 0.0142778, 0.0146399, 0.014731", \
-            "0.0134453, 0.0137525, 0.0142892, 0.0146567, 0.0147497", \
             "0.0134203, 0.0137232, 0.0142526, 0.014628, 0.0147286", \
-            "0.0133608, 0.0136307, 0.0141207, 0.0145207, 0.0146569", \
             "0.0133065, 0.0135343, 0.0139869, 0.0144101, 0.0145878", \
             "0.0133088, 0.0134291, 0.013784, 0.0142207, 0.0144796", \
             "0.013464, 0.0134808, 0.0137404, 0.0141517, 0.0144508", \
             "0.0141103, 0.0138758, 0.0139119, 0.0142129, 0.0145429", \
             "0.0148957, 0.0144306, 0.0142638, 0.0144504, 0.0147619" \
+          );
+        }
+      }
+    }
+  }
+  cell (ag_dpg) {
+    area : 38.7072;
+    cell_leakage_power : 2879.93;
+    leakage_power () {
+      value : 2479.55;
+      when : "!CLK";
+    }
+    leakage_power () {
+      value : 2879.93;
+      when : "CLK";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.011782;
+      rise_capacitance : 0.011789;
+      fall_capacitance : 0.0117751;
+      max_transition : 1;
+      min_pulse_width_high : 0.787109;
+      min_pulse_width_low : 0.689453;
+    }
+    pin (PULS) {
+      direction : output;
+      max_capacitance : 0.045;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.293931, 0.309084, 0.331531, 0.353277, 0.385598", \
+            "0.305694, 0.320833, 0.343288, 0.365028, 0.397356", \
+            "0.34053, 0.355681, 0.378112, 0.399866, 0.432183", \
+            "0.436788, 0.451919, 0.474333, 0.496089, 0.528407", \
+            "0.615346, 0.630419, 0.652813, 0.674537, 0.706858" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.0308992, 0.0465345, 0.0749222, 0.104605, 0.150001", \
+            "0.0308448, 0.0464687, 0.0748891, 0.104599, 0.150012", \
+            "0.0309553, 0.046527, 0.0749087, 0.104579, 0.150003", \
+            "0.0308989, 0.0464582, 0.0748571, 0.104531, 0.149981", \
+            "0.0307724, 0.0462749, 0.0746715, 0.104428, 0.149861" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.674967, 0.692091, 0.717054, 0.74043, 0.770199", \
+            "0.687527, 0.704648, 0.729613, 0.753003, 0.78284", \
+            "0.722859, 0.739981, 0.764946, 0.788336, 0.818215", \
+            "0.824006, 0.841129, 0.866098, 0.889528, 0.919804", \
+            "1.02775, 1.04487, 1.06986, 1.09345, 1.12533" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.0325935, 0.0495601, 0.0787553, 0.10888, 0.154927", \
+            "0.0325701, 0.0494825, 0.0787556, 0.108876, 0.154915", \
+            "0.0325959, 0.0495525, 0.0787514, 0.108875, 0.154915", \
+            "0.0325902, 0.0495612, 0.0787582, 0.108879, 0.154902", \
+            "0.0325732, 0.0494686, 0.0787634, 0.108876, 0.154859" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.206425, 0.221474, 0.243865, 0.265613, 0.297965", \
+            "0.221136, 0.236178, 0.258587, 0.280328, 0.312685", \
+            "0.253942, 0.268991, 0.291384, 0.313132, 0.345487", \
+            "0.330748, 0.345799, 0.368181, 0.389919, 0.422266", \
+            "0.470219, 0.485857, 0.508418, 0.530161, 0.562474" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.0305736, 0.046115, 0.0746024, 0.104371, 0.149779", \
+            "0.0304694, 0.0460904, 0.0746243, 0.104402, 0.149767", \
+            "0.0305753, 0.04611, 0.0746014, 0.104377, 0.149772", \
+            "0.0306814, 0.0461809, 0.0746255, 0.104383, 0.149796", \
+            "0.0337363, 0.0484392, 0.0758822, 0.105138, 0.150251" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.649858, 0.666983, 0.691968, 0.715637, 0.748645", \
+            "0.658737, 0.675861, 0.700843, 0.724507, 0.757309", \
+            "0.689746, 0.70687, 0.731854, 0.755511, 0.788244", \
+            "0.788119, 0.805262, 0.830251, 0.853951, 0.88738", \
+            "0.984405, 1.00161, 1.02664, 1.05041, 1.08483" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.0330212, 0.0498569, 0.0789232, 0.108964, 0.154881", \
+            "0.0329603, 0.0497947, 0.0789558, 0.108988, 0.154861", \
+            "0.0329714, 0.049748, 0.0789449, 0.108983, 0.154875", \
+            "0.0329569, 0.0498484, 0.0789519, 0.10898, 0.154866", \
+            "0.0329347, 0.0498395, 0.0789567, 0.10898, 0.15484" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.0201777, 0.02033, 0.0204672, 0.020513, 0.0201099", \
+            "0.01996, 0.0201123, 0.0202494, 0.0202948, 0.0198841", \
+            "0.019701, 0.0198539, 0.019991, 0.0200364, 0.0196254", \
+            "0.0194761, 0.0196282, 0.0197652, 0.0198159, 0.019475", \
+            "0.0196187, 0.0197643, 0.0198993, 0.0199626, 0.0197873" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.0201777, 0.02033, 0.0204672, 0.020513, 0.0201099", \
+            "0.01996, 0.0201123, 0.0202494, 0.0202948, 0.0198841", \
+            "0.019701, 0.0198539, 0.019991, 0.0200364, 0.0196254", \
+            "0.0194761, 0.0196282, 0.0197652, 0.0198159, 0.019475", \
+            "0.0196187, 0.0197643, 0.0198993, 0.0199626, 0.0197873" \
           );
         }
       }

@@ -52,9 +52,9 @@ library (agtile_tt_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00323069;
-      rise_capacitance : 0.00322982;
-      fall_capacitance : 0.00323156;
+      capacitance : 0.0032315;
+      rise_capacitance : 0.00323264;
+      fall_capacitance : 0.00323036;
       max_transition : 1;
     }
     pin (Y) {
@@ -66,11 +66,10 @@ library (agtile_tt_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
             "0.0155206, 0.0244554, 0.0469187, 0.0966435, 0.234326", \
-            "0.0221015, 0.0307606, 0.0531958, 0.103043, 0.240825", \
             "0.0275655, 0.0372262, 0.0596887, 0.109603, 0.247458", \
             "0.037433, 0.0520636, 0.0770187, 0.126938, 0.264903", \
             "0.04434, 0.0629064, 0.0939916, 0.144307, 0.282298", \
@@ -81,11 +80,10 @@ library (agtile_tt_1p20V_25C) {
           );
         }
         rise_transition (delay_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
             "0.0124276, 0.024177, 0.055912, 0.127786, 0.327579", \
-            "0.0139147, 0.0242563, 0.0559647, 0.127812, 0.327565", \
             "0.0175846, 0.0260122, 0.0559399, 0.127807, 0.327573", \
             "0.0269447, 0.035592, 0.0592575, 0.127794, 0.327577", \
             "0.0342836, 0.0453109, 0.0668947, 0.128941, 0.327578", \
@@ -96,11 +94,10 @@ library (agtile_tt_1p20V_25C) {
           );
         }
         cell_fall (delay_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
             "0.0138572, 0.0208561, 0.0386627, 0.0779993, 0.187569", \
-            "0.020657, 0.0275917, 0.0454879, 0.0851094, 0.194743", \
             "0.0259654, 0.0344407, 0.0523399, 0.0920273, 0.201714", \
             "0.0363007, 0.0491474, 0.0705747, 0.110287, 0.220049", \
             "0.043796, 0.0602565, 0.087603, 0.128556, 0.238321", \
@@ -111,11 +108,10 @@ library (agtile_tt_1p20V_25C) {
           );
         }
         fall_transition (delay_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
             "0.0092788, 0.0181528, 0.0416721, 0.0949445, 0.243306", \
-            "0.0112143, 0.0184272, 0.0415831, 0.094965, 0.243305", \
             "0.0148285, 0.0203793, 0.0416291, 0.094971, 0.24331", \
             "0.0229554, 0.0299124, 0.0459276, 0.0949763, 0.24331", \
             "0.0297442, 0.0385211, 0.0539669, 0.0972201, 0.243311", \
@@ -129,11 +125,10 @@ library (agtile_tt_1p20V_25C) {
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
             "0.00378628, 0.00403362, 0.00415455, 0.00421023, 0.00423376", \
-            "0.003714, 0.00388657, 0.00404451, 0.00413979, 0.00419016", \
             "0.00376465, 0.00385792, 0.00402135, 0.00414243, 0.00421723", \
             "0.00390632, 0.00388403, 0.00397382, 0.00410462, 0.00421706", \
             "0.00396573, 0.00396651, 0.00396938, 0.00407366, 0.00419648", \
@@ -144,11 +139,10 @@ library (agtile_tt_1p20V_25C) {
           );
         }
         fall_power (energy_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.08");
           values ( \
             "-0.000463563, -0.000291092, -0.000188617, -0.000149802, -0.00012851", \
-            "-0.000615507, -0.000427346, -0.000270936, -0.000185574, -0.000140593", \
             "-0.000631112, -0.000501955, -0.000332166, -0.000221381, -0.000157026", \
             "-0.000604954, -0.00055488, -0.00042634, -0.00029195, -0.000192645", \
             "-0.000539912, -0.000530616, -0.000458574, -0.000335055, -0.000219944", \
@@ -174,9 +168,9 @@ library (agtile_tt_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00296656;
-      rise_capacitance : 0.00296559;
-      fall_capacitance : 0.00296753;
+      capacitance : 0.00296799;
+      rise_capacitance : 0.00296878;
+      fall_capacitance : 0.0029672;
       max_transition : 1;
     }
     pin (X) {
@@ -188,13 +182,11 @@ library (agtile_tt_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 1");
           index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
           values ( \
             "0.0618327, 0.0712273, 0.0921494, 0.138079, 0.240912", \
-            "0.0687249, 0.0780972, 0.0989988, 0.144945, 0.247788", \
             "0.075525, 0.0848963, 0.105765, 0.151717, 0.254584", \
-            "0.0938001, 0.10312, 0.123918, 0.169856, 0.272775", \
             "0.111695, 0.121045, 0.14182, 0.18771, 0.290655", \
             "0.154569, 0.165363, 0.187471, 0.233241, 0.335897", \
             "0.187393, 0.199542, 0.223607, 0.270038, 0.372231", \
@@ -202,13 +194,11 @@ library (agtile_tt_1p20V_25C) {
           );
         }
         rise_transition (delay_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 1");
           index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
           values ( \
             "0.0207243, 0.0275676, 0.0492973, 0.110936, 0.25872", \
-            "0.0205082, 0.0276158, 0.0493627, 0.110941, 0.25872", \
             "0.020462, 0.0276198, 0.0493601, 0.110955, 0.258716", \
-            "0.020419, 0.0276249, 0.0493835, 0.110963, 0.258715", \
             "0.0211625, 0.0281403, 0.0495575, 0.110997, 0.258711", \
             "0.028279, 0.0342304, 0.0530786, 0.111838, 0.258732", \
             "0.0344709, 0.0407642, 0.0583965, 0.114033, 0.259126", \
@@ -216,13 +206,11 @@ library (agtile_tt_1p20V_25C) {
           );
         }
         cell_fall (delay_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 1");
           index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
           values ( \
             "0.061988, 0.071124, 0.0908291, 0.130852, 0.216618", \
-            "0.0686172, 0.0777213, 0.0974131, 0.137449, 0.223222", \
             "0.0751138, 0.0842076, 0.103889, 0.14394, 0.229728", \
-            "0.0924678, 0.101501, 0.121133, 0.16122, 0.247058", \
             "0.109085, 0.118165, 0.137824, 0.177941, 0.263817", \
             "0.146806, 0.157132, 0.178242, 0.218889, 0.304554", \
             "0.174175, 0.185664, 0.208488, 0.250258, 0.336014", \
@@ -230,13 +218,11 @@ library (agtile_tt_1p20V_25C) {
           );
         }
         fall_transition (delay_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 1");
           index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
           values ( \
             "0.0203252, 0.0264612, 0.0443184, 0.0913476, 0.204281", \
-            "0.020049, 0.0265718, 0.0444218, 0.0913774, 0.204277", \
             "0.0201957, 0.0265142, 0.0443837, 0.0913705, 0.204267", \
-            "0.0202894, 0.0265466, 0.0443785, 0.0913652, 0.204279", \
             "0.0211739, 0.0272115, 0.0447926, 0.0914581, 0.204294", \
             "0.0280142, 0.0335819, 0.0490884, 0.0931523, 0.204512", \
             "0.034142, 0.03974, 0.0544784, 0.096516, 0.205604", \
@@ -247,13 +233,11 @@ library (agtile_tt_1p20V_25C) {
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 1");
           index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
           values ( \
             "0.0127181, 0.0129971, 0.01363, 0.0141738, 0.0144388", \
-            "0.0126402, 0.0129036, 0.0135119, 0.0140658, 0.0143428", \
             "0.0125817, 0.0128514, 0.0134259, 0.0139818, 0.0142828", \
-            "0.0125313, 0.0127685, 0.0132652, 0.0138222, 0.0141916", \
             "0.0124934, 0.0126259, 0.013039, 0.0135834, 0.0139984", \
             "0.0129523, 0.0128984, 0.0129751, 0.0134297, 0.0138712", \
             "0.0135293, 0.013215, 0.0132456, 0.0135449, 0.013972", \
@@ -261,17 +245,162 @@ library (agtile_tt_1p20V_25C) {
           );
         }
         fall_power (energy_template) {
-          index_1 ("0.01, 0.025, 0.04, 0.08, 0.12, 0.235, 0.35, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 1");
           index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
           values ( \
             "0.0169196, 0.0172546, 0.0179218, 0.0184004, 0.0186178", \
-            "0.0168971, 0.0172263, 0.0178845, 0.0183746, 0.0185987", \
             "0.0168467, 0.0171651, 0.0178026, 0.0183125, 0.0185572", \
-            "0.0167865, 0.0170137, 0.017565, 0.0181185, 0.0184342", \
             "0.0167965, 0.0169546, 0.0174307, 0.0179954, 0.0183645", \
             "0.0172876, 0.0171719, 0.0174021, 0.0179127, 0.0183476", \
             "0.0179124, 0.0175465, 0.0176023, 0.0180115, 0.018454", \
             "0.0221738, 0.020718, 0.0197629, 0.019659, 0.0199329" \
+          );
+        }
+      }
+    }
+  }
+  cell (ag_dpg) {
+    area : 38.7072;
+    cell_leakage_power : 495.416;
+    leakage_power () {
+      value : 495.416;
+      when : "!CLK";
+    }
+    leakage_power () {
+      value : 465.746;
+      when : "CLK";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0120975;
+      rise_capacitance : 0.0120987;
+      fall_capacitance : 0.0120964;
+      max_transition : 1;
+      min_pulse_width_high : 0.494141;
+      min_pulse_width_low : 0.44043;
+    }
+    pin (PULS) {
+      direction : output;
+      max_capacitance : 0.045;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.181753, 0.191547, 0.205896, 0.219753, 0.240384", \
+            "0.193721, 0.203514, 0.217864, 0.231722, 0.252352", \
+            "0.227586, 0.237351, 0.251709, 0.265588, 0.286208", \
+            "0.300711, 0.310466, 0.324789, 0.338652, 0.359271", \
+            "0.421605, 0.431382, 0.445707, 0.459551, 0.480171" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.0205466, 0.0303458, 0.0484165, 0.0675274, 0.0968596", \
+            "0.0205246, 0.0303217, 0.0484078, 0.0675188, 0.096858", \
+            "0.0202607, 0.0302751, 0.0484413, 0.0675273, 0.096847", \
+            "0.0201428, 0.0301975, 0.0483776, 0.0674788, 0.0967727", \
+            "0.0206251, 0.0303694, 0.048374, 0.0674598, 0.0967261" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.420984, 0.43156, 0.446689, 0.46062, 0.477772", \
+            "0.433477, 0.444056, 0.459186, 0.473126, 0.49032", \
+            "0.467828, 0.478398, 0.493525, 0.50746, 0.524714", \
+            "0.550105, 0.560677, 0.575812, 0.589837, 0.607804", \
+            "0.700757, 0.711369, 0.726539, 0.740723, 0.760147" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.0208015, 0.0308111, 0.0480625, 0.0659904, 0.0935022", \
+            "0.0208046, 0.0307725, 0.0480595, 0.065996, 0.0934885", \
+            "0.0205974, 0.0307874, 0.0480906, 0.0659473, 0.0935201", \
+            "0.0207101, 0.0308152, 0.0480916, 0.0659583, 0.0934591", \
+            "0.0209759, 0.0309747, 0.0481778, 0.066044, 0.093456" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.130498, 0.140241, 0.154578, 0.16845, 0.189096", \
+            "0.143659, 0.153404, 0.167733, 0.181597, 0.20225", \
+            "0.171326, 0.181063, 0.195396, 0.209266, 0.229911", \
+            "0.229059, 0.238926, 0.253297, 0.267159, 0.287789", \
+            "0.320899, 0.331384, 0.345999, 0.359868, 0.380483" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.0201684, 0.029999, 0.0482524, 0.067405, 0.0967596", \
+            "0.0203273, 0.0301526, 0.0482962, 0.0674468, 0.0967509", \
+            "0.0201482, 0.0299894, 0.0482441, 0.0674017, 0.0967566", \
+            "0.0209755, 0.0306046, 0.0485517, 0.0675983, 0.0968449", \
+            "0.0237963, 0.0328422, 0.0499166, 0.0684431, 0.0973174" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.412914, 0.423504, 0.438656, 0.452832, 0.472321", \
+            "0.422169, 0.432755, 0.447906, 0.46207, 0.481418", \
+            "0.454479, 0.465074, 0.480227, 0.494408, 0.513923", \
+            "0.542803, 0.553448, 0.568631, 0.582881, 0.603139", \
+            "0.682403, 0.693054, 0.708269, 0.722562, 0.743296" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.0210608, 0.0310563, 0.0482367, 0.0660642, 0.0934644", \
+            "0.0210623, 0.0310564, 0.0482365, 0.066065, 0.0934688", \
+            "0.0211044, 0.0310457, 0.0482089, 0.0660756, 0.0934691", \
+            "0.0210409, 0.0309183, 0.0481735, 0.0660501, 0.0934053", \
+            "0.0210978, 0.0309673, 0.048199, 0.0660657, 0.0933873" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.0251358, 0.0253259, 0.0255028, 0.0255528, 0.0249592", \
+            "0.0247951, 0.0249846, 0.0251611, 0.0252103, 0.0246043", \
+            "0.0244687, 0.0246579, 0.0248348, 0.024886, 0.0243064", \
+            "0.024383, 0.0245717, 0.0247479, 0.0248114, 0.0244232", \
+            "0.0253178, 0.0254915, 0.0256618, 0.02575, 0.0256141" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
+          values ( \
+            "0.0251358, 0.0253259, 0.0255028, 0.0255528, 0.0249592", \
+            "0.0247951, 0.0249846, 0.0251611, 0.0252103, 0.0246043", \
+            "0.0244687, 0.0246579, 0.0248348, 0.024886, 0.0243064", \
+            "0.024383, 0.0245717, 0.0247479, 0.0248114, 0.0244232", \
+            "0.0253178, 0.0254915, 0.0256618, 0.02575, 0.0256141" \
           );
         }
       }

@@ -6,7 +6,7 @@ module ag_clkbuf_4 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.142, 0.138);
+    (A => X) = (0.187, 0.178);
   endspecify
 endmodule
 `endcelldefine

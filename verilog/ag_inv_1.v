@@ -6,7 +6,7 @@ module ag_inv_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.094, 0.088);
+    (A => Y) = (0.131, 0.125);
   endspecify
 endmodule
 `endcelldefine

@@ -30,12 +30,12 @@ The plan was reviewed once before any design work, and eleven findings remained 
      - high
      - ag_dpg's stand-in bench had only a bank row to bind, and the bank does not exist when ag_dpg is signed off.
      - The locked row dpg_peak binds ag_dpg alone, into four flop PULS loads and a group's wire RC.
-     - spec:dpg_peak, pending as ``agtile:spec:dpg_peak``. Not built: ``unbuilt:cell:ag_dpg``, ``unbuilt:bench:dpg_pulse``.
+     - spec:dpg_peak on bench/dpg_pulse.sp, which drives ag_dpg alone into the wire and four flop loads. It passes at tt (100.05 % of vdd) and ss (100.78 %) on the extracted netlist.
    * - 4
      - high
      - A chain cut to one stacked long-L stage still gives a full pulse, and an even cut makes PULS rest high, which a bare lowest peak scores as a pass.
      - The fault replaces the chain with one minimum-L inverter. The peak is taken above the rest level before the edge, and is 0 where PULS rests above 10 % of vdd.
-     - The [[fault]] dpg_short_chain, which must fail spec:dpg_peak. Not built: ``unbuilt:fault:dpg_short_chain``.
+     - The [[fault]] dpg_short_chain (tests/faults/dpg_short_chain.patch), caught by spec:dpg_peak with a peak of 0.03 % of vdd. The bench's post script gives 0 to a node that rests at or above 10 % of vdd, and tests/dpg_pulse.test holds a rest level just past 10 %.
    * - 5
      - high
      - A bare .op on a latch with its pass devices off converges to the metastable point. The design review's own ngspice run at ss gave leakage about 23,000 times too high.
@@ -100,7 +100,7 @@ A second reading of the plan raised five cases, none of them simulated. Each con
    * - 4
      - No shortest CLK high or low time is specified. A phase shorter than the chain delay cuts both pulses short, and one just over it merges them, and timing analysis accepts either.
      - The shortest CLK high and low times that give two separate full pulses and correct captures are characterised and written as min_pulse_width on CLK of ag_dpg and of the bank.
-     - ``unbuilt:case:clk_min_pulse_width``
+     - ``unbuilt:case:clk_min_pulse_width``. ag_dpg's Liberty has min_pulse_width_high and min_pulse_width_low on CLK (two full pulses); the bank's, with correct captures, is not built.
    * - 5
      - Scalar bank setup and hold measured at typical slews are optimistic for a slow CLK or D edge that the delay tables allow.
      - Setup and hold are bisected at the four extreme pairs of CLK and D slew, each search starting from the typical result, and the largest values are written.
@@ -109,7 +109,7 @@ A second reading of the plan raised five cases, none of them simulated. Each con
 3. Findings on the drawn template
 =================================
 
-Two template numbers changed when the first cells were drawn and run through signoff's abutment check. Both are stated in the README's template table.
+Two template numbers changed when the first cells were drawn and run through signoff's abutment check. Both are stated in the README's template table. A third finding, from ag_dpg, is not resolved in the template yet.
 
 .. list-table::
    :header-rows: 1
@@ -124,3 +124,6 @@ Two template numbers changed when the first cells were drawn and run through sig
    * - The pSD that Magic grows 0.03 um around ag_tap's P tie came within 0.31 um (pSD.b) of the next tap's, side by side and across a flipped row.
      - The P tie keeps 0.185 um from the sides and from the VSS edge.
      - signoff abutment, ag_tap beside and across from itself.
+   * - With ag_dpg 11.04 um wide, signoff's abutment sample placed two ag_tap cells corner to corner across a flipped row joint. The pSD bands that their neighbours bring 0.08 um past their sides then met in a neck 0.16 um wide, which failed pSD.a.
+     - None in the template yet. ag_dpg is drawn 11.52 um wide, at which the sample forms no such corner. A bank or block that puts taps corner to corner across a flipped row would fail the same way.
+     - Not covered. Named in the ``unbuilt:bank:ag_bank16`` and ``unbuilt:block:agtile_block`` rows of signoff/pending.

@@ -13,10 +13,39 @@ The cells below are drawn and pass signoff's drc, abutment, lvs, pex, lef and or
 | ag_tap      | NWell and substrate ties      | VDD VSS        | 0.96       | 3.226      | none                  |
 | ag_inv_1    | Y = !A                        | A Y VDD VSS    | 1.44       | 4.838      | sg13g2_inv_1, 5.443   |
 | ag_clkbuf_4 | X = A, matched rise and fall  | A X VDD VSS    | 3.84       | 12.902     | sg13g2_buf_4, 14.515  |
+| ag_dpg      | PULS pulses high after each CLK edge | CLK PULS VDD VSS | 11.52 | 38.707     | none                  |
 
 ag_inv_1 has the kit inverter's devices (nMOS 0.74 um, pMOS 1.12 um, L = 0.13 um). ag_clkbuf_4 has a first stage of 0.60 um and 1.13 um and a second stage of four fingers of 0.72 um and 1.13 um. Its rise and fall delays at tt differ by at most 4.8 % over loads of 5 to 60 fF and input slews of 20 to 200 ps, from the clkbuf bench (bench/clkbuf_skew.sp) in `signoff run` on the extracted netlist. The specification row clkbuf_skew allows 10 %.
 
-ag_tap, ag_inv_1 and ag_clkbuf_4 also pass signoff's logic, liberty, arcs and rebuilt checks at tt and ss (section 4). Every other cell of the plan, every bench but the device leakage bench (section 5), and the bank are still listed in signoff/pending under `unbuilt:`.
+ag_tap, ag_inv_1 and ag_clkbuf_4 also pass signoff's logic, liberty, arcs and rebuilt checks at tt and ss (section 4). ag_dpg has no static logic, so its pulse bench stands in for logic and arcs (section 1.1), and it passes the liberty and rebuilt checks. Every other cell of the plan, every bench but the device leakage and pulse benches, and the bank are still listed in signoff/pending under `unbuilt:`.
+
+### 1.1 ag_dpg
+
+ag_dpg makes the pulse that a group of flops captures on. CLK passes through a chain of three inverting stages to CLKD, and an AOI22 of CLK, CLKB, CLKD and CLKDB makes X, which is high while CLK equals CLKD, that is for about the chain delay after every CLK edge. A buffer and a two-finger driver carry X onto PULS, which rests low whatever CLK is. The devices are listed below (L = 0.13 um unless stated).
+
+| stage            | nMOS                      | pMOS                         | path            |
+|------------------|---------------------------|------------------------------|-----------------|
+| CLKB inverter    | 0.40 um                   | 0.60 um                      | pulse start     |
+| chain, 3 stages  | two stacked, 0.50 um each | 0.50 um, L = 0.25 um         | pulse width     |
+| CLKDB inverter   | 0.40 um                   | 0.60 um                      | pulse end       |
+| AOI22            | four of 0.80 um           | four of 1.00 um              | pulse start     |
+| buffer XB        | 0.80 um                   | 1.13 um                      | pulse start     |
+| driver PULS      | two of 0.60 um            | two of 1.13 um               | pulse start     |
+
+The chain stages are off the CLK to PULS path, so they follow the leakage policy of section 5: nMOS devices are stacked at minimum length, and pMOS devices take the longer L. The devices that start the pulse keep minimum L.
+
+The pulse width sets the hold time of every flop in the group, so the chain is sized to the narrowest pulse that still reaches full swing at the farthest flop at ss. The design load is the fixture of bench/dpg_pulse.sp: the group's Metal3 wire (four segments of 12 um at the kit platform's 1.54 ohm and 0.183 fF per um, with 6 ohm via stacks) and four flop PULS loads of four nMOS gates of 0.8 um and two pMOS gates of 0.6 um each, about 37 fF in all. The PULS gates of ag_ndetsaff must stay within one such load. In design runs on the schematic at ss (not part of `make`), chain pMOS of L = 0.20 um gave a peak of 94.1 % of vdd after the falling CLK edge, and L = 0.25 um gave 100.2 %. L = 0.25 um was therefore chosen. The flop's capture window at ss, with Q at its largest load, must fit inside the narrowest pulse below; the capture bench of ag_ndetsaff checks it.
+
+The table below gives the pulse bench (dpg) on the extracted netlist, from `signoff run signoff/agtile.toml` at this commit. The peak is the rise of PULS above its level just before the edge, at the driver's pin and at each of the four flops, and the width is taken at 50 % of vdd at the farthest flop. The specification row dpg_peak asks for at least 95 % at both corners.
+
+| corner | lowest peak (% of vdd) | width after rising CLK (ps) | width after falling CLK (ps) | rest level (% of vdd) |
+|--------|-----------------------:|----------------------------:|-----------------------------:|----------------------:|
+| tt     | 100.05                 | 242.3                       | 288.2                        | 0.0                   |
+| ss     | 100.78                 | 391.3                       | 449.7                        | 0.0                   |
+
+The pulse after the rising CLK edge starts one inverter (CLKB) later than the one after the falling edge: the middle entries of the Liberty put PULS up 0.252 ns after a rising and 0.195 ns after a falling CLK edge at tt. Both arcs are in the Liberty, as rising_edge and falling_edge timing groups, and each edge is timed by its own arc. The shortest CLK high and low times that still give two separate full pulses are written as min_pulse_width_high and min_pulse_width_low on CLK (0.494 and 0.440 ns at tt, 0.787 and 0.689 ns at ss).
+
+The planted fault tests/faults/dpg_short_chain.patch cuts the chain to one minimum-L inverter in the schematic, the drawing script and the layout. The patched cell still passes drc and lvs, and signoff's fault check reports spec:dpg_peak failing with a peak of 0.03 % of vdd.
 
 ## 2. Template
 
@@ -65,7 +94,7 @@ The method is given in the table below.
 | job pool          | one process for each core (AGTILE_JOBS overrides), each in its own folder under build/char/; any run that fails stops the characterisation |
 | input             | a straight ramp of 0 to vdd, its 20 to 80 % time equal to the slew index                   |
 | thresholds        | delay at 50 % in and out, transition from 20 % to 80 %                                      |
-| grid              | slews 0.01, 0.04, 0.12, 0.35 and 1.0 ns by five loads for each cell, then a second run with a point added in the middle of the steeper segment wherever neighbouring slopes of a delay or slew table differ in sign or by more than five times |
+| grid              | slews 0.01, 0.04, 0.12, 0.35 and 1.0 ns by five loads for each cell, then a second run with a point added in the middle of the steeper segment wherever neighbouring slopes of a delay or slew table differ in sign or by more than five times, and the point between them lies more than 1 ps off the line through its neighbours |
 | side inputs       | every side state in which the input switches the output is run, and the slowest entry is kept |
 | pin capacitance   | input charge over one transition divided by vdd, at the middle point of the grid, rise and fall |
 | internal energy   | charge from VDD over each half period times vdd, less the resting current over that time, less C vdd² of the load on a rising output |
@@ -74,6 +103,18 @@ The method is given in the table below.
 | max_transition    | the largest slew index of the input's tables                                                |
 | max_capacitance   | the largest load index of the output's tables                                               |
 | Verilog delays    | the middle entry (middle slew and middle load index) of cell_rise and cell_fall at tt, refused unless it lies within every corner's table |
+
+ag_dpg is characterised as a pulse cell, with the differences given in the table below.
+
+| item              | method                                                                                     |
+|-------------------|--------------------------------------------------------------------------------------------|
+| arcs              | a rising_edge and a falling_edge timing group from CLK to PULS; cell_rise is the CLK edge to PULS rising, cell_fall the same edge to the end of the pulse, both at 50 % |
+| loads             | 4 to 45 fF; at ss a full pulse still reaches about 50 fF, and four flops with their wire take about 37 fF |
+| full pulse        | every grid point must rest below 10 % of vdd before each edge and peak at least 95 % of vdd above that rest, or the run is refused |
+| min_pulse_width   | the shortest CLK high and low phase that gives two separate full pulses at the largest load, bisected in 8 halvings of 0.25 to 1.5 ns at the slews 0.01 and 0.12 ns, keeping the longer of the two. Slower edges take longer than the phase itself and are not searched |
+| internal energy   | the energy of both pulses of a clock period, a quarter of it in each of rise_power and fall_power |
+| leakage           | the states CLK = 0 and CLK = 1, each with PULS low                                         |
+| Verilog           | PULS pulses high after each CLK edge, with a specify path for posedge and negedge CLK. The chain makes the ss tables lie wholly above the tt ones, so each delay of this cell is held to the range of its own (tt) table, and the ss library need only hold the table |
 
 Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1 and 2 to 250 fF for ag_clkbuf_4. The three cells take 14 ngspice runs at the two corners, six of them leakage runs and four of them second runs at sharp bends. Each run's time is written to build/char/times.txt. On the 8-core development machine, several runs of `tclsh char/char.tcl` at this commit and the ones before it took 14 to 23 s of wall time on all cores and 26 to 34 s under `taskset -c 0,1`. One arc loop took 1.3 to 2.4 s for ag_inv_1 over 25 points and 4.7 to 9.1 s for ag_clkbuf_4 over 25 points.
 
@@ -87,6 +128,8 @@ The table below sets the figures that need no interpolation beside those of the 
 | ag_clkbuf_4  | ss     | 2.86               | 2016.3              | 986.9                | sg13g2_buf_4 | 3.46                   | 2048.9 / 1257.5                |
 
 signoff's arcs check simulates the tables again at one grid point and at sharp bends, the pin capacitance, every leakage state and the energy of each pin, and its logic check runs the Verilog and the Liberty function against the transistors. The figures that it does not simulate again (max_transition, max_capacitance and the choice of the specify entry) are compared with a separate ngspice deck and with crafted tables in tests/char.test and tests/verilog.test.
+
+signoff simulates none of ag_dpg's Liberty again, because its pulse bench stands in for logic and arcs. tests/char_dpg.test therefore compares each kind of figure once with a second run or a sum: both CLK to PULS delays at the middle grid point with a separate deck (within 10 %), the CLK capacitance with the charge of the devices that CLK drives, min_pulse_width with runs at 1.05 and 0.7 times each phase (two full pulses, and one merged pulse), and each leakage state with the sum of the device currents of the same .op (within 25 %).
 
 ## 5. Device leakage
 

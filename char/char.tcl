@@ -138,37 +138,45 @@ proc char::leakage_job {run corner cell netlist} {
 proc char::arc_tables {folder corner cell arc slews loads} {
     variable settled
     set vdd [dict get $corner vdd]
+    set first [expr {[dict get $arc sense] eq "positive_unate" ? "rise" : "fall"}]
+    set start_level [expr {$first eq "rise" ? 0 : $vdd}]
+
+    set tables [dict create]
+    foreach {slew load row} [grid_points $folder $slews $loads] {
+        # each half period must end settled
+        foreach {time level} [list t1 $start_level t2 [expr {$vdd - $start_level}] t3 $start_level] {
+            if {abs([dict get $row level_$time] - $level) > $settled * $vdd} {
+                error "$folder: [dict get [cells::get $cell] settle] ns is too short to settle\
+                       at slew $slew, load $load ([dict get $arc output] is\
+                       [dict get $row level_$time] V before $time)"
+            }
+        }
+        dict for {key value} [point_values $row $vdd [expr {$load * 1e-12}] $first] {
+            dict lappend tables $key $value
+        }
+    }
+    return [fold $tables [llength $loads]]
+}
+
+# The result lines of a grid run as slew, load and row, each checked to
+# be the grid point it should be.
+proc char::grid_points {folder slews loads} {
     set rows [spice::results [spice::log $folder]]
     set expected [expr {[llength $slews] * [llength $loads]}]
     if {[llength $rows] != $expected} {
         error "$folder: [llength $rows] result lines for $expected grid points"
     }
-    set first [expr {[dict get $arc sense] eq "positive_unate" ? "rise" : "fall"}]
-    set start_level [expr {$first eq "rise" ? 0 : $vdd}]
-
-    set tables [dict create]
+    set points {}
     set index 0
     foreach slew $slews {
         foreach load $loads {
             set row [lindex $rows $index]
             incr index
             check_point $folder $index $row $slew $load
-            # each half period must end settled
-            foreach {time level} [list t1 $start_level t2 [expr {$vdd - $start_level}] t3 $start_level] {
-                if {abs([dict get $row level_$time] - $level) > $settled * $vdd} {
-                    error "$folder: [dict get [cells::get $cell] settle] ns is too short to settle\
-                           at slew $slew, load $load ([dict get $arc output] is\
-                           [dict get $row level_$time] V before $time)"
-                }
-            }
-            set values [point_values $row $vdd [expr {$load * 1e-12}] $first]
-            dict for {key value} $values {
-                dict lappend tables $key $value
-            }
+            lappend points $slew $load $row
         }
     }
-
-    return [fold $tables [llength $loads]]
+    return $points
 }
 
 # a result line that is the grid point it should be
@@ -290,35 +298,24 @@ proc char::pulse_fault {rest peak vdd} {
 proc char::pulse_tables {folder corner cell slews loads} {
     variable settled
     set vdd [dict get $corner vdd]
-    set rows [spice::results [spice::log $folder]]
-    set expected [expr {[llength $slews] * [llength $loads]}]
-    if {[llength $rows] != $expected} {
-        error "$folder: [llength $rows] result lines for $expected grid points"
-    }
     set output [dict get [cells::get $cell] output]
 
     set tables [dict create]
-    set index 0
-    foreach slew $slews {
-        foreach load $loads {
-            set row [lindex $rows $index]
-            incr index
-            check_point $folder $index $row $slew $load
-            foreach time {t1 t2 t3} {
-                if {abs([dict get $row level_$time]) > $settled * $vdd} {
-                    error "$folder: [dict get [cells::get $cell] settle] ns is too short to settle\
-                           at slew $slew, load $load ($output is [dict get $row level_$time] V before $time)"
-                }
+    foreach {slew load row} [grid_points $folder $slews $loads] {
+        foreach time {t1 t2 t3} {
+            if {abs([dict get $row level_$time]) > $settled * $vdd} {
+                error "$folder: [dict get [cells::get $cell] settle] ns is too short to settle\
+                       at slew $slew, load $load ($output is [dict get $row level_$time] V before $time)"
             }
-            foreach {edge time} {rising t1 falling t2} {
-                set fault [pulse_fault [dict get $row level_$time] [dict get $row ${edge}_peak] $vdd]
-                if {$fault ne ""} {
-                    error "$folder: at slew $slew, load $load the pulse after the $edge clock edge $fault"
-                }
+        }
+        foreach {edge time} {rising t1 falling t2} {
+            set fault [pulse_fault [dict get $row level_$time] [dict get $row ${edge}_peak] $vdd]
+            if {$fault ne ""} {
+                error "$folder: at slew $slew, load $load the pulse after the $edge clock edge $fault"
             }
-            dict for {key value} [pulse_values $row $vdd [expr {$load * 1e-12}]] {
-                dict lappend tables $key $value
-            }
+        }
+        dict for {key value} [pulse_values $row $vdd [expr {$load * 1e-12}]] {
+            dict lappend tables $key $value
         }
     }
     return [fold $tables [llength $loads]]

@@ -49,6 +49,76 @@ proc deck::check_grid {caller slews loads settle} {
     }
 }
 
+# Lines of a grid deck up to its transient: title, models, sources,
+# the cell with its load, and the .control loop over slews and loads,
+# each point one transient from t1 to t3. Extra source lines go
+# between the input and the cell.
+proc deck::grid_head {title header netlist cell pin output slews loads settle {sources {}}} {
+    variable start
+    set settle_s [format %g [expr {$settle * 1e-9}]]
+    set lines {}
+    lappend lines "* $title"
+    lappend lines $header
+    lappend lines ".include $netlist"
+    lappend lines ".param slew=[format %g [expr {[lindex $slews 0] * 1e-9}]] cload=[format %g [expr {[lindex $loads 0] * 1e-12}]]"
+    lappend lines ".param ramp={slew/0.6} t1=$start t2={t1+ramp+$settle_s}"
+    lappend lines [supplies]
+    lappend lines "vin $pin 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)"
+    lappend lines {*}$sources
+    lappend lines [instance $netlist $cell]
+    lappend lines "cload $output 0 {cload}"
+    return $lines
+}
+
+# the .control loop that opens a grid deck, for a corner's vdd
+proc deck::grid_loop {vdd slews loads settle} {
+    variable start
+    variable max_step
+    set settle_s [format %g [expr {$settle * 1e-9}]]
+    set lines {}
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "let low = [expr {0.2 * $vdd}]"
+    lappend lines "let mid = [expr {0.5 * $vdd}]"
+    lappend lines "let high = [expr {0.8 * $vdd}]"
+    lappend lines "foreach slew [lmap value $slews {format %g [expr {$value * 1e-9}]}]"
+    lappend lines "foreach load [lmap value $loads {format %g [expr {$value * 1e-12}]}]"
+    lappend lines "alterparam slew = \$slew"
+    lappend lines "alterparam cload = \$load"
+    lappend lines "reset"
+    lappend lines "let t1 = $start"
+    lappend lines "let t2 = t1 + \$slew / 0.6 + $settle_s"
+    lappend lines "let t3 = t2 + \$slew / 0.6 + $settle_s"
+    lappend lines "let tstop = t3 + 1e-11"
+    lappend lines "tran 1e-12 \$&tstop 0 $max_step"
+    return $lines
+}
+
+# Lines that close a grid deck: charge into the input, the resting
+# current and output level before each edge, and one result line of
+# the named measures per point.
+proc deck::grid_tail {output names} {
+    variable guard
+    set lines {}
+    lappend lines "meas tran input_rise integ i(vin) from=\$&t1 to=\$&t2"
+    lappend lines "meas tran input_fall integ i(vin) from=\$&t2 to=\$&t3"
+    foreach time {t1 t2 t3} {
+        lappend lines "let before = $time - $guard"
+        lappend lines "meas tran rest_$time find i(vvdd) at=\$&before"
+        lappend lines "meas tran level_$time find v($output) at=\$&before"
+    }
+    set fields "slew=\$slew load=\$load t1=\$&t1 t2=\$&t2 t3=\$&t3"
+    foreach name [concat $names input_rise input_fall rest_t1 rest_t2 rest_t3 level_t1 level_t2 level_t3] {
+        append fields " $name=\$&$name"
+    }
+    lappend lines "echo \"result point $fields\""
+    lappend lines "end"
+    lappend lines "end"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return $lines
+}
+
 # ------------------------------------------------------------------
 # delay, slew and energy over the grid
 # ------------------------------------------------------------------
@@ -57,9 +127,6 @@ proc deck::check_grid {caller slews loads settle} {
 # load (pF). The input rises at t1 and falls at t2; each half period
 # is the ramp plus settle ns. Side inputs are held at their state.
 proc deck::arc {args} {
-    variable start
-    variable max_step
-    variable guard
     set options [dict create {*}$args]
     foreach key {cell corner header netlist pin output sense side slews loads settle} {
         if {![dict exists $options $key]} {
@@ -78,38 +145,14 @@ proc deck::arc {args} {
     } else {
         lassign {fall rise} first second
     }
-    set vdd [dict get $corner vdd]
-    set settle_s [format %g [expr {$settle * 1e-9}]]
 
-    set lines {}
-    lappend lines "* $cell $pin to $output at [dict get $corner name]"
-    lappend lines $header
-    lappend lines ".include $netlist"
-    lappend lines ".param slew=[format %g [expr {[lindex $slews 0] * 1e-9}]] cload=[format %g [expr {[lindex $loads 0] * 1e-12}]]"
-    lappend lines ".param ramp={slew/0.6} t1=$start t2={t1+ramp+$settle_s}"
-    lappend lines [supplies]
-    lappend lines "vin $pin 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)"
+    set sources {}
     foreach {side_pin value} $side {
-        lappend lines "vside_$side_pin $side_pin 0 [expr {$value ? "{vdd}" : 0}]"
+        lappend sources "vside_$side_pin $side_pin 0 [expr {$value ? "{vdd}" : 0}]"
     }
-    lappend lines [instance $netlist $cell]
-    lappend lines "cload $output 0 {cload}"
-
-    lappend lines ".control"
-    lappend lines "set num_threads=1"
-    lappend lines "let low = [expr {0.2 * $vdd}]"
-    lappend lines "let mid = [expr {0.5 * $vdd}]"
-    lappend lines "let high = [expr {0.8 * $vdd}]"
-    lappend lines "foreach slew [lmap value $slews {format %g [expr {$value * 1e-9}]}]"
-    lappend lines "foreach load [lmap value $loads {format %g [expr {$value * 1e-12}]}]"
-    lappend lines "alterparam slew = \$slew"
-    lappend lines "alterparam cload = \$load"
-    lappend lines "reset"
-    lappend lines "let t1 = $start"
-    lappend lines "let t2 = t1 + \$slew / 0.6 + $settle_s"
-    lappend lines "let t3 = t2 + \$slew / 0.6 + $settle_s"
-    lappend lines "let tstop = t3 + 1e-11"
-    lappend lines "tran 1e-12 \$&tstop 0 $max_step"
+    set lines [grid_head "$cell $pin to $output at [dict get $corner name]" $header \
+                   $netlist $cell $pin $output $slews $loads $settle $sources]
+    lappend lines {*}[grid_loop [dict get $corner vdd] $slews $loads $settle]
 
     # delays and slews, each edge in its own half period
     foreach {edge input_edge from} [list $first rise t1 $second fall t2] {
@@ -119,29 +162,12 @@ proc deck::arc {args} {
         lappend lines "meas tran transition_$edge trig v($output) val=\$&$output_from td=\$&$from $edge=1 targ v($output) val=\$&$output_to td=\$&$from $edge=1"
     }
 
-    # charge from VDD and into the input, and the resting current
+    # charge from VDD in each half period
     foreach {edge from to} [list $first t1 t2 $second t2 t3] {
         lappend lines "meas tran charge_$edge integ i(vvdd) from=\$&$from to=\$&$to"
     }
-    lappend lines "meas tran input_rise integ i(vin) from=\$&t1 to=\$&t2"
-    lappend lines "meas tran input_fall integ i(vin) from=\$&t2 to=\$&t3"
-    foreach time {t1 t2 t3} {
-        lappend lines "let before = $time - $guard"
-        lappend lines "meas tran rest_$time find i(vvdd) at=\$&before"
-        lappend lines "meas tran level_$time find v($output) at=\$&before"
-    }
 
-    set fields "slew=\$slew load=\$load t1=\$&t1 t2=\$&t2 t3=\$&t3"
-    foreach name [list delay_rise delay_fall transition_rise transition_fall \
-                      charge_rise charge_fall input_rise input_fall \
-                      rest_t1 rest_t2 rest_t3 level_t1 level_t2 level_t3] {
-        append fields " $name=\$&$name"
-    }
-    lappend lines "echo \"result point $fields\""
-    lappend lines "end"
-    lappend lines "end"
-    lappend lines ".endc"
-    lappend lines ".end"
+    lappend lines {*}[grid_tail $output {delay_rise delay_fall transition_rise transition_fall charge_rise charge_fall}]
     return [join $lines \n]\n
 }
 
@@ -154,9 +180,6 @@ proc deck::arc {args} {
 # output pulse, whose rise and fall delays, transitions, peak and
 # supply charge are measured within the half period that follows.
 proc deck::pulse_arc {args} {
-    variable start
-    variable max_step
-    variable guard
     set options [dict create {*}$args]
     foreach key {cell corner header netlist pin output slews loads settle} {
         if {![dict exists $options $key]} {
@@ -165,35 +188,10 @@ proc deck::pulse_arc {args} {
     }
     dict with options {}
     check_grid pulse_arc $slews $loads $settle
-    set vdd [dict get $corner vdd]
-    set settle_s [format %g [expr {$settle * 1e-9}]]
 
-    set lines {}
-    lappend lines "* $cell $pin to $output pulses at [dict get $corner name]"
-    lappend lines $header
-    lappend lines ".include $netlist"
-    lappend lines ".param slew=[format %g [expr {[lindex $slews 0] * 1e-9}]] cload=[format %g [expr {[lindex $loads 0] * 1e-12}]]"
-    lappend lines ".param ramp={slew/0.6} t1=$start t2={t1+ramp+$settle_s}"
-    lappend lines [supplies]
-    lappend lines "vin $pin 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)"
-    lappend lines [instance $netlist $cell]
-    lappend lines "cload $output 0 {cload}"
-
-    lappend lines ".control"
-    lappend lines "set num_threads=1"
-    lappend lines "let low = [expr {0.2 * $vdd}]"
-    lappend lines "let mid = [expr {0.5 * $vdd}]"
-    lappend lines "let high = [expr {0.8 * $vdd}]"
-    lappend lines "foreach slew [lmap value $slews {format %g [expr {$value * 1e-9}]}]"
-    lappend lines "foreach load [lmap value $loads {format %g [expr {$value * 1e-12}]}]"
-    lappend lines "alterparam slew = \$slew"
-    lappend lines "alterparam cload = \$load"
-    lappend lines "reset"
-    lappend lines "let t1 = $start"
-    lappend lines "let t2 = t1 + \$slew / 0.6 + $settle_s"
-    lappend lines "let t3 = t2 + \$slew / 0.6 + $settle_s"
-    lappend lines "let tstop = t3 + 1e-11"
-    lappend lines "tran 1e-12 \$&tstop 0 $max_step"
+    set lines [grid_head "$cell $pin to $output pulses at [dict get $corner name]" $header \
+                   $netlist $cell $pin $output $slews $loads $settle]
+    lappend lines {*}[grid_loop [dict get $corner vdd] $slews $loads $settle]
 
     # one pulse in each half period
     set names {}
@@ -209,24 +207,7 @@ proc deck::pulse_arc {args} {
         }
     }
 
-    # charge into the input, and the resting current and level
-    lappend lines "meas tran input_rise integ i(vin) from=\$&t1 to=\$&t2"
-    lappend lines "meas tran input_fall integ i(vin) from=\$&t2 to=\$&t3"
-    foreach time {t1 t2 t3} {
-        lappend lines "let before = $time - $guard"
-        lappend lines "meas tran rest_$time find i(vvdd) at=\$&before"
-        lappend lines "meas tran level_$time find v($output) at=\$&before"
-    }
-
-    set fields "slew=\$slew load=\$load t1=\$&t1 t2=\$&t2 t3=\$&t3"
-    foreach name [concat $names input_rise input_fall rest_t1 rest_t2 rest_t3 level_t1 level_t2 level_t3] {
-        append fields " $name=\$&$name"
-    }
-    lappend lines "echo \"result point $fields\""
-    lappend lines "end"
-    lappend lines "end"
-    lappend lines ".endc"
-    lappend lines ".end"
+    lappend lines {*}[grid_tail $output $names]
     return [join $lines \n]\n
 }
 

@@ -45,6 +45,13 @@ The table below gives the pulse bench (dpg) on the extracted netlist, from `sign
 
 The pulse after the rising CLK edge starts one inverter (CLKB) later than the one after the falling edge: the middle entries of the Liberty put PULS up 0.252 ns after a rising and 0.195 ns after a falling CLK edge at tt. Both arcs are in the Liberty, as rising_edge and falling_edge timing groups, and each edge is timed by its own arc. The shortest CLK high and low times that still give two separate full pulses are written as min_pulse_width_high and min_pulse_width_low on CLK (0.494 and 0.440 ns at tt, 0.787 and 0.689 ns at ss).
 
+The figures below are from lib/ as built by `make` at this commit. One ag_dpg serves a group of four flops, so a quarter of its leakage falls on each bit. The kit flop sg13g2_dfrbp_1 leaks up to 652 pW (tt) and 3177 pW (ss) in its worst state, by the kit's typ and slow Liberty.
+
+| corner | CLK capacitance (fF) | leakage, CLK low (pW) | leakage, CLK high (pW) | worst state per bit of a group of four (pW) |
+|--------|---------------------:|----------------------:|-----------------------:|--------------------------------------------:|
+| tt     | 12.10                | 495.4                 | 465.7                  | 123.9                                       |
+| ss     | 11.78                | 2479.6                | 2879.9                 | 720.0                                       |
+
 The planted fault tests/faults/dpg_short_chain.patch cuts the chain to one minimum-L inverter in the schematic, the drawing script and the layout. The patched cell still passes drc and lvs, and signoff's fault check reports spec:dpg_peak failing with a peak of 0.03 % of vdd.
 
 ## 2. Template
@@ -116,7 +123,7 @@ ag_dpg is characterised as a pulse cell, with the differences given in the table
 | leakage           | the states CLK = 0 and CLK = 1, each with PULS low                                         |
 | Verilog           | PULS pulses high after each CLK edge, with a specify path for posedge and negedge CLK. The chain makes the ss tables lie wholly above the tt ones, so each delay of this cell is held to the range of its own (tt) table, and the ss library need only hold the table |
 
-Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1 and 2 to 250 fF for ag_clkbuf_4. The three cells take 14 ngspice runs at the two corners, six of them leakage runs and four of them second runs at sharp bends. Each run's time is written to build/char/times.txt. On the 8-core development machine, several runs of `tclsh char/char.tcl` at this commit and the ones before it took 14 to 23 s of wall time on all cores and 26 to 34 s under `taskset -c 0,1`. One arc loop took 1.3 to 2.4 s for ag_inv_1 over 25 points and 4.7 to 9.1 s for ag_clkbuf_4 over 25 points.
+Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1, 2 to 250 fF for ag_clkbuf_4 and 4 to 45 fF for ag_dpg. The four cells take 90 ngspice runs at the two corners: 8 leakage runs, 6 arc runs, 4 second runs at sharp bends (ag_inv_1 and ag_clkbuf_4) and 72 runs of the min_pulse_width searches. Each run's time is written to build/char/times.txt. At the commit that added ag_dpg, `tclsh char/char.tcl` took 30 s of wall time on the 8 cores of the development machine and 57 to 60 s under `taskset -c 0,1`. One arc loop took 13.3 to 13.5 s for ag_dpg (both CLK edges, 25 points) and 5.7 to 5.9 s for ag_clkbuf_4 under `taskset -c 0,1`, and the run times of the 72 search runs added up to 43 s.
 
 The table below sets the figures that need no interpolation beside those of the kit cells of the same function. They are taken from lib/ as built by `make` at this commit, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
 

@@ -16,30 +16,16 @@ close [file tempfile scratch agtile_char]
 file delete $scratch
 file mkdir $scratch
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # The crafted logs are kept as .out files because the repository
 # ignores *.log. Each is copied into a scratch run folder as run.log.
 proc run_folder {name text} {
     set folder [file join $::scratch runs $name]
-    write_text [file join $folder run.log] $text
+    files::write_text [file join $folder run.log] $text
     return $folder
 }
 
 proc case_folder {name} {
-    return [run_folder $name [read_text [file join $::cases $name.out]]]
+    return [run_folder $name [files::read_text [file join $::cases $name.out]]]
 }
 
 set corners [spice::corners]
@@ -52,35 +38,35 @@ set inverter [file join $root build extracted ag_inv_1.spice]
 # ------------------------------------------------------------------
 
 test char-1.1 {a good result line parses into numbers} -body {
-    spice::results [read_text [file join $cases result_good.out]]
+    spice::results [files::read_text [file join $cases result_good.out]]
 } -result {{name point slew 1e-11 load 1e-15 delay_fall 1.38572E-11 level_t2 5.37075E-08}}
 
 test char-1.2 {a field without a value sign fails} -body {
-    spice::results [read_text [file join $cases result_garbled.out]]
+    spice::results [files::read_text [file join $cases result_garbled.out]]
 } -returnCodes error -match glob -result {results: garbled field 'delay_fall' in 'result point *'}
 
 test char-1.3 {a failed measure fails the run} -body {
-    spice::results [read_text [file join $cases measure_failed.out]]
+    spice::results [files::read_text [file join $cases measure_failed.out]]
 } -returnCodes error -result {results: ngspice reported: Error: measure  zz  trig(TRIG) : out of interval}
 
 test char-1.4 {an empty measured value is never read as zero} -body {
-    spice::results [read_text [file join $cases measure_no_value.out]]
+    spice::results [files::read_text [file join $cases measure_no_value.out]]
 } -returnCodes error -result {results: garbled field 'zz=' in 'result point good=1 zz='}
 
 test char-1.9 {a bare result line fails} -body {
-    spice::results [read_text [file join $cases result_bare.out]]
+    spice::results [files::read_text [file join $cases result_bare.out]]
 } -returnCodes error -result {results: garbled line 'result'}
 
 test char-1.10 {an infinite value fails} -body {
-    spice::results [read_text [file join $cases result_infinite.out]]
+    spice::results [files::read_text [file join $cases result_infinite.out]]
 } -returnCodes error -result {results: delay_fall is 'inf', not a finite number, in 'result point slew=1e-11 delay_fall=inf'}
 
 test char-1.11 {a value that is not a number fails} -body {
-    spice::results [read_text [file join $cases result_nan.out]]
+    spice::results [files::read_text [file join $cases result_nan.out]]
 } -returnCodes error -result {results: delay_fall is 'nan', not a finite number, in 'result point slew=1e-11 delay_fall=nan'}
 
 test char-1.5 {a log without a result line fails} -body {
-    spice::results [read_text [file join $cases result_none.out]]
+    spice::results [files::read_text [file join $cases result_none.out]]
 } -returnCodes error -result {results: the run printed no result line}
 
 test char-1.6 {a missing run folder fails} -body {
@@ -221,7 +207,7 @@ test char-3.9 {the leakage power sums every source of a state} -body {
 test char-3.10 {a prepared run folder holds the deck and the kit .spiceinit} -body {
     set folder [file join $scratch prepared]
     set command [spice::prepare $folder "* deck\n.end\n"]
-    list $command [read_text [file join $folder run.sp]] [file exists [file join $folder .spiceinit]]
+    list $command [files::read_text [file join $folder run.sp]] [file exists [file join $folder .spiceinit]]
 } -result [list {PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1} "* deck\n.end\n" 1]
 
 # ------------------------------------------------------------------
@@ -360,7 +346,7 @@ foreach {label count result code} {
 # leakage states
 # ------------------------------------------------------------------
 
-set template [read_text [file join $cases leakage_op.out]]
+set template [files::read_text [file join $cases leakage_op.out]]
 
 foreach {label state0 state1 result code} {
     good         1.2         5.37075E-08 {{!A 37.4812} {A 78.5144}} ok
@@ -502,7 +488,7 @@ proc corner_check {} {
     set start 1e-10
     set stop [expr {$start + $ramp + 2e-9}]
     set netlist [file join $root build extracted ag_inv_1.spice]
-    regexp -line {^\.subckt\s+ag_inv_1\s+(.*)$} [read_text $netlist] -> ports
+    regexp -line {^\.subckt\s+ag_inv_1\s+(.*)$} [files::read_text $netlist] -> ports
     set deck [join [list \
         "* ag_inv_1 at the largest slew and load of tt" \
         ".lib $ngspice/models/cornerMOSlv.lib mos_tt" \
@@ -520,10 +506,10 @@ proc corner_check {} {
 
     # run
     set folder [file join $scratch corner]
-    write_text [file join $folder check.sp] $deck\n
+    files::write_text [file join $folder check.sp] $deck\n
     file copy -force [file join $ngspice .spiceinit] [file join $folder .spiceinit]
     exec sh -c {cd "$1" && PDK=ihp-sg13g2 ngspice -b check.sp > check.log 2>&1} sh $folder
-    set log [read_text [file join $folder check.log]]
+    set log [files::read_text [file join $folder check.log]]
 
     set result {}
     foreach {measure name} {delay cell_fall transition fall_transition} {

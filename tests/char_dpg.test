@@ -19,20 +19,6 @@ close [file tempfile scratch agtile_dpg]
 file delete $scratch
 file mkdir $scratch
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 set corners [spice::corners]
 set tt [dict get $corners tt]
 set ss [dict get $corners ss]
@@ -65,7 +51,7 @@ proc wave_case {name args} {
         @PEAK2A@ 1.2 @PEAK2B@ 1.2
     } $args]
     set path [file join $::scratch waves $name.txt]
-    write_text $path [string map $values [read_text [file join $::cases wave_template.txt]]]
+    files::write_text $path [string map $values [files::read_text [file join $::cases wave_template.txt]]]
     return $path
 }
 
@@ -130,7 +116,7 @@ foreach {label values count} {
 proc pulse_log {name {line 0} {key ""} {value ""}} {
     set lines {}
     set index 0
-    foreach text [split [read_text [file join $::cases pulse_good.out]] \n] {
+    foreach text [split [files::read_text [file join $::cases pulse_good.out]] \n] {
         if {[string match "result *" $text] && [incr index] == $line} {
             if {$value eq ""} {
                 continue
@@ -140,7 +126,7 @@ proc pulse_log {name {line 0} {key ""} {value ""}} {
         lappend lines $text
     }
     set folder [file join $::scratch runs $name]
-    write_text [file join $folder run.log] [join $lines \n]
+    files::write_text [file join $folder run.log] [join $lines \n]
     return $folder
 }
 
@@ -197,16 +183,16 @@ foreach {label line key value code result} {
 
 test char_dpg-4.garbled {a field without its value fails} -body {
     set folder [pulse_log garbled]
-    set text [read_text [file join $folder run.log]]
+    set text [files::read_text [file join $folder run.log]]
     regsub {rising_peak=\S+} $text {rising_peak} text
-    write_text [file join $folder run.log] $text
+    files::write_text [file join $folder run.log] $text
     pulse_grid $folder
 } -returnCodes error -match glob -result {results: garbled field 'rising_peak' in 'result point *'}
 
 test char_dpg-4.failed {a failed measure fails the run} -body {
     set folder [pulse_log failed]
-    set text [read_text [file join $folder run.log]]
-    write_text [file join $folder run.log] "$text\n meas tran rising_peak max v(PULS) from=1e-10 to=2e-10 failed!\n"
+    set text [files::read_text [file join $folder run.log]]
+    files::write_text [file join $folder run.log] "$text\n meas tran rising_peak max v(PULS) from=1e-10 to=2e-10 failed!\n"
     pulse_grid $folder
 } -returnCodes error -match glob -result {results: ngspice reported: *failed!}
 
@@ -236,8 +222,8 @@ proc width_case {run search waves {widths ""}} {
         }
         incr index
     }
-    write_text [file join $folder run.log] \
-        [string map [list @RESULTS@ [join $results \n]] [read_text [file join $::cases width_log.out]]]
+    files::write_text [file join $folder run.log] \
+        [string map [list @RESULTS@ [join $results \n]] [files::read_text [file join $::cases width_log.out]]]
     return $folder
 }
 
@@ -361,8 +347,8 @@ foreach {label low high result code} {
 } {
     test char_dpg-7.$label "PULS at $low V and $high V" -body {
         set folder [file join $scratch leakage $label]
-        write_text [file join $folder run.log] \
-            [string map [list @P0@ $low @P1@ $high] [read_text [file join $cases leakage_op.out]]]
+        files::write_text [file join $folder run.log] \
+            [string map [list @P0@ $low @P1@ $high] [files::read_text [file join $cases leakage_op.out]]]
         lmap state [char::leakage_states $folder $tt ag_dpg] {
             list [lindex $state 0] [format %.6g [lindex $state 1]]
         }
@@ -564,7 +550,7 @@ test char_dpg-9.13 {a function with edge arcs fails} -body {
 
 test char_dpg-9.14 {a timing type the writer does not model fails} -body {
     set text [string map {"timing_type : falling_edge" "timing_type : setup_rising"} \
-                  [read_text [file join $cases pulse.lib]]]
+                  [files::read_text [file join $cases pulse.lib]]]
     verilog::cells [lindex [liberty::groups [liberty::parse $text] library] 0]
 } -returnCodes error -result {cell ag_pulse: pin PULS has a setup_rising arc, which this writer does not model}
 
@@ -572,8 +558,8 @@ test char_dpg-9.14 {a timing type the writer does not model fails} -body {
 # path delays of that edge.
 test char_dpg-9.15 {the model pulses after both edges in icarus} -body {
     set folder [file join $scratch icarus]
-    write_text [file join $folder ag_pulse.v] [verilog::model ag_pulse [list $pulse_models]]
-    write_text [file join $folder bench.v] [join {
+    files::write_text [file join $folder ag_pulse.v] [verilog::model ag_pulse [list $pulse_models]]
+    files::write_text [file join $folder bench.v] [join {
         "`timescale 1ns/1ps"
         "module bench;"
         "  reg CLK;"
@@ -596,7 +582,7 @@ test char_dpg-9.15 {the model pulses after both edges in icarus} -body {
 
 test char_dpg-9.16 {yosys reads the model without a word} -body {
     set path [file join $scratch yosys ag_pulse.v]
-    write_text $path [verilog::model ag_pulse [list $pulse_models]]
+    files::write_text $path [verilog::model ag_pulse [list $pulse_models]]
     exec yosys -q -p "read_verilog $path" 2>@1
 } -result {}
 
@@ -611,7 +597,7 @@ proc simulate {name deck} {
     set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
     set folder [file join $root build run char_dpg_test $name]
     file delete -force $folder
-    write_text [file join $folder check.sp] $deck
+    files::write_text [file join $folder check.sp] $deck
     file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
     exec sh -c {cd "$1" && PDK=ihp-sg13g2 ngspice -b check.sp > check.log 2>&1} sh $folder
     return $folder
@@ -644,7 +630,7 @@ proc dpg_pins {corner} {
 }
 
 proc ports {} {
-    if {![regexp -line {^\.subckt\s+ag_dpg\s+(.*)$} [read_text $::netlist] -> ports]} {
+    if {![regexp -line {^\.subckt\s+ag_dpg\s+(.*)$} [files::read_text $::netlist] -> ports]} {
         error "no .subckt ag_dpg in $::netlist"
     }
     return [string trim $ports]
@@ -696,7 +682,7 @@ proc delay_check {} {
         "meas tran falling_fall trig v(CLK) val=0.6 fall=1 targ v(PULS) val=0.6 fall=2" \
         ".endc" \
         ".end"] \n]
-    set log [read_text [file join [simulate delays $deck\n] check.log]]
+    set log [files::read_text [file join [simulate delays $deck\n] check.log]]
 
     set result {}
     set measured [dict create]
@@ -731,7 +717,7 @@ proc capacitance_check {corner} {
     set vdd [dict get $corner vdd]
     set devices {}
     set couplings {}
-    foreach line [split [read_text $::netlist] \n] {
+    foreach line [split [files::read_text $::netlist] \n] {
         if {[regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$} $line -> name drain gate source bulk model parameters]
             && $gate eq "CLK"} {
             lappend devices [list $name $drain $source $model $parameters]
@@ -774,7 +760,7 @@ proc capacitance_check {corner} {
     }
     lappend lines ".control" "set num_threads=1" "tran 1p 2.5n" \
         "meas tran charge integ i(vclock) from=0.9n to=2.4n" ".endc" ".end"
-    set log [read_text [file join [simulate capacitance_[dict get $corner name] [join $lines \n]\n] check.log]]
+    set log [files::read_text [file join [simulate capacitance_[dict get $corner name] [join $lines \n]\n] check.log]]
     if {![regexp -line {^charge\s+=\s+(\S+)} $log -> charge]} {
         error "no charge in the capacitance run at [dict get $corner name]"
     }
@@ -828,7 +814,7 @@ proc width_check {corner} {
     set folder [simulate widths_[dict get $corner name] [join $lines \n]\n]
 
     set rows {}
-    foreach line [split [string trim [read_text [file join $folder pulses.txt]]] \n] {
+    foreach line [split [string trim [files::read_text [file join $folder pulses.txt]]] \n] {
         if {[llength $line] != 5} {
             error "pulses.txt: '$line' is not five values"
         }
@@ -866,7 +852,7 @@ test char_dpg-10.5 {min_pulse_width at ss: two pulses just above it, not well be
 proc leakage_check {corner} {
     set vdd [dict get $corner vdd]
     set devices {}
-    foreach line [split [read_text $::netlist] \n] {
+    foreach line [split [files::read_text $::netlist] \n] {
         if {[regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_lv_[np]mos)\s} $line -> name drain gate source model]} {
             lappend devices [list [string tolower $name] $drain $gate $source $model]
         }
@@ -893,7 +879,7 @@ proc leakage_check {corner} {
             }
         }
         lappend lines ".endc" ".end"
-        set log [read_text [file join [simulate leakage_[dict get $corner name]_$clock [join $lines \n]\n] check.log]]
+        set log [files::read_text [file join [simulate leakage_[dict get $corner name]_$clock [join $lines \n]\n] check.log]]
         set values [dict create]
         # ngspice prints vector names in lower case
         foreach {- key value} [regexp -all -inline -line {^(\S+) = (\S+)\s*$} $log] {

@@ -11,7 +11,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH   := tclsh
 ROOT    := $(CURDIR)
 
-CELLS     := ag_tap ag_inv_1 ag_clkbuf_4 ag_dpg
+CELLS     := ag_tap ag_inv_1 ag_clkbuf_4 ag_dpg ag_ndetsaff
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEFS      := $(CELLS:%=build/lef/%.lef) build/lef/ag_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)

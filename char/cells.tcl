@@ -7,13 +7,24 @@ namespace eval cells {
     # input slew grid (20 to 80 %), ns
     variable slews {0.01 0.04 0.12 0.35 1.0}
 
-    # Per cell: kind (comb, pulse or tap), the outputs with their
+    # Per cell: kind (comb, pulse, latch or tap), the outputs with their
     # Liberty function, the load grid in pF and the settling time in ns
     # that each half period allows after the input ramp. A pulse cell
     # names its clock input and pulse output, and the CLK high and low
     # times in ns between which its min_pulse_width is searched.
     # ag_dpg still makes a full pulse at ss into about 55 fF, so its
     # grid ends at 45 fF, past a group of four flops (about 37 fF).
+    #
+    # A latch names its data, enable and output pins, and its storage
+    # nodes with the level each holds as a function of D, PULS and Q.
+    # Its data arc settles for settle ns, and its enable arc and every
+    # search run for enable_settle ns after their last edge. Setup and
+    # hold runs give PULS the 50 % width of the narrowest ag_dpg pulse
+    # at the far flop of bench/dpg_pulse.sp at that corner, since a
+    # wider pulse gives a hold that the real one does not keep. A ramp
+    # too slow for that width still gets 50 ps at vdd. The
+    # capture window is searched between the two PULS widths (ns, 50 %
+    # to 50 %).
     variable table {
         ag_tap {
             kind    tap
@@ -38,7 +49,28 @@ namespace eval cells {
             settle  1.2
             widths  {0.25 1.5}
         }
+        ag_ndetsaff {
+            kind          latch
+            data          D
+            enable        PULS
+            output        Q
+            nodes         {Q Q  QB !Q  SB "!Q | (D ^ Q)"  RB "Q | (D ^ Q)"}
+            loads         {0.001 0.004 0.01 0.02 0.03}
+            settle        2.0
+            pulse         {tt 0.242 ss 0.391}
+            widths        {0.05 0.8}
+            enable_settle 1.0
+        }
     }
+}
+
+# 50 % width of a latch's enable pulse at a corner for a ramp, ns
+proc cells::pulse_width {cell corner_name ramp} {
+    set pulse [dict get [get $cell] pulse]
+    if {![dict exists $pulse $corner_name]} {
+        error "cells: no enable pulse of $cell at corner $corner_name"
+    }
+    return [expr {max([dict get $pulse $corner_name], $ramp + 0.05)}]
 }
 
 proc cells::names {} {

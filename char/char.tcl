@@ -29,6 +29,16 @@ namespace eval char {
 
     # halvings of the min_pulse_width bracket after its two ends
     variable width_steps 8
+
+    # a latch's setup point passes while its enable to output delay
+    # stays within this share of the delay with data set early
+    variable setup_bound 0.05
+
+    # halvings of each latch search bracket after its two ends, and the
+    # time (ns) by which the setup and hold brackets reach past the
+    # enable's ramps
+    variable latch_steps 7
+    variable margin 0.1
 }
 
 # ------------------------------------------------------------------
@@ -53,12 +63,19 @@ proc char::area {lef cell} {
 
 # The arcs of a combinational cell: one for each output, input and
 # side state in which the input toggles the output. A pulse cell has
-# one, from its clock to its pulse output, for both clock edges.
+# one, from its clock to its pulse output, for both clock edges. A
+# latch has its data to output arc with the enable held high, and the
+# enable's rising edge to the output.
 proc char::arcs {cell} {
     set description [cells::get $cell]
     if {[dict get $description kind] eq "pulse"} {
         return [list [dict create output [dict get $description output] \
                           pin [dict get $description clock] sense pulse side {} index 0]]
+    }
+    if {[dict get $description kind] eq "latch"} {
+        dict with description {}
+        return [list [dict create output $output pin $data sense positive_unate side [list $enable 1] index 0] \
+                    [dict create output $output pin $enable sense latch side {} index 0]]
     }
     set arcs {}
     foreach {output function} [dict get [cells::get $cell] outputs] {
@@ -79,29 +96,51 @@ proc char::arc_key {corner_name cell arc} {
     return [list $corner_name $cell [dict get $arc pin] [dict get $arc output] [dict get $arc index]]
 }
 
-proc char::arc_folder {run corner_name cell arc} {
-    return [file join $run $corner_name $cell arc_[dict get $arc pin]_[dict get $arc output]_[dict get $arc index]]
+# the run folder of an arc, or of one part of its second pass
+proc char::arc_folder {run corner_name cell arc {part ""}} {
+    set folder arc_[dict get $arc pin]_[dict get $arc output]_[dict get $arc index]
+    if {$part ne ""} {
+        append folder _$part
+    }
+    return [file join $run $corner_name $cell $folder]
 }
 
-proc char::arc_job {run corner cell netlist arc slews loads} {
+proc char::arc_job {run corner cell netlist arc slews loads {part ""}} {
     set name [dict get $corner name]
-    set folder [arc_folder $run $name $cell $arc]
+    set folder [arc_folder $run $name $cell $arc $part]
     set common [list cell $cell corner $corner header [spice::header $corner] \
                     netlist $netlist pin [dict get $arc pin] output [dict get $arc output] \
                     slews $slews loads $loads settle [dict get [cells::get $cell] settle]]
     if {[dict get $arc sense] eq "pulse"} {
         set text [deck::pulse_arc {*}$common]
+    } elseif {[dict get $arc sense] eq "latch"} {
+        set text [deck::latch_arc {*}[dict remove $common pin] enable [dict get $arc pin] \
+                      data [dict get [cells::get $cell] data] settle [dict get [cells::get $cell] enable_settle]]
     } else {
         set text [deck::arc {*}$common sense [dict get $arc sense] side [dict get $arc side]]
     }
     return [list $name/$cell/[file tail $folder] $folder [spice::prepare $folder $text]]
 }
 
-# the input states of a cell, and the nodes checked in each
+# The input states of a cell, and the nodes checked in each. A
+# latch's states also name the level stored on its output: with the
+# enable low, every pair of data and output levels, and with it high,
+# the output equal to the data.
 proc char::leakage_plan {cell} {
     set description [cells::get $cell]
     if {[dict get $description kind] eq "tap"} {
         return [list {{}} {}]
+    }
+    if {[dict get $description kind] eq "latch"} {
+        dict with description {}
+        set states {}
+        foreach {level stored} {0 0 0 1 1 0 1 1} {
+            lappend states [list $data $level $enable 0 $output $stored]
+        }
+        foreach level {0 1} {
+            lappend states [list $data $level $enable 1 $output $level]
+        }
+        return [list $states [dict keys $nodes]]
     }
     if {[dict get $description kind] eq "pulse"} {
         return [list [cells::states [list [dict get $description clock]]] \
@@ -122,12 +161,43 @@ proc char::leakage_plan {cell} {
 
 proc char::leakage_job {run corner cell netlist} {
     lassign [leakage_plan $cell] states nodes
+    set waves {}
+    if {[dict get [cells::get $cell] kind] eq "latch"} {
+        lassign [latch_states $cell $states] states waves
+    }
     set name [dict get $corner name]
     set folder [file join $run $name $cell leakage]
     set header [spice::header $corner]
-    set settle [spice::prepare $folder [deck::leakage_settle $cell $corner $header $netlist $states] settle]
+    set settle [spice::prepare $folder [deck::leakage_settle $cell $corner $header $netlist $states $waves] settle]
     set op [spice::prepare $folder [deck::leakage_op $cell $corner $header $netlist $states $nodes]]
-    return [list $name/$cell/leakage $folder "$settle && $op"]
+
+    # wrnodev writes .ic lines, which an .op does not read, so they are
+    # turned into .nodeset lines; with .ic a latch state can flip
+    set nodeset {sed -e 's/^\.ic /.nodeset /' nodes.txt > nodeset.txt}
+    return [list $name/$cell/leakage $folder "$settle && $nodeset && $op"]
+}
+
+# The input levels of each latch state, and the waves that set it in
+# the settling run. The enable is high for 0.3 ns, so the output takes
+# the data's stored level, and where the state's data differs from the
+# stored level it changes 0.3 ns after the enable has fallen.
+proc char::latch_states {cell states} {
+    set description [cells::get $cell]
+    dict with description {}
+    set inputs {}
+    set waves {}
+    foreach state $states {
+        set stored [expr {[dict get $state $output] ? "{vdd}" : 0}]
+        set level [expr {[dict get $state $data] ? "{vdd}" : 0}]
+        set wave {}
+        if {![dict get $state $enable]} {
+            dict set wave $enable "0 {vdd} 3e-10 {vdd} 3.2e-10 0"
+            dict set wave $data "0 $stored 6e-10 $stored 6.2e-10 $level"
+        }
+        lappend inputs [dict remove $state $output]
+        lappend waves $wave
+    }
+    return [list $inputs $waves]
 }
 
 # ------------------------------------------------------------------
@@ -210,7 +280,8 @@ proc char::fold {tables width} {
 # Figures of one grid point in Liberty units (ns, pJ, pF). Energy is
 # the charge drawn from VDD over the half period, less the resting
 # current over that time and less the load's C V^2 on a rising output.
-proc char::point_values {row vdd load first} {
+# The windows are those of the first and the second output edge.
+proc char::point_values {row vdd load first {windows {t1 t2 t2 t3}}} {
     set second [expr {$first eq "rise" ? "fall" : "rise"}]
     set values [dict create]
     foreach edge {rise fall} {
@@ -222,7 +293,7 @@ proc char::point_values {row vdd load first} {
         dict set values cell_$edge [expr {$delay * 1e9}]
         dict set values ${edge}_transition [expr {$transition * 1e9}]
     }
-    foreach {edge from to} [list $first t1 t2 $second t2 t3] {
+    foreach {edge from to} [list $first {*}[lrange $windows 0 1] $second {*}[lrange $windows 2 3]] {
         set window [expr {[dict get $row $to] - [dict get $row $from]}]
         set rest [expr {-$vdd * ([dict get $row rest_$from] + [dict get $row rest_$to]) / 2.0}]
         set energy [expr {-$vdd * [dict get $row charge_$edge] - $rest * $window}]
@@ -247,7 +318,11 @@ proc char::leakage_states {folder corner cell} {
         error "$folder: [llength $rows] result lines for [llength $states] states"
     }
     set description [cells::get $cell]
-    set functions [expr {[dict get $description kind] eq "comb" ? [dict get $description outputs] : {}}]
+    switch -- [dict get $description kind] {
+        comb    { set functions [dict get $description outputs] }
+        latch   { set functions [dict get $description nodes] }
+        default { set functions {} }
+    }
     set pulse [expr {[dict get $description kind] eq "pulse" ? [dict get $description output] : ""}]
     set result {}
     foreach state $states row $rows {
@@ -560,6 +635,488 @@ proc char::pulse_pins {cell tables grid widths} {
 }
 
 # ------------------------------------------------------------------
+# latches
+# ------------------------------------------------------------------
+
+# Tables of a latch's enable arc, checked point by point against the
+# grid. The output must be settled low before the enable rises at t1
+# and at the end, and high before t2 and t3.
+proc char::latch_tables {folder corner cell slews loads} {
+    variable settled
+    set vdd [dict get $corner vdd]
+    set output [dict get [cells::get $cell] output]
+
+    set tables [dict create]
+    foreach {slew load row} [grid_points $folder $slews $loads] {
+        foreach {time level} [list t1 0 t2 $vdd t3 $vdd t4 0] {
+            if {abs([dict get $row level_$time] - $level) > $settled * $vdd} {
+                error "$folder: [dict get [cells::get $cell] enable_settle] ns is too short to settle\
+                       at slew $slew, load $load ($output is [dict get $row level_$time] V before $time)"
+            }
+        }
+        dict for {key value} [point_values $row $vdd [expr {$load * 1e-12}] rise {t1 t2 t3 t4}] {
+            dict lappend tables $key $value
+        }
+    }
+    return [fold $tables [llength $loads]]
+}
+
+# the enable and data slews of the setup and hold tables: the first,
+# the middle and the one before the last of the grid
+proc char::constraint_slews {} {
+    set slews $cells::slews
+    return [list [lindex $slews 0] [lindex $slews [expr {[llength $slews] / 2}]] [lindex $slews end-1]]
+}
+
+# Every search of a latch at one corner, keyed by corner, cell, kind,
+# data edge, enable slew and data slew. Setup and hold run over the
+# constraint slews, the capture window at the width slews with data at
+# the first slew of the grid.
+proc char::latch_searches {corner cell netlist} {
+    set searches [dict create]
+    set corner_name [dict get $corner name]
+    foreach kind {setup hold} {
+        foreach edge {rise fall} {
+            foreach enable_slew [constraint_slews] {
+                foreach data_slew [constraint_slews] {
+                    dict set searches [list $corner_name $cell $kind $edge $enable_slew $data_slew] \
+                        [latch_search $corner $cell $netlist $kind $edge $enable_slew $data_slew]
+                }
+            }
+        }
+    }
+    set data_slew [lindex $cells::slews 0]
+    foreach edge {rise fall} {
+        foreach enable_slew [width_slews] {
+            dict set searches [list $corner_name $cell capture $edge $enable_slew $data_slew] \
+                [latch_search $corner $cell $netlist capture $edge $enable_slew $data_slew]
+        }
+    }
+    return $searches
+}
+
+# A search of one kind for one data edge and pair of slews (ns), with
+# its bracket in ns. Setup is the time from the data's 50 % point to
+# the enable's falling 50 % point. It is searched from data that comes
+# margin after the enable has reached vdd (failing) to data set the
+# deck's lead before the enable starts to rise (passing). Hold is the
+# time from the enable's falling 50 % point to the data's return,
+# from a return as the enable reaches vdd (failing) to one that starts
+# margin after the enable is back at 0 (passing). The capture window
+# is the enable's 50 % width. A pulse narrower than its own ramps
+# never reaches vdd, so the bottom of that bracket is raised to 10 ps
+# above the ramp.
+proc char::latch_search {corner cell netlist kind edge enable_slew data_slew} {
+    variable margin
+    set lead [expr {$deck::lead * 1e9}]
+    set description [cells::get $cell]
+    if {$edge ni {rise fall}} {
+        error "latch_search: edge '$edge' is not rise or fall"
+    }
+    set enable_ramp [expr {$enable_slew / 0.6}]
+    set data_ramp [expr {$data_slew / 0.6}]
+    set width [cells::pulse_width $cell [dict get $corner name] $enable_ramp]
+    switch -- $kind {
+        setup {
+            set low [expr {$width - $enable_ramp / 2.0 - $margin}]
+            set high [expr {$width + ($enable_ramp + $data_ramp) / 2.0 + $lead}]
+        }
+        hold {
+            set low [expr {$enable_ramp / 2.0 - $width}]
+            set high [expr {($enable_ramp + $data_ramp) / 2.0 + $margin}]
+        }
+        capture {
+            lassign [dict get $description widths] low high
+            set low [expr {max($low, $enable_ramp + 0.01)}]
+        }
+        default {
+            error "latch_search: kind '$kind' is not setup, hold or capture"
+        }
+    }
+    return [dict create corner $corner cell $cell netlist $netlist kind $kind edge $edge \
+                enable_slew $enable_slew data_slew $data_slew low $low high $high step 0]
+}
+
+# The level that a search's pulse captures. The edge of a hold search
+# is the data's return, so it captures the other level.
+proc char::latch_level {search} {
+    set rising [expr {[dict get $search edge] eq "rise"}]
+    return [expr {[dict get $search kind] eq "hold" ? !$rising : $rising}]
+}
+
+proc char::latch_values {search} {
+    if {[dict get $search step] == 0} {
+        return [list [dict get $search low] [dict get $search high]]
+    }
+    return [list [expr {([dict get $search low] + [dict get $search high]) / 2.0}]]
+}
+
+proc char::latch_done {search} {
+    variable latch_steps
+    return [expr {[dict get $search step] > $latch_steps}]
+}
+
+# The stored level and data levels (first and last) of a search's
+# tries. A setup try moves data to the level it captures, a hold try
+# starts with that level set and returns data to the other, and a
+# capture try holds data at the level it captures.
+proc char::latch_levels {search} {
+    set level [latch_level $search]
+    switch -- [dict get $search kind] {
+        setup   { return [list [expr {!$level}] [expr {!$level}] $level] }
+        hold    { return [list [expr {!$level}] $level [expr {!$level}]] }
+        capture { return [list [expr {!$level}] $level $level] }
+    }
+    error "latch_levels: kind '[dict get $search kind]' is not setup, hold or capture"
+}
+
+# The times (s) of one try of a search at a value (ns). Each starts
+# at the deck's start, with the enable pulse or the data edge, so a
+# try spends no time before its first edge. Data that a setup try sets
+# early reaches its level the deck's lead before the enable rises.
+proc char::latch_try {search value index} {
+    set early [expr {$deck::start * 1e9}]
+    set description [cells::get [dict get $search cell]]
+    set kind [dict get $search kind]
+    set enable_ramp [expr {[dict get $search enable_slew] / 0.6}]
+    set data_ramp [expr {[dict get $search data_slew] / 0.6}]
+    if {$kind eq "capture"} {
+        set width $value
+    } else {
+        set width [cells::pulse_width [dict get $search cell] [dict get $search corner name] $enable_ramp]
+    }
+
+    # the enable's fall (50 %) after its start, and data's 50 % point
+    # after that fall
+    set fall [expr {$width + $enable_ramp / 2.0}]
+    switch -- $kind {
+        setup   { set offset [expr {-$value}] }
+        hold    { set offset $value }
+        capture { set offset "" }
+    }
+    if {$offset eq ""} {
+        set pulse_start $early
+        set data_start ""
+    } else {
+        set pulse_start [expr {max($early, $early + $data_ramp / 2.0 - $fall - $offset)}]
+        set data_start [expr {$pulse_start + $fall + $offset - $data_ramp / 2.0}]
+    }
+    set pulse_end [expr {$pulse_start + $width}]
+    set last [expr {$pulse_end + $enable_ramp}]
+    if {$data_start ne ""} {
+        set last [expr {max($last, $data_start + $data_ramp)}]
+    }
+    set stop [expr {$last + [dict get $description enable_settle]}]
+    if {$data_start eq ""} {
+        set data_start [expr {$stop + 1.0}]
+    }
+
+    set try [dict create index $index value [expr {$value * 1e-9}]]
+    foreach {key time} [list pulse_start $pulse_start pulse_ramp $enable_ramp pulse_end $pulse_end \
+                            data_start $data_start data_ramp $data_ramp stop $stop] {
+        dict set try $key [expr {$time * 1e-9}]
+    }
+    return $try
+}
+
+# the running searches by group: corner, cell, kind and data edge
+proc char::latch_groups {searches} {
+    set groups [dict create]
+    dict for {key search} $searches {
+        if {![latch_done $search]} {
+            dict lappend groups [lrange $key 0 3] $key
+        }
+    }
+    return $groups
+}
+
+proc char::latch_folder {run group step} {
+    lassign $group corner_name cell kind edge
+    return [file join $run $corner_name $cell ${kind}_${edge}_$step]
+}
+
+# One run for the current step of every search of a group, at the
+# largest load of the cell's grid.
+proc char::latch_job {run group searches keys} {
+    set tries {}
+    set index 0
+    foreach key $keys {
+        set search [dict get $searches $key]
+        foreach value [latch_values $search] {
+            lappend tries [latch_try $search $value $index]
+            incr index
+        }
+    }
+    set first [dict get $searches [lindex $keys 0]]
+    set corner [dict get $first corner]
+    set vdd [dict get $corner vdd]
+    set cell [dict get $first cell]
+    set description [cells::get $cell]
+    set folder [latch_folder $run $group [dict get $first step]]
+
+    # the closed latch's nodes at the levels of its state
+    lassign [latch_levels $first] stored data_first data_last
+    set state [list [dict get $description data] $data_first [dict get $description enable] 0 \
+                   [dict get $description output] $stored]
+    set ports [deck::ports [dict get $first netlist] $cell]
+    set nodeset {}
+    dict for {node function} [dict get $description nodes] {
+        lappend nodeset [expr {$node in $ports ? $node : "xdut.$node"}] \
+            [expr {[cells::evaluate $function $state] * $vdd}]
+    }
+
+    set text [deck::latch_tries cell $cell corner $corner header [spice::header $corner] \
+                  netlist [dict get $first netlist] enable [dict get $description enable] \
+                  data [dict get $description data] output [dict get $description output] \
+                  load [lindex [dict get $description loads] end] \
+                  levels [list [expr {$data_first * $vdd}] [expr {$data_last * $vdd}]] \
+                  nodeset $nodeset tries $tries \
+                  title "[lindex $group 2] tries, data edge [lindex $group 3]"]
+    return [list [dict get $corner name]/$cell/[file tail $folder] $folder [spice::prepare $folder $text]]
+}
+
+proc char::latch_jobs {run searches} {
+    set jobs {}
+    dict for {group keys} [latch_groups $searches] {
+        lappend jobs [latch_job $run $group $searches $keys]
+    }
+    return $jobs
+}
+
+# Every running search moved on by its group's finished run. An
+# operating point that has found the other stored level fails.
+proc char::latch_step {run searches} {
+    variable rail_margin
+    dict for {group keys} [latch_groups $searches] {
+        set folder [latch_folder $run $group [dict get $searches [lindex $keys 0] step]]
+        set rows [spice::results [spice::log $folder]]
+        set count 0
+        foreach key $keys {
+            incr count [llength [latch_values [dict get $searches $key]]]
+        }
+        if {[llength $rows] != $count} {
+            error "$folder: [llength $rows] result lines for $count tries"
+        }
+        set index 0
+        foreach key $keys {
+            set search [dict get $searches $key]
+            set tries {}
+            foreach value [latch_values $search] {
+                set row [lindex $rows $index]
+                if {[dict get $row name] ne "try" || ![dict exists $row index] || [dict get $row index] != $index
+                    || ![dict exists $row value] || abs([dict get $row value] - $value * 1e-9) > 1e-6 * abs($value * 1e-9) + 1e-15} {
+                    error "$folder: result line [expr {$index + 1}] is not try $index at $value ns"
+                }
+                set samples [wave [file join $folder try$index.txt]]
+                set start [lindex $samples 0 2]
+                set stored [expr {[lindex [latch_levels $search] 0] * [dict get $search corner vdd]}]
+                if {abs($start - $stored) > $rail_margin * [dict get $search corner vdd]} {
+                    error "$folder: try $index starts with the output at [format %g $start] V,\
+                           not at the stored level [format %g $stored] V"
+                }
+                lappend tries $value $samples
+                incr index
+            }
+            dict set searches $key [latch_next $search $folder $tries]
+        }
+    }
+    return $searches
+}
+
+# The search moved on by the samples of its tries, {value samples}
+# each. The first step runs both ends: the top must pass and the
+# bottom must fail. A setup search takes its early delay from the top.
+proc char::latch_next {search folder tries} {
+    set where "[dict get $search kind] of data [dict get $search edge] at enable slew\
+               [dict get $search enable_slew] ns, data slew [dict get $search data_slew] ns"
+    if {[dict get $search step] == 0} {
+        lassign $tries low low_samples high high_samples
+        if {[dict get $search kind] eq "setup"} {
+            lassign [capture_delay $high_samples [dict get $search corner vdd] [latch_level $search]] captured delay
+            if {!$captured} {
+                error "$folder: $where: the output does not capture data set early"
+            }
+            dict set search reference $delay
+        }
+        if {![latch_passes $search $high_samples]} {
+            error "$folder: $where: the top of the search, $high ns, fails"
+        }
+        if {[latch_passes $search $low_samples]} {
+            error "$folder: $where: the bottom of the search, $low ns, already passes"
+        }
+    } elseif {[latch_passes $search [lindex $tries 1]]} {
+        dict set search high [lindex $tries 0]
+    } else {
+        dict set search low [lindex $tries 0]
+    }
+    dict incr search step
+    return $search
+}
+
+# Whether a try passes. Setup: the output captures and its delay from
+# the enable's rise stays within setup_bound of the early delay. Hold:
+# the output keeps the captured level. Capture: the output captures.
+proc char::latch_passes {search samples} {
+    variable setup_bound
+    set vdd [dict get $search corner vdd]
+    set level [latch_level $search]
+    switch -- [dict get $search kind] {
+        setup {
+            lassign [capture_delay $samples $vdd $level] captured delay
+            return [expr {$captured && $delay <= (1 + $setup_bound) * [dict get $search reference]}]
+        }
+        hold {
+            return [keeps $samples $vdd $level]
+        }
+        capture {
+            return [lindex [capture_delay $samples $vdd $level] 0]
+        }
+    }
+    error "latch_passes: kind '[dict get $search kind]' is not setup, hold or capture"
+}
+
+# The time at which a column of samples crosses a level in a direction
+# (rise or fall), interpolated, at the first or the last such crossing;
+# empty if it never does.
+proc char::crossing {samples column level direction which} {
+    set found ""
+    set previous ""
+    foreach sample $samples {
+        if {$previous ne ""} {
+            set before [lindex $previous $column]
+            set after [lindex $sample $column]
+            if {$direction eq "rise" ? ($before < $level && $after >= $level)
+                                     : ($before > $level && $after <= $level)} {
+                set time [lindex $previous 0]
+                set found [expr {$time + ($level - $before) * ([lindex $sample 0] - $time) / ($after - $before)}]
+                if {$which eq "first"} {
+                    return $found
+                }
+            }
+        }
+        set previous $sample
+    }
+    return $found
+}
+
+# Whether the output (third column) ends within rail_margin of vdd of
+# the rail of a level, and if so its delay (s) from the enable's first
+# rise through half vdd to its own last crossing of half vdd.
+proc char::capture_delay {samples vdd level} {
+    variable rail_margin
+    set rail [expr {$level ? $vdd : 0.0}]
+    set enable [crossing $samples 1 [expr {$vdd / 2.0}] rise first]
+    if {$enable eq ""} {
+        error "capture_delay: the enable never rises through [expr {$vdd / 2.0}] V"
+    }
+    set output [crossing $samples 2 [expr {$vdd / 2.0}] [expr {$level ? "rise" : "fall"}] last]
+    if {abs([lindex $samples end 2] - $rail) > $rail_margin * $vdd || $output eq ""} {
+        return [list 0 ""]
+    }
+    return [list 1 [expr {$output - $enable}]]
+}
+
+# Whether the output comes within rail_margin of vdd of the rail of a
+# level and then never leaves that band.
+proc char::keeps {samples vdd level} {
+    variable rail_margin
+    set rail [expr {$level ? $vdd : 0.0}]
+    set reached 0
+    foreach sample $samples {
+        if {abs([lindex $sample 2] - $rail) <= $rail_margin * $vdd} {
+            set reached 1
+        } elseif {$reached} {
+            return 0
+        }
+    }
+    return $reached
+}
+
+# Setup and hold by kind, data edge, enable slew and data slew, and
+# the capture window, of each corner and cell from the finished
+# searches. Each is the passing end of its bracket, and the window is
+# the longest over both data levels and both enable slews.
+proc char::latch_results {searches} {
+    set results [dict create]
+    dict for {key search} $searches {
+        lassign $key corner_name cell kind edge enable_slew data_slew
+        if {![latch_done $search]} {
+            error "char: the $kind search of $cell at $corner_name has not finished"
+        }
+        set value [dict get $search high]
+        if {$kind ne "capture"} {
+            dict set results $corner_name $cell $kind $edge $enable_slew $data_slew $value
+        } elseif {![dict exists $results $corner_name $cell width]
+                  || $value > [dict get $results $corner_name $cell width]} {
+            dict set results $corner_name $cell width $value
+        }
+    }
+    return $results
+}
+
+# Liberty pins of a latch at one corner from its two arcs, each
+# {grid tables}, and its search results. Input capacitance is taken at
+# the middle of each arc's grid, the data pin's with the enable high.
+proc char::latch_pins {cell data_arc enable_arc results} {
+    set description [cells::get $cell]
+    dict with description {}
+    set slews [constraint_slews]
+
+    # inputs
+    set inputs [dict create]
+    foreach {pin arc} [list $data $data_arc $enable $enable_arc] {
+        lassign $arc grid tables
+        set middle [lmap axis $grid {expr {[llength $axis] / 2}}]
+        set rise [lindex [dict get $tables rise_capacitance] {*}$middle]
+        set fall [lindex [dict get $tables fall_capacitance] {*}$middle]
+        dict set inputs $pin [dict create name $pin direction input \
+                                  capacitance [expr {($rise + $fall) / 2.0}] \
+                                  rise_capacitance $rise fall_capacitance $fall \
+                                  max_transition [lindex $cells::slews end]]
+    }
+    dict set inputs $enable clock true
+    dict set inputs $enable min_pulse_width_high [dict get $results width]
+
+    # setup and hold of the data against the enable's fall
+    set constraints {}
+    foreach kind {setup hold} {
+        set record [dict create related_pin $enable timing_type ${kind}_falling]
+        foreach edge {rise fall} {
+            set rows [lmap enable_slew $slews {
+                lmap data_slew $slews {dict get $results $kind $edge $enable_slew $data_slew}
+            }]
+            dict set record ${edge}_constraint [dict create index_1 $slews index_2 $slews values $rows]
+        }
+        lappend constraints $record
+    }
+    dict set inputs $data timing $constraints
+
+    # output arcs and energy
+    set timing {}
+    set power {}
+    foreach {pin arc type} [list $data $data_arc combinational $enable $enable_arc rising_edge] {
+        lassign $arc grid tables
+        lassign $grid arc_slews arc_loads
+        set record [dict create related_pin $pin timing_type $type]
+        if {$type eq "combinational"} {
+            dict set record timing_sense positive_unate
+        }
+        foreach name {cell_rise rise_transition cell_fall fall_transition} {
+            dict set record $name [dict create index_1 $arc_slews index_2 $arc_loads values [dict get $tables $name]]
+        }
+        lappend timing $record
+        set record [dict create related_pin $pin]
+        foreach name {rise_power fall_power} {
+            dict set record $name [dict create index_1 $arc_slews index_2 $arc_loads values [dict get $tables $name]]
+        }
+        lappend power $record
+    }
+    set pin [dict create name $output direction output function IQ \
+                 max_capacitance [lindex $loads end] timing $timing power $power]
+    return [list [dict get $inputs $data] [dict get $inputs $enable] $pin]
+}
+
+# ------------------------------------------------------------------
 # grid refinement
 # ------------------------------------------------------------------
 
@@ -629,9 +1186,10 @@ proc char::run {options} {
     set names    [dict get $options cells]
     file delete -force $run
 
-    # first pass on the plain grid, with the ends of each width search
+    # first pass on the plain grid, with the ends of each search
     set grids [dict create]
     set searches [dict create]
+    set latches [dict create]
     set planned {}
     set jobs {}
     dict for {corner_name corner} $corners {
@@ -649,7 +1207,10 @@ proc char::run {options} {
                     }
                 }
             }
-            if {[dict get [cells::get $cell] kind] ni {comb pulse}} {
+            if {[dict get [cells::get $cell] kind] eq "latch"} {
+                set latches [dict merge $latches [latch_searches $corner $cell $netlist]]
+            }
+            if {[dict get [cells::get $cell] kind] ni {comb pulse latch}} {
                 continue
             }
             foreach arc [arcs $cell] {
@@ -663,12 +1224,17 @@ proc char::run {options} {
     dict for {key search} $searches {
         lappend jobs [width_job $run $search]
     }
+    lappend jobs {*}[latch_jobs $run $latches]
     set started [clock milliseconds]
     set seconds [pool::run $jobs]
     set searches [width_step $run $searches]
+    set latches [latch_step $run $latches]
 
-    # a second pass where a table bends sharply, with the next halving
+    # A second pass where a table bends sharply, with the next halving.
+    # It runs only the points added: the new slews at every load, and
+    # the first pass's slews at the new loads.
     set measured [dict create]
+    set parts [dict create]
     set again {}
     foreach item $planned {
         lassign $item corner cell arc
@@ -681,19 +1247,33 @@ proc char::run {options} {
             continue
         }
         dict set grids $key $grid
-        set job [arc_job $run $corner $cell [file join $netlists $cell.spice] $arc {*}$grid]
-        lset job 0 "[lindex $job 0] (bend)"
-        lappend again $job
-        puts "char: [lindex $job 0]: slews [lindex $grid 0], loads [lindex $grid 1]"
+        lassign $grid all_slews all_loads
+        set added_slews [lmap slew $all_slews {if {$slew in $slews} continue; set slew}]
+        set added_loads [lmap load $all_loads {if {$load in $loads} continue; set load}]
+        set pieces [list [list {} $slews $loads $tables]]
+        foreach {part part_slews part_loads} [list slews $added_slews $all_loads loads $slews $added_loads] {
+            if {[llength $part_slews] == 0 || [llength $part_loads] == 0} {
+                continue
+            }
+            set job [arc_job $run $corner $cell [file join $netlists $cell.spice] $arc $part_slews $part_loads $part]
+            lset job 0 "[lindex $job 0] (bend)"
+            lappend again $job
+            lappend pieces [list $part $part_slews $part_loads {}]
+        }
+        dict set parts $key $pieces
+        puts "char: [dict get $corner name]/$cell/[file tail [arc_folder $run [dict get $corner name] $cell $arc]]\
+              (bend): slews $all_slews, loads $all_loads"
     }
     dict for {key search} $searches {
         if {![width_done $search]} {
             lappend again [width_job $run $search]
         }
     }
+    lappend again {*}[latch_jobs $run $latches]
     if {[llength $again] > 0} {
         set seconds [dict merge $seconds [pool::run $again]]
         set searches [width_step $run $searches]
+        set latches [latch_step $run $latches]
     }
 
     # the rest of the halvings
@@ -704,19 +1284,29 @@ proc char::run {options} {
                 lappend jobs [width_job $run $search]
             }
         }
+        lappend jobs {*}[latch_jobs $run $latches]
         if {[llength $jobs] == 0} {
             break
         }
         set seconds [dict merge $seconds [pool::run $jobs]]
         set searches [width_step $run $searches]
+        set latches [latch_step $run $latches]
     }
     set widths [width_worst $searches]
+    set constraints [latch_results $latches]
     foreach item $planned {
         lassign $item corner cell arc
         set key [arc_key [dict get $corner name] $cell $arc]
         if {![dict exists $measured $key]} {
-            lassign [dict get $grids $key] slews loads
-            set tables [tables $run $corner $cell $arc $slews $loads]
+            set pieces {}
+            foreach piece [dict get $parts $key] {
+                lassign $piece part part_slews part_loads tables
+                if {$part ne ""} {
+                    set tables [tables $run $corner $cell $arc $part_slews $part_loads $part]
+                }
+                lappend pieces [list $part_slews $part_loads $tables]
+            }
+            set tables [assemble {*}[dict get $grids $key] $pieces]
             dict set measured $key [list [dict get $grids $key] $tables]
         }
     }
@@ -728,7 +1318,7 @@ proc char::run {options} {
         set library [spice::library_name $corner]
         set entries {}
         foreach cell $names {
-            lappend entries [cell_entry $run $corner $cell $lefs $measured $widths]
+            lappend entries [cell_entry $run $corner $cell $lefs $measured $widths $constraints]
         }
         set path [file join $out $library.lib]
         liberty::write $path $library $corner $entries
@@ -777,12 +1367,48 @@ proc char::width_step {run searches} {
 }
 
 # the tables of an arc's run, by the kind of arc
-proc char::tables {run corner cell arc slews loads} {
-    set folder [arc_folder $run [dict get $corner name] $cell $arc]
+proc char::tables {run corner cell arc slews loads {part ""}} {
+    set folder [arc_folder $run [dict get $corner name] $cell $arc $part]
     if {[dict get $arc sense] eq "pulse"} {
         return [pulse_tables $folder $corner $cell $slews $loads]
     }
+    if {[dict get $arc sense] eq "latch"} {
+        return [latch_tables $folder $corner $cell $slews $loads]
+    }
     return [arc_tables $folder $corner $cell $arc $slews $loads]
+}
+
+# Tables over a grid of slews and loads from parts that each cover
+# some of its points, {slews loads tables} each. Every point must be
+# covered.
+proc char::assemble {slews loads parts} {
+    set values [dict create]
+    foreach part $parts {
+        lassign $part part_slews part_loads tables
+        dict for {name rows} $tables {
+            foreach slew $part_slews row $rows {
+                foreach load $part_loads value $row {
+                    dict set values $name $slew $load $value
+                }
+            }
+        }
+    }
+    set tables [dict create]
+    foreach name [dict keys $values] {
+        set rows {}
+        foreach slew $slews {
+            set row {}
+            foreach load $loads {
+                if {![dict exists $values $name $slew $load]} {
+                    error "assemble: no $name at slew $slew, load $load"
+                }
+                lappend row [dict get $values $name $slew $load]
+            }
+            lappend rows $row
+        }
+        dict set tables $name $rows
+    }
+    return $tables
 }
 
 # the delay and slew tables that the bend pass reads
@@ -814,8 +1440,9 @@ proc char::slowest {previous tables} {
 # Liberty entry of one cell at one corner, from the measured grid and
 # tables of each arc. Tables of the same arc in several side states
 # are merged by taking the slowest of each entry. A pulse cell also
-# takes the shortest clock phases of its width searches.
-proc char::cell_entry {run corner cell lefs measured {widths {}}} {
+# takes the shortest clock phases of its width searches, and a latch
+# the results of its setup, hold and capture searches.
+proc char::cell_entry {run corner cell lefs measured {widths {}} {latches {}}} {
     set corner_name [dict get $corner name]
     set description [cells::get $cell]
     set entry [dict create name $cell area [area [file join $lefs $cell.lef] $cell]]
@@ -832,6 +1459,20 @@ proc char::cell_entry {run corner cell lefs measured {widths {}}} {
             error "char: no min_pulse_width search of $cell at $corner_name"
         }
         dict set entry pins [pulse_pins $cell $tables $grid [dict get $widths $corner_name $cell]]
+        return $entry
+    }
+    if {[dict get $description kind] eq "latch"} {
+        set found [dict create]
+        foreach arc [arcs $cell] {
+            dict set found [dict get $arc sense] [dict get $measured [arc_key $corner_name $cell $arc]]
+        }
+        if {![dict exists $latches $corner_name $cell]} {
+            error "char: no setup, hold and capture searches of $cell at $corner_name"
+        }
+        dict set entry latch [dict create names {IQ IQN} enable [dict get $description enable] \
+                                  data_in [dict get $description data]]
+        dict set entry pins [latch_pins $cell [dict get $found positive_unate] [dict get $found latch] \
+                                 [dict get $latches $corner_name $cell]]
         return $entry
     }
 

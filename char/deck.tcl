@@ -9,6 +9,24 @@ namespace eval deck {
 
     # resting current and level are read this long before an edge, s
     variable guard    5e-12
+
+    # The latch arc deck opens with the enable high, so that the
+    # operating point is the transparent one, and closes it at opening
+    # over the quick ramp, s. Its data edges are quick too. Data is set
+    # lead s before the enable rises, because a change of data with the
+    # enable low precharges SB or RB, which delays the next capture by
+    # about 90 ps at ss if it comes 0.2 ns before the enable.
+    variable opening  5e-11
+    variable quick    2e-11
+    variable lead     8e-10
+
+    # The leakage settling run is judged only by the state it ends in,
+    # so it takes longer steps than the 1 ps that its tran step implies.
+    # Latch search runs take 10 ps steps, which found every setup, hold
+    # and capture window of ag_ndetsaff as 5 ps steps did, but for one
+    # ss setup entry, one bisection step (12 ps) lower.
+    variable settle_step 2e-11
+    variable search_step 1e-11
 }
 
 # port order of a subcircuit, from its .subckt line
@@ -275,20 +293,191 @@ proc deck::pulse_width {args} {
 }
 
 # ------------------------------------------------------------------
+# latches
+# ------------------------------------------------------------------
+
+# The enable edge to the output of a latch, over every enable slew
+# (ns) and load (pF). The data pin is set with the enable low, and the
+# enable then rises at t1 (the output rises) and at t3 (it falls), each
+# time staying high for the ramp plus settle ns. Energy, resting
+# current and levels are read as for a combinational arc, and the
+# enable's charge over its rise at t1 and its fall after t2.
+proc deck::latch_arc {args} {
+    variable start
+    variable max_step
+    variable guard
+    variable opening
+    variable quick
+    variable lead
+    set options [dict create {*}$args]
+    foreach key {cell corner header netlist enable data output slews loads settle} {
+        if {![dict exists $options $key]} {
+            error "latch_arc: no $key given"
+        }
+    }
+    dict with options {}
+    check_grid latch_arc $slews $loads $settle
+    set vdd [dict get $corner vdd]
+    set settle_s [format %g [expr {$settle * 1e-9}]]
+    set close [expr {$opening + $quick}]
+    set t1 [format %g [expr {$start + $lead}]]
+
+    # sources and cell
+    set lines {}
+    lappend lines "* $cell $enable to $output at [dict get $corner name]"
+    lappend lines $header
+    lappend lines ".include $netlist"
+    lappend lines ".param slew=[format %g [expr {[lindex $slews 0] * 1e-9}]] cload=[format %g [expr {[lindex $loads 0] * 1e-12}]]"
+    lappend lines ".param ramp={slew/0.6} t1=$t1 t2={t1+ramp+$settle_s} t3={t2+ramp+$t1}"
+    lappend lines [supplies]
+    lappend lines "venable $enable 0 pwl(0 {vdd} $opening {vdd} $close 0 {t1} 0 {t1+ramp} {vdd}\
+                   {t2} {vdd} {t2+ramp} 0 {t3} 0 {t3+ramp} {vdd})"
+    lappend lines "vdata $data 0 pwl(0 0 $start 0 [expr {$start + $quick}] {vdd}\
+                   {t2+ramp+$start} {vdd} {t2+ramp+[expr {$start + $quick}]} 0)"
+    lappend lines [instance $netlist $cell]
+    lappend lines "cload $output 0 {cload}"
+
+    # loop over the grid
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "let low = [expr {0.2 * $vdd}]"
+    lappend lines "let mid = [expr {0.5 * $vdd}]"
+    lappend lines "let high = [expr {0.8 * $vdd}]"
+    lappend lines "foreach slew [lmap value $slews {format %g [expr {$value * 1e-9}]}]"
+    lappend lines "foreach load [lmap value $loads {format %g [expr {$value * 1e-12}]}]"
+    lappend lines "alterparam slew = \$slew"
+    lappend lines "alterparam cload = \$load"
+    lappend lines "reset"
+    lappend lines "let t1 = $t1"
+    lappend lines "let t2 = t1 + \$slew / 0.6 + $settle_s"
+    lappend lines "let low_from = t2 + \$slew / 0.6"
+    lappend lines "let t3 = low_from + $t1"
+    lappend lines "let t4 = t3 + \$slew / 0.6 + $settle_s"
+    lappend lines "let tstop = t4 + 1e-11"
+    lappend lines "tran 1e-12 \$&tstop 0 $max_step"
+
+    # output edges after each enable rise
+    lappend lines "meas tran delay_rise trig v($enable) val=\$&mid td=\$&t1 rise=1 targ v($output) val=\$&mid td=\$&t1 rise=1"
+    lappend lines "meas tran delay_fall trig v($enable) val=\$&mid td=\$&t3 rise=1 targ v($output) val=\$&mid td=\$&t3 fall=1"
+    lappend lines "meas tran transition_rise trig v($output) val=\$&low td=\$&t1 rise=1 targ v($output) val=\$&high td=\$&t1 rise=1"
+    lappend lines "meas tran transition_fall trig v($output) val=\$&high td=\$&t3 fall=1 targ v($output) val=\$&low td=\$&t3 fall=1"
+
+    # charge from VDD and into the enable
+    lappend lines "meas tran charge_rise integ i(vvdd) from=\$&t1 to=\$&t2"
+    lappend lines "meas tran charge_fall integ i(vvdd) from=\$&t3 to=\$&t4"
+    lappend lines "let enable_low = low_from + $start"
+    lappend lines "meas tran input_rise integ i(venable) from=\$&t1 to=\$&t2"
+    lappend lines "meas tran input_fall integ i(venable) from=\$&t2 to=\$&enable_low"
+
+    # resting current and output level before each edge
+    foreach time {t1 t2 t3 t4} {
+        lappend lines "let before = $time - $guard"
+        lappend lines "meas tran rest_$time find i(vvdd) at=\$&before"
+        lappend lines "meas tran level_$time find v($output) at=\$&before"
+    }
+    set fields "slew=\$slew load=\$load"
+    foreach name {t1 t2 t3 t4} {
+        append fields " $name=\$&$name"
+    }
+    foreach name {delay_rise delay_fall transition_rise transition_fall charge_rise charge_fall
+                  input_rise input_fall rest_t1 rest_t2 rest_t3 rest_t4 level_t1 level_t2 level_t3 level_t4} {
+        append fields " $name=\$&$name"
+    }
+    lappend lines "echo \"result point $fields\""
+    lappend lines "end" "end" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Transients of a latch search, one per try, each writing time, enable
+# and output to tryN.txt. Every try starts from the operating point of
+# a closed latch, held by .nodeset voltages (node to V, a node inside
+# the cell named as xdut.NODE), with data at its first level. The
+# enable then pulses and data moves to its last level once. A try is a
+# dict of these times (s); an edge's time is where its ramp starts.
+proc deck::latch_tries {args} {
+    variable search_step
+    set options [dict create {*}$args]
+    foreach key {cell corner header netlist enable data output load levels nodeset tries title} {
+        if {![dict exists $options $key]} {
+            error "latch_tries: no $key given"
+        }
+    }
+    dict with options {}
+    if {![string is double -strict $load] || $load <= 0} {
+        error "latch_tries: load '$load' is not a positive number"
+    }
+    if {[llength $tries] == 0} {
+        error "latch_tries: no tries"
+    }
+    set names {pulse_start pulse_ramp pulse_end data_start data_ramp}
+    foreach try $tries {
+        foreach key [concat index value stop $names] {
+            if {![dict exists $try $key] || ![string is double -strict [dict get $try $key]]} {
+                error "latch_tries: a try has no number $key"
+            }
+        }
+        dict with try {
+            set ordered [expr {$pulse_start > 0 && $data_start > 0 && $pulse_end >= $pulse_start + $pulse_ramp
+                               && $stop > $pulse_end + $pulse_ramp}]
+        }
+        if {!$ordered} {
+            error "latch_tries: try [dict get $try index] has its edges out of order"
+        }
+    }
+    lassign $levels first last
+
+    set lines {}
+    lappend lines "* $cell $title at [dict get $corner name]"
+    lappend lines $header
+    lappend lines ".include $netlist"
+    lappend lines ".param [join [lmap key $names {format %s=%.9g $key [dict get [lindex $tries 0] $key]}]]"
+    lappend lines [supplies]
+    lappend lines "venable $enable 0 pwl(0 0 {pulse_start} 0 {pulse_start+pulse_ramp} {vdd}\
+                   {pulse_end} {vdd} {pulse_end+pulse_ramp} 0)"
+    lappend lines "vdata $data 0 pwl(0 $first {data_start} $first {data_start+data_ramp} $last)"
+    lappend lines [instance $netlist $cell]
+    lappend lines "cload $output 0 [format %g [expr {$load * 1e-12}]]"
+    lappend lines ".nodeset [join [lmap {node volts} $nodeset {format v(%s)=%g $node $volts}]]"
+
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    foreach try $tries {
+        foreach key $names {
+            lappend lines "alterparam $key = [format %.9g [dict get $try $key]]"
+        }
+        lappend lines "reset"
+        lappend lines "tran 1e-12 [format %.9g [dict get $try stop]] 0 $search_step"
+        lappend lines "wrdata try[dict get $try index].txt v($enable) v($output)"
+        lappend lines "echo \"result try index=[dict get $try index] value=[format %.9g [dict get $try value]]\""
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# ------------------------------------------------------------------
 # leakage states
 # ------------------------------------------------------------------
 
 # Each state is one subcircuit instance with its own supplies and
 # inputs. The transient deck settles every state and writes the end
-# voltages as .nodeset lines; the operating point deck reads them.
-proc deck::leakage_states {cell netlist states} {
+# voltages, which the operating point deck reads as .nodeset lines. A
+# state's waves, where given, drive its inputs in the transient in
+# place of their levels (pin to pwl text).
+proc deck::leakage_states {cell netlist states {waves {}}} {
     set lines {}
     set index 0
     foreach state $states {
+        set wave [lindex $waves $index]
         lappend lines ".subckt state$index"
         lappend lines [supplies]
         foreach {pin value} $state {
-            lappend lines "vin_$pin $pin 0 [expr {$value ? "{vdd}" : 0}]"
+            if {[dict exists $wave $pin]} {
+                lappend lines "vin_$pin $pin 0 pwl([dict get $wave $pin])"
+            } else {
+                lappend lines "vin_$pin $pin 0 [expr {$value ? "{vdd}" : 0}]"
+            }
         }
         lappend lines [instance $netlist $cell]
         lappend lines ".ends"
@@ -298,23 +487,26 @@ proc deck::leakage_states {cell netlist states} {
     return [join $lines \n]
 }
 
-proc deck::leakage_settle {cell corner header netlist states} {
+proc deck::leakage_settle {cell corner header netlist states {waves {}}} {
+    variable settle_step
     set lines [list "* $cell leakage states, settling at [dict get $corner name]" \
                    $header ".include $netlist" \
-                   [leakage_states $cell $netlist $states]]
-    lappend lines ".control" "set num_threads=1" "tran 1e-12 2e-9" \
+                   [leakage_states $cell $netlist $states $waves]]
+    lappend lines ".control" "set num_threads=1" "tran 1e-12 2e-9 0 $settle_step" \
         "wrnodev nodes.txt" ".endc" ".end"
     return [join $lines \n]\n
 }
 
 # Operating point from the settled voltages. Power is that of every
-# source; the nodes given are printed for the rail check.
+# source; the nodes given are printed for the rail check, a port on
+# the state's own net and any other node inside the cell.
 proc deck::leakage_op {cell corner header netlist states nodes} {
     set vdd [dict get $corner vdd]
+    set ports [ports $netlist $cell]
     set lines [list "* $cell leakage states at [dict get $corner name]" \
                    $header ".include $netlist" \
                    [leakage_states $cell $netlist $states] \
-                   ".include nodes.txt"]
+                   ".include nodeset.txt"]
     lappend lines ".control" "set num_threads=1" "op"
     set index 0
     foreach state $states {
@@ -325,7 +517,8 @@ proc deck::leakage_op {cell corner header netlist states nodes} {
         lappend lines "let power$index = -([join $terms { + }])"
         set fields "power=\$&power$index"
         foreach node $nodes {
-            lappend lines "let node_${node}_$index = v(xstate$index.$node)"
+            set probe [expr {$node in $ports ? "xstate$index.$node" : "xstate$index.xdut.$node"}]
+            lappend lines "let node_${node}_$index = v($probe)"
             append fields " node_$node=\$&node_${node}_$index"
         }
         lappend lines "echo \"result state$index $fields\""

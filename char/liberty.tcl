@@ -82,8 +82,9 @@ proc liberty::table_text {indent name template table} {
 # ------------------------------------------------------------------
 
 # Library text for one corner. Each cell is a dict: name, area,
-# leakage {{when value} ...}, pins {pin dicts in order}. Units are
-# ns, pF, pJ and pW.
+# leakage {{when value} ...}, pins {pin dicts in order}, and a latch's
+# latch {names enable data_in}. An input pin may hold constraint arcs
+# in its timing list. Units are ns, pF, pJ and pW.
 proc liberty::text {library corner cells} {
     set vdd  [number [dict get $corner vdd]]
     set temp [number [dict get $corner temp]]
@@ -127,6 +128,10 @@ proc liberty::text {library corner cells} {
     lappend lines "    variable_1 : input_net_transition;"
     lappend lines "    variable_2 : total_output_net_capacitance;"
     lappend lines "  \}"
+    lappend lines "  lu_table_template (constraint_template) \{"
+    lappend lines "    variable_1 : related_pin_transition;"
+    lappend lines "    variable_2 : constrained_pin_transition;"
+    lappend lines "  \}"
     lappend lines "  power_lut_template (energy_template) \{"
     lappend lines "    variable_1 : input_transition_time;"
     lappend lines "    variable_2 : total_output_net_capacitance;"
@@ -161,6 +166,13 @@ proc liberty::cell_text {cell} {
         lappend lines "      when : \"$when\";"
         lappend lines "    \}"
     }
+    if {[dict exists $cell latch]} {
+        set latch [dict get $cell latch]
+        lappend lines "    latch ([join [dict get $latch names] {, }]) \{"
+        lappend lines "      enable : \"[dict get $latch enable]\";"
+        lappend lines "      data_in : \"[dict get $latch data_in]\";"
+        lappend lines "    \}"
+    }
     foreach pin [dict get $cell pins] {
         lappend lines [pin_text $name $pin]
     }
@@ -185,6 +197,17 @@ proc liberty::pin_text {cell pin} {
         foreach key {min_pulse_width_high min_pulse_width_low} {
             if {[dict exists $pin $key]} {
                 lappend lines "      $key : [number [dict get $pin $key]];"
+            }
+        }
+        if {[dict exists $pin timing]} {
+            foreach arc [dict get $pin timing] {
+                lappend lines "      timing () \{"
+                lappend lines "        related_pin : \"[dict get $arc related_pin]\";"
+                lappend lines "        timing_type : [dict get $arc timing_type];"
+                foreach table {rise_constraint fall_constraint} {
+                    lappend lines [table_text 8 $table constraint_template [dict get $arc $table]]
+                }
+                lappend lines "      \}"
             }
         }
     } else {

@@ -32,17 +32,54 @@ proc verilog::range {table} {
 # The cells of a library group. Each cell is a dict of its pins in
 # Liberty order. An output pin holds its combinational arcs by input
 # pin, and its rising_edge and falling_edge arcs by input pin and type.
-# An output without a function has an empty one.
+# An output without a function has an empty one, and one whose
+# function names a latch's state holds that latch group. An input pin
+# holds its setup and hold tables by type, and its min_pulse_width.
 proc verilog::cells {library} {
     set result [dict create]
     foreach group [liberty::groups [lindex $library 3] cell] {
         set name [lindex $group 2 0]
+        set latches {}
+        foreach latch [liberty::groups [lindex $group 3] latch] {
+            lassign $latch - - names body
+            lappend latches [dict create names $names enable [liberty::attribute $body enable] \
+                                 data_in [liberty::attribute $body data_in]]
+        }
         set pins [dict create]
         foreach pin [liberty::groups [lindex $group 3] pin] {
             set body [lindex $pin 3]
             set record [dict create direction [liberty::attribute $body direction] arcs {} edges {}]
+            if {[dict get $record direction] eq "input"} {
+                dict set record constraints {}
+                foreach key {min_pulse_width_high min_pulse_width_low} {
+                    set width [liberty::attribute $body $key ""]
+                    if {$width ne ""} {
+                        dict set record $key $width
+                    }
+                }
+                foreach timing [liberty::groups $body timing] {
+                    set related [liberty::attribute [lindex $timing 3] related_pin]
+                    set type [liberty::attribute [lindex $timing 3] timing_type]
+                    if {![regexp {^(setup|hold)_(rising|falling)$} $type]} {
+                        error "cell $name: input [lindex $pin 2 0] has a $type arc, which this writer does not model"
+                    }
+                    foreach table {rise_constraint fall_constraint} {
+                        set groups [liberty::groups [lindex $timing 3] $table]
+                        if {[llength $groups] != 1} {
+                            error "cell $name: input [lindex $pin 2 0] has [llength $groups] $table tables in its $type"
+                        }
+                        dict set record constraints $type related $related
+                        dict set record constraints $type $table [liberty::table [lindex $groups 0]]
+                    }
+                }
+            }
             if {[dict get $record direction] eq "output"} {
                 dict set record function [liberty::attribute $body function ""]
+                foreach latch $latches {
+                    if {[dict get $record function] in [dict get $latch names]} {
+                        dict set record latch $latch
+                    }
+                }
                 foreach timing [liberty::groups $body timing] {
                     set input [liberty::attribute [lindex $timing 3] related_pin]
                     set type [liberty::attribute [lindex $timing 3] timing_type combinational]
@@ -84,6 +121,12 @@ proc verilog::model {cell libraries} {
     set paths {}
     dict for {output pin} $pins {
         if {[dict get $pin direction] ne "output"} {
+            continue
+        }
+        if {[dict exists $pin latch]} {
+            lassign [latch $cell $output $libraries] body latch_paths
+            lappend lines {*}$body
+            lappend paths {*}$latch_paths
             continue
         }
         if {[dict get $pin function] eq "" && [dict size [dict get $pin arcs]] > 0} {
@@ -184,6 +227,101 @@ proc verilog::pulse {cell output libraries} {
     lappend body "    previous = $input;"
     lappend body "  end"
     lappend body "  buf ($output, pulse);"
+    return [list $body $paths]
+}
+
+# A delay or limit (ns, three decimals) that must lie within the range
+# of a set of tables of the first library. Every other library must
+# hold a table of the same kind, found by the path of keys, since the
+# ss tables of a latch lie wholly above the tt ones.
+proc verilog::held {cell what value tables libraries path} {
+    set values [concat {*}[lmap table $tables {concat {*}[dict get $table values]}]]
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    set value [format %.3f $value]
+    if {$value < $low || $value > $high} {
+        error "$cell: $what $value ns lies outside $low to $high ns"
+    }
+    foreach library [lrange $libraries 1 end] {
+        if {![dict exists $library $cell {*}$path]} {
+            error "$cell: a library has no [join $path { }]"
+        }
+    }
+    return $value
+}
+
+# Body and specify block lines of a latch output. The state follows
+# the data while the enable is high and turns unknown where an unknown
+# enable could change it. Path delays and the width are the middle
+# entries of their tables (middle slew, middle load) in the first
+# library, and the setup and hold the larger middle entry of the data
+# rising and falling.
+proc verilog::latch {cell output libraries} {
+    set pins [dict get [lindex $libraries 0] $cell]
+    set latch [dict get $pins $output latch]
+    set enable [dict get $latch enable]
+    set data [dict get $latch data_in]
+    lassign [dict get $latch names] state inverse
+    foreach pin [list $enable $data] {
+        if {![dict exists $pins $pin] || [dict get $pins $pin direction] ne "input"} {
+            error "$cell: the latch's $pin is not an input pin"
+        }
+    }
+    if {[dict get $pins $output function] eq $state} {
+        set gate buf
+    } elseif {[dict get $pins $output function] eq $inverse} {
+        set gate not
+    } else {
+        error "$cell: $output has the function '[dict get $pins $output function]', not $state or $inverse"
+    }
+
+    # delays
+    set paths {}
+    set edges [dict get $pins $output edges]
+    foreach {kind path arc} [list \
+        data   "($data => $output)"                        [list arcs $data] \
+        enable "(posedge $enable => ($output +: $data))" [list edges $enable rising_edge]] {
+        if {![dict exists $pins $output {*}$arc]} {
+            error "$cell: $output has no [join $arc { }] arc"
+        }
+        set delays {}
+        foreach table {cell_rise cell_fall} {
+            set found [dict get $pins $output {*}$arc $table]
+            lappend delays [held $cell "$table of $kind to $output" [middle $found] [list $found] \
+                                $libraries [list $output {*}$arc $table]]
+        }
+        lappend paths "    $path = ([join $delays {, }]);"
+    }
+
+    # limits
+    set constraints [dict get $pins $data constraints]
+    foreach {kind check} [list setup "\$setup($data, negedge $enable, %s)" hold "\$hold(negedge $enable, $data, %s)"] {
+        if {![dict exists $constraints ${kind}_falling]} {
+            error "$cell: $data has no ${kind}_falling arc"
+        }
+        if {[dict get $constraints ${kind}_falling related] ne $enable} {
+            error "$cell: the ${kind}_falling of $data is not against $enable"
+        }
+        set tables [lmap table {rise_constraint fall_constraint} {dict get $constraints ${kind}_falling $table}]
+        set value [tcl::mathfunc::max {*}[lmap table $tables {middle $table}]]
+        set value [held $cell "$kind of $data" $value $tables $libraries \
+                       [list $data constraints ${kind}_falling]]
+        lappend paths "    [format $check $value];"
+    }
+    if {![dict exists $pins $enable min_pulse_width_high]} {
+        error "$cell: $enable has no min_pulse_width_high"
+    }
+    set width [format %.3f [dict get $pins $enable min_pulse_width_high]]
+    lappend paths "    \$width(posedge $enable, $width);"
+
+    set body {}
+    lappend body "  reg $state;"
+    lappend body "  always @($data or $enable)"
+    lappend body "    if ($enable === 1'b1)"
+    lappend body "      $state = $data;"
+    lappend body "    else if ($enable !== 1'b0 && $state !== $data)"
+    lappend body "      $state = 1'bx;"
+    lappend body "  $gate ($output, $state);"
     return [list $body $paths]
 }
 

@@ -40,7 +40,7 @@ The plan was reviewed once before any design work, and eleven findings remained 
      - high
      - A bare .op on a latch with its pass devices off converges to the metastable point. The design review's own ngspice run at ss gave leakage about 23,000 times too high.
      - Each state is set by a short transient, whose end voltages are passed as .nodeset. The run is rejected unless Q, QB, SB and RB lie within 10 % of a rail.
-     - The characteriser settles every leakage state with a transient and passes its end voltages as .nodeset to the .op, and refuses a state whose outputs are not within 10 % of the rail of their function. tests/char.test feeds it a state resting at half rail, which must fail. The flop states and the bank's leakage bench are not built: ``unbuilt:bench:leakage``.
+     - The characteriser settles every leakage state with a transient and passes its end voltages as .nodeset to the .op, and refuses a state whose outputs are not within 10 % of the rail of their function. tests/char.test feeds it a state resting at half rail, which must fail. ag_ndetsaff's six states are settled the same way, with Q, QB, SB and RB checked against the levels of the state, and tests/char_saff.test holds a state with a node at half rail. The bank's leakage bench is not built: ``unbuilt:bench:leakage``.
    * - 6
      - medium
      - A falling_edge arc relabelled rising_edge is simulated on a rising edge and passes while the two edges agree within 5 %.
@@ -50,7 +50,7 @@ The plan was reviewed once before any design work, and eleven findings remained 
      - medium
      - SB floats only while PULS is low and D is high, so a hold bench run with D = 0 alone misses a missing keeper.
      - The hold bench runs D = 0 and D = 1 with Q = D, and both states with D changed after the capture, at both clock states.
-     - spec:hold_shift and the [[fault]] saff_no_keeper. Not built: ``unbuilt:bench:hold``, ``unbuilt:fault:saff_no_keeper``.
+     - spec:hold_shift on bench/hold, one group of ag_dpg and four ag_ndetsaff with every flop in all eight states, passes at tt (0.0161 % of vdd) and ss (0.0270 %) on the extracted netlist. The [[fault]] saff_no_keeper removes the SB keeper from the schematic and the layout, and signoff reports hold_shift failing at 97.1 % (tt) and 120.6 % (ss). The bank's run is not built: ``unbuilt:bench:hold_bank``.
    * - 8
      - medium
      - The kit's lv nMOS leaks more at longer L, so a long-L nMOS stack leaks several times a single minimum-L device.
@@ -88,15 +88,15 @@ A second reading of the plan raised five cases, none of them simulated. Each con
    * - 1
      - Setup bisected on capture alone accepts a late D that is still captured while PULS is high, but Q then switches well after the CLK to Q delay in the Liberty, so timing analysis is optimistic.
      - A setup point passes only if Q captures and CLK to Q stays within a stated few per cent of its early-D delay, for both edges and both D values.
-     - ``unbuilt:case:setup_delay_bound``
+     - ``unbuilt:case:setup_delay_bound``. ag_ndetsaff's setup search holds PULS to Q within 5 % of its early-D delay; the bank's is not built.
    * - 2
      - The pass devices write Q directly. With Q at the largest table load, a pulse sized at light load can end before Q has switched, and D returning just after the hold time lets the old value come back.
      - Capture window, setup, hold and capture_missed are run with Q at the largest Liberty load, with D changing back at the hold time after each edge.
-     - ``unbuilt:case:capture_at_max_load``
+     - ``unbuilt:case:capture_at_max_load``. ag_ndetsaff's capture window, setup and hold are searched at the largest load, and bench/capture runs one group so, but still misses captures.
    * - 3
      - The pass devices join the D net to Q, which holds the old value and the output load, so a real D driver is pulled back while every bench drives D from an ideal source.
      - D drives only gates inside the flop. Internal inverters feed the pass devices, and the capture window is measured with them.
-     - ``unbuilt:case:d_pin_gates_only``
+     - ``unbuilt:case:d_pin_gates_only``. ag_ndetsaff's D pin drives two inverters only, and bench/capture drives D through ag_inv_1, but capture_missed does not pass yet.
    * - 4
      - No shortest CLK high or low time is specified. A phase shorter than the chain delay cuts both pulses short, and one just over it merges them, and timing analysis accepts either.
      - The shortest CLK high and low times that give two separate full pulses and correct captures are characterised and written as min_pulse_width on CLK of ag_dpg and of the bank.
@@ -126,4 +126,4 @@ Two template numbers changed when the first cells were drawn and run through sig
      - signoff abutment, ag_tap beside and across from itself.
    * - With ag_dpg 11.04 um wide, signoff's abutment sample placed two ag_tap cells corner to corner across a flipped row joint. The pSD bands that their neighbours bring 0.08 um past their sides then met in a neck 0.16 um wide, which failed pSD.a.
      - None in the template yet. ag_dpg is drawn 11.52 um wide, at which the sample forms no such corner. A bank or block that puts taps corner to corner across a flipped row would fail the same way.
-     - Not covered. Named in the ``unbuilt:bank:ag_bank16`` and ``unbuilt:block:agtile_block`` rows of signoff/pending.
+     - Not covered. Named in the ``unbuilt:bank:ag_bank16`` and ``unbuilt:block:agtile_block`` rows of signoff/pending. With ag_ndetsaff in the cell list the sample forms the same corner between ag_inv_1 and ag_tap, so the item ``rows_3.36um/pSD.a`` of the abutment check fails and stands in signoff/pending until the template or ag_tap changes.

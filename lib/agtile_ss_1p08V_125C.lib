@@ -29,6 +29,10 @@ library (agtile_ss_1p08V_125C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+  }
   power_lut_template (energy_template) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
@@ -407,6 +411,268 @@ library (agtile_ss_1p08V_125C) {
             "0.019701, 0.0198539, 0.019991, 0.0200364, 0.0196254", \
             "0.0194761, 0.0196282, 0.0197652, 0.0198159, 0.019475", \
             "0.0196187, 0.0197643, 0.0198993, 0.0199626, 0.0197873" \
+          );
+        }
+      }
+    }
+  }
+  cell (ag_ndetsaff) {
+    area : 51.6096;
+    cell_leakage_power : 1346.06;
+    leakage_power () {
+      value : 1336.4;
+      when : "!D&!PULS&!Q";
+    }
+    leakage_power () {
+      value : 1293.03;
+      when : "!D&!PULS&Q";
+    }
+    leakage_power () {
+      value : 1251.07;
+      when : "D&!PULS&!Q";
+    }
+    leakage_power () {
+      value : 1294.44;
+      when : "D&!PULS&Q";
+    }
+    leakage_power () {
+      value : 1346.06;
+      when : "!D&PULS&!Q";
+    }
+    leakage_power () {
+      value : 1304.1;
+      when : "D&PULS&Q";
+    }
+    latch (IQ, IQN) {
+      enable : "PULS";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00248708;
+      rise_capacitance : 0.00248677;
+      fall_capacitance : 0.00248739;
+      max_transition : 1;
+      timing () {
+        related_pin : "PULS";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 0.35");
+          values ( \
+            "0.513917, 0.568604, 0.669711", \
+            "0.606625, 0.65975, 0.756365", \
+            "0.73112, 0.785938, 0.893424" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 0.35");
+          values ( \
+            "0.868018, 0.918083, 1.02843", \
+            "0.857732, 0.9035, 1.00643", \
+            "1.25553, 1.30547, 1.40651" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "PULS";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 0.35");
+          values ( \
+            "-0.101792, -0.128721, -0.0891667", \
+            "-0.0491354, -0.0786094, -0.0280729", \
+            "-0.202604, -0.23099, -0.205534" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 0.35");
+          values ( \
+            "-0.039375, -0.0409948, 0.00866667", \
+            "0.0522917, 0.0137344, 0.0697604", \
+            "-0.138867, -0.133333, -0.0613932" \
+          );
+        }
+      }
+    }
+    pin (PULS) {
+      direction : input;
+      clock : true;
+      capacitance : 0.00605966;
+      rise_capacitance : 0.00640142;
+      fall_capacitance : 0.00571791;
+      max_transition : 1;
+      min_pulse_width_high : 0.334453;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.03;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
+          values ( \
+            "0.376262, 0.395729, 0.43224, 0.489587, 0.54486", \
+            "0.390364, 0.40982, 0.446336, 0.503674, 0.558943", \
+            "0.427932, 0.447357, 0.4838, 0.54107, 0.59629", \
+            "0.533559, 0.552741, 0.588781, 0.645506, 0.700318", \
+            "0.675679, 0.694366, 0.729499, 0.784982, 0.838813", \
+            "0.811712, 0.830583, 0.86558, 0.920199, 0.973098" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
+          values ( \
+            "0.181934, 0.202602, 0.243399, 0.309901, 0.373556", \
+            "0.181927, 0.202618, 0.243392, 0.309878, 0.373547", \
+            "0.181946, 0.202621, 0.243369, 0.309827, 0.373442", \
+            "0.181962, 0.202645, 0.243351, 0.309623, 0.373046", \
+            "0.185413, 0.20576, 0.245857, 0.31131, 0.37425", \
+            "0.203821, 0.223175, 0.26107, 0.322995, 0.383204" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
+          values ( \
+            "0.800721, 0.835258, 0.902069, 1.01352, 1.12545", \
+            "0.81476, 0.849309, 0.916117, 1.02756, 1.13949", \
+            "0.856409, 0.890972, 0.957789, 1.06923, 1.18114", \
+            "0.995097, 1.02967, 1.09653, 1.20801, 1.31991", \
+            "1.20985, 1.24443, 1.31135, 1.42291, 1.53486", \
+            "1.43162, 1.4662, 1.53315, 1.64478, 1.75677" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
+          values ( \
+            "0.320027, 0.341991, 0.39703, 0.518353, 0.653341", \
+            "0.320181, 0.342093, 0.397083, 0.518308, 0.653263", \
+            "0.320389, 0.342239, 0.39714, 0.518241, 0.653125", \
+            "0.320212, 0.342115, 0.397092, 0.518234, 0.653075", \
+            "0.319434, 0.341534, 0.396877, 0.518387, 0.65339", \
+            "0.318875, 0.34115, 0.396789, 0.518611, 0.653756" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "PULS";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.007, 0.01, 0.02, 0.025, 0.03");
+          values ( \
+            "0.272022, 0.289307, 0.30575, 0.321591, 0.371597, 0.395415, 0.418612", \
+            "0.283156, 0.300508, 0.317005, 0.332913, 0.383113, 0.407011, 0.43028", \
+            "0.317347, 0.334771, 0.351375, 0.36739, 0.417888, 0.4419, 0.465264", \
+            "0.371343, 0.388884, 0.405582, 0.42169, 0.472449, 0.496555, 0.519996", \
+            "0.428715, 0.446321, 0.463096, 0.47927, 0.530184, 0.554349, 0.577831", \
+            "0.594782, 0.612669, 0.629646, 0.645983, 0.697396, 0.721775, 0.745447", \
+            "0.745385, 0.764785, 0.783, 0.800425, 0.85497, 0.880543, 0.905175" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.007, 0.01, 0.02, 0.025, 0.03");
+          values ( \
+            "0.161756, 0.180117, 0.197646, 0.214665, 0.269677, 0.296861, 0.32409", \
+            "0.161634, 0.179947, 0.197453, 0.214424, 0.269388, 0.296581, 0.323792", \
+            "0.161119, 0.179406, 0.196873, 0.213842, 0.268774, 0.295959, 0.323209", \
+            "0.159936, 0.178272, 0.195823, 0.212877, 0.268001, 0.29529, 0.322601", \
+            "0.158377, 0.176928, 0.194671, 0.211848, 0.267342, 0.294758, 0.322173", \
+            "0.159581, 0.177794, 0.195316, 0.212385, 0.267935, 0.295474, 0.322961", \
+            "0.168062, 0.186831, 0.204664, 0.221773, 0.276522, 0.303512, 0.330517" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.007, 0.01, 0.02, 0.025, 0.03");
+          values ( \
+            "0.320803, 0.357908, 0.383026, 0.402953, 0.455771, 0.479178, 0.501816", \
+            "0.33197, 0.369258, 0.394452, 0.414427, 0.467374, 0.490842, 0.513549", \
+            "0.363531, 0.400753, 0.425947, 0.445934, 0.498964, 0.52249, 0.545263", \
+            "0.411925, 0.4483, 0.473133, 0.492931, 0.545723, 0.569223, 0.591993", \
+            "0.46478, 0.499729, 0.524, 0.543474, 0.595783, 0.619169, 0.64187", \
+            "0.626709, 0.657273, 0.679596, 0.697954, 0.748449, 0.771341, 0.793675", \
+            "0.790215, 0.816056, 0.835927, 0.85281, 0.901271, 0.923666, 0.94563" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.007, 0.01, 0.02, 0.025, 0.03");
+          values ( \
+            "0.26005, 0.252157, 0.241226, 0.231033, 0.219324, 0.231724, 0.251022", \
+            "0.260764, 0.25298, 0.242085, 0.231899, 0.219943, 0.232323, 0.251563", \
+            "0.261623, 0.254593, 0.243912, 0.233738, 0.221133, 0.233159, 0.252274", \
+            "0.260129, 0.255925, 0.246173, 0.23621, 0.222977, 0.234373, 0.253182", \
+            "0.257121, 0.255564, 0.248176, 0.238754, 0.225019, 0.235801, 0.254229", \
+            "0.278566, 0.26633, 0.253785, 0.243006, 0.230266, 0.239509, 0.25688", \
+            "0.309104, 0.28922, 0.269975, 0.253362, 0.227448, 0.237496, 0.255701" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
+          values ( \
+            "0.045195, 0.0454868, 0.0461066, 0.0471757, 0.0482238", \
+            "0.0451204, 0.0454118, 0.0460313, 0.0471002, 0.048148", \
+            "0.0449744, 0.0452627, 0.0458774, 0.046941, 0.0479856", \
+            "0.045143, 0.045407, 0.0459768, 0.0469807, 0.0479823", \
+            "0.0466475, 0.0468659, 0.0473466, 0.0482208, 0.0491191", \
+            "0.048536, 0.0487214, 0.0491361, 0.049907, 0.050717" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
+          values ( \
+            "0.0642142, 0.0638912, 0.0631805, 0.0617455, 0.0596417", \
+            "0.0642264, 0.0639061, 0.0632005, 0.0617739, 0.0596959", \
+            "0.0647488, 0.0644334, 0.0637374, 0.0623245, 0.0602908", \
+            "0.0680497, 0.0677376, 0.0670473, 0.0656316, 0.063626", \
+            "0.0744525, 0.074138, 0.0734398, 0.0719916, 0.0699536", \
+            "0.0815505, 0.0812342, 0.0805297, 0.079055, 0.0769806" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "PULS";
+        rise_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.007, 0.01, 0.02, 0.025, 0.03");
+          values ( \
+            "0.0223748, 0.0224392, 0.0225162, 0.0226049, 0.0229154, 0.0229313, 0.022637", \
+            "0.0221121, 0.0221874, 0.0222744, 0.0223727, 0.0227175, 0.0227651, 0.0225244", \
+            "0.021937, 0.0220314, 0.0221364, 0.0222509, 0.0226516, 0.0227551, 0.0226166", \
+            "0.0221687, 0.0222787, 0.0223973, 0.0225235, 0.0229638, 0.0231156, 0.0230769", \
+            "0.0227623, 0.0228793, 0.0230027, 0.023132, 0.0235836, 0.0237619, 0.0237901", \
+            "0.0250109, 0.0251444, 0.0252777, 0.0254125, 0.025875, 0.0260915, 0.0262352", \
+            "0.0272117, 0.0273729, 0.027529, 0.0276814, 0.0281832, 0.0284283, 0.0286424" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.007, 0.01, 0.02, 0.025, 0.03");
+          values ( \
+            "0.0233336, 0.023522, 0.0236031, 0.0236261, 0.0234935, 0.0233318, 0.0230842", \
+            "0.023082, 0.0232785, 0.0233649, 0.0233913, 0.0232675, 0.0231132, 0.0228777", \
+            "0.0227877, 0.0229782, 0.0230619, 0.0230872, 0.0229681, 0.022828, 0.0226199", \
+            "0.022767, 0.0229182, 0.0229784, 0.0229873, 0.0228424, 0.0227072, 0.0225216", \
+            "0.0231715, 0.0232724, 0.0232988, 0.0232825, 0.0230858, 0.0229414, 0.0227612", \
+            "0.0252602, 0.0252592, 0.0252063, 0.0251228, 0.0247581, 0.0245607, 0.024355", \
+            "0.0274928, 0.027452, 0.0273601, 0.027237, 0.0267468, 0.0264979, 0.0262546" \
           );
         }
       }

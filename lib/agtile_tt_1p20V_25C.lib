@@ -29,6 +29,10 @@ library (agtile_tt_1p20V_25C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+  }
   power_lut_template (energy_template) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
@@ -157,9 +161,9 @@ library (agtile_tt_1p20V_25C) {
   }
   cell (ag_clkbuf_4) {
     area : 12.9024;
-    cell_leakage_power : 345.453;
+    cell_leakage_power : 345.454;
     leakage_power () {
-      value : 345.453;
+      value : 345.454;
       when : "!A";
     }
     leakage_power () {
@@ -401,6 +405,268 @@ library (agtile_tt_1p20V_25C) {
             "0.0244687, 0.0246579, 0.0248348, 0.024886, 0.0243064", \
             "0.024383, 0.0245717, 0.0247479, 0.0248114, 0.0244232", \
             "0.0253178, 0.0254915, 0.0256618, 0.02575, 0.0256141" \
+          );
+        }
+      }
+    }
+  }
+  cell (ag_ndetsaff) {
+    area : 51.6096;
+    cell_leakage_power : 348.261;
+    leakage_power () {
+      value : 287.367;
+      when : "!D&!PULS&!Q";
+    }
+    leakage_power () {
+      value : 314.542;
+      when : "!D&!PULS&Q";
+    }
+    leakage_power () {
+      value : 312.205;
+      when : "D&!PULS&!Q";
+    }
+    leakage_power () {
+      value : 285.029;
+      when : "D&!PULS&Q";
+    }
+    leakage_power () {
+      value : 348.261;
+      when : "!D&PULS&!Q";
+    }
+    leakage_power () {
+      value : 345.923;
+      when : "D&PULS&Q";
+    }
+    latch (IQ, IQN) {
+      enable : "PULS";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00257728;
+      rise_capacitance : 0.00257725;
+      fall_capacitance : 0.00257731;
+      max_transition : 1;
+      timing () {
+        related_pin : "PULS";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 0.35");
+          values ( \
+            "0.321557, 0.371948, 0.47351", \
+            "0.474284, 0.528125, 0.604492", \
+            "0.637891, 0.686979, 0.782487" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 0.35");
+          values ( \
+            "0.56726, 0.618172, 0.700073", \
+            "0.491602, 0.5375, 0.615365", \
+            "1.02246, 1.07044, 1.1569" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "PULS";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 0.35");
+          values ( \
+            "-0.0667109, -0.0817292, -0.0257448", \
+            "0.0655599, 0.01875, 0.0605469", \
+            "-0.260547, -0.302604, -0.309635" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.01, 0.12, 0.35");
+          index_2 ("0.01, 0.12, 0.35");
+          values ( \
+            "-0.0502891, -0.0402917, 0.0287109", \
+            "0.0963542, 0.046875, 0.130729", \
+            "-0.301107, -0.283073, -0.213542" \
+          );
+        }
+      }
+    }
+    pin (PULS) {
+      direction : input;
+      clock : true;
+      capacitance : 0.00625853;
+      rise_capacitance : 0.00660816;
+      fall_capacitance : 0.00590889;
+      max_transition : 1;
+      min_pulse_width_high : 0.237656;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.03;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
+          values ( \
+            "0.227432, 0.239689, 0.26275, 0.298987, 0.333766", \
+            "0.241282, 0.2535, 0.276569, 0.312788, 0.347558", \
+            "0.277665, 0.289817, 0.312782, 0.348863, 0.383535", \
+            "0.374886, 0.386717, 0.409072, 0.444312, 0.478334", \
+            "0.500347, 0.51247, 0.535069, 0.57004, 0.603389", \
+            "0.607444, 0.620453, 0.644502, 0.68135, 0.716198" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
+          values ( \
+            "0.113085, 0.126947, 0.153886, 0.196839, 0.237451", \
+            "0.113131, 0.126992, 0.15391, 0.19683, 0.237446", \
+            "0.113225, 0.127056, 0.153921, 0.196757, 0.237307", \
+            "0.114287, 0.128035, 0.154701, 0.197242, 0.237573", \
+            "0.131455, 0.144624, 0.169862, 0.209758, 0.247945", \
+            "0.150659, 0.164371, 0.190204, 0.230365, 0.268036" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
+          values ( \
+            "0.515425, 0.535554, 0.573418, 0.635647, 0.698053", \
+            "0.52935, 0.549487, 0.587355, 0.649594, 0.712", \
+            "0.572247, 0.592376, 0.630263, 0.692531, 0.75496", \
+            "0.717176, 0.737304, 0.775224, 0.837578, 0.900052", \
+            "0.938865, 0.958981, 0.99694, 1.05936, 1.12189", \
+            "1.16383, 1.18395, 1.22194, 1.28441, 1.34696" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
+          values ( \
+            "0.185827, 0.195929, 0.226865, 0.294297, 0.368654", \
+            "0.185812, 0.195953, 0.226873, 0.294315, 0.368655", \
+            "0.185688, 0.195833, 0.226838, 0.294315, 0.368688", \
+            "0.184984, 0.195404, 0.226719, 0.294447, 0.3689", \
+            "0.18421, 0.194851, 0.226627, 0.294643, 0.369272", \
+            "0.183884, 0.194649, 0.226569, 0.294738, 0.369417" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "PULS";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.015, 0.02, 0.025, 0.03");
+          values ( \
+            "0.163831, 0.174506, 0.194447, 0.210162, 0.225307, 0.240003, 0.254329", \
+            "0.175629, 0.186336, 0.206381, 0.222179, 0.237397, 0.252154, 0.266531", \
+            "0.21111, 0.221894, 0.242091, 0.258007, 0.27332, 0.288153, 0.302589", \
+            "0.266878, 0.27772, 0.298028, 0.314019, 0.329393, 0.344271, 0.35874", \
+            "0.323908, 0.334776, 0.355138, 0.371181, 0.386609, 0.401536, 0.416045", \
+            "0.46496, 0.477253, 0.499831, 0.51742, 0.534285, 0.550547, 0.566277", \
+            "0.584913, 0.598434, 0.62282, 0.641613, 0.659599, 0.677024, 0.694014" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.015, 0.02, 0.025, 0.03");
+          values ( \
+            "0.101961, 0.113603, 0.135536, 0.153144, 0.170582, 0.187982, 0.205406", \
+            "0.101778, 0.113419, 0.135287, 0.152861, 0.1703, 0.187692, 0.205134", \
+            "0.101, 0.112617, 0.134538, 0.152143, 0.169618, 0.187049, 0.204528", \
+            "0.0995083, 0.11122, 0.13339, 0.151199, 0.168809, 0.186363, 0.203965", \
+            "0.0999724, 0.111574, 0.133563, 0.151363, 0.16893, 0.186524, 0.204155", \
+            "0.108841, 0.12071, 0.143142, 0.161026, 0.178435, 0.195764, 0.213061", \
+            "0.11673, 0.128619, 0.151264, 0.16934, 0.187119, 0.204788, 0.222553" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.015, 0.02, 0.025, 0.03");
+          values ( \
+            "0.191478, 0.213728, 0.241575, 0.258775, 0.273963, 0.288173, 0.301859", \
+            "0.203215, 0.225607, 0.253455, 0.27071, 0.285926, 0.300171, 0.3139", \
+            "0.235159, 0.257239, 0.284928, 0.302144, 0.317354, 0.331612, 0.345367", \
+            "0.285937, 0.306773, 0.333741, 0.350664, 0.365727, 0.37989, 0.393577", \
+            "0.340825, 0.360231, 0.38612, 0.4027, 0.417536, 0.43154, 0.445113", \
+            "0.4936, 0.509236, 0.53204, 0.547567, 0.561742, 0.575182, 0.588376", \
+            "0.623213, 0.637436, 0.65958, 0.675281, 0.689935, 0.704049, 0.717864" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.015, 0.02, 0.025, 0.03");
+          values ( \
+            "0.161098, 0.157821, 0.144378, 0.136317, 0.136116, 0.142887, 0.153755", \
+            "0.161377, 0.158194, 0.144896, 0.136862, 0.136583, 0.14335, 0.154332", \
+            "0.16013, 0.158702, 0.146177, 0.138161, 0.137697, 0.14429, 0.155173", \
+            "0.159463, 0.157286, 0.148595, 0.140516, 0.139594, 0.145724, 0.156307", \
+            "0.169159, 0.163179, 0.149537, 0.142795, 0.141482, 0.147087, 0.157334", \
+            "0.204958, 0.19086, 0.162639, 0.145541, 0.140543, 0.146102, 0.156743", \
+            "0.228656, 0.209988, 0.173475, 0.151309, 0.146095, 0.152807, 0.164123" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
+          values ( \
+            "0.0577074, 0.0580799, 0.0588717, 0.0602381, 0.061578", \
+            "0.0575534, 0.0579245, 0.0587148, 0.06008, 0.0614191", \
+            "0.0573606, 0.0577202, 0.0584905, 0.0598322, 0.0611564", \
+            "0.0588449, 0.0591362, 0.059778, 0.0609401, 0.0621274", \
+            "0.0625689, 0.0627889, 0.0632984, 0.0642575, 0.0652731", \
+            "0.066533, 0.0667193, 0.0671526, 0.0679912, 0.0688996" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
+          values ( \
+            "0.0862124, 0.086102, 0.0859131, 0.0856936, 0.0855381", \
+            "0.086349, 0.0862404, 0.086054, 0.0858385, 0.0856875", \
+            "0.0878857, 0.0877783, 0.0875969, 0.087391, 0.0872496", \
+            "0.0963459, 0.0962392, 0.0960636, 0.0958705, 0.0957413", \
+            "0.111445, 0.111339, 0.111166, 0.110977, 0.110852", \
+            "0.127252, 0.127149, 0.12698, 0.126799, 0.12668" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "PULS";
+        rise_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.015, 0.02, 0.025, 0.03");
+          values ( \
+            "0.027881, 0.0279497, 0.0281355, 0.0283338, 0.0285627, 0.0288165, 0.0290883", \
+            "0.0275361, 0.027625, 0.0278459, 0.0280681, 0.0283175, 0.0285878, 0.0288715", \
+            "0.0276942, 0.0278123, 0.0280832, 0.0283366, 0.0286091, 0.0288958, 0.0291919", \
+            "0.0289455, 0.0290807, 0.0293734, 0.0296364, 0.0299131, 0.0302003, 0.0304949", \
+            "0.0305779, 0.0307251, 0.0310301, 0.0312962, 0.0315722, 0.0318565, 0.0321473", \
+            "0.0349602, 0.0351645, 0.0355425, 0.0358564, 0.0361728, 0.0364869, 0.0368002", \
+            "0.0388919, 0.0391361, 0.0395851, 0.0399378, 0.0402808, 0.0406184, 0.0409528" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.015, 0.02, 0.025, 0.03");
+          values ( \
+            "0.0294115, 0.0296761, 0.0299444, 0.0300507, 0.0301002, 0.0301132, 0.0301015", \
+            "0.0291051, 0.0293793, 0.0296575, 0.0297678, 0.0298197, 0.0298344, 0.0298241", \
+            "0.0289552, 0.029193, 0.02944, 0.0295374, 0.0295808, 0.0295897, 0.0295752", \
+            "0.0298184, 0.0299483, 0.0300854, 0.0301311, 0.0301379, 0.0301193, 0.0300835", \
+            "0.0313357, 0.0313707, 0.031396, 0.0313825, 0.0313444, 0.0312898, 0.0312246", \
+            "0.035783, 0.0356643, 0.0354942, 0.035366, 0.035231, 0.0350915, 0.0349517", \
+            "0.0398398, 0.0396521, 0.0393897, 0.0391985, 0.0390047, 0.0388083, 0.0386141" \
           );
         }
       }

@@ -14,10 +14,11 @@ The cells below are drawn and pass signoff's drc, abutment, lvs, pex, lef and or
 | ag_inv_1    | Y = !A                        | A Y VDD VSS    | 1.44       | 4.838      | sg13g2_inv_1, 5.443   |
 | ag_clkbuf_4 | X = A, matched rise and fall  | A X VDD VSS    | 3.84       | 12.902     | sg13g2_buf_4, 14.515  |
 | ag_dpg      | PULS pulses high after each CLK edge | CLK PULS VDD VSS | 11.52 | 38.707     | none                  |
+| ag_ndetsaff | pulsed latch, Q = D captured on each PULS pulse | D PULS Q VDD VSS | 15.36 | 51.610 | sg13g2_dfrbp_1, 52.62 (edge-triggered, with reset) |
 
 ag_inv_1 has the kit inverter's devices (nMOS 0.74 um, pMOS 1.12 um, L = 0.13 um). ag_clkbuf_4 has a first stage of 0.60 um and 1.13 um and a second stage of four fingers of 0.72 um and 1.13 um. Its rise and fall delays at tt differ by at most 4.8 % over loads of 5 to 60 fF and input slews of 20 to 200 ps, from the clkbuf bench (bench/clkbuf_skew.sp) in `signoff run` on the extracted netlist. The specification row clkbuf_skew allows 10 %.
 
-ag_tap, ag_inv_1 and ag_clkbuf_4 also pass signoff's logic, liberty, arcs and rebuilt checks at tt and ss (section 4). ag_dpg has no static logic, so its pulse bench stands in for logic and arcs (section 1.1), and it passes the liberty and rebuilt checks. Every other cell of the plan, every bench but the device leakage and pulse benches, and the bank are still listed in signoff/pending under `unbuilt:`.
+ag_tap, ag_inv_1 and ag_clkbuf_4 also pass signoff's logic, liberty, arcs and rebuilt checks at tt and ss (section 4). ag_dpg has no static logic, so its pulse bench stands in for logic and arcs (section 1.1), and it passes the liberty and rebuilt checks. ag_ndetsaff passes drc, lvs, pex, lef, original, logic and liberty; its abutment item, its setup and hold arcs and the capture bench are open (section 1.2). Every other cell of the plan, the leakage, pulse and comparison benches, and the bank are still listed in signoff/pending under `unbuilt:`.
 
 ### 1.1 ag_dpg
 
@@ -53,6 +54,35 @@ The figures below are from lib/ as built by `make` at this commit. One ag_dpg se
 | ss     | 11.78                | 2479.6                | 2879.9                 | 720.0                                       |
 
 The planted fault tests/faults/dpg_short_chain.patch cuts the chain to one minimum-L inverter in the schematic, the drawing script and the layout. The patched cell still passes drc and lvs, and signoff's fault check reports spec:dpg_peak failing with a peak of 0.03 % of vdd.
+
+### 1.2 ag_ndetsaff
+
+ag_ndetsaff is the NEWDET-SAFF of "Design of a New Power Efficient Explicit-Pulsed Dual Edge Triggered Sense-Amplifier Flip-Flop" (Section III), drawn as a pulsed latch on PULS. It captures D on every pulse, that is after both CLK edges of the ag_dpg that feeds its group. Its sensing stage uses the conditional precharge: SB is precharged only while D is low and RB only while D is high, so a node that already holds its value is not charged again. While PULS is high, SB is fed DB and RB is fed D, so a capture leaves SB = !D and RB = D. The fast symmetric latch makes Q = !(SB & QB) and QB = !(RB & Q), and PULS-gated pass devices write D into Q and DB into QB. Two inverters make the DB and DI that the pass devices carry, so the D pin drives gates only. The devices are listed below (L = 0.13 um unless stated).
+
+| group         | devices                                                                        | path                |
+|---------------|--------------------------------------------------------------------------------|---------------------|
+| D inverters   | DB: nMOS 0.60 um, pMOS 0.80 um. DI: nMOS 0.60 um, pMOS 0.90 um                 | D to Q              |
+| precharge     | PC: pMOS 0.60 um on PULS. SB and RB: pMOS 0.60 um at L = 0.20 um               | off the D to Q path |
+| pass stacks   | two nMOS each on PULS: 0.70 um into SB and RB, 0.50 um into Q and QB           | PULS to Q           |
+| latch         | pMOS 1.00 um on SB and on RB, cross-coupled pMOS 0.30 um at L = 0.30 um, series nMOS 0.80 um | PULS to Q |
+| keepers       | pMOS 0.30 um at L = 0.50 um gated by Q (QB), two stacked nMOS 0.30 um gated by DI and Q (DB and QB) | hold |
+
+While PULS is low, SB floats whenever D is high and RB whenever D is low. The SB keeper holds SB = !Q while D is high, and the RB keeper holds RB = !QB while D is low, each through a weak long-L pMOS and a two-nMOS stack that the precharge path overrides when D changes. Each pass path is a stack of two, so that with PULS low and D changed after a capture the full supply falls across two off devices. In design runs on the schematic (not part of `make`), single pass devices raised the leakage of the two states with D not equal to Q from 321 to 347 pW at tt. The PULS gates take 6.99 fF per flop (charge over a 0 to 1.2 V step at tt on the schematic), inside the 7.10 fF of one flop load of bench/dpg_pulse.sp. The SB and RB stacks are 0.70 um wide because a first drawing with 0.50 um stacks and 5.5 fF of RB wiring missed a 1 to 0 capture on the 242 ps pulse at tt.
+
+The cell is 15.36 um wide. Its internal nets between the device groups run on seven horizontal Metal2 lines, which its LEF lists as obstruction. SB, RB and QB are labelled on Metal1 in the top cell, so the benches reach them on the extracted netlist.
+
+The table below gives the figures of lib/ at this commit and of the hold bench (`signoff sim signoff/agtile.toml hold`, extracted netlist). The kit flop sg13g2_dfrbp_1 leaks up to 652 pW (tt) and 3177 pW (ss) in its worst state, by the kit's typ and slow Liberty.
+
+| corner | D cap (fF) | PULS cap (fF) | worst leakage, PULS low (pW) | worst leakage, any state (pW) | min_pulse_width_high on PULS (ns) | hold shift (% of vdd) |
+|--------|-----------:|--------------:|-----------------------------:|------------------------------:|----------------------------------:|----------------------:|
+| tt     | 2.58       | 6.26          | 314.5                        | 348.3                         | 0.238                             | 0.0161                |
+| ss     | 2.49       | 6.06          | 1336.4                       | 1346.1                        | 0.334                             | 0.0270                |
+
+With a quarter of ag_dpg, the worst standby state per bit of a group is 438 pW at tt (67 % of the kit flop) and 2056 pW at ss (65 %).
+
+Setup and hold of D against PULS falling are bisected with PULS at the 50 % width of the narrowest ag_dpg pulse at the far flop of bench/dpg_pulse.sp (0.242 ns at tt, 0.391 ns at ss), with Q at the largest load, and a setup point passes only if PULS to Q stays within 5 % of its early-D delay. The capture bench (bench/capture) on one group still misses captures at these hold times, and signoff's arcs check, which simulates setup and hold with its own PULS, finds the tables larger than its definition. Both stand in signoff/pending.
+
+The planted faults tests/faults/saff_no_keeper.patch (SB keeper removed) and tests/faults/saff_swapped_pass.patch (DB into the Q pass stack and DI into the QB stack) change the schematic, the drawing script and the layout, and each patched cell passes drc and lvs. In `signoff run` at this commit, the first is caught by spec:hold_shift (120.6 % of vdd at ss) and the second by logic (Q at 0.142 V where the model says 0).
 
 ## 2. Template
 

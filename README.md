@@ -153,7 +153,21 @@ ag_dpg is characterised as a pulse cell, with the differences given in the table
 | leakage           | the states CLK = 0 and CLK = 1, each with PULS low                                         |
 | Verilog           | PULS pulses high after each CLK edge, with a specify path for posedge and negedge CLK. The chain makes the ss tables lie wholly above the tt ones, so each delay of this cell is held to the range of its own (tt) table, and the ss library need only hold the table |
 
-Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1, 2 to 250 fF for ag_clkbuf_4 and 4 to 45 fF for ag_dpg. The four cells take 90 ngspice runs at the two corners: 8 leakage runs, 6 arc runs, 4 second runs at sharp bends (ag_inv_1 and ag_clkbuf_4) and 72 runs of the min_pulse_width searches. Each run's time is written to build/char/times.txt. At the commit that added ag_dpg, `tclsh char/char.tcl` took 30 s of wall time on the 8 cores of the development machine and 57 to 60 s under `taskset -c 0,1`. One arc loop took 13.3 to 13.5 s for ag_dpg (both CLK edges, 25 points) and 5.7 to 5.9 s for ag_clkbuf_4 under `taskset -c 0,1`, and the run times of the 72 search runs added up to 43 s.
+ag_ndetsaff is characterised as a latch on PULS, with the differences given in the table below.
+
+| item              | method                                                                                     |
+|-------------------|--------------------------------------------------------------------------------------------|
+| group             | `latch (IQ, IQN)` with enable PULS and data_in D, Q function IQ                             |
+| arcs              | D to Q with PULS held high (combinational, positive_unate), and PULS to Q rising_edge with D set 0.8 ns before PULS rises |
+| loads             | 1 to 30 fF                                                                                  |
+| PULS pulse        | setup and hold runs give PULS the 50 % width of the narrowest ag_dpg pulse at the far flop of bench/dpg_pulse.sp (0.242 ns at tt, 0.391 ns at ss), or the ramp and 50 ps where the ramp is slower |
+| setup_falling     | D against PULS falling, bisected in 7 halvings on a 3 by 3 grid of D and PULS slews (0.01, 0.12, 0.35 ns) with Q at 30 fF; a point passes only if Q settles within 10 % of the rail and PULS to Q is at most 1.05 times its delay with D early |
+| hold_falling      | D returned after it was captured, same grid and load; a point passes only if Q reaches the captured rail and never leaves 10 % of it afterwards |
+| min_pulse_width   | min_pulse_width_high on PULS, the shortest PULS width at which Q settles within 10 % of the rail for both D values, at 30 fF and PULS slews 0.01 and 0.12 ns, the longer kept |
+| leakage           | six states, PULS low with the four pairs of D and Q and PULS high with Q = D, each settled by a transient whose end voltages become .nodeset lines; a state is refused unless Q, QB, SB and RB lie within 10 % of the rails the state gives them |
+| Verilog           | Q follows D while PULS is high, with specify paths for D and posedge PULS, $setup and $hold against negedge PULS (the larger of the rise and fall middle entries) and $width on posedge PULS |
+
+Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1, 2 to 250 fF for ag_clkbuf_4 and 4 to 45 fF for ag_dpg. The four cells take 90 ngspice runs at the two corners: 8 leakage runs, 6 arc runs, 4 second runs at sharp bends (ag_inv_1 and ag_clkbuf_4) and 72 runs of the min_pulse_width searches. Each run's time is written to build/char/times.txt. With ag_ndetsaff the five cells take 198 runs, 108 of them for ag_ndetsaff; `make` at this commit took 82 s for the characterisation with 7 job slots on the 8-core development machine, and 3 min 20 s under `taskset -c 0,1` on a loaded machine. At the commit that added ag_dpg, `tclsh char/char.tcl` took 30 s of wall time on the 8 cores of the development machine and 57 to 60 s under `taskset -c 0,1`. One arc loop took 13.3 to 13.5 s for ag_dpg (both CLK edges, 25 points) and 5.7 to 5.9 s for ag_clkbuf_4 under `taskset -c 0,1`, and the run times of the 72 search runs added up to 43 s.
 
 The table below sets the figures that need no interpolation beside those of the kit cells of the same function. They are taken from lib/ as built by `make` at this commit, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
 

@@ -531,11 +531,16 @@ proc char::width_folder {run search} {
                 width_[dict get $search phase]_[dict get $search slew]_[dict get $search step]]
 }
 
-proc char::width_tries {search} {
+# values that a bisection step tries: both ends first, then the middle
+proc char::bisection {search} {
     if {[dict get $search step] == 0} {
         return [list [dict get $search low] [dict get $search high]]
     }
     return [list [expr {([dict get $search low] + [dict get $search high]) / 2.0}]]
+}
+
+proc char::width_tries {search} {
+    return [bisection $search]
 }
 
 proc char::width_done {search} {
@@ -745,10 +750,7 @@ proc char::latch_level {search} {
 }
 
 proc char::latch_values {search} {
-    if {[dict get $search step] == 0} {
-        return [list [dict get $search low] [dict get $search high]]
-    }
-    return [list [expr {([dict get $search low] + [dict get $search high]) / 2.0}]]
+    return [bisection $search]
 }
 
 proc char::latch_done {search} {

@@ -88,11 +88,9 @@ proc deck::grid_head {title header netlist cell pin output slews loads settle {s
     return $lines
 }
 
-# the .control loop that opens a grid deck, for a corner's vdd
-proc deck::grid_loop {vdd slews loads settle} {
-    variable start
-    variable max_step
-    set settle_s [format %g [expr {$settle * 1e-9}]]
+# the .control lines that open a loop over slews and loads, with the
+# thresholds of a corner's vdd
+proc deck::loop_open {vdd slews loads} {
     set lines {}
     lappend lines ".control"
     lappend lines "set num_threads=1"
@@ -104,6 +102,15 @@ proc deck::grid_loop {vdd slews loads settle} {
     lappend lines "alterparam slew = \$slew"
     lappend lines "alterparam cload = \$load"
     lappend lines "reset"
+    return $lines
+}
+
+# the .control loop that opens a grid deck, for a corner's vdd
+proc deck::grid_loop {vdd slews loads settle} {
+    variable start
+    variable max_step
+    set settle_s [format %g [expr {$settle * 1e-9}]]
+    set lines [loop_open $vdd $slews $loads]
     lappend lines "let t1 = $start"
     lappend lines "let t2 = t1 + \$slew / 0.6 + $settle_s"
     lappend lines "let t3 = t2 + \$slew / 0.6 + $settle_s"
@@ -338,16 +345,7 @@ proc deck::latch_arc {args} {
     lappend lines "cload $output 0 {cload}"
 
     # loop over the grid
-    lappend lines ".control"
-    lappend lines "set num_threads=1"
-    lappend lines "let low = [expr {0.2 * $vdd}]"
-    lappend lines "let mid = [expr {0.5 * $vdd}]"
-    lappend lines "let high = [expr {0.8 * $vdd}]"
-    lappend lines "foreach slew [lmap value $slews {format %g [expr {$value * 1e-9}]}]"
-    lappend lines "foreach load [lmap value $loads {format %g [expr {$value * 1e-12}]}]"
-    lappend lines "alterparam slew = \$slew"
-    lappend lines "alterparam cload = \$load"
-    lappend lines "reset"
+    lappend lines {*}[loop_open $vdd $slews $loads]
     lappend lines "let t1 = $t1"
     lappend lines "let t2 = t1 + \$slew / 0.6 + $settle_s"
     lappend lines "let low_from = t2 + \$slew / 0.6"

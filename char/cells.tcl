@@ -18,13 +18,15 @@ namespace eval cells {
     # A latch names its data, enable and output pins, and its storage
     # nodes with the level each holds as a function of D, PULS and Q.
     # Its data arc settles for settle ns, and its enable arc and every
-    # search run for enable_settle ns after their last edge. Setup and
-    # hold runs give PULS the 50 % width of the narrowest ag_dpg pulse
-    # at the far flop of bench/dpg_pulse.sp at that corner, since a
-    # wider pulse gives a hold that the real one does not keep. A ramp
-    # too slow for that width still gets 50 ps at vdd. The
-    # capture window is searched between the two PULS widths (ns, 50 %
-    # to 50 %).
+    # search run for enable_settle ns after their last edge.
+    #
+    # Setup and hold are searched on the narrowest and the widest pulse
+    # that the driver delivers to the far flop (probe) of the fixture
+    # deck at that corner, and the larger result is kept. The PULS slew
+    # index is the fall slew of the narrowest pulse times each of
+    # enable_factors, rounded to 1 ps, from the driver's smallest load
+    # to the group. The capture window is searched on a straight ramp
+    # between the two PULS widths (ns, 50 % to 50 %).
     variable table {
         ag_tap {
             kind    tap
@@ -50,27 +52,21 @@ namespace eval cells {
             widths  {0.25 1.5}
         }
         ag_ndetsaff {
-            kind          latch
-            data          D
-            enable        PULS
-            output        Q
-            nodes         {Q Q  QB !Q  SB "!Q | (D ^ Q)"  RB "Q | (D ^ Q)"}
-            loads         {0.001 0.004 0.01 0.02 0.03}
-            settle        2.0
-            pulse         {tt 0.242 ss 0.391}
-            widths        {0.05 0.8}
-            enable_settle 1.0
+            kind           latch
+            data           D
+            enable         PULS
+            output         Q
+            nodes          {Q Q  QB !Q  SB "!Q | (D ^ Q)"  RB "Q | (D ^ Q)"}
+            loads          {0.001 0.004 0.01 0.02 0.03}
+            settle         2.0
+            driver         ag_dpg
+            fixture        bench/dpg_pulse.sp
+            probe          F4
+            enable_factors {0.25 0.5 0.75 1.0}
+            widths         {0.05 0.8}
+            enable_settle  1.0
         }
     }
-}
-
-# 50 % width of a latch's enable pulse at a corner for a ramp, ns
-proc cells::pulse_width {cell corner_name ramp} {
-    set pulse [dict get [get $cell] pulse]
-    if {![dict exists $pulse $corner_name]} {
-        error "cells: no enable pulse of $cell at corner $corner_name"
-    }
-    return [expr {max([dict get $pulse $corner_name], $ramp + 0.05)}]
 }
 
 proc cells::names {} {

@@ -39,6 +39,14 @@ namespace eval char {
     # enable's ramps
     variable latch_steps 7
     variable margin 0.1
+
+    # the delivered pulse is run this long (s), and each of its parts
+    # ends where it lies within shape_rest of vdd of the rest level
+    variable shape_stop 1.3e-8
+    variable shape_rest 0.002
+
+    # a shape's points are thinned to lie within this share of vdd
+    variable shape_tolerance 0.001
 }
 
 # ------------------------------------------------------------------
@@ -640,6 +648,199 @@ proc char::pulse_pins {cell tables grid widths} {
 }
 
 # ------------------------------------------------------------------
+# delivered pulse
+# ------------------------------------------------------------------
+
+proc char::shape_folder {run corner_name cell} {
+    return [file join $run $corner_name $cell shape]
+}
+
+# The latch's fixture deck with the corner's models and the driver's
+# netlist, writing CLK and the enable at the far flop. The fixture's
+# own .control part is replaced.
+proc char::shape_deck {corner cell netlists} {
+    variable root
+    variable shape_stop
+    set description [cells::get $cell]
+    set netlist [file join $netlists [dict get $description driver].spice]
+    if {![file readable $netlist]} {
+        error "char: no extracted netlist $netlist of the driver of $cell"
+    }
+    set path [file join $root [dict get $description fixture]]
+    set lines [split [files::read_text $path fixture] \n]
+    set end [lsearch -regexp $lines {^\s*\.control}]
+    if {$end < 0} {
+        error "char: fixture $path has no .control part"
+    }
+    set probe [dict get $description probe]
+    if {[lsearch -regexp [lrange $lines 1 $end-1] "(?i)\\s${probe}(\\s|\$)"] < 0} {
+        error "char: fixture $path has no node $probe"
+    }
+    set deck [list "[lindex $lines 0], [dict get $corner name]" [spice::header $corner] ".include $netlist"]
+    lappend deck {*}[lrange $lines 1 $end-1]
+    lappend deck ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
+        "tran 1e-12 $shape_stop 0 2e-12" "wrdata shape.txt v(clk) v($probe)" ".endc" ".end"
+    return [join $deck \n]\n
+}
+
+proc char::shape_job {run corner cell netlists} {
+    set folder [shape_folder $run [dict get $corner name] $cell]
+    return [list [dict get $corner name]/$cell/shape $folder \
+                [spice::prepare $folder [shape_deck $corner $cell $netlists]]]
+}
+
+# The narrowest and the widest of the pulses at the probe after every
+# clock edge (50 % of vdd), by their 50 % widths
+proc char::shapes {samples vdd} {
+    set edges {}
+    set previous [lindex $samples 0 1]
+    foreach sample [lrange $samples 1 end] {
+        set level [lindex $sample 1]
+        if {($previous < $vdd / 2) != ($level < $vdd / 2)} {
+            lappend edges [lindex $sample 0]
+        }
+        set previous $level
+    }
+    if {[llength $edges] < 2} {
+        error "shapes: the clock crosses [expr {$vdd / 2}] V [llength $edges] times, not at least twice"
+    }
+    set found {}
+    foreach start $edges end [concat [lrange $edges 1 end] Inf] {
+        set shape [pulse_shape $samples $vdd $start $end]
+        lappend found [list $shape [dict get $shape width]]
+    }
+    set found [lsort -real -index 1 $found]
+    return [dict create narrow [lindex $found 0 0] wide [lindex $found end 0]]
+}
+
+# One pulse of the probe between two times as its 50 % width and the
+# 20 to 80 % time of its fall (ns), its rising part up to the peak and
+# its falling part from the peak back to rest. Each part is a list of
+# {time level} points, time (ns) from its own 50 % crossing and level
+# as a share of vdd above the rest level before the pulse.
+proc char::pulse_shape {samples vdd start end} {
+    variable pulse_peak
+    variable pulse_rest
+    variable shape_rest
+    variable shape_tolerance
+    set window [lmap sample $samples {
+        if {[lindex $sample 0] < $start || [lindex $sample 0] >= $end} continue
+        list [lindex $sample 0] [expr {[lindex $sample 2] / $vdd}]
+    }]
+    if {[llength $window] < 3} {
+        error "pulse_shape: no samples after the clock edge at $start s"
+    }
+    set rest [lindex $window 0 1]
+    set top 0
+    for {set i 1} {$i < [llength $window]} {incr i} {
+        if {[lindex $window $i 1] > [lindex $window $top 1]} {
+            set top $i
+        }
+    }
+    set peak [lindex $window $top 1]
+    if {$rest >= $pulse_rest || $peak - $rest < $pulse_peak} {
+        error [format "pulse_shape: the pulse after %.4g s rests at %.1f %% and peaks %.1f %% above it, not a full pulse" \
+                   $start [expr {$rest * 100}] [expr {($peak - $rest) * 100}]]
+    }
+
+    # rising part from its last rest sample, falling part to its first
+    set first $top
+    while {$first > 0 && [lindex $window $first 1] - $rest > $shape_rest} {
+        incr first -1
+    }
+    set last $top
+    while {$last < [llength $window] - 1 && [lindex $window $last 1] - $rest > $shape_rest} {
+        incr last
+    }
+    if {$first == 0 || [lindex $window $last 1] - $rest > $shape_rest} {
+        error [format "pulse_shape: the pulse after %.4g s does not rest within the samples" $start]
+    }
+    set rising [lrange $window $first $top]
+    set falling [lrange $window $top $last]
+    set rise50 [crossing [lmap point $rising {list [lindex $point 0] 0 [lindex $point 1]}] 2 0.5 rise first]
+    set fall50 [crossing [lmap point $falling {list [lindex $point 0] 0 [lindex $point 1]}] 2 0.5 fall first]
+    set fall80 [crossing [lmap point $falling {list [lindex $point 0] 0 [lindex $point 1]}] 2 0.8 fall first]
+    set fall20 [crossing [lmap point $falling {list [lindex $point 0] 0 [lindex $point 1]}] 2 0.2 fall first]
+
+    set parts {}
+    foreach part [list $rising $falling] origin [list $rise50 $fall50] {
+        lappend parts [lmap point $part {
+            list [expr {([lindex $point 0] - $origin) * 1e9}] [expr {[lindex $point 1] - $rest}]
+        }]
+    }
+    lassign $parts rise fall
+    lset rise 0 1 0.0
+    lset fall end 1 0.0
+    set rise [thin $rise $shape_tolerance]
+    set fall [thin $fall $shape_tolerance]
+    return [dict create width [expr {($fall50 - $rise50) * 1e9}] slew [expr {($fall20 - $fall80) * 1e9}] \
+                rise $rise fall $fall]
+}
+
+# The points of a line that keep every dropped point within a
+# tolerance of the chord between its kept neighbours
+proc char::thin {points tolerance} {
+    set kept [list [lindex $points 0]]
+    set anchor 0
+    set count [llength $points]
+    for {set next 2} {$next < $count} {incr next} {
+        lassign [lindex $points $anchor] t0 v0
+        lassign [lindex $points $next] t1 v1
+        for {set i [expr {$anchor + 1}]} {$i < $next} {incr i} {
+            lassign [lindex $points $i] time level
+            if {abs($v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0) - $level) > $tolerance} {
+                set anchor [expr {$next - 1}]
+                lappend kept [lindex $points $anchor]
+                break
+            }
+        }
+    }
+    lappend kept [lindex $points end]
+    return $kept
+}
+
+# A straight ramp of a 20 to 80 % slew (ns) at each edge
+proc char::ramp_shape {width slew} {
+    set half [expr {$slew / 0.6 / 2.0}]
+    return [dict create width $width slew $slew \
+                rise [list [list -$half 0.0] [list $half 1.0]] fall [list [list -$half 1.0] [list $half 0.0]]]
+}
+
+# Times (ns) of a shape at scale 1 from its 50 % points: the rise
+# starts before and settles (within settled of vdd of its peak) after
+# the rising one, and the fall starts from settled before and comes to
+# rest after the falling one
+proc char::shape_extent {shape} {
+    variable settled
+    set rise [dict get $shape rise]
+    set fall [dict get $shape fall]
+    set high [expr {[lindex $rise end 1] - $settled}]
+    foreach point $rise {
+        if {[lindex $point 1] >= $high} {
+            set after_rise [lindex $point 0]
+            break
+        }
+    }
+    set high [expr {[lindex $fall 0 1] - $settled}]
+    foreach point $fall {
+        if {[lindex $point 1] < $high} {
+            break
+        }
+        set before_fall [expr {-[lindex $point 0]}]
+    }
+    return [list [expr {-[lindex $rise 0 0]}] $after_rise $before_fall [lindex $fall end 0]]
+}
+
+# enable slew index of a corner: the narrow pulse's fall slew times
+# each factor, to 1 ps
+proc char::enable_slews {cell shapes} {
+    set slew [dict get $shapes narrow slew]
+    return [lmap factor [dict get [cells::get $cell] enable_factors] {
+        expr {round($slew * $factor * 1000) / 1000.0}
+    }]
+}
+
+# ------------------------------------------------------------------
 # latches
 # ------------------------------------------------------------------
 
@@ -666,80 +867,136 @@ proc char::latch_tables {folder corner cell slews loads} {
     return [fold $tables [llength $loads]]
 }
 
-# the enable and data slews of the setup and hold tables: the first,
-# the middle and the one before the last of the grid
+# the data slews of the setup and hold tables: the first, the middle
+# and the one before the last of the grid
 proc char::constraint_slews {} {
     set slews $cells::slews
     return [list [lindex $slews 0] [lindex $slews [expr {[llength $slews] / 2}]] [lindex $slews end-1]]
 }
 
-# Every search of a latch at one corner, keyed by corner, cell, kind,
-# data edge, enable slew and data slew. Setup and hold run over the
-# constraint slews, the capture window at the width slews with data at
-# the first slew of the grid.
-proc char::latch_searches {corner cell netlist} {
+# The first searches of a latch at one corner, keyed by corner, cell,
+# kind, data edge, pulse, enable slew and data slew. Setup runs on the
+# narrow and the wide delivered pulse over the corner's enable slews
+# and the constraint slews, the capture window on a straight ramp at
+# the width slews with data at the first slew of the grid. Hold starts
+# once the setups are done (latch_holds).
+proc char::latch_searches {corner cell netlist shapes} {
     set searches [dict create]
     set corner_name [dict get $corner name]
-    foreach kind {setup hold} {
+    foreach kind {setup} {
         foreach edge {rise fall} {
-            foreach enable_slew [constraint_slews] {
-                foreach data_slew [constraint_slews] {
-                    dict set searches [list $corner_name $cell $kind $edge $enable_slew $data_slew] \
-                        [latch_search $corner $cell $netlist $kind $edge $enable_slew $data_slew]
+            foreach pulse {narrow wide} {
+                set shape [dict get $shapes $pulse]
+                foreach enable_slew [enable_slews $cell $shapes] {
+                    foreach data_slew [constraint_slews] {
+                        dict set searches [list $corner_name $cell $kind $edge $pulse $enable_slew $data_slew] \
+                            [latch_search $corner $cell $netlist $kind $edge $enable_slew $data_slew $shape]
+                    }
                 }
             }
         }
     }
     set data_slew [lindex $cells::slews 0]
+    set ramp [ramp_shape 0.0 1.0]
     foreach edge {rise fall} {
         foreach enable_slew [width_slews] {
-            dict set searches [list $corner_name $cell capture $edge $enable_slew $data_slew] \
-                [latch_search $corner $cell $netlist capture $edge $enable_slew $data_slew]
+            dict set searches [list $corner_name $cell capture $edge ramp $enable_slew $data_slew] \
+                [latch_search $corner $cell $netlist capture $edge $enable_slew $data_slew $ramp]
         }
     }
     return $searches
 }
 
-# A search of one kind for one data edge and pair of slews (ns), with
-# its bracket in ns. Setup is the time from the data's 50 % point to
-# the enable's falling 50 % point. It is searched from data that comes
-# margin after the enable has reached vdd (failing) to data set the
+# Hold searches of every corner and cell whose setups have all
+# finished and that has none yet. A hold's data first moves to the
+# level it captures at the setup that the Liberty will hold for that
+# level and pair of slews (the larger over both pulses), because a
+# later arrival leaves SB or RB less precharged and the latch slower
+# to let go of the old level. Each hold takes the early-data delay of
+# the setup search on its own pulse as its reference.
+proc char::latch_holds {searches} {
+    set setups [dict create]
+    set started [dict create]
+    dict for {key search} $searches {
+        lassign $key corner_name cell kind
+        if {$kind eq "hold"} {
+            dict set started $corner_name $cell 1
+        } elseif {$kind eq "setup"} {
+            dict lappend setups [list $corner_name $cell] $key
+        }
+    }
+    dict for {pair keys} $setups {
+        lassign $pair corner_name cell
+        if {[dict exists $started $corner_name $cell]} {
+            continue
+        }
+        if {[llength [lmap key $keys {if {[latch_done [dict get $searches $key]]} continue; set key}]] > 0} {
+            continue
+        }
+        foreach key $keys {
+            lassign $key - - - edge pulse enable_slew data_slew
+            set setup [dict get $searches $key]
+            set arrive [dict get $setup high]
+            foreach other {narrow wide} {
+                set arrive [expr {max($arrive, [dict get $searches [lreplace $key 4 4 $other] high])}]
+            }
+            set return [expr {$edge eq "rise" ? "fall" : "rise"}]
+            set hold [latch_search [dict get $setup corner] $cell [dict get $setup netlist] hold $return \
+                          $enable_slew $data_slew [dict get $setup shape] $arrive]
+            dict set hold reference [dict get $setup reference]
+            dict set searches [list $corner_name $cell hold $return $pulse $enable_slew $data_slew] $hold
+        }
+    }
+    return $searches
+}
+
+# A search of one kind for one data edge and pair of slews (ns) on a
+# pulse shape, scaled so that its fall takes the enable slew, with its
+# bracket in ns. Setup is the time from the data's 50 % point to the
+# enable's falling 50 % point. It is searched from data that comes
+# margin after the enable has settled high (failing) to data set the
 # deck's lead before the enable starts to rise (passing). Hold is the
-# time from the enable's falling 50 % point to the data's return,
-# from a return as the enable reaches vdd (failing) to one that starts
-# margin after the enable is back at 0 (passing). The capture window
-# is the enable's 50 % width. A pulse narrower than its own ramps
-# never reaches vdd, so the bottom of that bracket is raised to 10 ps
-# above the ramp.
-proc char::latch_search {corner cell netlist kind edge enable_slew data_slew} {
+# time from the enable's falling 50 % point to the data's return, with
+# data set arrive ns before that fall. It is searched from a return at
+# the enable's rising 50 % point, or a data ramp and 10 ps after the
+# arrival if that is later (failing), to one that starts margin after
+# the enable has come back to rest (passing). The capture window is the enable's
+# 50 % width. A pulse narrower than its own edges never peaks, so the
+# bottom of that bracket is raised to 10 ps above them.
+proc char::latch_search {corner cell netlist kind edge enable_slew data_slew shape {arrive ""}} {
     variable margin
     set lead [expr {$deck::lead * 1e9}]
     set description [cells::get $cell]
     if {$edge ni {rise fall}} {
         error "latch_search: edge '$edge' is not rise or fall"
     }
-    set enable_ramp [expr {$enable_slew / 0.6}]
+    set scale [expr {$enable_slew / [dict get $shape slew]}]
+    lassign [lmap time [shape_extent $shape] {expr {$time * $scale}}] before_rise after_rise before_fall after_fall
     set data_ramp [expr {$data_slew / 0.6}]
-    set width [cells::pulse_width $cell [dict get $corner name] $enable_ramp]
+    set width [dict get $shape width]
     switch -- $kind {
         setup {
-            set low [expr {$width - $enable_ramp / 2.0 - $margin}]
-            set high [expr {$width + ($enable_ramp + $data_ramp) / 2.0 + $lead}]
+            set low [expr {$width - $after_rise - $margin}]
+            set high [expr {$width + $before_rise + $data_ramp / 2.0 + $lead}]
         }
         hold {
-            set low [expr {$enable_ramp / 2.0 - $width}]
-            set high [expr {($enable_ramp + $data_ramp) / 2.0 + $margin}]
+            if {![string is double -strict $arrive]} {
+                error "latch_search: a hold search needs the data's arrival"
+            }
+            set low [expr {max(-$width, $data_ramp + 0.01 - $arrive)}]
+            set high [expr {$after_fall + $data_ramp / 2.0 + $margin}]
         }
         capture {
             lassign [dict get $description widths] low high
-            set low [expr {max($low, $enable_ramp + 0.01)}]
+            set low [expr {max($low, $after_rise + $before_fall + 0.01)}]
         }
         default {
             error "latch_search: kind '$kind' is not setup, hold or capture"
         }
     }
     return [dict create corner $corner cell $cell netlist $netlist kind $kind edge $edge \
-                enable_slew $enable_slew data_slew $data_slew low $low high $high step 0]
+                enable_slew $enable_slew data_slew $data_slew shape $shape scale $scale \
+                arrive $arrive low $low high $high step 0]
 }
 
 # The level that a search's pulse captures. The edge of a hold search
@@ -758,83 +1015,91 @@ proc char::latch_done {search} {
     return [expr {[dict get $search step] > $latch_steps}]
 }
 
-# The stored level and data levels (first and last) of a search's
+# The stored level and the data levels, in order, of a search's
 # tries. A setup try moves data to the level it captures, a hold try
-# starts with that level set and returns data to the other, and a
-# capture try holds data at the level it captures.
+# moves data there and returns it to the other, and a capture try
+# holds data at the level it captures.
 proc char::latch_levels {search} {
     set level [latch_level $search]
+    set other [expr {!$level}]
     switch -- [dict get $search kind] {
-        setup   { return [list [expr {!$level}] [expr {!$level}] $level] }
-        hold    { return [list [expr {!$level}] $level [expr {!$level}]] }
-        capture { return [list [expr {!$level}] $level $level] }
+        setup   { return [list $other [list $other $level]] }
+        hold    { return [list $other [list $other $level $other]] }
+        capture { return [list $other [list $level $level]] }
     }
     error "latch_levels: kind '[dict get $search kind]' is not setup, hold or capture"
 }
 
-# The times (s) of one try of a search at a value (ns). Each starts
-# at the deck's start, with the enable pulse or the data edge, so a
-# try spends no time before its first edge. Data that a setup try sets
-# early reaches its level the deck's lead before the enable rises.
+# The times (s) of one try of a search at a value (ns): the enable's
+# 50 % rise and fall, its scale, and the data edge (a hold try also
+# has the data's arrival, data_set, before its return). Each try
+# starts at the deck's start, with the enable's first movement or the
+# data edge, so it spends no time before its first edge. Data that a
+# setup try sets early reaches its level the deck's lead before the
+# enable starts to rise.
 proc char::latch_try {search value index} {
     set early [expr {$deck::start * 1e9}]
     set description [cells::get [dict get $search cell]]
     set kind [dict get $search kind]
-    set enable_ramp [expr {[dict get $search enable_slew] / 0.6}]
+    set scale [dict get $search scale]
+    lassign [lmap time [shape_extent [dict get $search shape]] {expr {$time * $scale}}] \
+        before_rise after_rise before_fall after_fall
     set data_ramp [expr {[dict get $search data_slew] / 0.6}]
     if {$kind eq "capture"} {
         set width $value
     } else {
-        set width [cells::pulse_width [dict get $search cell] [dict get $search corner name] $enable_ramp]
+        set width [dict get $search shape width]
     }
 
-    # the enable's fall (50 %) after its start, and data's 50 % point
-    # after that fall
-    set fall [expr {$width + $enable_ramp / 2.0}]
+    # data's 50 % point after the enable's falling 50 % point
     switch -- $kind {
         setup   { set offset [expr {-$value}] }
         hold    { set offset $value }
         capture { set offset "" }
     }
-    if {$offset eq ""} {
-        set pulse_start $early
-        set data_start ""
-    } else {
-        set pulse_start [expr {max($early, $early + $data_ramp / 2.0 - $fall - $offset)}]
-        set data_start [expr {$pulse_start + $fall + $offset - $data_ramp / 2.0}]
+    set rise [expr {max($early + $before_rise, $early + $before_fall - $width)}]
+    if {$offset ne ""} {
+        set rise [expr {max($rise, $early + $data_ramp / 2.0 - $width - $offset)}]
     }
-    set pulse_end [expr {$pulse_start + $width}]
-    set last [expr {$pulse_end + $enable_ramp}]
-    if {$data_start ne ""} {
+    if {$kind eq "hold"} {
+        set arrive [dict get $search arrive]
+        set rise [expr {max($rise, $early + $data_ramp / 2.0 - $width + $arrive)}]
+    }
+    set fall [expr {$rise + $width}]
+    set last [expr {$fall + $after_fall}]
+    if {$offset ne ""} {
+        set data_start [expr {$fall + $offset - $data_ramp / 2.0}]
         set last [expr {max($last, $data_start + $data_ramp)}]
     }
     set stop [expr {$last + [dict get $description enable_settle]}]
-    if {$data_start eq ""} {
+    if {$offset eq ""} {
         set data_start [expr {$stop + 1.0}]
     }
 
-    set try [dict create index $index value [expr {$value * 1e-9}]]
-    foreach {key time} [list pulse_start $pulse_start pulse_ramp $enable_ramp pulse_end $pulse_end \
-                            data_start $data_start data_ramp $data_ramp stop $stop] {
+    set try [dict create index $index value [expr {$value * 1e-9}] scale $scale]
+    foreach {key time} [list rise $rise fall $fall data_start $data_start data_ramp $data_ramp stop $stop] {
         dict set try $key [expr {$time * 1e-9}]
+    }
+    if {$kind eq "hold"} {
+        dict set try data_set [expr {($fall - $arrive - $data_ramp / 2.0) * 1e-9}]
     }
     return $try
 }
 
-# the running searches by group: corner, cell, kind and data edge
+# the running searches by group: corner, cell, kind, data edge and pulse
 proc char::latch_groups {searches} {
     set groups [dict create]
     dict for {key search} $searches {
         if {![latch_done $search]} {
-            dict lappend groups [lrange $key 0 3] $key
+            dict lappend groups [lrange $key 0 4] $key
         }
     }
     return $groups
 }
 
 proc char::latch_folder {run group step} {
-    lassign $group corner_name cell kind edge
-    return [file join $run $corner_name $cell ${kind}_${edge}_$step]
+    lassign $group corner_name cell kind edge pulse
+    return [file join $run $corner_name $cell ${kind}_${edge}_${pulse}_$step]
 }
 
 # One run for the current step of every search of a group, at the
@@ -857,8 +1122,8 @@ proc char::latch_job {run group searches keys} {
     set folder [latch_folder $run $group [dict get $first step]]
 
     # the closed latch's nodes at the levels of its state
-    lassign [latch_levels $first] stored data_first data_last
-    set state [list [dict get $description data] $data_first [dict get $description enable] 0 \
+    lassign [latch_levels $first] stored data_levels
+    set state [list [dict get $description data] [lindex $data_levels 0] [dict get $description enable] 0 \
                    [dict get $description output] $stored]
     set ports [deck::ports [dict get $first netlist] $cell]
     set nodeset {}
@@ -871,9 +1136,9 @@ proc char::latch_job {run group searches keys} {
                   netlist [dict get $first netlist] enable [dict get $description enable] \
                   data [dict get $description data] output [dict get $description output] \
                   load [lindex [dict get $description loads] end] \
-                  levels [list [expr {$data_first * $vdd}] [expr {$data_last * $vdd}]] \
-                  nodeset $nodeset tries $tries \
-                  title "[lindex $group 2] tries, data edge [lindex $group 3]"]
+                  levels [lmap level $data_levels {expr {$level * $vdd}}] \
+                  nodeset $nodeset tries $tries shape [dict get $first shape] \
+                  title "[lindex $group 2] tries, data edge [lindex $group 3], [lindex $group 4] pulse"]
     return [list [dict get $corner name]/$cell/[file tail $folder] $folder [spice::prepare $folder $text]]
 }
 
@@ -957,7 +1222,9 @@ proc char::latch_next {search folder tries} {
 
 # Whether a try passes. Setup: the output captures and its delay from
 # the enable's rise stays within setup_bound of the early delay. Hold:
-# the output keeps the captured level. Capture: the output captures.
+# the output keeps the captured level and its delay stays within the
+# same bound of the setup search's early delay. Capture: the output
+# captures.
 proc char::latch_passes {search samples} {
     variable setup_bound
     set vdd [dict get $search corner vdd]
@@ -968,7 +1235,11 @@ proc char::latch_passes {search samples} {
             return [expr {$captured && $delay <= (1 + $setup_bound) * [dict get $search reference]}]
         }
         hold {
-            return [keeps $samples $vdd $level]
+            if {![keeps $samples $vdd $level]} {
+                return 0
+            }
+            lassign [capture_delay $samples $vdd $level] captured delay
+            return [expr {$captured && $delay <= (1 + $setup_bound) * [dict get $search reference]}]
         }
         capture {
             return [lindex [capture_delay $samples $vdd $level] 0]
@@ -1034,26 +1305,100 @@ proc char::keeps {samples vdd level} {
     return $reached
 }
 
-# Setup and hold by kind, data edge, enable slew and data slew, and
-# the capture window, of each corner and cell from the finished
-# searches. Each is the passing end of its bracket, and the window is
-# the longest over both data levels and both enable slews.
+# Setup and hold by kind, data edge, enable slew and data slew, the
+# enable slews, and the capture window, of each corner and cell from
+# the finished searches. Each is the passing end of its bracket, the
+# larger over the narrow and the wide pulse, and the window is the
+# longest over both data levels and both enable slews.
 proc char::latch_results {searches} {
     set results [dict create]
     dict for {key search} $searches {
-        lassign $key corner_name cell kind edge enable_slew data_slew
+        lassign $key corner_name cell kind edge pulse enable_slew data_slew
         if {![latch_done $search]} {
             error "char: the $kind search of $cell at $corner_name has not finished"
         }
         set value [dict get $search high]
-        if {$kind ne "capture"} {
-            dict set results $corner_name $cell $kind $edge $enable_slew $data_slew $value
-        } elseif {![dict exists $results $corner_name $cell width]
-                  || $value > [dict get $results $corner_name $cell width]} {
-            dict set results $corner_name $cell width $value
+        if {$kind eq "capture"} {
+            set path [list $corner_name $cell width]
+        } else {
+            set path [list $corner_name $cell $kind $edge $enable_slew $data_slew]
+            set slews [expr {[dict exists $results $corner_name $cell enable_slews]
+                             ? [dict get $results $corner_name $cell enable_slews] : {}}]
+            if {$enable_slew ni $slews} {
+                dict set results $corner_name $cell enable_slews [lsort -real [concat $slews $enable_slew]]
+            }
+        }
+        if {![dict exists $results {*}$path] || $value > [dict get $results {*}$path]} {
+            dict set results {*}$path $value
         }
     }
     return $results
+}
+
+# One line for each setup and hold entry with its result on each
+# pulse and the resolution of its search (ns), and a note for each row
+# of a table that is not monotonic in enable slew by more than the
+# resolutions of its neighbours. Where the row on each pulse is
+# monotonic, the note says that the pulse setting the entry changes.
+proc char::constraint_report {searches} {
+    set lines [list [format "%-6s %-12s %-5s %-4s %7s %7s %9s %9s %9s" \
+                         corner cell kind edge enable data narrow wide step]]
+    set rows [dict create]
+    foreach key [lsort -dictionary [dict keys $searches]] {
+        lassign $key corner_name cell kind edge pulse enable_slew data_slew
+        if {$kind eq "capture"} {
+            continue
+        }
+        set search [dict get $searches $key]
+        set entry [list $corner_name $cell $kind $edge $data_slew]
+        dict set rows $entry $enable_slew $pulse [dict get $search high]
+        dict set rows $entry $enable_slew step_$pulse [expr {[dict get $search high] - [dict get $search low]}]
+    }
+    set notes {}
+    dict for {entry points} $rows {
+        lassign $entry corner_name cell kind edge data_slew
+        set values [dict create]
+        set steps {}
+        foreach enable_slew [lsort -real [dict keys $points]] {
+            set point [dict get $points $enable_slew]
+            foreach pulse {narrow wide} {
+                dict lappend values $pulse [dict get $point $pulse]
+            }
+            dict lappend values kept [expr {max([dict get $point narrow], [dict get $point wide])}]
+            set step [expr {max([dict get $point step_narrow], [dict get $point step_wide])}]
+            lappend steps $step
+            lappend lines [format "%-6s %-12s %-5s %-4s %7.3f %7.3f %9.4f %9.4f %9.4f" $corner_name $cell $kind $edge \
+                               $enable_slew $data_slew [dict get $point narrow] [dict get $point wide] $step]
+        }
+        if {[monotonic [dict get $values kept] $steps]} {
+            continue
+        }
+        set note "note: $corner_name $cell $kind of data $edge at data slew $data_slew ns is not monotonic\
+                  in enable slew ([join [lmap value [dict get $values kept] {format %.4f $value}] {, }] ns)"
+        if {[monotonic [dict get $values narrow] $steps] && [monotonic [dict get $values wide] $steps]} {
+            append note ", because the pulse that sets the larger entry changes along the row"
+        }
+        lappend notes $note
+    }
+    return [join [concat $lines $notes] \n]\n
+}
+
+# Whether values rise or fall along their list, each step allowed to
+# go the other way by up to the resolutions of its two ends
+proc char::monotonic {values steps} {
+    set up 1
+    set down 1
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set change [expr {[lindex $values $i] - [lindex $values $i-1]}]
+        set slack [expr {[lindex $steps $i] + [lindex $steps $i-1]}]
+        if {$change < -$slack} {
+            set up 0
+        }
+        if {$change > $slack} {
+            set down 0
+        }
+    }
+    return [expr {$up || $down}]
 }
 
 # Liberty pins of a latch at one corner from its two arcs, each
@@ -1062,7 +1407,8 @@ proc char::latch_results {searches} {
 proc char::latch_pins {cell data_arc enable_arc results} {
     set description [cells::get $cell]
     dict with description {}
-    set slews [constraint_slews]
+    set enable_slews [dict get $results enable_slews]
+    set data_slews [constraint_slews]
 
     # inputs
     set inputs [dict create]
@@ -1084,10 +1430,10 @@ proc char::latch_pins {cell data_arc enable_arc results} {
     foreach kind {setup hold} {
         set record [dict create related_pin $enable timing_type ${kind}_falling]
         foreach edge {rise fall} {
-            set rows [lmap enable_slew $slews {
-                lmap data_slew $slews {dict get $results $kind $edge $enable_slew $data_slew}
+            set rows [lmap enable_slew $enable_slews {
+                lmap data_slew $data_slews {dict get $results $kind $edge $enable_slew $data_slew}
             }]
-            dict set record ${edge}_constraint [dict create index_1 $slews index_2 $slews values $rows]
+            dict set record ${edge}_constraint [dict create index_1 $enable_slews index_2 $data_slews values $rows]
         }
         lappend constraints $record
     }
@@ -1188,6 +1534,27 @@ proc char::run {options} {
     set names    [dict get $options cells]
     file delete -force $run
 
+    # the pulse that each latch's driver delivers, before its searches
+    set shape_jobs {}
+    dict for {corner_name corner} $corners {
+        foreach cell $names {
+            if {[dict get [cells::get $cell] kind] eq "latch"} {
+                lappend shape_jobs [shape_job $run $corner $cell $netlists]
+            }
+        }
+    }
+    set started [clock milliseconds]
+    set seconds [pool::run $shape_jobs]
+    set shapes [dict create]
+    dict for {corner_name corner} $corners {
+        foreach cell $names {
+            if {[dict get [cells::get $cell] kind] eq "latch"} {
+                set path [file join [shape_folder $run $corner_name $cell] shape.txt]
+                dict set shapes $corner_name $cell [shapes [wave $path] [dict get $corner vdd]]
+            }
+        }
+    }
+
     # first pass on the plain grid, with the ends of each search
     set grids [dict create]
     set searches [dict create]
@@ -1210,7 +1577,8 @@ proc char::run {options} {
                 }
             }
             if {[dict get [cells::get $cell] kind] eq "latch"} {
-                set latches [dict merge $latches [latch_searches $corner $cell $netlist]]
+                set latches [dict merge $latches [latch_searches $corner $cell $netlist \
+                                                      [dict get $shapes $corner_name $cell]]]
             }
             if {[dict get [cells::get $cell] kind] ni {comb pulse latch}} {
                 continue
@@ -1227,10 +1595,9 @@ proc char::run {options} {
         lappend jobs [width_job $run $search]
     }
     lappend jobs {*}[latch_jobs $run $latches]
-    set started [clock milliseconds]
-    set seconds [pool::run $jobs]
+    set seconds [dict merge $seconds [pool::run $jobs]]
     set searches [width_step $run $searches]
-    set latches [latch_step $run $latches]
+    set latches [latch_holds [latch_step $run $latches]]
 
     # A second pass where a table bends sharply, with the next halving.
     # It runs only the points added: the new slews at every load, and
@@ -1275,7 +1642,7 @@ proc char::run {options} {
     if {[llength $again] > 0} {
         set seconds [dict merge $seconds [pool::run $again]]
         set searches [width_step $run $searches]
-        set latches [latch_step $run $latches]
+        set latches [latch_holds [latch_step $run $latches]]
     }
 
     # the rest of the halvings
@@ -1292,10 +1659,17 @@ proc char::run {options} {
         }
         set seconds [dict merge $seconds [pool::run $jobs]]
         set searches [width_step $run $searches]
-        set latches [latch_step $run $latches]
+        set latches [latch_holds [latch_step $run $latches]]
     }
     set widths [width_worst $searches]
     set constraints [latch_results $latches]
+    set report [constraint_report $latches]
+    files::write_text [file join $run constraints.txt] $report
+    foreach line [split $report \n] {
+        if {[string match "note: *" $line]} {
+            puts "char: $line"
+        }
+    }
     foreach item $planned {
         lassign $item corner cell arc
         set key [arc_key [dict get $corner name] $cell $arc]

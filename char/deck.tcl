@@ -390,12 +390,15 @@ proc deck::latch_arc {args} {
 # and output to tryN.txt. Every try starts from the operating point of
 # a closed latch, held by .nodeset voltages (node to V, a node inside
 # the cell named as xdut.NODE), with data at its first level. The
-# enable then pulses and data moves to its last level once. A try is a
-# dict of these times (s); an edge's time is where its ramp starts.
+# enable then pulses in the given shape and data moves through its
+# other levels (two or three in all). A try is a dict of times (s):
+# the enable's 50 % rise and fall and the start of each data ramp
+# (data_set, where there are three levels, then data_start), with the
+# scale of the shape.
 proc deck::latch_tries {args} {
     variable search_step
     set options [dict create {*}$args]
-    foreach key {cell corner header netlist enable data output load levels nodeset tries title} {
+    foreach key {cell corner header netlist enable data output load levels nodeset tries shape title} {
         if {![dict exists $options $key]} {
             error "latch_tries: no $key given"
         }
@@ -407,7 +410,14 @@ proc deck::latch_tries {args} {
     if {[llength $tries] == 0} {
         error "latch_tries: no tries"
     }
-    set names {pulse_start pulse_ramp pulse_end data_start data_ramp}
+    set rise_points [dict get $shape rise]
+    set fall_points [dict get $shape fall]
+    set names {rise fall scale data_start data_ramp}
+    switch -- [llength $levels] {
+        2 {}
+        3 { lappend names data_set }
+        default { error "latch_tries: levels '$levels' are not two or three data levels" }
+    }
     foreach try $tries {
         foreach key [concat index value stop $names] {
             if {![dict exists $try $key] || ![string is double -strict [dict get $try $key]]} {
@@ -415,14 +425,18 @@ proc deck::latch_tries {args} {
             }
         }
         dict with try {
-            set ordered [expr {$pulse_start > 0 && $data_start > 0 && $pulse_end >= $pulse_start + $pulse_ramp
-                               && $stop > $pulse_end + $pulse_ramp}]
+            set ordered [expr {$scale > 0 && $rise + $scale * [lindex $rise_points 0 0] * 1e-9 > 0
+                               && $fall + $scale * [lindex $fall_points 0 0] * 1e-9 > 0 && $fall > $rise
+                               && $data_start > 0 && $stop > $fall + $scale * [lindex $fall_points end 0] * 1e-9}]
+            if {"data_set" in $names} {
+                set ordered [expr {$ordered && $data_set > 0 && $data_start > $data_set + $data_ramp}]
+            }
         }
         if {!$ordered} {
             error "latch_tries: try [dict get $try index] has its edges out of order"
         }
     }
-    lassign $levels first last
+    set vdd [dict get $corner vdd]
 
     set lines {}
     lappend lines "* $cell $title at [dict get $corner name]"
@@ -430,9 +444,26 @@ proc deck::latch_tries {args} {
     lappend lines ".include $netlist"
     lappend lines ".param [join [lmap key $names {format %s=%.9g $key [dict get [lindex $tries 0] $key]}]]"
     lappend lines [supplies]
-    lappend lines "venable $enable 0 pwl(0 0 {pulse_start} 0 {pulse_start+pulse_ramp} {vdd}\
-                   {pulse_end} {vdd} {pulse_end+pulse_ramp} 0)"
-    lappend lines "vdata $data 0 pwl(0 $first {data_start} $first {data_start+data_ramp} $last)"
+
+    # The enable is the lower of its rising and its falling part, each
+    # scaled about its own 50 % point, so edges too slow for the width
+    # cut the peak as a real pulse would.
+    foreach {node origin points start} [list enable_rise rise $rise_points 0 enable_fall fall $fall_points \
+                                            [lindex $fall_points 0 1]] {
+        set pwl [list 0 [format %.6g [expr {$start * $vdd}]]]
+        foreach point $points {
+            lassign $point time level
+            lappend pwl "{$origin+scale*[format %.6e [expr {$time * 1e-9}]]}" [format %.6g [expr {$level * $vdd}]]
+        }
+        lappend lines "v$node $node 0 pwl([join $pwl])"
+    }
+    lappend lines "benable $enable 0 v=min(v(enable_rise),v(enable_fall))"
+    set pwl [list 0 [lindex $levels 0]]
+    if {[llength $levels] == 3} {
+        lappend pwl {{data_set}} [lindex $levels 0] {{data_set+data_ramp}} [lindex $levels 1]
+    }
+    lappend pwl {{data_start}} [lindex $levels end-1] {{data_start+data_ramp}} [lindex $levels end]
+    lappend lines "vdata $data 0 pwl([join $pwl])"
     lappend lines [instance $netlist $cell]
     lappend lines "cload $output 0 [format %g [expr {$load * 1e-12}]]"
     lappend lines ".nodeset [join [lmap {node volts} $nodeset {format v(%s)=%g $node $volts}]]"

@@ -457,21 +457,23 @@ library (agtile_ss_1p08V_125C) {
         related_pin : "PULS";
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
-          index_1 ("0.01, 0.12, 0.35");
+          index_1 ("0.031, 0.063, 0.094, 0.125");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "0.513917, 0.568604, 0.669711", \
-            "0.606625, 0.65975, 0.756365", \
-            "0.73112, 0.785938, 0.893424" \
+            "0.60757, 0.663275, 0.760776", \
+            "0.566125, 0.614793, 0.723848", \
+            "0.590617, 0.639174, 0.744294", \
+            "0.661493, 0.717894, 0.815225" \
           );
         }
         fall_constraint (constraint_template) {
-          index_1 ("0.01, 0.12, 0.35");
+          index_1 ("0.031, 0.063, 0.094, 0.125");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "0.868018, 0.918083, 1.02843", \
-            "0.857732, 0.9035, 1.00643", \
-            "1.25553, 1.30547, 1.40651" \
+            "0.967561, 1.02204, 1.13223", \
+            "0.977914, 1.02378, 1.13396", \
+            "0.972781, 1.02721, 1.12591", \
+            "0.967648, 1.02135, 1.11786" \
           );
         }
       }
@@ -479,21 +481,23 @@ library (agtile_ss_1p08V_125C) {
         related_pin : "PULS";
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
-          index_1 ("0.01, 0.12, 0.35");
+          index_1 ("0.031, 0.063, 0.094, 0.125");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "-0.101792, -0.128721, -0.0891667", \
-            "-0.0491354, -0.0786094, -0.0280729", \
-            "-0.202604, -0.23099, -0.205534" \
+            "0.0757578, 0.0430853, 0.0567752", \
+            "0.101151, 0.0794292, 0.0760213", \
+            "0.137584, 0.0941067, 0.15612", \
+            "0.172174, 0.1259, 0.182727" \
           );
         }
         fall_constraint (constraint_template) {
-          index_1 ("0.01, 0.12, 0.35");
+          index_1 ("0.031, 0.063, 0.094, 0.125");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "-0.039375, -0.0409948, 0.00866667", \
-            "0.0522917, 0.0137344, 0.0697604", \
-            "-0.138867, -0.133333, -0.0613932" \
+            "-0.0201132, 0.0430853, 0.247859", \
+            "0.0641306, 0.0368355, 0.195558", \
+            "0.134212, 0.0906618, 0.198963", \
+            "0.289717, 0.231511, 0.211095" \
           );
         }
       }

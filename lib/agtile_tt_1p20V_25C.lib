@@ -451,21 +451,23 @@ library (agtile_tt_1p20V_25C) {
         related_pin : "PULS";
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
-          index_1 ("0.01, 0.12, 0.35");
+          index_1 ("0.02, 0.04, 0.06, 0.08");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "0.321557, 0.371948, 0.47351", \
-            "0.474284, 0.528125, 0.604492", \
-            "0.637891, 0.686979, 0.782487" \
+            "0.399133, 0.448374, 0.533163", \
+            "0.376867, 0.42828, 0.516021", \
+            "0.369942, 0.426543, 0.510613", \
+            "0.419134, 0.47323, 0.538597" \
           );
         }
         fall_constraint (constraint_template) {
-          index_1 ("0.01, 0.12, 0.35");
+          index_1 ("0.02, 0.04, 0.06, 0.08");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "0.56726, 0.618172, 0.700073", \
-            "0.491602, 0.5375, 0.615365", \
-            "1.02246, 1.07044, 1.1569" \
+            "0.641737, 0.689003, 0.768241", \
+            "0.643058, 0.691756, 0.773019", \
+            "0.637768, 0.687182, 0.768973", \
+            "0.633448, 0.683579, 0.765896" \
           );
         }
       }
@@ -473,21 +475,23 @@ library (agtile_tt_1p20V_25C) {
         related_pin : "PULS";
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
-          index_1 ("0.01, 0.12, 0.35");
+          index_1 ("0.02, 0.04, 0.06, 0.08");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "-0.0667109, -0.0817292, -0.0257448", \
-            "0.0655599, 0.01875, 0.0605469", \
-            "-0.260547, -0.302604, -0.309635" \
+            "0.0182245, 0.0167457, 0.123279", \
+            "0.0384107, 0.0173088, 0.109716", \
+            "0.0613879, 0.0384756, 0.118741", \
+            "0.0837516, 0.0546014, 0.13187" \
           );
         }
         fall_constraint (constraint_template) {
-          index_1 ("0.01, 0.12, 0.35");
+          index_1 ("0.02, 0.04, 0.06, 0.08");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "-0.0502891, -0.0402917, 0.0287109", \
-            "0.0963542, 0.046875, 0.130729", \
-            "-0.301107, -0.283073, -0.213542" \
+            "-0.0198804, 0.0452245, 0.202103", \
+            "0.00926759, 0.0378888, 0.206228", \
+            "0.0542906, 0.0465727, 0.206146", \
+            "0.0910962, 0.0622393, 0.236244" \
           );
         }
       }

@@ -15,7 +15,7 @@ module ag_ndetsaff (D, PULS, Q);
   specify
     (D => Q) = (0.409, 0.775);
     (posedge PULS => (Q +: D)) = (0.314, 0.351);
-    $setup(D, negedge PULS, 0.537);
+    $setup(D, negedge PULS, 0.687);
     $hold(negedge PULS, D, 0.047);
     $width(posedge PULS, 0.238);
   endspecify

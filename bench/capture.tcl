@@ -28,6 +28,13 @@ namespace eval capture {
     # opposite value, and bits 2 and 4 take the complement.
     variable pattern {0 1 0 0 1 0 1 1}
 
+    # Short runs. A normal capture of the opposite value comes before
+    # every case, so each case starts from Q at the other rail whether
+    # or not the case before it held.
+    variable short_pattern {0 0 1 0 1 0 0 1}
+    variable short_roles   {case normal case normal normal case normal case}
+    variable short_share   0.3
+
     # stimulus, s
     variable first_edge  1e-9
     variable half_period 3e-9
@@ -47,6 +54,10 @@ namespace eval capture {
 
     # Q must lie within this share of vdd from its rail
     variable level 0.1
+
+    # PULS to Q of a switching capture against its early-D delay
+    variable delay_ratio 1.05
+    variable delay_slack 2e-12
 }
 
 # ------------------------------------------------------------------
@@ -304,11 +315,26 @@ proc capture::stop_time {edges} {
     return [expr {[edge_time [expr {$edges + 1}]] + $clock_ramp}]
 }
 
-# value bit i captures on edge k, both counted from 1
-proc capture::value {bit edge} {
-    variable pattern
+# Value bit i captures on edge k, both counted from 1, in the main
+# pattern or the one given
+proc capture::value {bit edge {pattern ""}} {
+    if {$pattern eq ""} {
+        set pattern $::capture::pattern
+    }
     set value [lindex $pattern $edge-1]
+    if {$value ni {0 1}} {
+        error "pattern '$pattern' has no value 0 or 1 for edge $edge"
+    }
     return [expr {$bit % 2 ? $value : 1 - $value}]
+}
+
+# Q before an edge: the value of the edge before, or before the first
+# edge the opposite of its value, as the nodeset sets it
+proc capture::previous {bit edge {pattern ""}} {
+    if {$edge == 1} {
+        return [expr {1 - [value $bit 1 $pattern]}]
+    }
+    return [value $bit [expr {$edge - 1}] $pattern]
 }
 
 # PWL text of a source from its level at 0 and a list of {time level}
@@ -375,13 +401,24 @@ proc capture::deck {header netlist ports vdd sources load edges} {
 # runs
 # ------------------------------------------------------------------
 
-# Runs one deck in its own folder and returns its waveform
-proc capture::simulate {folder deck edges} {
-    file delete -force $folder
-    file mkdir $folder
-    set command [spice::prepare $folder $deck]
-    pool::run [list [list [file tail $folder] $folder $command]] 1
-    return [collect $folder $edges]
+# Runs decks at once, each {folder deck edges} in its own folder, and
+# returns their waveforms as a dict by folder
+proc capture::simulate {runs} {
+    set jobs {}
+    foreach run $runs {
+        lassign $run folder deck
+        file delete -force $folder
+        file mkdir $folder
+        lappend jobs [list [file tail $folder] $folder [spice::prepare $folder $deck]]
+    }
+    pool::run $jobs
+
+    set waveforms [dict create]
+    foreach run $runs {
+        lassign $run folder deck edges
+        dict set waveforms $folder [collect $folder $edges]
+    }
+    return $waveforms
 }
 
 # A run that logs an error, never reaches its last line or stops short
@@ -414,9 +451,9 @@ proc capture::read_run {path edges} {
 # measurement
 # ------------------------------------------------------------------
 
-# Every full transition of a node as a dict of time (50 %), direction
-# and slew (20 to 80 %). A node that crosses 50 % without reaching 20
-# or 80 % on either side fails.
+# Every full transition of a node as a dict of time (50 %), direction,
+# slew (20 to 80 %) and start (20 % of a rise, 80 % of a fall). A node
+# that crosses 50 % without reaching 20 or 80 % on either side fails.
 proc capture::transitions {times values vdd name} {
     foreach share {0.2 0.5 0.8} {
         set found($share) [dpg_pulse::crossings $times $values [expr {$share * $vdd}]]
@@ -444,12 +481,27 @@ proc capture::transitions {times values vdd name} {
         if {$start eq "" || $end eq ""} {
             error "$name crosses 50 % ($direction) at [format %.4g $time] s without a full swing"
         }
-        lappend list [dict create time $time direction $direction slew [expr {$end - $start}]]
+        lappend list [dict create time $time direction $direction slew [expr {$end - $start}] start $start]
     }
     return $list
 }
 
 proc capture::value_at {times values time} {
+    set high [sample_after $times $time]
+    set low [expr {$high - 1}]
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Index of the first sample past time, or of the last sample at the
+# end of the run. A time outside the run fails.
+proc capture::sample_after {times time} {
     set low 0
     set high [expr {[llength $times] - 1}]
     if {$time < [lindex $times $low] || $time > [lindex $times $high]} {
@@ -463,14 +515,7 @@ proc capture::value_at {times values time} {
             set high $middle
         }
     }
-    set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
-    set v0 [lindex $values $low]
-    set v1 [lindex $values $high]
-    if {$t1 == $t0} {
-        return $v1
-    }
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+    return $high
 }
 
 # CLK edges (50 %) of a run, which must alternate from a rise
@@ -489,21 +534,28 @@ proc capture::clock_edges {waveform vdd edges} {
     return $times
 }
 
-# PULS at each flop after each CLK edge: the fall that ends the first
-# pulse before the next edge, with its slew, as a dict by bit then
-# edge.
+proc capture::column {waveform name} {
+    if {![dict exists $waveform $name]} {
+        error "waveform has no column $name"
+    }
+    return [dict get $waveform $name]
+}
+
+# PULS at each flop after each CLK edge, from the first full pulse
+# before the next edge, as a dict by bit then edge: time and slew of
+# its fall, and its 50 % (rise) and 20 % (start) rise times.
 proc capture::pulses {waveform vdd clock} {
     variable bits
     variable half_period
-    set times [dict get $waveform time]
+    set times [column $waveform time]
     set found [dict create]
     for {set bit 1} {$bit <= $bits} {incr bit} {
-        set list [transitions $times [dict get $waveform v(f$bit)] $vdd "PULS at flop $bit"]
+        set list [transitions $times [column $waveform v(f$bit)] $vdd "PULS at flop $bit"]
         set edge 0
         foreach start $clock {
             incr edge
             set end [expr {$start + $half_period}]
-            set risen 0
+            set rise ""
             set fall ""
             foreach transition $list {
                 set time [dict get $transition time]
@@ -511,8 +563,10 @@ proc capture::pulses {waveform vdd clock} {
                     continue
                 }
                 if {[dict get $transition direction] eq "rise"} {
-                    set risen 1
-                } elseif {$risen} {
+                    if {$rise eq ""} {
+                        set rise $transition
+                    }
+                } elseif {$rise ne ""} {
                     set fall $transition
                     break
                 }
@@ -520,7 +574,8 @@ proc capture::pulses {waveform vdd clock} {
             if {$fall eq ""} {
                 error "PULS at flop $bit makes no full pulse after CLK edge $edge"
             }
-            dict set found $bit $edge [dict create time [dict get $fall time] slew [dict get $fall slew]]
+            dict set found $bit $edge [dict create time [dict get $fall time] slew [dict get $fall slew] \
+                rise [dict get $rise time] start [dict get $rise start]]
         }
     }
     return $found
@@ -572,9 +627,9 @@ proc capture::drivers {waveform vdd} {
 # Where D already holds the value of the next window, it first goes
 # back to the opposite value halfway through the gap, while PULS is
 # low.
-proc capture::pin_events {bit windows} {
+proc capture::pin_events {bit windows {pattern ""}} {
     variable source_ramp
-    set start [expr {1 - [value $bit 1]}]
+    set start [expr {1 - [value $bit 1 $pattern]}]
     set level $start
     set events {}
     set previous 0.0
@@ -582,7 +637,7 @@ proc capture::pin_events {bit windows} {
     foreach window $windows {
         incr edge
         lassign $window arrive leave
-        set value [value $bit $edge]
+        set value [value $bit $edge $pattern]
         if {$level == $value} {
             lappend events [list [expr {($previous + $arrive) / 2}] [expr {1 - $value}]]
         }
@@ -622,7 +677,7 @@ proc capture::source_steps {pin delays} {
 # First run: D set a quarter period before each edge and back half a
 # period after it, far from every pulse, with no inverter delay taken
 # off.
-proc capture::probe_sources {edges} {
+proc capture::probe_sources {edges {pattern ""}} {
     variable bits
     variable half_period
     set sources [dict create]
@@ -632,20 +687,22 @@ proc capture::probe_sources {edges} {
             set time [edge_time $edge]
             lappend windows [list [expr {$time - $half_period / 4}] [expr {$time + $half_period / 2}]]
         }
-        dict set sources $bit [source_steps [pin_events $bit $windows] {rise 0.0 fall 0.0}]
+        dict set sources $bit [source_steps [pin_events $bit $windows $pattern] {rise 0.0 fall 0.0}]
     }
     return $sources
 }
 
 # Setup and hold of every bit on every edge, looked up at the slews of
-# the run before, and the D window they give. Returns a list of dicts.
-proc capture::schedule {tables clock pulses drivers edges} {
+# the run before, and the D window they give. Each row holds the lead
+# of D before the PULS fall and its return after it that the run
+# aims at. Returns a list of dicts.
+proc capture::schedule {tables clock pulses drivers edges {pattern ""}} {
     variable bits
     variable margin
     set rows {}
     for {set bit 1} {$bit <= $bits} {incr bit} {
         for {set edge 1} {$edge <= $edges} {incr edge} {
-            set value [value $bit $edge]
+            set value [value $bit $edge $pattern]
             lassign [expr {$value ? {rise fall} : {fall rise}}] towards back
             set pulse [dict get $pulses $bit $edge]
             set fall [dict get $pulse time]
@@ -653,20 +710,58 @@ proc capture::schedule {tables clock pulses drivers edges} {
             set d_slew [dict get $drivers $bit $towards slew]
             set setup [interpolate [dict get $tables setup $towards] $puls_slew $d_slew]
             set hold [interpolate [dict get $tables hold $back] $puls_slew [dict get $drivers $bit $back slew]]
-            set set_time [expr {$fall - $setup - $margin}]
-            set back_time [expr {$fall + $hold}]
-            if {$back_time <= $set_time} {
-                error "bit $bit edge $edge: setup plus hold leaves no D window"
-            }
-            lappend rows [dict create bit $bit edge $edge value $value clock [lindex $clock $edge-1] \
+            set row [dict create bit $bit edge $edge value $value clock [lindex $clock $edge-1] \
                 fall $fall puls_slew $puls_slew d_slew $d_slew setup $setup hold $hold \
-                d_set $set_time d_back $back_time]
+                window [expr {$setup + $hold}] role normal \
+                lead_target [expr {$setup + $margin}] after_target $hold]
+            lappend rows [place $row]
         }
     }
     return $rows
 }
 
-proc capture::capture_sources {rows drivers} {
+# D set and return times of a row from its targets
+proc capture::place {row} {
+    dict with row {}
+    set set_time [expr {$fall - $lead_target}]
+    set back_time [expr {$fall + $after_target}]
+    if {$back_time <= $set_time} {
+        error "bit $bit edge $edge: setup plus hold leaves no D window"
+    }
+    dict set row d_set $set_time
+    dict set row d_back $back_time
+    return $row
+}
+
+# Moves D of every case edge into its window by the short share of the
+# window: set later than setup in a setup run, returned earlier than
+# hold in a hold run. Other edges keep the normal schedule.
+proc capture::shorten {rows roles kind} {
+    variable short_share
+    if {$kind ni {setup hold}} {
+        error "no short run of kind '$kind'"
+    }
+    set result {}
+    foreach row $rows {
+        set role [lindex $roles [dict get $row edge]-1]
+        if {$role eq "case"} {
+            set cut [expr {$short_share * [dict get $row window]}]
+            if {$kind eq "setup"} {
+                dict set row lead_target [expr {[dict get $row setup] - $cut}]
+            } else {
+                dict set row after_target [expr {[dict get $row hold] - $cut}]
+            }
+            set row [place $row]
+        } elseif {$role ne "normal"} {
+            error "edge [dict get $row edge] has role '$role', not case or normal"
+        }
+        dict set row role $role
+        lappend result $row
+    }
+    return $result
+}
+
+proc capture::capture_sources {rows drivers {pattern ""}} {
     variable bits
     set sources [dict create]
     for {set bit 1} {$bit <= $bits} {incr bit} {
@@ -677,7 +772,7 @@ proc capture::capture_sources {rows drivers} {
             }
         }
         set delays [dict map {direction driver} [dict get $drivers $bit] {dict get $driver delay}]
-        dict set sources $bit [source_steps [pin_events $bit $windows] $delays]
+        dict set sources $bit [source_steps [pin_events $bit $windows $pattern] $delays]
     }
     return $sources
 }
@@ -686,30 +781,177 @@ proc capture::capture_sources {rows drivers} {
 # verdict
 # ------------------------------------------------------------------
 
-# Q of every bit at the end of the half period after each edge, where
-# samples is a list of {bit edge value time}. Returns the misses, each
-# {bit edge value q}.
-proc capture::misses {waveform vdd samples} {
+# Capture points of a run, one {bit edge value time rise switches} for
+# each bit and edge. Q is sampled half a period after the CLK edge,
+# and the delay of a capture that switches Q runs from the PULS rise
+# at the flop.
+proc capture::samples {clock pulses {pattern ""}} {
+    variable bits
+    variable half_period
+    set list {}
+    for {set bit 1} {$bit <= $bits} {incr bit} {
+        set edge 0
+        foreach time $clock {
+            incr edge
+            set value [value $bit $edge $pattern]
+            lappend list [list $bit $edge $value [expr {$time + $half_period}] \
+                [dict get $pulses $bit $edge rise] [expr {$value != [previous $bit $edge $pattern]}]]
+        }
+    }
+    return $list
+}
+
+# Last 50 % crossing of a node towards value between two times, or an
+# empty string where there is none
+proc capture::last_crossing {times values vdd value from to} {
+    set first [expr {[sample_after $times $from] - 1}]
+    set last [sample_after $times $to]
+    set direction [expr {$value ? "rise" : "fall"}]
+    set found ""
+    set crossings [dpg_pulse::crossings [lrange $times $first $last] [lrange $values $first $last] [expr {$vdd / 2.0}]]
+    foreach crossing $crossings {
+        lassign $crossing time towards
+        if {$towards eq $direction && $time >= $from && $time <= $to} {
+            set found $time
+        }
+    }
+    return $found
+}
+
+# Verdict on one capture point as a dict. Q must lie within the level
+# share of its rail at the sample time. Where the edge switches Q, the
+# delay from the PULS rise to the last 50 % crossing of Q towards the
+# value must not exceed the limit, and an empty limit leaves that rule
+# out. The rule key names the rule that failed, or is empty.
+proc capture::judge {waveform vdd sample limit} {
     variable level
-    set times [dict get $waveform time]
-    set missed {}
+    lassign $sample bit edge value time rise switches
+    set switches [expr {$switches ne "" && $switches}]
+    set times [column $waveform time]
+    set q_values [column $waveform v(q$bit)]
+    set q [value_at $times $q_values $time]
+
+    set delay ""
+    if {$switches} {
+        set crossing [last_crossing $times $q_values $vdd $value $rise $time]
+        if {$crossing ne ""} {
+            set delay [expr {$crossing - $rise}]
+        }
+    }
+
+    set rule ""
+    set rail [expr {$value ? $vdd : 0.0}]
+    if {abs($q - $rail) > $level * $vdd} {
+        set rule level
+    } elseif {$switches && $limit ne "" && ($delay eq "" || $delay > $limit)} {
+        set rule time
+    }
+    return [dict create bit $bit edge $edge value $value q $q switches $switches \
+        delay $delay limit $limit rule $rule]
+}
+
+# Verdicts of a run's capture points. The limit of a switching capture
+# comes from the early-D delay of its probe, a dict by bit then edge.
+proc capture::verdicts {waveform vdd samples early} {
+    variable delay_ratio
+    variable delay_slack
+    set list {}
     foreach sample $samples {
-        lassign $sample bit edge value time
-        set q [value_at $times [dict get $waveform v(q$bit)] $time]
-        set rail [expr {$value ? $vdd : 0.0}]
-        if {abs($q - $rail) > $level * $vdd} {
-            lappend missed [list $bit $edge $value $q]
+        lassign $sample bit edge value time rise switches
+        set limit ""
+        if {$switches ne "" && $switches} {
+            if {![dict exists $early $bit $edge]} {
+                error "no early-D delay for bit $bit edge $edge"
+            }
+            set limit [expr {$delay_ratio * [dict get $early $bit $edge] + $delay_slack}]
+        }
+        lappend list [judge $waveform $vdd $sample $limit]
+    }
+    return $list
+}
+
+# Captures that failed, each {bit edge value q rule delay limit}
+proc capture::misses {waveform vdd samples {early ""}} {
+    set missed {}
+    foreach verdict [verdicts $waveform $vdd $samples $early] {
+        dict with verdict {}
+        if {$rule ne ""} {
+            lappend missed [list $bit $edge $value $q $rule $delay $limit]
         }
     }
     return $missed
 }
 
-proc capture::samples {rows} {
-    variable half_period
-    return [lmap row $rows {
-        list [dict get $row bit] [dict get $row edge] [dict get $row value] \
-            [expr {[dict get $row clock] + $half_period}]
-    }]
+# PULS to Q of every switching capture of a probe run, as a dict by
+# bit then edge. A probe capture that fails is an error, because the
+# limits of every later run rest on these delays.
+proc capture::early_delays {waveform vdd samples} {
+    set found [dict create]
+    foreach sample $samples {
+        set verdict [judge $waveform $vdd $sample ""]
+        dict with verdict {}
+        set where "probe: bit $bit on edge $edge (CLK [direction $edge])"
+        if {$rule ne ""} {
+            error "$where does not capture $value with D early, Q at [volts $q] V"
+        }
+        if {$switches} {
+            if {$delay eq ""} {
+                error "$where: Q makes no 50 % crossing towards $value with D early"
+            }
+            dict set found $bit $edge $delay
+        }
+    }
+    return $found
+}
+
+# Every case must start from Q at the rail opposite to its value, or
+# it cannot be judged. Q is read at the 20 % point of the PULS rise,
+# before the flop can move it.
+proc capture::check_starts {waveform vdd pulses roles {pattern ""}} {
+    variable bits
+    variable level
+    set times [column $waveform time]
+    set cases 0
+    set off {}
+    for {set bit 1} {$bit <= $bits} {incr bit} {
+        set q_values [column $waveform v(q$bit)]
+        set edge 0
+        foreach role $roles {
+            incr edge
+            if {$role ne "case"} {
+                continue
+            }
+            incr cases
+            set value [value $bit $edge $pattern]
+            set q [value_at $times $q_values [dict get $pulses $bit $edge start]]
+            set rail [expr {$value ? 0.0 : $vdd}]
+            if {abs($q - $rail) > $level * $vdd} {
+                lappend off [format "bit %d on edge %d (CLK %s) at %s V for %d" $bit $edge [direction $edge] [volts $q] $value]
+            }
+        }
+    }
+    if {[llength $off] > 0} {
+        error "Q is off the rail opposite to the case value as PULS rises in [llength $off] of $cases cases, first [lindex $off 0]"
+    }
+}
+
+# Case rows of a short run, each with its verdict and the run kind
+proc capture::cases {kind rows verdicts} {
+    if {[llength $rows] != [llength $verdicts]} {
+        error "[llength $rows] rows for [llength $verdicts] verdicts"
+    }
+    set list {}
+    foreach row $rows verdict $verdicts {
+        foreach key {bit edge} {
+            if {[dict get $row $key] != [dict get $verdict $key]} {
+                error "verdict of bit [dict get $verdict bit] edge [dict get $verdict edge] given for bit [dict get $row bit] edge [dict get $row edge]"
+            }
+        }
+        if {[dict get $row role] eq "case"} {
+            lappend list [dict merge $row $verdict [dict create kind $kind]]
+        }
+    }
+    return $list
 }
 
 # D crossings and PULS falls of a capture run, as the lead of D before
@@ -741,14 +983,13 @@ proc capture::realised {waveform vdd rows pulses} {
     return $result
 }
 
-# Largest distance of a realised lead or return from the schedule,
-# as {seconds bit edge}
+# Largest distance of a realised lead or return from the targets of
+# its row, as {seconds bit edge}
 proc capture::deviation {rows} {
-    variable margin
     set worst {0.0 0 0}
     foreach row $rows {
         dict with row {}
-        foreach distance [list [expr {abs($lead - $setup - $margin)}] [expr {abs($after - $hold)}]] {
+        foreach distance [list [expr {abs($lead - $lead_target)}] [expr {abs($after - $after_target)}]] {
             if {$distance > [lindex $worst 0]} {
                 set worst [list $distance $bit $edge]
             }
@@ -761,7 +1002,34 @@ proc capture::direction {edge} {
     return [expr {$edge % 2 ? "rise" : "fall"}]
 }
 
-proc capture::report {rows missed} {
+# volts to three places, never as -0.000
+proc capture::volts {value} {
+    set shown [format %.3f $value]
+    if {$shown eq "-0.000"} {
+        set shown 0.000
+    }
+    return $shown
+}
+
+proc capture::picoseconds {value} {
+    return [format %.1f [expr {$value * 1e12}]]
+}
+
+# Q level and, where a limit applies, PULS to Q against it
+proc capture::describe {value q delay limit} {
+    set text "Q at [volts $q] V for $value"
+    if {$limit eq ""} {
+        return $text
+    }
+    if {$delay eq ""} {
+        append text ", no Q crossing towards $value"
+    } else {
+        append text ", PULS to Q [picoseconds $delay] ps"
+    }
+    return "$text against a limit of [picoseconds $limit] ps"
+}
+
+proc capture::report {rows missed cases} {
     set lines [list [format "%-4s %-5s %-3s %-5s %10s %10s %10s %9s %9s %9s %9s %9s %9s" \
         edge clk bit value d_set_ns d_back_ns puls_ns puls_ps d_ps setup_ps hold_ps lead_ps clk_su_ps]]
     foreach row $rows {
@@ -771,15 +1039,32 @@ proc capture::report {rows missed} {
             [expr {$puls_slew * 1e12}] [expr {$d_slew * 1e12}] [expr {$setup * 1e12}] [expr {$hold * 1e12}] \
             [expr {$lead * 1e12}] [expr {($setup - ($fall - $clock)) * 1e12}]]
     }
+
     foreach miss $missed {
-        lassign $miss bit edge value q
-        set shown [format %.3f $q]
-        if {$shown eq "-0.000"} {
-            set shown 0.000
-        }
-        lappend lines [format "missed: bit %d on edge %d (CLK %s), Q at %s V for %d" $bit $edge [direction $edge] $shown $value]
+        lassign $miss bit edge value q rule delay limit
+        lappend lines [format "missed: bit %d on edge %d (CLK %s) by the %s rule, %s" \
+            $bit $edge [direction $edge] $rule [describe $value $q $delay $limit]]
     }
-    lappend lines "missed = [llength $missed]"
+
+    set held 0
+    foreach case $cases {
+        dict with case {}
+        if {$kind eq "setup"} {
+            set offset "lead [picoseconds $lead] ps against setup [picoseconds $setup] ps"
+        } else {
+            set offset "return [picoseconds $after] ps against hold [picoseconds $hold] ps"
+        }
+        if {$rule eq ""} {
+            incr held
+            set outcome held
+        } else {
+            set outcome "disturbed by the $rule rule"
+        }
+        lappend lines [format "short: %s run, bit %d on edge %d (CLK %s), D %d, %s, %s, %s" \
+            $kind $bit $edge [direction $edge] $value $offset $outcome [describe $value $q $delay $limit]]
+    }
+
+    lappend lines "missed = [llength $missed]" "short_held = $held" "short_cases = [llength $cases]"
     return [join $lines \n]
 }
 
@@ -802,6 +1087,8 @@ proc capture::main {arguments} {
     global env
     variable cells
     variable pattern
+    variable short_pattern
+    variable short_roles
     variable tolerance
     variable runs
 
@@ -824,43 +1111,121 @@ proc capture::main {arguments} {
         }
         default { error "usage: capture.tcl ?--liberty FILE?" }
     }
-    set edges [llength $pattern]
+    if {[llength $short_roles] != [llength $short_pattern]} {
+        error "the short pattern has [llength $short_pattern] edges and [llength $short_roles] roles"
+    }
+    set folder  $env(SIGNOFF_DIR)
+    set header  $env(SIGNOFF_HEADER)
+    set netlist $env(SIGNOFF_NETLIST)
 
     # cells and their timing
-    set ports [netlist_ports $env(SIGNOFF_NETLIST) [dict keys $cells]]
+    set ports [netlist_ports $netlist [dict keys $cells]]
     set library [liberty::read_library $path]
     set tables [constraints $library ag_ndetsaff $path]
     set load [largest_load $library ag_ndetsaff $path]
     puts [format "liberty %s, Q load %.1f fF" [file tail $path] [expr {$load * 1e15}]]
 
-    # first run, slews and pulse times
-    set deck [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $ports $vdd [probe_sources $edges] $load $edges]
-    set waveform [simulate [file join $env(SIGNOFF_DIR) probe] $deck $edges]
-    set clock [clock_edges $waveform $vdd $edges]
-    set pulses [pulses $waveform $vdd $clock]
-    set drivers [drivers $waveform $vdd]
-
-    # capture runs, each scheduled from the PULS falls of the run before
-    for {set run 1} {1} {incr run} {
-        set rows [schedule $tables $clock $pulses $drivers $edges]
-        set deck [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $ports $vdd [capture_sources $rows $drivers] $load $edges]
-        set waveform [simulate [file join $env(SIGNOFF_DIR) capture$run] $deck $edges]
-        clock_edges $waveform $vdd $edges
-        set pulses [pulses $waveform $vdd $clock]
-        set drivers [drivers $waveform $vdd]
-        set rows [realised $waveform $vdd $rows $pulses]
-        lassign [deviation $rows] distance bit edge
-        if {$distance <= $tolerance} {
-            break
-        }
-        if {$run == $runs} {
-            error [format "D of bit %d edge %d lies %.1f ps from its schedule after %d capture runs" \
-                $bit $edge [expr {$distance * 1e12}] $runs]
-        }
+    # probes
+    set probes [dict create \
+        probe       [dict create values $pattern       roles [lrepeat [llength $pattern] normal]] \
+        short_probe [dict create values $short_pattern roles $short_roles]]
+    set batch {}
+    dict for {name probe} $probes {
+        set values [dict get $probe values]
+        set edges [llength $values]
+        set sources [probe_sources $edges $values]
+        lappend batch [list [file join $folder $name] [deck $header $netlist $ports $vdd $sources $load $edges] $edges]
     }
-    puts "capture runs: $run"
+    set waveforms [simulate $batch]
+    set measured [dict create]
+    dict for {name probe} $probes {
+        set values [dict get $probe values]
+        set waveform [dict get $waveforms [file join $folder $name]]
+        set clock [clock_edges $waveform $vdd [llength $values]]
+        set pulses [pulses $waveform $vdd $clock]
+        if {[catch {check_starts $waveform $vdd $pulses [dict get $probe roles] $values} message]} {
+            error "$name: $message"
+        }
+        dict set measured $name [dict create clock $clock pulses $pulses drivers [drivers $waveform $vdd] \
+            early [early_delays $waveform $vdd [samples $clock $pulses $values]]]
+    }
 
-    puts [report $rows [misses $waveform $vdd [samples $rows]]]
+    # Capture and short runs go together, each scheduled from the PULS
+    # falls of its own run before until D lies within the tolerance.
+    set tracks [dict create \
+        capture     [dict create probe probe       kind ""] \
+        setup_short [dict create probe short_probe kind setup] \
+        hold_short  [dict create probe short_probe kind hold]]
+    set state [dict create]
+    dict for {name track} $tracks {
+        set probe [dict get $track probe]
+        dict set state $name [dict merge [dict get $probes $probe] [dict get $measured $probe] $track]
+    }
+    set open [dict keys $tracks]
+    for {set run 1} {[llength $open] > 0} {incr run} {
+        set batch {}
+        foreach name $open {
+            set track [dict get $state $name]
+            set values [dict get $track values]
+            set edges [llength $values]
+            set rows [schedule $tables [dict get $track clock] [dict get $track pulses] [dict get $track drivers] $edges $values]
+            if {[dict get $track kind] ne ""} {
+                set rows [shorten $rows [dict get $track roles] [dict get $track kind]]
+            }
+            dict set state $name rows $rows
+            set sources [capture_sources $rows [dict get $track drivers] $values]
+            lappend batch [list [file join $folder $name$run] [deck $header $netlist $ports $vdd $sources $load $edges] $edges]
+        }
+        set waveforms [simulate $batch]
+
+        set still {}
+        foreach name $open {
+            set track [dict get $state $name]
+            set waveform [dict get $waveforms [file join $folder $name$run]]
+            set clock [clock_edges $waveform $vdd [llength [dict get $track values]]]
+            set pulses [pulses $waveform $vdd $clock]
+            set rows [realised $waveform $vdd [dict get $track rows] $pulses]
+            dict set state $name [dict merge $track [dict create clock $clock pulses $pulses \
+                drivers [drivers $waveform $vdd] rows $rows waveform $waveform runs $run]]
+            lassign [deviation $rows] distance bit edge
+            if {$distance <= $tolerance} {
+                continue
+            }
+            if {$run == $runs} {
+                error [format "%s: D of bit %d edge %d lies %.1f ps from its schedule after %d runs" \
+                    $name $bit $edge [expr {$distance * 1e12}] $runs]
+            }
+            lappend still $name
+        }
+        set open $still
+    }
+    puts "runs: [join [lmap name [dict keys $tracks] {list $name [dict get $state $name runs]}] {, }]"
+
+    # verdicts
+    set track [dict get $state capture]
+    set samples [samples [dict get $track clock] [dict get $track pulses] $pattern]
+    set missed [misses [dict get $track waveform] $vdd $samples [dict get $measured probe early]]
+
+    set cases {}
+    set unjudged {}
+    foreach name {setup_short hold_short} {
+        set track [dict get $state $name]
+        set waveform [dict get $track waveform]
+        set pulses [dict get $track pulses]
+        set values [dict get $track values]
+        if {[catch {check_starts $waveform $vdd $pulses [dict get $track roles] $values} message]} {
+            lappend unjudged "$name: $message"
+            continue
+        }
+        set samples [samples [dict get $track clock] $pulses $values]
+        set verdicts [verdicts $waveform $vdd $samples [dict get $measured short_probe early]]
+        lappend cases {*}[cases [dict get $track kind] [dict get $track rows] $verdicts]
+    }
+    if {[llength $unjudged] > 0} {
+        error [join $unjudged "\n"]
+    }
+
+    puts [report [dict get $state capture rows] $missed $cases]
 }
 
 if {[info script] eq $argv0} {

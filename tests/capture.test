@@ -160,6 +160,20 @@ test capture-3.3 {a sample outside the run fails} -body {
     capture::value_at [dict get $found time] [dict get $found v(q1)] 3e-9
 } -returnCodes error -result {no sample at 3e-09 s}
 
+# PULS at flop k of pulses.txt rises from 1200 + 10 (k - 1) ps over
+# 100 ps and falls from 1500 ps over 100 ps.
+test capture-3.4 {each flop's own PULS rise, its 20 % start and the fall} -body {
+    set found [capture::pulses [waveform pulses] 1.2 {1e-9}]
+    lmap bit {1 2 3 4} {
+        set pulse [dict get $found $bit 1]
+        list [ps [dict get $pulse rise]] [ps [dict get $pulse start]] [ps [dict get $pulse time]] [ps [dict get $pulse slew]]
+    }
+} -result {{1250.0000 1220.0000 1550.0000 60.0000} {1260.0000 1230.0000 1550.0000 60.0000} {1270.0000 1240.0000 1550.0000 60.0000} {1280.0000 1250.0000 1550.0000 60.0000}}
+
+test capture-3.5 {a waveform without v(f1) fails} -body {
+    capture::pulses [dict remove [waveform pulses] v(f1)] 1.2 {1e-9}
+} -returnCodes error -result {waveform has no column v(f1)}
+
 # ------------------------------------------------------------------
 # D schedule
 # ------------------------------------------------------------------
@@ -235,11 +249,12 @@ test capture-4.7 {the realised lead and return of D around the PULS fall} -body 
     list [ps [dict get $found lead]] [ps [dict get $found after]]
 } -result {550.0000 500.0000}
 
-# The first row's return lies 3 ps from its hold and the second row's
-# lead 2 ps from setup plus 20 ps.
+# Each row carries its own targets. The first row's return lies 3 ps
+# from its target and the second row's lead 2 ps, while setup plus
+# 20 ps and hold would give 49 and 40 ps.
 proc deviation_rows {} {
-    list [dict create bit 1 edge 2 setup 100e-12 lead 121e-12 hold 30e-12 after 33e-12] \
-         [dict create bit 3 edge 5 setup 100e-12 lead 118e-12 hold 30e-12 after 30e-12]
+    list [dict create bit 1 edge 2 setup 100e-12 hold 30e-12 lead 71e-12 lead_target 70e-12 after 33e-12 after_target 30e-12] \
+         [dict create bit 3 edge 5 setup 100e-12 hold 30e-12 lead 118e-12 lead_target 120e-12 after -10e-12 after_target -10e-12]
 }
 
 test capture-4.8 {the largest deviation from the schedule, first of two rows} -body {
@@ -251,6 +266,60 @@ test capture-4.9 {the largest deviation from the schedule, second of two rows} -
     lassign [capture::deviation [lreverse [deviation_rows]]] distance bit edge
     list [ps $distance] $bit $edge
 } -result {3.0000 1 2}
+
+# Every case must start from Q at the other value, so the edge before
+# it is the nodeset or a normal capture of the opposite value.
+test capture-4.10 {the short pattern gives every bit the four cases, each from the opposite value} -body {
+    set result {}
+    for {set bit 1} {$bit <= $capture::bits} {incr bit} {
+        set kinds {}
+        set edge 0
+        foreach role $capture::short_roles {
+            incr edge
+            if {$role ne "case"} {
+                continue
+            }
+            set value [capture::value $bit $edge $capture::short_pattern]
+            set before [expr {$edge == 1 ? "nodeset" : [lindex $capture::short_roles $edge-2]}]
+            set opposite [expr {[capture::previous $bit $edge $capture::short_pattern] != $value}]
+            lappend kinds [capture::direction $edge]$value/$before/$opposite
+        }
+        lappend result [lsort $kinds]
+    }
+    set result
+} -result {{fall0/normal/1 fall1/normal/1 rise0/nodeset/1 rise1/normal/1} {fall0/normal/1 fall1/normal/1 rise0/normal/1 rise1/nodeset/1} {fall0/normal/1 fall1/normal/1 rise0/nodeset/1 rise1/normal/1} {fall0/normal/1 fall1/normal/1 rise0/normal/1 rise1/nodeset/1}}
+
+# Bit 1 takes 0 (window 172 + 37 ps), bit 2 takes 1 (132 + 27 ps).
+proc short_edge {roles kind} {
+    lmap row [lrange [capture::shorten [one_edge [tables good]] $roles $kind] 0 1] {
+        list [dict get $row bit] [dict get $row role] [ps [dict get $row d_set]] [ps [dict get $row d_back]]
+    }
+}
+
+test capture-4.11 {a setup case sets D 30 % of the window later than setup and returns it at hold} -body {
+    short_edge {case} setup
+} -result {{1 case 1450.7000 1597.0000} {2 case 1475.7000 1587.0000}}
+
+test capture-4.12 {a hold case sets D at setup plus 20 ps and returns it 30 % of the window before hold} -body {
+    short_edge {case} hold
+} -result {{1 case 1368.0000 1534.3000} {2 case 1408.0000 1539.3000}}
+
+test capture-4.13 {a normal edge of a short run keeps the normal schedule} -body {
+    short_edge {normal} setup
+} -result {{1 normal 1368.0000 1597.0000} {2 normal 1408.0000 1587.0000}}
+
+test capture-4.14 {which edges switch Q, from the nodeset on, in both patterns} -body {
+    set clock {1e-9 4e-9 7e-9 10e-9 13e-9 16e-9 19e-9 22e-9}
+    set pulses [dict create]
+    for {set bit 1} {$bit <= 4} {incr bit} {
+        for {set edge 1} {$edge <= 8} {incr edge} {
+            dict set pulses $bit $edge rise [expr {[lindex $clock $edge-1] + 250e-12}]
+        }
+    }
+    lmap pattern [list $capture::pattern $capture::short_pattern] {
+        lmap sample [lrange [capture::samples $clock $pulses $pattern] 0 7] {lindex $sample 5}
+    }
+} -result {{1 1 1 0 1 1 1 0} {1 0 1 1 1 1 0 1}}
 
 # ------------------------------------------------------------------
 # verdict
@@ -277,15 +346,125 @@ proc edges_missed {} {
 }
 
 test capture-5.2 {a miss on a rising edge and one on a falling edge both count} -body {
-    set lines [split [capture::report {} [edges_missed]] \n]
+    set lines [split [capture::report {} [edges_missed] {}] \n]
     lrange $lines 1 end
-} -result {{missed: bit 1 on edge 1 (CLK rise), Q at 1.200 V for 0} {missed: bit 2 on edge 2 (CLK fall), Q at 1.200 V for 0} {missed = 2}}
+} -result {{missed: bit 1 on edge 1 (CLK rise) by the level rule, Q at 1.200 V for 0} {missed: bit 2 on edge 2 (CLK fall) by the level rule, Q at 1.200 V for 0} {missed = 2} {short_held = 0} {short_cases = 0}}
 
-test capture-5.3 {the report holds one figure line} -body {
+test capture-5.3 {the report ends with its three figure lines and holds no other} -body {
     set rows [lmap row [one_edge [tables good]] {dict merge $row {lead 1.9e-10 after 3.7e-11}}]
-    set text [capture::report $rows [edges_missed]]
-    list [llength [split $text \n]] [lsearch -all -inline [split $text \n] *=*]
-} -result {8 {{missed = 2}}}
+    set lines [split [capture::report $rows [edges_missed] {}] \n]
+    list [llength $lines] [lsearch -all -inline $lines *=*] [lrange $lines end-2 end]
+} -result {10 {{missed = 2} {short_held = 0} {short_cases = 0}} {{missed = 2} {short_held = 0} {short_cases = 0}}}
+
+# In time_rule.txt PULS rises at 1000 ps. Q1 crosses 50 % at 1422.5 ps
+# and Q2 at 1421.5 ps, so with an early-D delay of 400 ps (limit
+# 422 ps) Q1 is late by 0.5 ps and Q2 early by 0.5 ps. Q3 rises before
+# PULS does, and Q4 crosses up at 1200, down at 1250 and up at 1300 ps.
+set early_400 {1 {1 4e-10} 2 {1 4e-10} 3 {1 4e-10} 4 {1 4e-10}}
+
+proc timed {bit {switches 1} {value 1}} {
+    list $bit 1 $value 2.5e-9 1e-9 $switches
+}
+
+proc time_misses {samples} {
+    lmap miss [capture::misses [waveform time_rule] 1.2 $samples $::early_400] {
+        lassign $miss bit edge value q rule delay limit
+        if {$delay ne ""} {
+            set delay [ps $delay]
+        }
+        list $bit $rule $delay [ps $limit]
+    }
+}
+
+test capture-5.4 {Q just past 1.05 times the early delay plus 2 ps misses and just inside counts} -body {
+    time_misses [list [timed 1] [timed 2]]
+} -result {{1 time 422.5000 422.0000}}
+
+test capture-5.5 {a switching edge whose Q does not cross after the PULS rise misses} -body {
+    time_misses [list [timed 3]]
+} -result {{3 time {} 422.0000}}
+
+test capture-5.6 {an edge that keeps Q is judged by its level alone} -body {
+    time_misses [list [timed 3 0]]
+} -result {}
+
+test capture-5.7 {the last crossing towards the value gives the delay} -body {
+    set verdict [capture::judge [waveform time_rule] 1.2 [timed 4] 422e-12]
+    list [dict get $verdict rule] [ps [dict get $verdict delay]]
+} -result {{} 300.0000}
+
+test capture-5.8 {a miss by the time rule gives its delay against its limit} -body {
+    set lines [split [capture::report {} [capture::misses [waveform time_rule] 1.2 [list [timed 1] [timed 3]] $early_400] {}] \n]
+    lrange $lines 1 2
+} -result {{missed: bit 1 on edge 1 (CLK rise) by the time rule, Q at 1.200 V for 1, PULS to Q 422.5 ps against a limit of 422.0 ps} {missed: bit 3 on edge 1 (CLK rise) by the time rule, Q at 1.200 V for 1, no Q crossing towards 1 against a limit of 422.0 ps}}
+
+# In early_orders.txt PULS rises at 1000 and 4000 ps. Q1 switches 300
+# then 450 ps after it, Q2 450 then 300 ps. In equal_delays.txt both
+# switch 440 ps after it on both edges.
+set order_samples {{1 1 1 2.5e-9 1e-9 1} {1 2 0 5.5e-9 4e-9 1} {2 1 0 2.5e-9 1e-9 1} {2 2 1 5.5e-9 4e-9 1}}
+
+test capture-5.9 {unequal early delays in both orders stay with their own edges} -body {
+    set early [capture::early_delays [waveform early_orders] 1.2 $order_samples]
+    dict map {bit edges} $early {dict map {edge delay} $edges {ps $delay}}
+} -result {1 {1 300.0000 2 450.0000} 2 {1 450.0000 2 300.0000}}
+
+test capture-5.10 {each edge is judged against its own early delay} -body {
+    set early [capture::early_delays [waveform early_orders] 1.2 $order_samples]
+    lmap miss [capture::misses [waveform equal_delays] 1.2 $order_samples $early] {
+        lassign $miss bit edge value q rule delay limit
+        list $bit $edge $rule [ps $delay] [ps $limit]
+    }
+} -result {{1 1 time 440.0000 317.0000} {2 2 time 440.0000 317.0000}}
+
+test capture-5.11 {a probe whose switching capture makes no crossing fails} -body {
+    capture::early_delays [waveform time_rule] 1.2 [list [timed 1] [timed 3]]
+} -returnCodes error -result {probe: bit 3 on edge 1 (CLK rise): Q makes no 50 % crossing towards 1 with D early}
+
+test capture-5.12 {a probe capture off its rail fails} -body {
+    capture::early_delays [waveform time_rule] 1.2 [list [timed 1 1 0]]
+} -returnCodes error -result {probe: bit 1 on edge 1 (CLK rise) does not capture 0 with D early, Q at 1.200 V}
+
+test capture-5.13 {a switching edge without an early delay fails} -body {
+    capture::misses [waveform time_rule] 1.2 [list [timed 1]] {2 {1 4e-10}}
+} -returnCodes error -result {no early-D delay for bit 1 edge 1}
+
+test capture-5.14 {a waveform without v(q1) fails} -body {
+    capture::judge [dict remove [waveform time_rule] v(q1)] 1.2 [timed 1] 422e-12
+} -returnCodes error -result {waveform has no column v(q1)}
+
+# Two hold cases and a normal edge: Q1 is 0.5 ps late, Q2 in time.
+test capture-5.15 {a held and a disturbed short case are counted, a normal edge is not} -body {
+    set rows {}
+    foreach bit {1 2 3} role {case case normal} {
+        lappend rows [dict create bit $bit edge 1 value 1 role $role setup 150e-12 hold 20e-12 lead 170e-12 after -31e-12]
+    }
+    set verdicts [capture::verdicts [waveform time_rule] 1.2 [list [timed 1] [timed 2] [timed 3 0]] $early_400]
+    set lines [split [capture::report {} {} [capture::cases hold $rows $verdicts]] \n]
+    lrange $lines 1 end
+} -result {{short: hold run, bit 1 on edge 1 (CLK rise), D 1, return -31.0 ps against hold 20.0 ps, disturbed by the time rule, Q at 1.200 V for 1, PULS to Q 422.5 ps against a limit of 422.0 ps} {short: hold run, bit 2 on edge 1 (CLK rise), D 1, return -31.0 ps against hold 20.0 ps, held, Q at 1.200 V for 1, PULS to Q 421.5 ps against a limit of 422.0 ps} {missed = 0} {short_held = 1} {short_cases = 2}}
+
+test capture-5.16 {a setup case gives its lead against setup} -body {
+    set row [dict create bit 2 edge 1 value 1 role case setup 150e-12 hold 20e-12 lead 98e-12 after 20e-12]
+    set verdicts [capture::verdicts [waveform time_rule] 1.2 [list [timed 2]] $early_400]
+    lindex [split [capture::report {} {} [capture::cases setup [list $row] $verdicts]] \n] 1
+} -result {short: setup run, bit 2 on edge 1 (CLK rise), D 1, lead 98.0 ps against setup 150.0 ps, held, Q at 1.200 V for 1, PULS to Q 421.5 ps against a limit of 422.0 ps}
+
+# Q of case_start.txt as PULS rises: 0.119, 1.081, 0 and 1.2 V
+proc starts {roles pattern} {
+    set pulses [dict create]
+    for {set bit 1} {$bit <= 4} {incr bit} {
+        dict set pulses $bit 1 start 1e-9
+    }
+    capture::check_starts [waveform case_start] 1.2 $pulses $roles $pattern
+}
+
+test capture-5.17 {cases that start within 10 % of the opposite rail can be judged} -body {
+    list [starts {case} {1}] [starts {normal} {0}]
+} -result {{} {}}
+
+test capture-5.18 {a case that starts from the rail of its own value fails} -body {
+    starts {case} {0}
+} -returnCodes error -result {Q is off the rail opposite to the case value as PULS rises in 4 of 4 cases, first bit 1 on edge 1 (CLK rise) at 0.119 V for 0}
 
 # ------------------------------------------------------------------
 # run output
@@ -329,6 +508,14 @@ test capture-6.5 {a log with an ngspice error fails} -body {
 test capture-6.6 {a run that wrote no waveform fails} -body {
     capture::collect [run_folder empty log_finished ""] $edges
 } -returnCodes error -match glob -result {waveform: cannot read */empty/capture.txt}
+
+test capture-6.7 {a waveform without v(q1) fails} -body {
+    capture::collect [run_folder no_q1 log_finished run_no_q1] $edges
+} -returnCodes error -match glob -result {*/capture.txt has no column v(q1)}
+
+test capture-6.8 {a waveform row with a field missing fails} -body {
+    capture::collect [run_folder short_row log_finished run_short_row] $edges
+} -returnCodes error -match glob -result {*/capture.txt:3: garbled line, 17 fields for 18 columns}
 
 # ------------------------------------------------------------------
 # command as signoff runs it

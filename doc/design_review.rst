@@ -88,15 +88,15 @@ A second reading of the plan raised five cases, none of them simulated. Each con
    * - 1
      - Setup bisected on capture alone accepts a late D that is still captured while PULS is high, but Q then switches well after the CLK to Q delay in the Liberty, so timing analysis is optimistic.
      - A setup point passes only if Q captures and CLK to Q stays within a stated few per cent of its early-D delay, for both edges and both D values.
-     - ``unbuilt:case:setup_delay_bound``. ag_ndetsaff's setup search holds PULS to Q within 5 % of its early-D delay; the bank's is not built.
+     - ``unbuilt:case:setup_delay_bound``. ag_ndetsaff's setup and hold searches hold PULS to Q within 5 % of its early-D delay, and bench/capture counts a capture later than 1.05 times that delay plus 2 ps as missed; the bank's is not built.
    * - 2
      - The pass devices write Q directly. With Q at the largest table load, a pulse sized at light load can end before Q has switched, and D returning just after the hold time lets the old value come back.
      - Capture window, setup, hold and capture_missed are run with Q at the largest Liberty load, with D changing back at the hold time after each edge.
-     - ``unbuilt:case:capture_at_max_load``. ag_ndetsaff's capture window, setup and hold are searched at the largest load, and bench/capture runs one group so, but still misses captures.
+     - ``unbuilt:case:capture_at_max_load``. ag_ndetsaff's capture window, setup and hold are searched at the largest load, and bench/capture on one group, with Q at 30 fF and D returned at the hold, misses no capture at tt or ss. The bank's run is not built.
    * - 3
      - The pass devices join the D net to Q, which holds the old value and the output load, so a real D driver is pulled back while every bench drives D from an ideal source.
      - D drives only gates inside the flop. Internal inverters feed the pass devices, and the capture window is measured with them.
-     - ``unbuilt:case:d_pin_gates_only``. ag_ndetsaff's D pin drives two inverters only, and bench/capture drives D through ag_inv_1, but capture_missed does not pass yet.
+     - Covered. ag_ndetsaff's D pin drives two inverters only, and bench/capture drives D through ag_inv_1; capture_missed passes on one group at tt and ss.
    * - 4
      - No shortest CLK high or low time is specified. A phase shorter than the chain delay cuts both pulses short, and one just over it merges them, and timing analysis accepts either.
      - The shortest CLK high and low times that give two separate full pulses and correct captures are characterised and written as min_pulse_width on CLK of ag_dpg and of the bank.
@@ -127,3 +127,37 @@ Two template numbers changed when the first cells were drawn and run through sig
    * - With ag_dpg 11.04 um wide, signoff's abutment sample placed two ag_tap cells corner to corner across a flipped row joint. The pSD bands that their neighbours bring 0.08 um past their sides then met in a neck 0.16 um wide, which failed pSD.a.
      - None in the template yet. ag_dpg is drawn 11.52 um wide, at which the sample forms no such corner. A bank or block that puts taps corner to corner across a flipped row would fail the same way.
      - Not covered. Named in the ``unbuilt:bank:ag_bank16`` and ``unbuilt:block:agtile_block`` rows of signoff/pending. With ag_ndetsaff in the cell list the sample forms the same corner between ag_inv_1 and ag_tap, so the item ``rows_3.36um/pSD.a`` of the abutment check fails and stands in signoff/pending until the template or ag_tap changes.
+
+4. Findings of the review after the first central cells
+=======================================================
+
+A review of ag_dpg and ag_ndetsaff on their extracted netlists added seven findings. The table below gives what covers each one at this commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - #
+     - finding
+     - covered by
+   * - 17
+     - Two ag_tap cells corner to corner across a flipped VDD joint leave a pSD neck of 0.16 um at some tap offset, whatever the band margin.
+     - Not covered. The abutment item ``rows_3.36um/pSD.a`` fails and stands in signoff/pending until ag_tap carries the band with a hole around its N tie.
+   * - 18
+     - signoff simulates a latch's setup and hold with the enable high for nanoseconds, and a capture bench that judged Q's level only could not prove the tables.
+     - ``[models] differs`` states the project's setup and hold in signoff/agtile.toml. bench/capture counts a capture only when Q is also no later than 1.05 times its early-D delay plus 2 ps, and runs 32 short cases. capture_missed, capture_short_held and capture_short_cases pass on one group at tt and ss.
+   * - 19
+     - The hold was searched on an ideal PULS ramp, while the delivered far-flop PULS has a slow tail and needs D held longer.
+     - The setup and hold searches run on the far-flop pulse of bench/dpg_pulse.sp, scaled over a PULS slew index of 0.25 to 1.0 times its own slew, and the holds are searched with D arriving at the written setup. The rows that are not monotonic in PULS slew are stated with their cause in the README (section 1.2). capture_missed passes at tt and ss.
+   * - 20
+     - A fault that narrowed the pulse below the flop's min_pulse_width_high on PULS still passed dpg_peak.
+     - Not built. The pulse_width_margin row belongs to the ag_detsaff characterisation, which is not built (``unbuilt:cell:ag_detsaff``).
+   * - 21
+     - Neither pass stack decides much, so what each buys is not known.
+     - Not built. The README's pass stack table is part of the comparison study (``unbuilt:doc:comparison``).
+   * - 22
+     - Setup to the PULS fall grows with the pulse width, so a setup searched on the narrowest pulse was late after a falling CLK edge.
+     - Each setup and hold is searched on the narrowest and on the widest delivered pulse, and the larger is written. The wide pulse sets the setup of a falling D at tt and ss.
+   * - 23
+     - The bank row with ag_dpg and two flops between the first two taps exceeds the 36 um tap spacing.
+     - Not built. The row order tap, ag_dpg, tap, two flops, tap, two flops, tap is part of ``unbuilt:bank:ag_bank16``.

@@ -18,7 +18,7 @@ The cells below are drawn and pass signoff's drc, abutment, lvs, pex, lef and or
 
 ag_inv_1 has the kit inverter's devices (nMOS 0.74 um, pMOS 1.12 um, L = 0.13 um). ag_clkbuf_4 has a first stage of 0.60 um and 1.13 um and a second stage of four fingers of 0.72 um and 1.13 um. Its rise and fall delays at tt differ by at most 4.8 % over loads of 5 to 60 fF and input slews of 20 to 200 ps, from the clkbuf bench (bench/clkbuf_skew.sp) in `signoff run` on the extracted netlist. The specification row clkbuf_skew allows 10 %.
 
-ag_tap, ag_inv_1 and ag_clkbuf_4 also pass signoff's logic, liberty, arcs and rebuilt checks at tt and ss (section 4). ag_dpg has no static logic, so its pulse bench stands in for logic and arcs (section 1.1), and it passes the liberty and rebuilt checks. ag_ndetsaff passes drc, lvs, pex, lef, original, logic and liberty; its abutment item, its setup and hold arcs and the capture bench are open (section 1.2). Every other cell of the plan, the leakage, pulse and comparison benches, and the bank are still listed in signoff/pending under `unbuilt:`.
+ag_tap, ag_inv_1 and ag_clkbuf_4 also pass signoff's logic, liberty, arcs and rebuilt checks at tt and ss (section 4). ag_dpg has no static logic, so its pulse bench stands in for logic and arcs (section 1.1), and it passes the liberty and rebuilt checks. ag_ndetsaff passes drc, lvs, pex, lef, original, logic, liberty, arcs and rebuilt at tt and ss. Its setup and hold tables follow the project's own definition, which signoff/agtile.toml states in `[models] differs`, so signoff does not simulate them, and the capture bench proves them on a group instead (section 1.2). The abutment check still fails on one item of the template, where two ag_tap cells meet corner to corner across a flipped row (section 2). Every other cell of the plan, the leakage, pulse and comparison benches, and the bank are still listed in signoff/pending under `unbuilt:`.
 
 ### 1.1 ag_dpg
 
@@ -80,7 +80,32 @@ The table below gives the figures of lib/ at this commit and of the hold bench (
 
 With a quarter of ag_dpg, the worst standby state per bit of a group is 438 pW at tt (67 % of the kit flop) and 2056 pW at ss (65 %).
 
-Setup and hold of D against PULS falling are bisected with PULS at the 50 % width of the narrowest ag_dpg pulse at the far flop of bench/dpg_pulse.sp (0.242 ns at tt, 0.391 ns at ss), with Q at the largest load, and a setup point passes only if PULS to Q stays within 5 % of its early-D delay. The capture bench (bench/capture) on one group still misses captures at these hold times, and signoff's arcs check, which simulates setup and hold with its own PULS, finds the tables larger than its definition. Both stand in signoff/pending.
+Setup and hold of D against PULS falling are searched on the pulse that ag_dpg delivers, because the group's PULS has a slow RC tail that keeps the pass stacks on after its 50 % point, and an ideal ramp of the same width gave holds 45 to 104 ps too small. The characteriser runs bench/dpg_pulse.sp with the corner's models and takes the narrowest and the widest of its four pulses at the far flop. At this commit these are 242.3 and 288.2 ps at tt and 391.2 and 449.7 ps at ss (50 % to 50 %), within 0.1 ps of the widths that the pulse bench prints in `signoff run` (section 1.1), which uses signoff's own simulator options. Each search scales the rising and the falling part of one of these pulses about its own 50 % point so that the fall takes the PULS slew of the table, and the larger result of the two pulses is written. The PULS slew index is the far-flop fall slew (20 to 80 %) times 0.25, 0.5, 0.75 and 1.0, that is 0.02 to 0.08 ns at tt and 0.031 to 0.125 ns at ss. This spans ag_dpg's own fall transition from its smallest table load (4 fF) to the group. Q carries the largest load (30 fF). A setup point passes only if PULS to Q stays within 5 % of its delay with D set early. A hold point passes only if Q keeps the captured level and meets the same bound, with D moved to the captured level at the written setup of that level and slews. The late arrival matters because D that changes shortly before PULS rises leaves SB or RB partly precharged, and the latch then lets go of the old level more slowly. At tt a hold searched with D set long before the pulse came out below -60 ps, while with D arriving at the setup the same point needed about -15 ps.
+
+The table below gives the entries at the far-flop PULS slew (0.08 ns at tt, 0.125 ns at ss) and a D slew of 0.01 ns, from build/char/constraints.txt of `make` at this commit, with the pulse that sets each entry.
+
+| corner | setup, D rising (ns) | setup, D falling (ns) | hold, D rising (ns) | hold, D falling (ns) |
+|--------|---------------------:|----------------------:|--------------------:|---------------------:|
+| tt     | 0.419 (narrow)       | 0.633 (wide)          | 0.084 (wide)        | 0.091 (narrow)       |
+| ss     | 0.662 (narrow)       | 0.968 (wide)          | 0.172 (wide)        | 0.290 (narrow)       |
+
+The D window at ss is therefore about 1.26 ns around the PULS fall, against 0.72 ns at tt. The setup of a falling D is the longest, because SB is then precharged through the DI pMOS at L = 0.20 um while PULS is low. Six rows of the tables are not monotonic in PULS slew (the characteriser prints a note for each). Four at tt are V-shaped only because the narrow pulse sets the entries at fast PULS edges and the wide one at slow edges, and each pulse's own row is monotonic. The three setup rows of a rising D at ss are also V-shaped on the wide pulse alone, with a dip of 30 to 45 ps at 0.063 ns. Neither is a change of sign, and the capture bench below checks the interpolated tables at the delivered slew.
+
+signoff's arcs check would simulate setup and hold with PULS held high for nanoseconds, where the cell works with far smaller values, so signoff/agtile.toml states the definition above in `[models] differs` and signoff does not compare them. The capture bench (bench/capture) proves the tables in both directions instead, on one group of ag_dpg and four ag_ndetsaff at tt and ss, with D driven through ag_inv_1 and Q at 30 fF. It runs three patterns, each scheduled from the PULS falls and slews that it measures at every flop:
+- capture: D set 20 ps before the Liberty setup and returned at the Liberty hold, on every bit and edge. A capture counts only if Q ends within 10 % of its rail and, where Q switches, crosses 50 % no later than 1.05 times its delay with D set early (from a probe run) plus 2 ps.
+- setup short: at every bit, CLK edge and D value, D set 30 % of the D window (setup plus hold) later than the setup.
+- hold short: the same cases with D returned 30 % of the window earlier than the hold.
+
+Each short case follows a normal capture of the opposite value, so it starts from Q at the other rail, and a short case that still captures on time is counted as held. The table below gives the figures of `signoff sim signoff/agtile.toml capture` at this commit.
+
+| corner | capture.missed | capture.short_held | capture.short_cases |
+|--------|---------------:|-------------------:|--------------------:|
+| tt     | 0              | 0                  | 32                  |
+| ss     | 0              | 0                  | 32                  |
+
+The locked row capture_missed and the own rows capture_short_held (at most 0) and capture_short_cases (exactly 32) hold these. The bank's run of the bench is not built.
+
+The PULS slew index stops at the group's own slew. In a trial run with a fifth entry at 1.25 times that slew, the narrow pulse at ss, with its edges that slow and its width kept, no longer wrote Q within the 1 ns that a try allows (Q at 0.73 V), so the hold search of that entry could not start. ag_dpg's Liberty allows loads up to 45 fF, which give a slower PULS than a group of four, so timing analysis would extrapolate the flop tables for such a group.
 
 The planted faults tests/faults/saff_no_keeper.patch (SB keeper removed) and tests/faults/saff_swapped_pass.patch (DB into the Q pass stack and DI into the QB stack) change the schematic, the drawing script and the layout, and each patched cell passes drc and lvs. In `signoff run` at this commit, the first is caught by spec:hold_shift (120.6 % of vdd at ss) and the second by logic (Q at 0.142 V where the model says 0).
 
@@ -160,14 +185,14 @@ ag_ndetsaff is characterised as a latch on PULS, with the differences given in t
 | group             | `latch (IQ, IQN)` with enable PULS and data_in D, Q function IQ                             |
 | arcs              | D to Q with PULS held high (combinational, positive_unate), and PULS to Q rising_edge with D set 0.8 ns before PULS rises |
 | loads             | 1 to 30 fF                                                                                  |
-| PULS pulse        | setup and hold runs give PULS the 50 % width of the narrowest ag_dpg pulse at the far flop of bench/dpg_pulse.sp (0.242 ns at tt, 0.391 ns at ss), or the ramp and 50 ps where the ramp is slower |
-| setup_falling     | D against PULS falling, bisected in 7 halvings on a 3 by 3 grid of D and PULS slews (0.01, 0.12, 0.35 ns) with Q at 30 fF; a point passes only if Q settles within 10 % of the rail and PULS to Q is at most 1.05 times its delay with D early |
-| hold_falling      | D returned after it was captured, same grid and load; a point passes only if Q reaches the captured rail and never leaves 10 % of it afterwards |
-| min_pulse_width   | min_pulse_width_high on PULS, the shortest PULS width at which Q settles within 10 % of the rail for both D values, at 30 fF and PULS slews 0.01 and 0.12 ns, the longer kept |
+| PULS pulse        | setup and hold runs give PULS the narrowest and the widest pulse at the far flop of bench/dpg_pulse.sp, run by the characteriser at each corner, each edge scaled about its 50 % point to the table's PULS slew; the larger result of the two pulses is written (section 1.2) |
+| setup_falling     | D against PULS falling, bisected in 7 halvings over PULS slews of 0.25 to 1.0 times the far-flop fall slew (four points) and D slews of 0.01, 0.12 and 0.35 ns, with Q at 30 fF; a point passes only if Q settles within 10 % of the rail and PULS to Q is at most 1.05 times its delay with D early |
+| hold_falling      | D set at the written setup of the captured level and returned after the pulse, same grid and load, searched once the setups are done; a point passes only if Q reaches the captured rail, never leaves 10 % of it afterwards, and meets the same delay bound |
+| min_pulse_width   | min_pulse_width_high on PULS, the shortest PULS width at which Q settles within 10 % of the rail for both D values, at 30 fF and straight PULS ramps of 0.01 and 0.12 ns, the longer kept |
 | leakage           | six states, PULS low with the four pairs of D and Q and PULS high with Q = D, each settled by a transient whose end voltages become .nodeset lines; a state is refused unless Q, QB, SB and RB lie within 10 % of the rails the state gives them |
 | Verilog           | Q follows D while PULS is high, with specify paths for D and posedge PULS, $setup and $hold against negedge PULS (the larger of the rise and fall middle entries) and $width on posedge PULS |
 
-Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1, 2 to 250 fF for ag_clkbuf_4 and 4 to 45 fF for ag_dpg. The four cells take 90 ngspice runs at the two corners: 8 leakage runs, 6 arc runs, 4 second runs at sharp bends (ag_inv_1 and ag_clkbuf_4) and 72 runs of the min_pulse_width searches. Each run's time is written to build/char/times.txt. With ag_ndetsaff the five cells take 198 runs, 108 of them for ag_ndetsaff; `make` at this commit took 82 s for the characterisation with 7 job slots on the 8-core development machine, and 3 min 20 s under `taskset -c 0,1` on a loaded machine. At the commit that added ag_dpg, `tclsh char/char.tcl` took 30 s of wall time on the 8 cores of the development machine and 57 to 60 s under `taskset -c 0,1`. One arc loop took 13.3 to 13.5 s for ag_dpg (both CLK edges, 25 points) and 5.7 to 5.9 s for ag_clkbuf_4 under `taskset -c 0,1`, and the run times of the 72 search runs added up to 43 s.
+Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1, 2 to 250 fF for ag_clkbuf_4 and 4 to 45 fF for ag_dpg. The four cells take 90 ngspice runs at the two corners: 8 leakage runs, 6 arc runs, 4 second runs at sharp bends (ag_inv_1 and ag_clkbuf_4) and 72 runs of the min_pulse_width searches. Each run's time is written to build/char/times.txt. With ag_ndetsaff the five cells take 264 runs, 174 of them for ag_ndetsaff (two pulse runs, 32 setup and 32 hold steps, 18 steps of the capture window searches and the arc, bend and leakage runs). `make` at this commit took 82 s for the characterisation with 8 job slots on the 8-core development machine. The setups and holds are searched one after the other, so the latch searches take 16 bisection rounds. At the commit that added ag_dpg, `tclsh char/char.tcl` took 30 s of wall time on the 8 cores of the development machine and 57 to 60 s under `taskset -c 0,1`. One arc loop took 13.3 to 13.5 s for ag_dpg (both CLK edges, 25 points) and 5.7 to 5.9 s for ag_clkbuf_4 under `taskset -c 0,1`, and the run times of the 72 search runs added up to 43 s.
 
 The table below sets the figures that need no interpolation beside those of the kit cells of the same function. They are taken from lib/ as built by `make` at this commit, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
 
@@ -179,6 +204,8 @@ The table below sets the figures that need no interpolation beside those of the 
 | ag_clkbuf_4  | ss     | 2.86               | 2016.3              | 986.9                | sg13g2_buf_4 | 3.46                   | 2048.9 / 1257.5                |
 
 signoff's arcs check simulates the tables again at one grid point and at sharp bends, the pin capacitance, every leakage state and the energy of each pin, and its logic check runs the Verilog and the Liberty function against the transistors. The figures that it does not simulate again (max_transition, max_capacitance and the choice of the specify entry) are compared with a separate ngspice deck and with crafted tables in tests/char.test and tests/verilog.test.
+
+For ag_ndetsaff, signoff does not simulate setup, hold or min_pulse_width on PULS. The setup and hold tables are checked on the group by the capture bench in both directions (section 1.2), which runs each bit at the tables plus 20 ps and at 30 % of the D window short of them, so a table that were twice too large would leave short cases held, and one taken on the wrong D edge would miss captures. tests/char_saff.test runs min_pulse_width at 1.05 and 0.7 times its value at each corner (Q captures, and does not).
 
 signoff simulates none of ag_dpg's Liberty again, because its pulse bench stands in for logic and arcs. tests/char_dpg.test therefore compares each kind of figure once with a second run or a sum: both CLK to PULS delays at the middle grid point with a separate deck (within 10 %), the CLK capacitance with the charge of the devices that CLK drives, min_pulse_width with runs at 1.05 and 0.7 times each phase (two full pulses, and one merged pulse), and each leakage state with the sum of the device currents of the same .op (within 25 %).
 

@@ -107,7 +107,7 @@ The locked row capture_missed and the own rows capture_short_held (at most 0) an
 
 The PULS slew index stops at the group's own slew. In a trial run with a fifth entry at 1.25 times that slew, the narrow pulse at ss, with its edges that slow and its width kept, no longer wrote Q within the 1 ns that a try allows (Q at 0.73 V), so the hold search of that entry could not start. ag_dpg's Liberty allows loads up to 45 fF, which give a slower PULS than a group of four, so timing analysis would extrapolate the flop tables for such a group.
 
-The planted faults tests/faults/saff_no_keeper.patch (SB keeper removed) and tests/faults/saff_swapped_pass.patch (DB into the Q pass stack and DI into the QB stack) change the schematic, the drawing script and the layout, and each patched cell passes drc and lvs. In `signoff run` at this commit, the first is caught by spec:hold_shift (120.6 % of vdd at ss) and the second by logic (Q at 0.142 V where the model says 0).
+The planted faults tests/faults/saff_no_keeper.patch (SB keeper removed) and tests/faults/saff_swapped_pass.patch (DB into the Q pass stack and DI into the QB stack) change the schematic, the drawing script and the layout, and each patched cell passes drc and lvs. In `signoff run` at this commit, the first is caught by spec:hold_shift (120.6 % of vdd at ss) and the second by logic (Q at 0.142 V where the model says 0, against a limit of 0.12 V). The second patch has a second [[fault]] entry, saff_swapped_pass_capture, which spec:capture_missed catches with 4 missed captures at ss and none at tt. Both catches of the swapped pass stacks are thin, because the pass stacks decide little of the capture (design review finding 21).
 
 ## 2. Template
 

@@ -89,7 +89,7 @@ The table below gives the entries at the far-flop PULS slew (0.08 ns at tt, 0.12
 | tt     | 0.419 (narrow)       | 0.633 (wide)          | 0.084 (wide)        | 0.091 (narrow)       |
 | ss     | 0.662 (narrow)       | 0.968 (wide)          | 0.172 (wide)        | 0.290 (narrow)       |
 
-The D window at ss is therefore about 1.26 ns around the PULS fall, against 0.72 ns at tt. The setup of a falling D is the longest, because SB is then precharged through the DI pMOS at L = 0.20 um while PULS is low. Six rows of the tables are not monotonic in PULS slew (the characteriser prints a note for each). Four at tt are V-shaped only because the narrow pulse sets the entries at fast PULS edges and the wide one at slow edges, and each pulse's own row is monotonic. The three setup rows of a rising D at ss are also V-shaped on the wide pulse alone, with a dip of 30 to 45 ps at 0.063 ns. Neither is a change of sign, and the capture bench below checks the interpolated tables at the delivered slew.
+The D window at ss is therefore about 1.26 ns around the PULS fall, against 0.72 ns at tt. The setup of a falling D is the longest, because SB is then precharged through the DI pMOS at L = 0.20 um while PULS is low. Six rows of the tables are not monotonic in PULS slew (the characteriser prints a note for each). Three at tt (the setup of a rising D at D slews of 0.01 and 0.12 ns, and the hold of a rising D at 0.35 ns) are V-shaped only because the pulse that sets the entry changes along the row, and each pulse's own row is monotonic. The three setup rows of a rising D at ss are V-shaped on the wide pulse alone, with a dip of 37 to 49 ps at 0.063 ns. Their cause has not been found. Neither is a change of sign, and the capture bench below checks the interpolated tables at the delivered slew.
 
 signoff's arcs check would simulate setup and hold with PULS held high for nanoseconds, where the cell works with far smaller values, so signoff/agtile.toml states the definition above in `[models] differs` and signoff does not compare them. The capture bench (bench/capture) proves the tables in both directions instead, on one group of ag_dpg and four ag_ndetsaff at tt and ss, with D driven through ag_inv_1 and Q at 30 fF. It runs three patterns, each scheduled from the PULS falls and slews that it measures at every flop:
 - capture: D set 20 ps before the Liberty setup and returned at the Liberty hold, on every bit and edge. A capture counts only if Q ends within 10 % of its rail and, where Q switches, crosses 50 % no later than 1.05 times its delay with D set early (from a probe run) plus 2 ps.

@@ -757,10 +757,14 @@ proc char::pulse_shape {samples vdd start end} {
     }
     set rising [lrange $window $first $top]
     set falling [lrange $window $top $last]
-    set rise50 [crossing [lmap point $rising {list [lindex $point 0] 0 [lindex $point 1]}] 2 0.5 rise first]
-    set fall50 [crossing [lmap point $falling {list [lindex $point 0] 0 [lindex $point 1]}] 2 0.5 fall first]
-    set fall80 [crossing [lmap point $falling {list [lindex $point 0] 0 [lindex $point 1]}] 2 0.8 fall first]
-    set fall20 [crossing [lmap point $falling {list [lindex $point 0] 0 [lindex $point 1]}] 2 0.2 fall first]
+
+    # crossing reads its level from the third column
+    set rows [lmap point $rising {list [lindex $point 0] 0 [lindex $point 1]}]
+    set rise50 [crossing $rows 2 0.5 rise first]
+    set rows [lmap point $falling {list [lindex $point 0] 0 [lindex $point 1]}]
+    set fall50 [crossing $rows 2 0.5 fall first]
+    set fall80 [crossing $rows 2 0.8 fall first]
+    set fall20 [crossing $rows 2 0.2 fall first]
 
     set parts {}
     foreach part [list $rising $falling] origin [list $rise50 $fall50] {

@@ -80,7 +80,7 @@ The table below gives the figures of lib/ at this commit and of the hold bench (
 
 With a quarter of ag_dpg, the worst standby state per bit of a group is 438 pW at tt (67 % of the kit flop) and 2056 pW at ss (65 %).
 
-Setup and hold of D against PULS falling are searched on the pulse that ag_dpg delivers, because the group's PULS has a slow RC tail that keeps the pass stacks on after its 50 % point, and an ideal ramp of the same width gave holds 45 to 104 ps too small. The characteriser runs bench/dpg_pulse.sp with the corner's models and takes the narrowest and the widest of its four pulses at the far flop. At this commit these are 242.3 and 288.2 ps at tt and 391.2 and 449.7 ps at ss (50 % to 50 %), within 0.1 ps of the widths that the pulse bench prints in `signoff run` (section 1.1), which uses signoff's own simulator options. Each search scales the rising and the falling part of one of these pulses about its own 50 % point so that the fall takes the PULS slew of the table, and the larger result of the two pulses is written. The PULS slew index is the far-flop fall slew (20 to 80 %) times 0.25, 0.5, 0.75 and 1.0, that is 0.02 to 0.08 ns at tt and 0.031 to 0.125 ns at ss. This spans ag_dpg's own fall transition from its smallest table load (4 fF) to the group. Q carries the largest load (30 fF). A setup point passes only if PULS to Q stays within 5 % of its delay with D set early. A hold point passes only if Q keeps the captured level and meets the same bound, with D moved to the captured level at the written setup of that level and slews. The late arrival matters because D that changes shortly before PULS rises leaves SB or RB partly precharged, and the latch then lets go of the old level more slowly. At tt a hold searched with D set long before the pulse came out below -60 ps, while with D arriving at the setup the same point needed about -15 ps.
+Setup and hold of D against PULS falling are searched on the pulse that ag_dpg delivers, because the group's PULS has a slow RC tail that keeps the pass stacks on after its 50 % point, and an ideal ramp of the same width gave holds 45 to 104 ps too small (design review, finding 19). The characteriser runs bench/dpg_pulse.sp with the corner's models and takes the narrowest and the widest of its four pulses at the far flop. At this commit these are 242.3 and 288.2 ps at tt and 391.2 and 449.7 ps at ss (50 % to 50 %), within 0.1 ps of the widths that the pulse bench prints in `signoff run` (section 1.1), which uses signoff's own simulator options. Each search scales the rising and the falling part of one of these pulses about its own 50 % point so that the fall takes the PULS slew of the table, and the larger result of the two pulses is written. The PULS slew index is the far-flop fall slew (20 to 80 %) times 0.25, 0.5, 0.75 and 1.0, that is 0.02 to 0.08 ns at tt and 0.031 to 0.125 ns at ss. This spans ag_dpg's own fall transition from its smallest table load (4 fF) to the group. Q carries the largest load (30 fF). A setup point passes only if PULS to Q stays within 5 % of its delay with D set early. A hold point passes only if Q keeps the captured level and meets the same bound, with D moved to the captured level at the written setup of that level and slews. The late arrival matters because D that changes shortly before PULS rises leaves SB or RB partly precharged, and the latch then lets go of the old level more slowly. In one-off runs of the characteriser's hold deck at tt (narrow pulse, PULS slew 0.069 ns, D slew 0.0185 ns, not part of `make`), a hold searched with D set long before the pulse came out below -60 ps, while with D arriving at the setup the same point needed about -15 ps.
 
 The table below gives the entries at the far-flop PULS slew (0.08 ns at tt, 0.125 ns at ss) and a D slew of 0.01 ns, from build/char/constraints.txt of `make` at this commit, with the pulse that sets each entry.
 
@@ -105,7 +105,7 @@ Each short case follows a normal capture of the opposite value, so it starts fro
 
 The locked row capture_missed and the own rows capture_short_held (at most 0) and capture_short_cases (exactly 32) hold these. The bank's run of the bench is not built.
 
-The PULS slew index stops at the group's own slew. In a trial run with a fifth entry at 1.25 times that slew, the narrow pulse at ss, with its edges that slow and its width kept, no longer wrote Q within the 1 ns that a try allows (Q at 0.73 V), so the hold search of that entry could not start. ag_dpg's Liberty allows loads up to 45 fF, which give a slower PULS than a group of four, so timing analysis would extrapolate the flop tables for such a group.
+The PULS slew index stops at the group's own slew. In a one-off characterisation with a fifth entry at 1.25 times that slew (not part of `make`), the narrow pulse at ss, with its edges that slow and its width kept, no longer wrote Q within the 1 ns that a try allows (Q at 0.73 V), so the hold search of that entry could not start. ag_dpg's Liberty allows loads up to 45 fF, which give a slower PULS than a group of four, so timing analysis would extrapolate the flop tables for such a group.
 
 The planted faults tests/faults/saff_no_keeper.patch (SB keeper removed) and tests/faults/saff_swapped_pass.patch (DB into the Q pass stack and DI into the QB stack) change the schematic, the drawing script and the layout, and each patched cell passes drc and lvs. In `signoff run` at this commit, the first is caught by spec:hold_shift (120.6 % of vdd at ss) and the second by logic (Q at 0.142 V where the model says 0, against a limit of 0.12 V). The second patch has a second [[fault]] entry, saff_swapped_pass_capture, which spec:capture_missed catches with 4 missed captures at ss and none at tt. Both catches of the swapped pass stacks are thin, because the pass stacks decide little of the capture (design review finding 21).
 

@@ -61,12 +61,37 @@ proc check_template::box_values {path name values} {
     if {[llength $values] != 4} {
         error "$path: $name has [llength $values] values, not 4 ('$values')"
     }
+    integers $path $name $values
+    return $values
+}
+
+# rectangles of four integers each, or an error naming what is wrong
+proc check_template::rect_values {path name values} {
+    if {[llength $values] == 0} {
+        error "$path: $name has no value (Magic drops it on save; restore the line)"
+    }
+    if {[llength $values] % 4 != 0} {
+        error "$path: $name has [llength $values] values, not 4 for each rectangle ('$values')"
+    }
+    integers $path $name $values
+    return $values
+}
+
+proc check_template::integers {path name values} {
     foreach value $values {
         if {![string is integer -strict $value]} {
             error "$path: $name value '$value' is not an integer"
         }
     }
-    return $values
+}
+
+# rectangles as a sorted list of 4-lists, for a comparison in any order
+proc check_template::rect_set {values} {
+    set rects {}
+    foreach {x1 y1 x2 y2} $values {
+        lappend rects [list $x1 $y1 $x2 $y2]
+    }
+    return [lsort $rects]
 }
 
 # cell width in um from FIXED_BBOX, checked against the site and height
@@ -168,6 +193,52 @@ proc check_template::pin_access {path lines units width} {
     return $names
 }
 
+# kit rules that the hole of ag_tap's band must keep, in um
+namespace eval check_template {
+    variable psd_width      0.31
+    variable psd_hole_area  0.25
+    variable nwell_tie_encl 0.24
+    variable tie_min        0.30
+}
+
+# the rules of a tap hole {x1 y1 x2 y2} in a cell of width w; returns
+# the broken ones, each with its value
+proc check_template::tap_hole_rules {hole width} {
+    variable psd_width
+    variable psd_hole_area
+    variable nwell_tie_encl
+    variable tie_min
+    lassign $hole x1 y1 x2 y2
+    set margin $template::band_margin
+    set clear  $template::tie_band_clear
+    set broken {}
+
+    set pieces [list \
+        above [expr {$template::band_y2 - $y2}] \
+        below [expr {$y1 - $template::band_y1}] \
+        left  [expr {$x1 + $margin}] \
+        right [expr {$width + $margin - $x2}]]
+    foreach {side value} $pieces {
+        if {$value < $psd_width - 1e-9} {
+            lappend broken [format "band %s the hole %.3f um, under pSD.a %.2f um" $side $value $psd_width]
+        }
+    }
+    set area [expr {($x2 - $x1) * ($y2 - $y1)}]
+    if {$area < $psd_hole_area - 1e-9} {
+        lappend broken [format "hole %.4f um2, under pSD.l %.2f um2" $area $psd_hole_area]
+    }
+    set tie_w [expr {$x2 - $x1 - 2 * $clear}]
+    set tie_h [expr {$y2 - $y1 - 2 * $clear}]
+    if {$tie_w < $tie_min - 1e-9 || $tie_h < $tie_min - 1e-9} {
+        lappend broken [format "N tie %.3f x %.3f um holds no contact (%.2f um)" $tie_w $tie_h $tie_min]
+    }
+    set encl [expr {$y1 + $clear - $template::nwell_y1}]
+    if {$encl < $nwell_tie_encl - 1e-9} {
+        lappend broken [format "N tie %.3f um above the NWell edge, under NW.e %.2f um" $encl $nwell_tie_encl]
+    }
+    return $broken
+}
+
 # the check of one leaf .mag; returns a one-line summary
 proc check_template::cell {path} {
     set lines [read_mag $path]
@@ -177,32 +248,32 @@ proc check_template::cell {path} {
     set hint  [property $path $lines MASKHINTS_PSD]
     set pins  [pin_access $path $lines $units $width]
 
-    if {$cell eq $template::tap_cell} {
-        if {$hint ne "absent"} {
-            error "$path: $cell must draw no pSD band, but has MASKHINTS_PSD '$hint'"
-        }
-        return "$cell: no band, as the tap cell must"
-    }
     if {$hint eq "absent"} {
         error "$path: no MASKHINTS_PSD line, so the cell has no pSD band"
     }
-    set band [box_values $path MASKHINTS_PSD $hint]
+    set band [rect_values $path MASKHINTS_PSD $hint]
 
     # compare in 0.005 um units
     set factor [expr {$template::units_per_um / double($units)}]
     set found {}
     foreach value $band {
-        lappend found [expr {$value * $factor}]
+        lappend found [format %g [expr {$value * $factor}]]
     }
-    set wanted [template::band $width]
-    foreach have $found want $wanted {
-        if {abs($have - $want) > 1e-6} {
-            set shown {}
-            foreach value $found {
-                lappend shown [format %g $value]
-            }
-            error "$path: pSD band is {$shown}, the template's is {$wanted} (0.005 um units)"
+    set wanted [template::cell_band $cell $width]
+    set owner [expr {$cell eq $template::tap_cell ? "$cell's" : "the template's"}]
+    if {[rect_set $found] ne [rect_set $wanted]} {
+        error "$path: pSD band is {$found}, $owner is {$wanted} (0.005 um units)"
+    }
+    if {$cell eq $template::tap_cell} {
+        set broken [tap_hole_rules $template::tap_hole $width]
+        if {[llength $broken] > 0} {
+            error "$path: the hole of the template's tap band breaks [join $broken {; }]"
         }
+        set hole {}
+        foreach value $template::tap_hole {
+            lappend hole [template::units $value]
+        }
+        return "$cell: band {$wanted} around the hole {$hole} for a width of [format %.2f $width] um"
     }
     set reach "no signal pin"
     if {[llength $pins] > 0} {

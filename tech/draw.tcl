@@ -126,22 +126,19 @@ proc draw::rail_pins {} {
 }
 
 # LEF properties, save, and put back the pSD band that Magic drops
-# The tap cell alone draws no band and is a WELLTAP.
+# The tap cell is a WELLTAP, and its band has a hole around its N tie.
 proc draw::finish {root} {
     variable cell
     variable width
     set path      $root/layout/$cell.mag
     set generator layout/draw/$cell.tcl
-    set with_band [expr {$cell ne $template::tap_cell}]
-    set lef_class [expr {$with_band ? "CORE" : "CORE WELLTAP"}]
+    set lef_class [expr {$cell eq $template::tap_cell ? "CORE WELLTAP" : "CORE"}]
     property FIXED_BBOX  "0 0 [format %.3f $width] [format %.3f $template::height]"
     property LEFclass    $lef_class
     property LEFsite     $template::site_name
     property LEFsymmetry "X Y"
     property generator  $generator
-    if {$with_band} {
-        property MASKHINTS_PSD "0 0 0 0"
-    }
+    property MASKHINTS_PSD "0 0 0 0"
 
     # Magic saves into the run folder; the layout is replaced only once
     # the band is restored
@@ -155,14 +152,14 @@ proc draw::finish {root} {
             set line "timestamp 0"
         }
         if {[string match "string MASKHINTS_PSD*" $line]} {
-            set line "string MASKHINTS_PSD [template::band $width]"
+            set line "string MASKHINTS_PSD [template::cell_band $cell $width]"
         }
         lappend lines $line
     }
     if {[lsearch -exact $lines "magscale 1 2"] < 0} {
         error "draw: $cell is not on the 0.005 um grid (no magscale 1 2)"
     }
-    if {$with_band && [lsearch -glob $lines "string MASKHINTS_PSD *"] < 0} {
+    if {[lsearch -glob $lines "string MASKHINTS_PSD *"] < 0} {
         error "draw: Magic wrote no MASKHINTS_PSD line for $cell"
     }
     set handle [open $path.part w]
@@ -170,3 +167,41 @@ proc draw::finish {root} {
     close $handle
     file rename -force $path.part $path
 }
+
+# properties, save, and name the leaf cells by a path relative to the
+# array's folder, as Magic writes the absolute one
+proc draw::finish_array {root name width height} {
+    set path $root/layout/arrays/$name.mag
+    property FIXED_BBOX "0 0 [format %.3f $width] [format %.3f $height]"
+    property LEFclass   BLOCK
+    property generator  layout/arrays/$name.tcl
+    save $name
+
+    set handle [open $name.mag r]
+    set text [read $handle]
+    close $handle
+    set leaf_folder [file normalize $root/layout]
+    set lines {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {[string match "timestamp *" $line]} {
+            set line "timestamp 0"
+        }
+        if {[string match "use *" $line]} {
+            set words [regexp -inline -all {\S+} $line]
+            if {[llength $words] == 4} {
+                if {[file normalize [lindex $words 3]] ne $leaf_folder} {
+                    error "draw: $name uses [lindex $words 1] from [lindex $words 3], not layout/"
+                }
+                set words [lrange $words 0 2]
+            }
+            set line "[join $words { }] .."
+        }
+        lappend lines $line
+    }
+    file mkdir [file dirname $path]
+    set handle [open $path.part w]
+    puts $handle [join $lines \n]
+    close $handle
+    file rename -force $path.part $path
+}
+

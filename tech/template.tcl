@@ -47,6 +47,12 @@ namespace eval template {
     variable tap_cell        ag_tap
     variable tap_max_gap     36.0
     variable tie_band_clear  0.03
+
+    # ag_tap carries the band too, with an enclosed hole around its N tie
+    # (x1 y1 x2 y2 in um): 0.31 um of band below it and above it to the
+    # VDD edge (pSD.a), 0.23 um beside it to each side, which with the
+    # band margin gives 0.31 um at a row end; 0.50 x 1.12 um (pSD.l)
+    variable tap_hole        {0.23 1.93 0.73 3.05}
 }
 
 # a length in um as Magic internal units, refusing off-grid values
@@ -67,6 +73,49 @@ proc template::band {width} {
     variable band_y2
     return [list [units [expr {-$band_margin}]] [units $band_y1] \
                 [units [expr {$width + $band_margin}]] [units $band_y2]]
+}
+
+# the band of ag_tap of width w: four rectangles around the hole, below,
+# above, left and right of it, in internal units
+proc template::tap_band {width} {
+    variable band_margin
+    variable band_y1
+    variable band_y2
+    variable tap_hole
+    lassign $tap_hole hx1 hy1 hx2 hy2
+    set x1 [expr {-$band_margin}]
+    set x2 [expr {$width + $band_margin}]
+    set rects [list \
+        [list $x1 $band_y1 $x2 $hy1] \
+        [list $x1 $hy2 $x2 $band_y2] \
+        [list $x1 $hy1 $hx1 $hy2] \
+        [list $hx2 $hy1 $x2 $hy2]]
+    set values {}
+    foreach rect $rects {
+        foreach value $rect {
+            lappend values [units $value]
+        }
+    }
+    return $values
+}
+
+# the N tie of ag_tap inside its hole, pSD.d1 clear of the band, in um
+proc template::tap_tie {} {
+    variable tap_hole
+    variable tie_band_clear
+    lassign $tap_hole hx1 hy1 hx2 hy2
+    set c $tie_band_clear
+    return [list [expr {$hx1 + $c}] [expr {$hy1 + $c}] \
+                [expr {$hx2 - $c}] [expr {$hy2 - $c}]]
+}
+
+# the band of any leaf cell, in internal units
+proc template::cell_band {cell width} {
+    variable tap_cell
+    if {$cell eq $tap_cell} {
+        return [tap_band $width]
+    }
+    return [band $width]
 }
 
 # the NWell rectangle of a row cell of width w, in um

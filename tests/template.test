@@ -18,7 +18,7 @@ source [file join $here .. tech check_template.tcl]
 test template-1.1 {every committed leaf cell passes} -body {
     set paths [lsort [glob -directory $layout *.mag]]
     list [llength $paths] [check_template::run $paths]
-} -match glob -result {[1-9]* 0} -output {*ag_tap: no band*} -errorOutput {}
+} -match glob -result {[1-9]* 0} -output {*ag_tap: band * around the hole {46 386 146 610}*} -errorOutput {}
 
 test template-1.2 {band at the template position passes} -body {
     check_template::cell [file join $cases band_correct.mag]
@@ -43,7 +43,7 @@ test template-2.2 {missing MASKHINTS_PSD line fails} -body {
 
 test template-2.3 {hint with three values fails} -body {
     check_template::cell [file join $cases band_three_values.mag]
-} -returnCodes error -match glob -result {*/band_three_values.mag: MASKHINTS_PSD has 3 values, not 4*}
+} -returnCodes error -match glob -result {*/band_three_values.mag: MASKHINTS_PSD has 3 values, not 4 for each rectangle*}
 
 test template-2.4 {hint with no value fails} -body {
     check_template::cell [file join $cases band_no_value.mag]
@@ -53,9 +53,86 @@ test template-2.5 {non-integer hint value fails} -body {
     check_template::cell [file join $cases band_not_integer.mag]
 } -returnCodes error -match glob -result {*/band_not_integer.mag: MASKHINTS_PSD value '304.5' is not an integer*}
 
-test template-2.6 {tap cell with a band fails} -body {
-    check_template::cell [file join $cases tap_with_band ag_tap.mag]
-} -returnCodes error -match glob -result {*/tap_with_band/ag_tap.mag: ag_tap must draw no pSD band*}
+test template-2.6 {tap cell with the row band and no hole fails} -body {
+    check_template::cell [file join $cases tap_band_without_hole ag_tap.mag]
+} -returnCodes error -match glob -result {*/tap_band_without_hole/ag_tap.mag: pSD band is {-16 324 208 672}, ag_tap's is {-16 324 208 386 -16 610 208 672 -16 386 46 610 146 386 208 610}*}
+
+test template-2.7 {row band split in two rectangles fails} -body {
+    check_template::cell [file join $cases band_two_rectangles.mag]
+} -returnCodes error -match glob -result {*/band_two_rectangles.mag: pSD band is {-16 324 150 672 150 324 304 672}, the template's is {-16 324 304 672}*}
+
+# ------------------------------------------------------------------
+# band of ag_tap
+# ------------------------------------------------------------------
+
+test template-7.1 {tap band in another order of rectangles passes} -body {
+    check_template::cell [file join $cases tap_band_reordered ag_tap.mag]
+} -result {ag_tap: band {-16 324 208 386 -16 610 208 672 -16 386 46 610 146 386 208 610} around the hole {46 386 146 610} for a width of 0.96 um}
+
+test template-7.2 {tap hole one unit to the right fails} -body {
+    check_template::cell [file join $cases tap_hole_one_unit ag_tap.mag]
+} -returnCodes error -match glob -result {*/tap_hole_one_unit/ag_tap.mag: pSD band is {-16 324 208 386 -16 610 208 672 -16 386 47 610 147 386 208 610}, ag_tap's is*}
+
+test template-7.3 {tap with no band fails} -body {
+    check_template::cell [file join $cases tap_no_band ag_tap.mag]
+} -returnCodes error -match glob -result {*/tap_no_band/ag_tap.mag: no MASKHINTS_PSD line*}
+
+test template-7.4 {template hole keeps every rule} -body {
+    check_template::tap_hole_rules $template::tap_hole 0.96
+} -result {}
+
+test template-7.5 {template hole band widths by hand} -body {
+    lassign $template::tap_hole x1 y1 x2 y2
+    list [format %.2f [expr {3.36 - $y2}]] [format %.2f [expr {$y1 - 1.62}]] \
+         [format %.2f [expr {$x1 + 0.08}]] [format %.2f [expr {0.96 + 0.08 - $x2}]] \
+         [format %.2f [expr {($x2 - $x1) * ($y2 - $y1)}]]
+} -result {0.31 0.31 0.31 0.31 0.56}
+
+test template-7.6 {hole one unit too high leaves band under pSD.a above} -body {
+    check_template::tap_hole_rules {0.23 1.93 0.73 3.055} 0.96
+} -result {{band above the hole 0.305 um, under pSD.a 0.31 um}}
+
+test template-7.7 {hole one unit too low leaves band under pSD.a below} -body {
+    check_template::tap_hole_rules {0.23 1.925 0.73 3.05} 0.96
+} -result {{band below the hole 0.305 um, under pSD.a 0.31 um}}
+
+test template-7.8 {hole one unit too far left fails at a row end} -body {
+    check_template::tap_hole_rules {0.225 1.93 0.73 3.05} 0.96
+} -result {{band left the hole 0.305 um, under pSD.a 0.31 um}}
+
+test template-7.9 {hole one unit too far right fails at a row end} -body {
+    check_template::tap_hole_rules {0.23 1.93 0.735 3.05} 0.96
+} -result {{band right the hole 0.305 um, under pSD.a 0.31 um}}
+
+test template-7.10 {hole just under pSD.l fails} -body {
+    check_template::tap_hole_rules {0.23 2.50 0.73 2.995} 0.96
+} -result {{hole 0.2475 um2, under pSD.l 0.25 um2}}
+
+test template-7.11 {hole of exactly pSD.l passes} -body {
+    check_template::tap_hole_rules {0.23 2.50 0.73 3.00} 0.96
+} -result {}
+
+test template-7.12 {hole too narrow for a tie contact fails} -body {
+    check_template::tap_hole_rules {0.23 1.93 0.585 3.05} 0.96
+} -result {{N tie 0.295 x 1.060 um holds no contact (0.30 um)}}
+
+test template-7.13 {tie one unit under NW.e from the NWell edge fails} -setup {
+    set saved $template::nwell_y1
+    set template::nwell_y1 1.725
+} -body {
+    check_template::tap_hole_rules $template::tap_hole 0.96
+} -cleanup {
+    set template::nwell_y1 $saved
+} -result {{N tie 0.235 um above the NWell edge, under NW.e 0.24 um}}
+
+test template-7.14 {tie exactly NW.e from the NWell edge passes} -setup {
+    set saved $template::nwell_y1
+    set template::nwell_y1 1.72
+} -body {
+    check_template::tap_hole_rules $template::tap_hole 0.96
+} -cleanup {
+    set template::nwell_y1 $saved
+} -result {}
 
 # ------------------------------------------------------------------
 # unit conversion

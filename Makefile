@@ -9,11 +9,15 @@ export PDK = ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH   := tclsh
+KLAYOUT := klayout
 ROOT    := $(CURDIR)
 
 CELLS     := ag_tap ag_inv_1 ag_clkbuf_4 ag_dpg ag_ndetsaff
+ARRAYS    := ag_tap_array
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEFS      := $(CELLS:%=build/lef/%.lef) build/lef/ag_site.lef
+ARRAY_LEFS := $(ARRAYS:%=build/arrays/lef/%.lef)
+ARRAY_GDS  := $(ARRAYS:%=build/arrays/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS      := build/lib/agtile_tt_1p20V_25C.lib build/lib/agtile_ss_1p08V_125C.lib
 VERILOG   := $(CELLS:%=build/verilog/%.v)
@@ -23,7 +27,7 @@ CHAR      := $(wildcard char/*.tcl)
 
 all: views models
 
-views: $(GDS) $(LEFS)
+views: $(GDS) $(LEFS) $(ARRAY_LEFS) $(ARRAY_GDS)
 
 models: $(LIBS) $(VERILOG) build/bench/device_leakage.txt
 
@@ -33,6 +37,18 @@ build/gds/%.gds build/lef/%.lef: layout/%.mag tech/views.tcl
 	cd build/run/views-$* && AGTILE_ROOT=$(ROOT) AGTILE_CELLS=$* AGTILE_VIEWS="gds lef" \
 	    $(MAGIC) $(ROOT)/tech/views.tcl > magic.out 2>&1 \
 	    || { cat magic.out; exit 1; }
+
+# arrays of leaf cells for the drc check: the abstract from the .mag, the
+# GDS placed from the leaves' own GDS, as a block merges them
+build/arrays/lef/%.lef: layout/arrays/%.mag $(CELLS:%=layout/%.mag) tech/views.tcl
+	@mkdir -p build/run/views-$*
+	cd build/run/views-$* && AGTILE_ROOT=$(ROOT) AGTILE_CELLS=$* AGTILE_VIEWS="lef" \
+	    $(MAGIC) $(ROOT)/tech/views.tcl > magic.out 2>&1 \
+	    || { cat magic.out; exit 1; }
+
+build/arrays/gds/%.gds: layout/arrays/%.mag $(GDS) tech/array_gds.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -b -r tech/array_gds.py -rd mag=$< -rd leaves=build/gds -rd out=$@ > build/arrays/$*.placed
 
 build/lef/ag_site.lef: tech/site_lef.tcl tech/template.tcl tech/files.tcl
 	$(TCLSH) tech/site_lef.tcl $@
@@ -60,7 +76,7 @@ copy-views: views models
 	cp $(VERILOG) verilog/
 
 # redraw the leaf .mag files from their drawing scripts
-layout: tech/draw.tcl tech/draw_cell.tcl tech/template.tcl
+layout: tech/draw.tcl tech/draw_cell.tcl tech/draw_array.tcl tech/array_cdl.tcl tech/template.tcl
 	@for cell in $(CELLS); do \
 	    dir=build/run/draw-$$cell; rm -rf $$dir; mkdir -p $$dir; \
 	    (cd $$dir && AGTILE_ROOT=$(ROOT) AGTILE_CELL=$$cell \
@@ -68,6 +84,15 @@ layout: tech/draw.tcl tech/draw_cell.tcl tech/template.tcl
 	        && test -s layout/$$cell.mag \
 	        || { cat $$dir/magic.out; exit 1; }; \
 	    echo "drew layout/$$cell.mag"; \
+	done
+	@for array in $(ARRAYS); do \
+	    dir=build/run/draw-$$array; rm -rf $$dir; mkdir -p $$dir; \
+	    (cd $$dir && AGTILE_ROOT=$(ROOT) AGTILE_ARRAY=$$array \
+	        $(MAGIC) $(ROOT)/tech/draw_array.tcl > magic.out 2>&1) \
+	        && test -s layout/arrays/$$array.mag \
+	        || { cat $$dir/magic.out; exit 1; }; \
+	    $(TCLSH) tech/array_cdl.tcl layout/arrays/$$array.rows.tcl schematic/arrays/$$array.cdl || exit 1; \
+	    echo "drew layout/arrays/$$array.mag and schematic/arrays/$$array.cdl"; \
 	done
 
 test: views models

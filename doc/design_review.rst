@@ -109,7 +109,7 @@ A second reading of the plan raised five cases, none of them simulated. Each con
 3. Findings on the drawn template
 =================================
 
-Two template numbers changed when the first cells were drawn and run through signoff's abutment check. Both are stated in the README's template table. A third finding, from ag_dpg, is not resolved in the template yet.
+Two template numbers changed when the first cells were drawn and run through signoff's abutment check. Both are stated in the README's template table. A third finding, from ag_dpg, was resolved later in ag_tap's band (README section 2.1).
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +125,8 @@ Two template numbers changed when the first cells were drawn and run through sig
      - The P tie keeps 0.185 um from the sides and from the VSS edge.
      - signoff abutment, ag_tap beside and across from itself.
    * - With ag_dpg 11.04 um wide, signoff's abutment sample placed two ag_tap cells corner to corner across a flipped row joint. The pSD bands that their neighbours bring 0.08 um past their sides then met in a neck 0.16 um wide, which failed pSD.a.
-     - None in the template yet. ag_dpg is drawn 11.52 um wide, at which the sample forms no such corner. A bank or block that puts taps corner to corner across a flipped row would fail the same way.
-     - Not covered. Named in the ``unbuilt:bank:ag_bank16`` and ``unbuilt:block:agtile_block`` rows of signoff/pending. With ag_ndetsaff in the cell list the sample forms the same corner between ag_inv_1 and ag_tap, so the item ``rows_3.36um/pSD.a`` of the abutment check fails and stands in signoff/pending until the template or ag_tap changes.
+     - ag_tap carries the band with an enclosed hole around its N tie, so the band has no break at a tap (finding 17 below).
+     - signoff abutment with every cell of the list; signoff drc on the drawn array ag_tap_array.
 
 4. Findings of the review after the first central cells
 =======================================================
@@ -142,7 +142,7 @@ A review of ag_dpg and ag_ndetsaff on their extracted netlists added seven findi
      - covered by
    * - 17
      - Two ag_tap cells corner to corner across a flipped VDD joint leave a pSD neck of 0.16 um at some tap offset, whatever the band margin.
-     - Not covered. The abutment item ``rows_3.36um/pSD.a`` fails and stands in signoff/pending until ag_tap carries the band with a hole around its N tie.
+     - ag_tap carries the band with a hole from x = 0.23 to 0.73 um and y = 1.93 to 3.05 um around its N tie. signoff's abutment passes with every cell of the list, and its drc passes on ag_tap_array, which holds taps across a flipped VDD joint at offsets of -0.96 to 0.96 um, side by side, at row ends and under an open VDD edge. The fault tap_no_band, which deletes the band, fails drc on the array.
    * - 18
      - signoff simulates a latch's setup and hold with the enable high for nanoseconds, and a capture bench that judged Q's level only could not prove the tables.
      - ``[models] differs`` states the project's setup and hold in signoff/agtile.toml. bench/capture counts a capture only when Q is also no later than 1.05 times its early-D delay plus 2 ps, and runs 32 short cases. capture_missed, capture_short_held and capture_short_cases pass on one group at tt and ss.

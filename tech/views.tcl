@@ -14,7 +14,7 @@ proc fail {message} {
 }
 
 # write to a part file first, so a failed run leaves no view behind
-proc write_view {kind cell path} {
+proc write_view {kind cell source path} {
     file delete -force $path
     set part $path.part
     switch -- $kind {
@@ -34,7 +34,7 @@ proc write_view {kind cell path} {
         set text [read $handle]
         close $handle
         set handle [open $part w]
-        puts $handle "# $cell.lef : written by tech/views.tcl (Magic lef write) from layout/$cell.mag"
+        puts $handle "# $cell.lef : written by tech/views.tcl (Magic lef write) from $source"
         puts -nonewline $handle $text
         close $handle
     }
@@ -44,8 +44,13 @@ proc write_view {kind cell path} {
 file mkdir $root/build/gds $root/build/lef
 foreach cell $cells {
     set mag $root/layout/$cell.mag
+    set out $root/build
     if {![file exists $mag]} {
-        fail "$mag does not exist"
+        set mag $root/layout/arrays/$cell.mag
+        set out $root/build/arrays
+    }
+    if {![file exists $mag]} {
+        fail "$cell: neither layout/$cell.mag nor layout/arrays/$cell.mag exists"
     }
     if {[catch {load $mag -silent} message]} {
         fail "$mag: $message"
@@ -54,7 +59,8 @@ foreach cell $cells {
         fail "$mag holds [cellname list self], not $cell"
     }
     foreach view $views {
-        write_view $view $cell $root/build/$view/$cell.$view
+        file mkdir $out/$view
+        write_view $view $cell [string range $mag [string length $root/] end] $out/$view/$cell.$view
     }
 }
 quit -noprompt

@@ -1,0 +1,18 @@
+# ------------------------------------------------------------------
+# draw_array.tcl : runs one array's drawing script inside Magic
+# ------------------------------------------------------------------
+# Magic is started in an empty folder; AGTILE_ROOT and AGTILE_ARRAY
+# name the project and the array.
+
+set root  $env(AGTILE_ROOT)
+set array $env(AGTILE_ARRAY)
+source $root/tech/template.tcl
+source $root/tech/draw.tcl
+
+addpath $root/layout
+load $array -silent
+if {[catch {source $root/layout/arrays/$array.tcl} message]} {
+    puts stderr "draw_array: $array: $message"
+    exit 1
+}
+quit -noprompt

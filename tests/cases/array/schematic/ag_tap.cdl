@@ -1,0 +1,5 @@
+* ------------------------------------------------------------------
+* ag_tap.cdl : a file that defines another cell
+* ------------------------------------------------------------------
+.SUBCKT ag_other VDD VSS
+.ENDS ag_other

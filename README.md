@@ -18,7 +18,7 @@ The cells below are drawn and pass signoff's drc, abutment, lvs, pex, lef and or
 
 ag_inv_1 has the kit inverter's devices (nMOS 0.74 um, pMOS 1.12 um, L = 0.13 um). ag_clkbuf_4 has a first stage of 0.60 um and 1.13 um and a second stage of four fingers of 0.72 um and 1.13 um. Its rise and fall delays at tt differ by at most 4.8 % over loads of 5 to 60 fF and input slews of 20 to 200 ps, from the clkbuf bench (bench/clkbuf_skew.sp) in `signoff run` on the extracted netlist. The specification row clkbuf_skew allows 10 %.
 
-ag_tap, ag_inv_1 and ag_clkbuf_4 also pass signoff's logic, liberty, arcs and rebuilt checks at tt and ss (section 4). ag_dpg has no static logic, so its pulse bench stands in for logic and arcs (section 1.1), and it passes the liberty and rebuilt checks. ag_ndetsaff passes drc, lvs, pex, lef, original, logic, liberty, arcs and rebuilt at tt and ss. Its setup and hold tables follow the project's own definition, which signoff/agtile.toml states in `[models] differs`, so signoff does not simulate them, and the capture bench proves them on a group instead (section 1.2). The abutment check still fails on one item of the template, where two ag_tap cells meet corner to corner across a flipped row (section 2). Every other cell of the plan, the leakage, pulse and comparison benches, and the bank are still listed in signoff/pending under `unbuilt:`.
+ag_tap, ag_inv_1 and ag_clkbuf_4 also pass signoff's logic, liberty, arcs and rebuilt checks at tt and ss (section 4). ag_dpg has no static logic, so its pulse bench stands in for logic and arcs (section 1.1), and it passes the liberty and rebuilt checks. ag_ndetsaff passes drc, lvs, pex, lef, original, logic, liberty, arcs and rebuilt at tt and ss. Its setup and hold tables follow the project's own definition, which signoff/agtile.toml states in `[models] differs`, so signoff does not simulate them, and the capture bench proves them on a group instead (section 1.2). The abutment check passes with every cell of the list, and a drawn array of tap junctions passes drc (section 2.1). Every other cell of the plan, the leakage, pulse and comparison benches, and the bank are still listed in signoff/pending under `unbuilt:`.
 
 ### 1.1 ag_dpg
 
@@ -122,18 +122,62 @@ The template numbers are held once, in tech/template.tcl. The site LEF (build/le
 | signal tracks    | Metal1 at y = 0.42 k um, k = 1 to 7                                        |
 | pin access       | each signal pin covers at least two Via1 points at x = 0.24 + 0.48 i, y = 0.42 k (k = 2 to 6) |
 | NWell            | x from -0.24 to W + 0.24 um, y from 1.62 to 3.70 um                        |
-| pSD band         | x from -0.08 to W + 0.08 um, y from 1.62 to 3.36 um, the MASKHINTS_PSD property |
+| pSD band         | x from -0.08 to W + 0.08 um, y from 1.62 to 3.36 um, the MASKHINTS_PSD property; ag_tap's has a hole (section 2.1) |
 | nMOS region      | ndiff y from 0.27 to 1.31 um, single finger up to 1.04 um                  |
 | pMOS region      | pdiff y from 1.93 to 3.06 um, single finger up to 1.13 um                  |
 | gate contacts    | in the gap between the regions, on track 4 (y = 1.68 um)                   |
 | side keep-out    | Activ 0.105 um, GatPoly and Metal1 (rails aside) 0.09 um from each side    |
 | well ties        | only in ag_tap: nsd and nsc in the NWell, psd and psc on the substrate     |
-| ag_tap           | no pSD band; N tie 0.11 um from each side; P tie 0.185 um from the sides and the VSS edge |
+| ag_tap           | N tie inside the band's hole; P tie 0.185 um from the sides and the VSS edge |
 | tap spacing      | taps at most 36 um apart in a row, so no P+Activ lies over 18 um from an N tie (LU.a) |
 
 Two numbers differ from the plan. The pMOS region ends at y = 3.06 um, not 3.09 um, because Magic grows pSD 0.30 um past a pMOS gate (pSD.i). From 3.09 um that pSD reached 0.03 um past the VDD edge, and where a flipped row put an ag_tap above the cell, the sliver failed pSD.b in the abutment check. The widest single pMOS finger is therefore 1.13 um. The P tie of ag_tap keeps 0.185 um from the sides and the VSS edge, because the pSD that Magic grows 0.03 um around it otherwise came within 0.31 um (pSD.b) of the next tap's, side by side and across a flipped row.
 
-Magic 8.3.629 drops the value of MASKHINTS_PSD when it saves a cell. The drawing scripts therefore write the line back after every save (`string MASKHINTS_PSD x1 y1 x2 y2`, in units of 0.005 um), and the template check (tech/check_template.tcl) fails any leaf .mag whose band is missing, garbled or not the template's. ag_tap is the one cell that must carry none. The same check fails a cell whose outline is off the site grid, and a signal pin whose Metal1 label covers fewer than two Via1 access points.
+Magic 8.3.629 drops the value of MASKHINTS_PSD when it saves a cell. The drawing scripts therefore write the line back after every save (`string MASKHINTS_PSD x1 y1 x2 y2`, in units of 0.005 um), and the template check (tech/check_template.tcl) fails any leaf .mag whose band is missing, garbled or not the template's, and ag_tap's band where it is not the four rectangles around its hole, in any order. It also holds the hole to the rules of section 2.1. The same check fails a cell whose outline is off the site grid, and a signal pin whose Metal1 label covers fewer than two Via1 access points.
+
+### 2.1 Band at the tap
+
+ag_tap carries the band of every row cell, with an enclosed hole around its N tie, so the band runs on without a break along the VDD joint whatever the offset of the taps in two flipped rows. A tap without a band, as drawn before, left a gap in its row's band. Two such gaps across a flipped VDD joint, offset by s, left the band corners of the neighbours d = 0.96 - 2 x 0.08 - s um apart, and at s = 0.96 um they overlapped in a neck 0.16 um wide (pSD.a). The geometry of ag_tap is given below (um, cell coordinates, width 0.96 um).
+
+| item        | before the repair                          | now                                                       |
+|-------------|--------------------------------------------|-----------------------------------------------------------|
+| pSD band    | none                                       | x from -0.08 to 1.04, y from 1.62 to 3.36, with a hole    |
+| hole        | none                                       | x from 0.23 to 0.73, y from 1.93 to 3.05 (0.56 um²)       |
+| N tie       | x from 0.11 to 0.85, y from 2.55 to 3.255, two contacts | x from 0.26 to 0.70, y from 1.96 to 3.02, three contacts |
+| P tie       | x from 0.185 to 0.775, y from 0.185 to 0.68 | unchanged                                                |
+
+The hole keeps these kit rules, each exactly at its limit but the area:
+
+| rule   | limit      | hole                                                         |
+|--------|------------|--------------------------------------------------------------|
+| pSD.a  | 0.31 um    | band 0.31 um above it (to the VDD edge) and below it; 0.23 um beside it, which with the 0.08 um margin gives 0.31 um at a row end |
+| pSD.l  | 0.25 um²   | 0.56 um²                                                     |
+| pSD.d1 | 0.03 um    | 0.03 um from the N tie on every side                         |
+| NW.e   | 0.24 um    | N tie 0.34 um above the NWell's lower edge                   |
+
+A taller hole than the plan's example (y from 2.45 to 3.05 um) holds a tie with three contacts instead of one. The band below it is then 0.31 um instead of 0.83 um, which is still legal on its own.
+
+The table below gives the pSD across the VDD joint for two taps in flipped rows at an offset s, the upper tap to the right of the lower one. Widths and spaces are worked from the geometry above. Before the repair, the band had two pieces with the space d between them. Now it is one piece, and its narrowest part lies between the two holes, 0.62 um high where they overlap in x, or corner to corner where they do not.
+
+| s (um) | before: pSD space or neck | pSD.a / pSD.b | now: narrowest pSD width | pSD space | pSD.a / pSD.b |
+|-------:|---------------------------|---------------|-------------------------:|-----------|---------------|
+| 0      | space 0.80 um             | pass          | 0.62 um                  | none      | pass          |
+| 0.48   | space 0.32 um             | pass          | 0.62 um                  | none      | pass          |
+| 0.96   | neck 0.16 um wide         | pSD.a fails   | 0.77 um                  | none      | pass          |
+
+Two taps side by side leave 0.46 um of band between their holes, and a tap under an open VDD edge leaves 0.31 um above its hole. signoff's abutment sample meets tap offsets only by chance, so the array ag_tap_array (layout/arrays/ag_tap_array.mag, 52.80 x 10.08 um) holds every junction on purpose. Its row plan, layout/arrays/ag_tap_array.rows.tcl, has three rows of 110 sites:
+
+| rows                    | junction                                                       |
+|-------------------------|----------------------------------------------------------------|
+| 0 and 1, across VDD     | tap over tap at offsets of -0.96, -0.48, 0, 0.48 and 0.96 um, each between row cells |
+| 2, open VDD edge above  | taps at both row ends, two taps side by side, taps between row cells |
+| 1 and 2, across VSS     | taps at several offsets, as the row plan falls                 |
+
+The neighbours of the taps are ag_inv_1, ag_clkbuf_4, ag_dpg and ag_ndetsaff. The drawing script (layout/arrays/ag_tap_array.tcl, `make layout`) places the leaf cells with Magic's getcell. Before it draws, tech/array_plan.tcl reads each leaf's width from its outline and stops where the plan lacks one of the tap offsets, a tap at either end of row 2, two taps side by side or a tap between row cells. Its schematic, schematic/arrays/ag_tap_array.cdl, is written from the same row plan by tech/array_cdl.tcl, with every signal pin a net of its own.
+
+signoff checks the array as a GDS that tech/array_gds.py (KLayout, run by `make views`) places from each leaf's own GDS in build/gds/, following the instances of the .mag, with the rail labels of its top cell. Magic's `gds write` of the hierarchical .mag is not used, because it adds pSD to the parent cell wherever the children's implants interact. With the band deleted from ag_tap, that parent pSD filled both necks, and signoff's drc passed the array written so, while the same array placed from the leaves' GDS, as a block merges them, failed pSD.a at x = 26.40 and 37.92 um (s = +0.96 and -0.96 um).
+
+The array enters signoff/agtile.toml as a `[[cell]]` with `row = false`, the composed GDS as its layout, its own schematic and LEF (build/arrays/lef/, written by Magic from the .mag), and no Liberty. signoff then runs drc, lvs, pex and lef on it, and notes that it has no output, so logic and arcs have nothing to simulate. In `signoff run` at this commit the array passes drc. The planted fault tests/faults/tap_no_band.patch deletes ag_tap's band in the committed layout, and drc fails on the array (fault tap_no_band, caught by drc:ag_tap_array).
 
 ## 3. Layout sources
 

@@ -75,7 +75,7 @@ copy-views: views models
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 
-# redraw the leaf .mag files from their drawing scripts
+# redraw the leaf cells and the arrays from their drawing scripts
 layout: tech/draw.tcl tech/draw_cell.tcl tech/draw_array.tcl tech/array_cdl.tcl tech/template.tcl
 	@for cell in $(CELLS); do \
 	    dir=build/run/draw-$$cell; rm -rf $$dir; mkdir -p $$dir; \

@@ -81,7 +81,7 @@ test template-7.4 {template hole keeps every rule} -body {
     check_template::tap_hole_rules $template::tap_hole 0.96
 } -result {}
 
-test template-7.5 {template hole band widths by hand} -body {
+test template-7.5 {template hole leaves 0.31 um of band on every side and 0.56 um2 of hole} -body {
     lassign $template::tap_hole x1 y1 x2 y2
     list [format %.2f [expr {3.36 - $y2}]] [format %.2f [expr {$y1 - 1.62}]] \
          [format %.2f [expr {$x1 + 0.08}]] [format %.2f [expr {0.96 + 0.08 - $x2}]] \

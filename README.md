@@ -146,7 +146,7 @@ ag_tap carries the band of every row cell, with an enclosed hole around its N ti
 | N tie       | x from 0.11 to 0.85, y from 2.55 to 3.255, two contacts | x from 0.26 to 0.70, y from 1.96 to 3.02, three contacts |
 | P tie       | x from 0.185 to 0.775, y from 0.185 to 0.68 | unchanged                                                |
 
-The hole keeps these kit rules, each exactly at its limit but the area:
+The hole keeps these kit rules, pSD.a and pSD.d1 exactly at their limits:
 
 | rule   | limit      | hole                                                         |
 |--------|------------|--------------------------------------------------------------|
@@ -175,13 +175,13 @@ Two taps side by side leave 0.46 um of band between their holes, and a tap under
 
 The neighbours of the taps are ag_inv_1, ag_clkbuf_4, ag_dpg and ag_ndetsaff. The drawing script (layout/arrays/ag_tap_array.tcl, `make layout`) places the leaf cells with Magic's getcell. Before it draws, tech/array_plan.tcl reads each leaf's width from its outline and stops where the plan lacks one of the tap offsets, a tap at either end of row 2, two taps side by side or a tap between row cells. Its schematic, schematic/arrays/ag_tap_array.cdl, is written from the same row plan by tech/array_cdl.tcl, with every signal pin a net of its own.
 
-signoff checks the array as a GDS that tech/array_gds.py (KLayout, run by `make views`) places from each leaf's own GDS in build/gds/, following the instances of the .mag, with the rail labels of its top cell. Magic's `gds write` of the hierarchical .mag is not used, because it adds pSD to the parent cell wherever the children's implants interact. With the band deleted from ag_tap, that parent pSD filled both necks, and signoff's drc passed the array written so, while the same array placed from the leaves' GDS, as a block merges them, failed pSD.a at x = 26.40 and 37.92 um (s = +0.96 and -0.96 um).
+signoff checks the array as a GDS that tech/array_gds.py (KLayout, run by `make views`) places from each leaf's own GDS in build/gds/, following the instances of the .mag, with the rail labels of its top cell. Magic's `gds write` of the hierarchical .mag is not used, because it adds pSD to the parent cell wherever the children's implants interact. With the band deleted from ag_tap and its tie as now drawn, that parent pSD filled both necks, and signoff's drc passed the array written so, in a run of the fault check made before the array was placed from the leaves' GDS. The same array placed from the leaves' GDS, as a block merges them, fails pSD.a at x = 26.40 and 37.92 um (s = +0.96 and -0.96 um), as the fault check of `signoff run` at this commit reports.
 
 The array enters signoff/agtile.toml as a `[[cell]]` with `row = false`, the composed GDS as its layout, its own schematic and LEF (build/arrays/lef/, written by Magic from the .mag), and no Liberty. signoff then runs drc, lvs, pex and lef on it, and notes that it has no output, so logic and arcs have nothing to simulate. In `signoff run` at this commit the array passes drc. The planted fault tests/faults/tap_no_band.patch deletes ag_tap's band in the committed layout, and drc fails on the array (fault tap_no_band, caught by drc:ag_tap_array).
 
 ## 3. Layout sources
 
-Each leaf cell is a committed layout/CELL.mag, written by its drawing script layout/draw/CELL.tcl through the helpers in tech/draw.tcl (`make layout`). The .mag records its generator in the `generator` property. Schematics are hand-written CDL in schematic/, never extracted from the layout. `make` streams (`gds write`) and abstracts (`lef write`) each .mag into build/ with tech/views.tcl. The committed views in lef/, lib/ and verilog/ are copies (`make copy-views`) that signoff's rebuilt check holds equal to the built ones.
+Each leaf cell is a committed layout/CELL.mag, written by its drawing script layout/draw/CELL.tcl through the helpers in tech/draw.tcl (`make layout`). The .mag records its generator in the `generator` property. Schematics of the leaf cells are hand-written CDL in schematic/, never extracted from the layout, and the array's is written from its row plan (section 2.1). `make` streams (`gds write`) and abstracts (`lef write`) each .mag into build/ with tech/views.tcl. The committed views in lef/, lib/ and verilog/ are copies (`make copy-views`) that signoff's rebuilt check holds equal to the built ones.
 
 ## 4. Characterisation and models
 

@@ -7,6 +7,8 @@
 # join every instance; each signal pin is a net of its own.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tech files.tcl]
+source [file join $root char deck.tcl]
 
 proc fail {message} {
     puts stderr "array_cdl: $message"
@@ -15,23 +17,10 @@ proc fail {message} {
 
 # port order of a leaf cell, from its own CDL
 proc leaf_ports {folder cell} {
-    set path [file join $folder $cell.cdl]
-    if {![file exists $path]} {
-        fail "$path does not exist"
+    if {[catch {deck::ports [file join $folder $cell.cdl] $cell} ports]} {
+        fail $ports
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text \n] {
-        set words [regexp -inline -all {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt]} {
-            if {[lindex $words 1] ne $cell} {
-                fail "$path defines [lindex $words 1], not $cell"
-            }
-            return [lrange $words 2 end]
-        }
-    }
-    fail "$path has no .SUBCKT line"
+    return $ports
 }
 
 if {[llength $argv] < 2 || [llength $argv] > 3} {
@@ -82,7 +71,6 @@ foreach row $rows {
 }
 lappend lines ".ENDS $array"
 
-set handle [open $out.part w]
-puts $handle [join $lines \n]
-close $handle
-file rename -force $out.part $out
+if {[catch {files::write_text $out "[join $lines \n]\n"} message]} {
+    fail $message
+}

@@ -65,6 +65,8 @@ def read_mag(path):
                 current = None
             elif words[0] == "rect" and layer == "metal1":
                 rects.append([int(word) for word in words[1:5]])
+            elif words[0] == "rect" and layer != "checkpaint":
+                raise ArrayError(f"{path}:{number}: top-cell paint on {layer}, which is not placed")
             elif words[0] == "rlabel":
                 if words[1] != "metal1":
                     raise ArrayError(f"{path}:{number}: label {words[-1]} is on {words[1]}, not metal1")
@@ -85,6 +87,8 @@ def compose(mag, leaves, out):
     layout = pya.Layout()
     layout.dbu = 0.001
     scale = round(units / layout.dbu)
+    if abs(scale - units / layout.dbu) > 1e-6:
+        raise ArrayError(f"{mag}: units of {units} um are no whole number of {layout.dbu} um")
 
     cells = {}
     for use in uses:

@@ -53,18 +53,6 @@ proc check_template::property {path lines name} {
     return [lrange [regexp -inline -all {\S+} [lindex $found 0]] 2 end]
 }
 
-# four integers, or an error naming what is wrong
-proc check_template::box_values {path name values} {
-    if {[llength $values] == 0} {
-        error "$path: $name has no value (Magic drops it on save; restore the line)"
-    }
-    if {[llength $values] != 4} {
-        error "$path: $name has [llength $values] values, not 4 ('$values')"
-    }
-    integers $path $name $values
-    return $values
-}
-
 # rectangles of four integers each, or an error naming what is wrong
 proc check_template::rect_values {path name values} {
     if {[llength $values] == 0} {
@@ -73,16 +61,21 @@ proc check_template::rect_values {path name values} {
     if {[llength $values] % 4 != 0} {
         error "$path: $name has [llength $values] values, not 4 for each rectangle ('$values')"
     }
-    integers $path $name $values
-    return $values
-}
-
-proc check_template::integers {path name values} {
     foreach value $values {
         if {![string is integer -strict $value]} {
             error "$path: $name value '$value' is not an integer"
         }
     }
+    return $values
+}
+
+# one rectangle of four integers
+proc check_template::box_values {path name values} {
+    rect_values $path $name $values
+    if {[llength $values] != 4} {
+        error "$path: $name has [llength $values] values, not 4 ('$values')"
+    }
+    return $values
 }
 
 # rectangles as a sorted list of 4-lists, for a comparison in any order

@@ -204,4 +204,3 @@ proc draw::finish_array {root name width height} {
     close $handle
     file rename -force $path.part $path
 }
-

@@ -75,7 +75,7 @@ test array_cdl-2.1 {missing plan fails} -body {
 
 test array_cdl-2.2 {cell with no schematic fails} -body {
     write_cdl [file join $cases unknown_cell.rows.tcl]
-} -match glob -result {1 {array_cdl: */ag_nocell.cdl does not exist}}
+} -match glob -result {1 {array_cdl: ports: cannot read */ag_nocell.cdl}}
 
 test array_cdl-2.3 {plan without rows fails} -body {
     write_cdl [file join $cases no_rows.rows.tcl]
@@ -87,11 +87,11 @@ test array_cdl-2.4 {row without orientation fails} -body {
 
 test array_cdl-2.5 {leaf CDL without a .SUBCKT line fails} -body {
     write_cdl [file join $cases two_rows.rows.tcl] [file join $cases schematic]
-} -match glob -result {1 {array_cdl: */schematic/ag_inv_1.cdl has no .SUBCKT line}}
+} -match glob -result {1 {array_cdl: ports: no .subckt ag_inv_1 in */schematic/ag_inv_1.cdl}}
 
 test array_cdl-2.6 {leaf CDL defining another cell fails} -body {
     write_cdl [file join $cases garbled_tap.rows.tcl] [file join $cases schematic]
-} -match glob -result {1 {array_cdl: */schematic/ag_tap.cdl defines ag_other, not ag_tap}}
+} -match glob -result {1 {array_cdl: ports: no .subckt ag_tap in */schematic/ag_tap.cdl}}
 
 test array_cdl-2.7 {failed run leaves no output behind} -body {
     write_cdl [file join $cases unknown_cell.rows.tcl]

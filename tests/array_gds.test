@@ -122,5 +122,13 @@ test array_gds-2.8 {first line other than magic fails} -body {
     compose [file join $here cases first_line_not_magic.mag]
 } -match glob -result {1 {array_gds: */first_line_not_magic.mag: not a Magic layout*}}
 
+test array_gds-2.9 {top-cell paint off Metal1 fails} -body {
+    compose [file join $cases paint_metal2.mag]
+} -match glob -result {1 {array_gds: */paint_metal2.mag:13: top-cell paint on metal2, which is not placed*}}
+
+test array_gds-2.10 {units finer than the GDS grid fail} -body {
+    compose [file join $cases magscale_quarter.mag]
+} -match glob -result {1 {array_gds: */magscale_quarter.mag: units of 0.0025 um are no whole number of 0.001 um*}}
+
 file delete -force $scratch
 cleanupTests

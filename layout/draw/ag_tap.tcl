@@ -17,7 +17,7 @@ draw::begin ag_tap $width
 lassign [template::tap_tie] tx1 ty1 tx2 ty2
 draw::rect nsd $tx1 $ty1 $tx2 $ty2
 set xc [expr {($tx1 + $tx2) / 2.0}]
-lassign [draw::contact_column nsc $xc [expr {$ty1 + 0.07}] [expr {$ty2 - 0.07}]] c1 c2
+set c1 [lindex [draw::contact_column nsc $xc [expr {$ty1 + 0.07}] [expr {$ty2 - 0.07}]] 0]
 draw::rect m1 [expr {$xc - 0.13}] [expr {$c1 - 0.05}] [expr {$xc + 0.13}] 3.36
 
 # P tie to VSS

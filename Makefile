@@ -12,7 +12,7 @@ TCLSH   := tclsh
 KLAYOUT := klayout
 ROOT    := $(CURDIR)
 
-CELLS     := ag_tap ag_inv_1 ag_clkbuf_4 ag_dpg ag_ndetsaff
+CELLS     := ag_tap ag_fill ag_inv_1 ag_clkbuf_4 ag_dpg ag_ndetsaff
 ARRAYS    := ag_tap_array
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEFS      := $(CELLS:%=build/lef/%.lef) build/lef/ag_site.lef

@@ -7,7 +7,8 @@ namespace eval cells {
     # input slew grid (20 to 80 %), ns
     variable slews {0.01 0.04 0.12 0.35 1.0}
 
-    # Per cell: kind (comb, pulse, latch or tap), the outputs with their
+    # Per cell: kind (comb, pulse, latch or tap, which is any cell
+    # without signal pins), the outputs with their
     # Liberty function, the load grid in pF and the settling time in ns
     # that each half period allows after the input ramp. A pulse cell
     # names its clock input and pulse output, and the CLK high and low
@@ -29,6 +30,9 @@ namespace eval cells {
     # between the two PULS widths (ns, 50 % to 50 %).
     variable table {
         ag_tap {
+            kind    tap
+        }
+        ag_fill {
             kind    tap
         }
         ag_inv_1 {

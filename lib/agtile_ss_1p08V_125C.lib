@@ -43,6 +43,12 @@ library (agtile_ss_1p08V_125C) {
     dont_touch : true;
     dont_use : true;
   }
+  cell (ag_fill) {
+    area : 1.6128;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+  }
   cell (ag_inv_1) {
     area : 4.8384;
     cell_leakage_power : 474.996;

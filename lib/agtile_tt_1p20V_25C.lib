@@ -43,6 +43,12 @@ library (agtile_tt_1p20V_25C) {
     dont_touch : true;
     dont_use : true;
   }
+  cell (ag_fill) {
+    area : 1.6128;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+  }
   cell (ag_inv_1) {
     area : 4.8384;
     cell_leakage_power : 78.5144;

@@ -125,6 +125,16 @@ proc draw::rail_pins {} {
     pin VSS 0 [expr {-$half}] $width $half inout ground
 }
 
+proc draw::lef_class {cell} {
+    if {$cell eq $template::tap_cell} {
+        return "CORE WELLTAP"
+    }
+    if {$cell eq $template::fill_cell} {
+        return "CORE SPACER"
+    }
+    return CORE
+}
+
 # LEF properties, save, and put back the pSD band that Magic drops
 # The tap cell is a WELLTAP, and its band has a hole around its N tie.
 proc draw::finish {root} {
@@ -132,7 +142,7 @@ proc draw::finish {root} {
     variable width
     set path      $root/layout/$cell.mag
     set generator layout/draw/$cell.tcl
-    set lef_class [expr {$cell eq $template::tap_cell ? "CORE WELLTAP" : "CORE"}]
+    set lef_class [lef_class $cell]
     property FIXED_BBOX  "0 0 [format %.3f $width] [format %.3f $template::height]"
     property LEFclass    $lef_class
     property LEFsite     $template::site_name
@@ -146,19 +156,17 @@ proc draw::finish {root} {
     set handle [open $cell.mag r]
     set text [read $handle]
     close $handle
-    set lines {}
-    foreach line [split [string trimright $text \n] \n] {
+    set lines [split [string trimright $text \n] \n]
+    set band  [file_band $cell $lines [template::cell_band $cell $width]]
+    set lines [lmap line $lines {
         if {[string match "timestamp *" $line]} {
             set line "timestamp 0"
         }
         if {[string match "string MASKHINTS_PSD*" $line]} {
-            set line "string MASKHINTS_PSD [template::cell_band $cell $width]"
+            set line "string MASKHINTS_PSD $band"
         }
-        lappend lines $line
-    }
-    if {[lsearch -exact $lines "magscale 1 2"] < 0} {
-        error "draw: $cell is not on the 0.005 um grid (no magscale 1 2)"
-    }
+        set line
+    }]
     if {[lsearch -glob $lines "string MASKHINTS_PSD *"] < 0} {
         error "draw: Magic wrote no MASKHINTS_PSD line for $cell"
     }
@@ -166,6 +174,29 @@ proc draw::finish {root} {
     puts $handle [join $lines \n]
     close $handle
     file rename -force $path.part $path
+}
+
+# The band in the units of the saved file. Magic writes a cell on the
+# 0.01 um grid when nothing in it needs 0.005 um, with no magscale line.
+proc draw::file_band {cell lines band} {
+    foreach value $band {
+        if {![string is entier -strict $value]} {
+            error "draw: $cell has band value '$value', not a whole number of units"
+        }
+    }
+    set scales [lsearch -all -inline -glob $lines "magscale *"]
+    if {$scales eq {}} {
+        return [lmap value $band {
+            if {$value % 2} {
+                error "draw: $cell is saved in 0.01 um units and its band value $value is not"
+            }
+            expr {$value / 2}
+        }]
+    }
+    if {$scales ne {{magscale 1 2}}} {
+        error "draw: $cell has [join $scales {, }], not magscale 1 2"
+    }
+    return $band
 }
 
 # properties, save, and name the leaf cells by a path relative to the

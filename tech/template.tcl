@@ -48,6 +48,9 @@ namespace eval template {
     variable tap_max_gap     36.0
     variable tie_band_clear  0.03
 
+    # filler, one site with rails, NWell and band only
+    variable fill_cell       ag_fill
+
     # ag_tap carries the band too, with an enclosed hole around its N tie
     # (x1 y1 x2 y2 in um): 0.31 um of band below it and above it to the
     # VDD edge (pSD.a), 0.23 um beside it to each side, which with the

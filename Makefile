@@ -23,9 +23,9 @@ LIBS      := build/lib/agtile_tt_1p20V_25C.lib build/lib/agtile_ss_1p08V_125C.li
 VERILOG   := $(CELLS:%=build/verilog/%.v)
 CHAR      := $(wildcard char/*.tcl)
 
-.PHONY: all views models layout copy-views test tcltest pending clean
+.PHONY: all views models block layout copy-views test tcltest pending clean
 
-all: views models
+all: views models block
 
 views: $(GDS) $(LEFS) $(ARRAY_LEFS) $(ARRAY_GDS)
 
@@ -68,6 +68,31 @@ $(VERILOG) &: $(LIBS) char/verilog.tcl char/liberty.tcl tech/files.tcl
 build/bench/device_leakage.txt: bench/device_leakage.sp bench/device_leakage.tcl char/spice.tcl char/pool.tcl tech/files.tcl
 	$(TCLSH) bench/device_leakage.tcl $@
 
+# ------------------------------------------------------------------
+# routed test block
+# ------------------------------------------------------------------
+
+FLOW_HOME ?= /opt/orfs/flow
+NUM_CORES ?= $(shell nproc)
+BLOCK_RESULTS := build/block-run/results/agtile/agtile_block/base
+
+block: build/block/6_final.odb build/block/6_final.gds
+
+build/platform/agtile/config.mk: block/platform.tcl tech/template.tcl tech/files.tcl
+	$(TCLSH) block/platform.tcl $(FLOW_HOME)/platforms/ihp-sg13g2 build/platform/agtile
+
+# The flow starts from an empty folder, because its first stages do not
+# depend on the leaf views.
+build/block/6_final.odb build/block/6_final.gds &: build/platform/agtile/config.mk \
+        block/config.mk block/agtile_block.v block/agtile_block.sdc block/keep_netlist.tcl \
+        block/netlist_cells.tcl signoff/agtile.toml $(GDS) $(LEFS) $(LIBS)
+	$(TCLSH) block/netlist_cells.tcl signoff/agtile.toml block/agtile_block.v
+	rm -rf build/block-run build/block
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/config.mk NUM_CORES=$(NUM_CORES) finish \
+	    > build/block-run.log 2>&1 || { tail -40 build/block-run.log; exit 1; }
+	mkdir -p build/block
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
+
 # committed copies, held equal to the built views by signoff's rebuilt
 copy-views: views models
 	mkdir -p lef lib verilog
@@ -95,7 +120,7 @@ layout: tech/draw.tcl tech/draw_cell.tcl tech/draw_array.tcl tech/array_cdl.tcl 
 	    echo "drew layout/arrays/$$array.mag and schematic/arrays/$$array.cdl"; \
 	done
 
-test: views models
+test: views models block
 	$(TCLSH) tests/all.tcl
 	@$(MAKE) --no-print-directory pending
 	signoff run signoff/agtile.toml

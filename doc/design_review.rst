@@ -60,7 +60,7 @@ The plan was reviewed once before any design work, and eleven findings remained 
      - medium
      - The kit platform's pdn.tcl draws Metal1 followpins 0.44 um wide, which leaves 0.12 um to a track 1 wire on 3.36 um rows (M1.b).
      - The block's platform copy has its own pdn.tcl with 0.28 um followpins, the template's rail width.
-     - signoff routed, pending as ``agtile:routed``. Not built: ``unbuilt:block:agtile_block``.
+     - signoff routed passes on the test block agtile_block (README section 6): the kit's DRC deck finds no violation in its GDS.
    * - 10
      - medium
      - A pSD band over ag_tap's N tie makes it P+Activ, so the NWell has no tie and LU.a flags every pMOS.
@@ -130,6 +130,19 @@ Two template numbers changed when the first cells were drawn and run through sig
 
 4. Findings of the review after the first central cells
 =======================================================
+
+The test block added one finding on a drawn cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - case
+     - fix
+     - covered by
+   * - ag_ndetsaff has Metal2 0.325 um from both rail centres (an OBS at y = 0.325 to 0.525 um and the Q pin at y = 2.835 to 3.035 um). A via pad on a rail needs 0.14 + 0.21 = 0.35 um (M2.b), so a power strap via cannot land on a rail over the flop. In the first run of the block, the strap via stacks that pdngen laid on the rails shorted Q to VDD and made M2.a necks at the OBS corners.
+     - The block's supply ring lies in the core margin, and the rails join it outside the core. The bank must place any strap over a tap or another cell with no Metal2 near its rails.
+     - signoff routed on agtile_block. The bank's straps: ``unbuilt:bank:ag_bank16``.
 
 A review of ag_dpg and ag_ndetsaff on their extracted netlists added seven findings. The table below gives what covers each one at this commit.
 

@@ -11,6 +11,7 @@ The cells below are drawn and pass signoff's drc, abutment, lvs, pex, lef and or
 | cell        | function                      | ports          | width (um) | area (um²) | kit cell, area (um²)  |
 |-------------|-------------------------------|----------------|-----------:|-----------:|-----------------------|
 | ag_tap      | NWell and substrate ties      | VDD VSS        | 0.96       | 3.226      | none                  |
+| ag_fill     | filler, no devices            | VDD VSS        | 0.48       | 1.613      | sg13g2_fill_1, 1.814  |
 | ag_inv_1    | Y = !A                        | A Y VDD VSS    | 1.44       | 4.838      | sg13g2_inv_1, 5.443   |
 | ag_clkbuf_4 | X = A, matched rise and fall  | A X VDD VSS    | 3.84       | 12.902     | sg13g2_buf_4, 14.515  |
 | ag_dpg      | PULS pulses high after each CLK edge | CLK PULS VDD VSS | 11.52 | 38.707     | none                  |
@@ -18,7 +19,9 @@ The cells below are drawn and pass signoff's drc, abutment, lvs, pex, lef and or
 
 ag_inv_1 has the kit inverter's devices (nMOS 0.74 um, pMOS 1.12 um, L = 0.13 um). ag_clkbuf_4 has a first stage of 0.60 um and 1.13 um and a second stage of four fingers of 0.72 um and 1.13 um. Its rise and fall delays at tt differ by at most 4.8 % over loads of 5 to 60 fF and input slews of 20 to 200 ps, from the clkbuf bench (bench/clkbuf_skew.sp) in `signoff run` on the extracted netlist. The specification row clkbuf_skew allows 10 %.
 
-ag_tap, ag_inv_1 and ag_clkbuf_4 also pass signoff's logic, liberty, arcs and rebuilt checks at tt and ss (section 4). ag_dpg has no static logic, so its pulse bench stands in for logic and arcs (section 1.1), and it passes the liberty and rebuilt checks. ag_ndetsaff passes drc, lvs, pex, lef, original, logic, liberty, arcs and rebuilt at tt and ss. Its setup and hold tables follow the project's own definition, which signoff/agtile.toml states in `[models] differs`, so signoff does not simulate them, and the capture bench proves them on a group instead (section 1.2). The abutment check passes with every cell of the list, and a drawn array of tap junctions passes drc (section 2.1). Every other cell of the plan, the leakage, pulse and comparison benches, and the bank are still listed in signoff/pending under `unbuilt:`.
+ag_fill holds the rails, the NWell and the pSD band of one site, so a gap of any number of sites keeps the row's wells and band unbroken. It is a SPACER in LEF and a dont_use cell of area only in Liberty, as ag_tap is.
+
+ag_tap, ag_fill, ag_inv_1 and ag_clkbuf_4 also pass signoff's logic, liberty, arcs and rebuilt checks at tt and ss (section 4). ag_dpg has no static logic, so its pulse bench stands in for logic and arcs (section 1.1), and it passes the liberty and rebuilt checks. ag_ndetsaff passes drc, lvs, pex, lef, original, logic, liberty, arcs and rebuilt at tt and ss. Its setup and hold tables follow the project's own definition, which signoff/agtile.toml states in `[models] differs`, so signoff does not simulate them, and the capture bench proves them on a group instead (section 1.2). The abutment check passes with every cell of the list, and a drawn array of tap junctions passes drc (section 2.1). Every row cell is placed and routed in a test block that passes signoff's routed check (section 6). Every other cell of the plan, the leakage, pulse and comparison benches, and the bank are still listed in signoff/pending under `unbuilt:`.
 
 ### 1.1 ag_dpg
 
@@ -268,19 +271,59 @@ The leakage policy rests on the off current of the kit's lv devices, which bench
 
 The nMOS leaks about nine times more at L = 0.5 um than at the minimum length at tt, and about 17 times more at ss, while the pMOS leaks about nine times less at tt and 1.8 times less at ss. Longer L is therefore used on pMOS devices only, and nMOS devices are cut in leakage by stacks at minimum L. The agtile architecture (section 4.4, Leakage policy) quotes 0.19 nA and 3.3 nA per um for the nMOS at ss. A one-off run of the same deck at ss with vdd set to 1.2 V, which is not part of `make`, gave 190 pA and 3.26 nA, so those figures are at 1.2 V, whereas the table is at the ss corner's 1.08 V.
 
-## 6. Building and testing
+## 6. Test block
+
+The test block agtile_block proves that the cells place and route in a real block. It is a 4-bit dual-edge register in structural Verilog (block/agtile_block.v), placed and routed by OpenROAD-flow-scripts from the netlist, with no synthesis. The instances of the netlist are listed below.
+
+| instance        | cell        | connection                                  |
+|-----------------|-------------|---------------------------------------------|
+| clock_buffer    | ag_clkbuf_4 | CLK to clk_buffered                         |
+| pulse_generator | ag_dpg      | clk_buffered to puls                        |
+| data_inverter   | ag_inv_1    | D[0] to bit0's D, so Q[0] holds !D[0]       |
+| bit0 to bit3    | ag_ndetsaff | D, puls to Q[0] to Q[3]                     |
+| tap, fill       | ag_tap, ag_fill | supplies only, beside those the flow adds |
+
+tests/block.test holds the netlist to the cells of signoff/agtile.toml: a row cell with no instance fails it, as do a garbled netlist and a configuration without its cells list. The same check runs before every flow run.
+
+The platform is written under build/platform/agtile by block/platform.tcl from the kit's ihp-sg13g2 platform of OpenROAD-flow-scripts. It takes the kit's technology LEF, layer maps and RC settings, and only agtile's LEF, Liberty (tt as typical, ss as slow) and GDS. Its own files are listed below.
+
+| file            | content                                                                  |
+|-----------------|--------------------------------------------------------------------------|
+| config.mk       | site ag_site, ag_fill as the only filler, ag_tap and ag_fill dont_use    |
+| make_tracks.tcl | Metal1 tracks at 0.42 um from the row edge, Metal2 at 0.48 um offset 0.24 um onto the site centres, the kit's tracks above |
+| tapcell.tcl     | ag_tap in every row, so that each site lies within 37 sites (17.76 um) of a tap's middle, from `tap_max_gap` in tech/template.tcl |
+| pdn.tcl         | Metal1 followpins 0.28 um wide, and a Metal4 and Metal5 ring 0.60 um wide in the core margin that carries the supply pins |
+
+The kit's pdn.tcl draws followpins 0.44 um wide, which would leave 0.12 um to a wire on Metal1 track 1 or 7, under M1.b (design review, finding 9). OpenROAD's tapcell staggers the taps of alternate rows, and in rows of 38 sites it left the flipped rows with no tap, so tapcell.tcl places them row by row. The ring stays outside the core because ag_ndetsaff has Metal2 0.325 um from its rail centres, where the via pad of a strap on a rail would short to the Q pin or neck against an OBS (M2.b). In the first run, with Metal4 straps over the core, that shorted Q to VDD.
+
+The block proves routing, not timing. The library's only buffer is ag_clkbuf_4, which OpenROAD's resizer takes for a clock buffer and never inserts, so every resizer call stops with RSZ-0022. block/keep_netlist.tcl therefore marks every signal net dont_touch and takes the resizer and clock tree commands out of the floorplan, resize and CTS stages, and the clock tree is the netlist's own (CLK, ag_clkbuf_4, ag_dpg, PULS). Tie fanout and antenna repair are skipped because the library has no tie cell and no antenna diode yet. OR_SEED is 1.
+
+The results below are from `taskset -c 0,1 make block NUM_CORES=2` at the commit that added the block, as the flow's 6_report.json gives them.
+
+| figure                                 | value                              |
+|----------------------------------------|------------------------------------|
+| core                                   | 5 rows of 38 sites, 306.43 um²     |
+| instances                              | 28: 13 cells with 6 ag_tap (5 from tapcell.tcl), and 15 ag_fill |
+| instance area, taps included           | 282.24 um²                         |
+| core utilisation (CORE_UTILIZATION 80) | 92.1 %                             |
+| detailed route violations              | 0                                  |
+| wall time on 2 cores, platform included | 27 s                              |
+
+At CORE_UTILIZATION 85 the rows shrink to 36 sites, and detailed placement fails because ag_dpg, ag_clkbuf_4, ag_inv_1 and a tap no longer fit in one row. `signoff run signoff/agtile.toml` passes routed on build/block/6_final.odb and .gds: every row cell is used as now drawn, the kit's KLayout deck finds no violation, and LVS matches 155 devices (4 x 29 in the flops, 27 in ag_dpg, 10 in ag_clkbuf_4 and 2 in ag_inv_1). Timing, antennas and density of the block are not checked.
+
+## 7. Building and testing
 
 Two commands are needed:
 
 | command     | what it does                                                                  |
 |-------------|-------------------------------------------------------------------------------|
-| `make`      | builds every view under build/: GDS, LEF, the netlists of `signoff extract`, Liberty, Verilog and the device leakage table |
+| `make`      | builds every view under build/: GDS, LEF, the netlists of `signoff extract`, Liberty, Verilog, the device leakage table and the routed test block |
 | `make test` | builds, runs the tcltests, prints signoff/pending, then runs `signoff run signoff/agtile.toml` |
 
 `make test` fails when a tcltest fails or when signoff ends SIGNOFF FAIL. The tcltest runner (tests/all.tcl) ends with a line `N passed, N failed`. .ci/run installs what the build uses and calls `make test`.
 
-The project needs the machine's `signoff` command, with Magic 8.3, KLayout, Netgen and ngspice 45, and the ihp-sg13g2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which is not a sign-off.
+The project needs the machine's `signoff` command, with Magic 8.3, KLayout, Netgen and ngspice 45, OpenROAD-flow-scripts in FLOW_HOME (/opt/orfs/flow by default) with OpenROAD and Yosys, and the ihp-sg13g2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which is not a sign-off.
 
-## 7. Open items
+## 8. Open items
 
 signoff/pending holds every item that signoff runs and that is not met yet, under keys such as `agtile:spec:hold_shift`, and every part of the plan that is not built yet, under the project's own key `unbuilt:`. It is empty only when everything is built and met. doc/design_review.rst traces each finding of the design review to the test or run that covers it.

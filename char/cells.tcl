@@ -7,14 +7,14 @@ namespace eval cells {
     # input slew grid (20 to 80 %), ns
     variable slews {0.01 0.04 0.12 0.35 1.0}
 
-    # Per cell: kind (comb, pulse, latch or tap, which is any cell
-    # without signal pins), the outputs with their
-    # Liberty function, the load grid in pF and the settling time in ns
-    # that each half period allows after the input ramp. A pulse cell
-    # names its clock input and pulse output, and the CLK high and low
-    # times in ns between which its min_pulse_width is searched.
-    # ag_dpg still makes a full pulse at ss into about 55 fF, so its
-    # grid ends at 45 fF, past a group of four flops (about 37 fF).
+    # Per cell: kind (comb, pulse, latch, or tap for any cell without
+    # signal pins), the outputs with their Liberty function, the load
+    # grid in pF and the settling time in ns that each half period
+    # allows after the input ramp. A pulse cell names its clock input
+    # and pulse output, and the CLK high and low times in ns between
+    # which its min_pulse_width is searched. ag_dpg still makes a full
+    # pulse at ss into about 55 fF, so its grid ends at 45 fF, past a
+    # group of four flops (about 37 fF).
     #
     # A latch names its data, enable and output pins, and its storage
     # nodes with the level each holds as a function of D, PULS and Q.

@@ -125,6 +125,7 @@ proc draw::rail_pins {} {
     pin VSS 0 [expr {-$half}] $width $half inout ground
 }
 
+# the tap is a WELLTAP, the filler a SPACER
 proc draw::lef_class {cell} {
     if {$cell eq $template::tap_cell} {
         return "CORE WELLTAP"
@@ -136,7 +137,6 @@ proc draw::lef_class {cell} {
 }
 
 # LEF properties, save, and put back the pSD band that Magic drops
-# The tap cell is a WELLTAP, and its band has a hole around its N tie.
 proc draw::finish {root} {
     variable cell
     variable width

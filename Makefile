@@ -101,7 +101,7 @@ copy-views: views models
 	cp $(VERILOG) verilog/
 
 # redraw the leaf cells and the arrays from their drawing scripts
-layout: tech/draw.tcl tech/draw_cell.tcl tech/draw_array.tcl tech/array_cdl.tcl tech/template.tcl
+layout: tech/draw.tcl tech/draw_cell.tcl tech/draw_array.tcl tech/array_cdl.tcl tech/template.tcl tech/files.tcl
 	@for cell in $(CELLS); do \
 	    dir=build/run/draw-$$cell; rm -rf $$dir; mkdir -p $$dir; \
 	    (cd $$dir && AGTILE_ROOT=$(ROOT) AGTILE_CELL=$$cell \

@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------
 # draw.tcl : Magic painting helpers for template leaf cells
 # ------------------------------------------------------------------
-# Sourced inside Magic after tech/template.tcl. Coordinates are in um.
+# Sourced inside Magic after tech/template.tcl and tech/files.tcl.
+# Coordinates are in um.
 
 namespace eval draw {
     variable cell  ""
@@ -153,15 +154,9 @@ proc draw::finish {root} {
     # Magic saves into the run folder; the layout is replaced only once
     # the band is restored
     save $cell
-    set handle [open $cell.mag r]
-    set text [read $handle]
-    close $handle
-    set lines [split [string trimright $text \n] \n]
+    set lines [saved_lines $cell]
     set band  [file_band $cell $lines [template::cell_band $cell $width]]
     set lines [lmap line $lines {
-        if {[string match "timestamp *" $line]} {
-            set line "timestamp 0"
-        }
         if {[string match "string MASKHINTS_PSD*" $line]} {
             set line "string MASKHINTS_PSD $band"
         }
@@ -170,10 +165,18 @@ proc draw::finish {root} {
     if {[lsearch -glob $lines "string MASKHINTS_PSD *"] < 0} {
         error "draw: Magic wrote no MASKHINTS_PSD line for $cell"
     }
-    set handle [open $path.part w]
-    puts $handle [join $lines \n]
-    close $handle
-    file rename -force $path.part $path
+    files::write_text $path [join $lines \n]\n
+}
+
+# lines of a cell that Magic saved in the run folder, timestamp cleared
+proc draw::saved_lines {name} {
+    set text [files::read_text $name.mag draw]
+    return [lmap line [split [string trimright $text \n] \n] {
+        if {[string match "timestamp *" $line]} {
+            set line "timestamp 0"
+        }
+        set line
+    }]
 }
 
 # The band in the units of the saved file. Magic writes a cell on the
@@ -208,15 +211,8 @@ proc draw::finish_array {root name width height} {
     property generator  layout/arrays/$name.tcl
     save $name
 
-    set handle [open $name.mag r]
-    set text [read $handle]
-    close $handle
     set leaf_folder [file normalize $root/layout]
-    set lines {}
-    foreach line [split [string trimright $text \n] \n] {
-        if {[string match "timestamp *" $line]} {
-            set line "timestamp 0"
-        }
+    set lines [lmap line [saved_lines $name] {
         if {[string match "use *" $line]} {
             set words [regexp -inline -all {\S+} $line]
             if {[llength $words] == 4} {
@@ -227,11 +223,7 @@ proc draw::finish_array {root name width height} {
             }
             set line "[join $words { }] .."
         }
-        lappend lines $line
-    }
-    file mkdir [file dirname $path]
-    set handle [open $path.part w]
-    puts $handle [join $lines \n]
-    close $handle
-    file rename -force $path.part $path
+        set line
+    }]
+    files::write_text $path [join $lines \n]\n
 }

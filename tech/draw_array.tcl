@@ -7,6 +7,7 @@
 set root  $env(AGTILE_ROOT)
 set array $env(AGTILE_ARRAY)
 source $root/tech/template.tcl
+source $root/tech/files.tcl
 source $root/tech/draw.tcl
 
 addpath $root/layout

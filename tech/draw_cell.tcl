@@ -7,6 +7,7 @@
 set root $env(AGTILE_ROOT)
 set cell $env(AGTILE_CELL)
 source $root/tech/template.tcl
+source $root/tech/files.tcl
 source $root/tech/draw.tcl
 
 if {[catch {source $root/layout/draw/$cell.tcl} message]} {

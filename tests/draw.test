@@ -8,6 +8,7 @@ tcltest::configure {*}$argv
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tech template.tcl]
+source [file join $here .. tech files.tcl]
 source [file join $here .. tech draw.tcl]
 
 set row_band [template::band 0.48]

@@ -2,10 +2,17 @@
 # ------------------------------------------------------------------
 # all.tcl : runs every tcltest file in its own tclsh
 # ------------------------------------------------------------------
+# tclsh tests/all.tcl ?FOLDER?   (default: this file's folder)
 
 set here  [file dirname [file normalize [info script]]]
 set tclsh [info nameofexecutable]
-set files [lsort [glob -nocomplain -directory $here *.test]]
+
+if {[llength $argv] > 1} {
+    puts "usage: tclsh all.tcl ?folder?"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+set folder [expr {[llength $argv] ? [file normalize [lindex $argv 0]] : $here}]
 
 # a file that hangs is stopped and counted as failed
 set limit_seconds 600
@@ -22,8 +29,17 @@ proc show {text} {
 set passed 0
 set failed 0
 
+# no folder, or no test in it, is a failed run
+if {![file isdirectory $folder]} {
+    puts "no folder $folder"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+set files [lsort [glob -nocomplain -types f -directory $folder *.test]]
 if {[llength $files] == 0} {
-    puts "no .test file in $here"
+    puts "no .test file in $folder"
+    puts "0 passed, 1 failed"
+    exit 1
 }
 
 foreach path $files {
@@ -48,25 +64,42 @@ foreach path $files {
     }
 
     # read its summary
-    if {![regexp -line $summary_pattern $output -> - - pass skip fail]} {
+    if {![regexp -line $summary_pattern $output -> - total pass skip fail]} {
         set reason [expr {$crash eq "" ? "no tcltest summary" : "$crash, no tcltest summary"}]
         puts [format "%-24s FAILED  %s" $name $reason]
         show $output
         incr failed
         continue
     }
-    incr passed $pass
-    incr failed $fail
-    puts [format "%-24s %4d passed %4d failed %4d skipped" $name $pass $fail $skip]
 
-    foreach {-> test constraint} [regexp -all -inline -line $skip_pattern $output] {
-        puts "    skipped $test ($constraint)"
+    # a skipped test is a failed one, named with its constraint
+    set problems {}
+    set named [regexp -all -inline -line $skip_pattern $output]
+    foreach {-> test constraint} $named {
+        lappend problems "FAILED  $test skipped ($constraint)"
+    }
+    set unnamed [expr {$skip - [llength $named] / 3}]
+    if {$unnamed > 0} {
+        lappend problems "FAILED  $unnamed skipped with no SKIPPED line"
+    }
+    set file_failed [expr {$fail + max($skip, [llength $named] / 3)}]
+
+    if {$total == 0} {
+        lappend problems "FAILED  no test ran"
+        incr file_failed
     }
     if {$crash ne ""} {
-        puts "    FAILED  $crash after its summary"
-        incr failed
+        lappend problems "FAILED  $crash after its summary"
+        incr file_failed
     }
-    if {$fail > 0 || $crash ne ""} {
+
+    incr passed $pass
+    incr failed $file_failed
+    puts [format "%-24s %4d passed %4d failed" $name $pass $file_failed]
+    foreach problem $problems {
+        puts "    $problem"
+    }
+    if {$file_failed > 0} {
         show $output
     }
 }

@@ -23,9 +23,9 @@ LIBS      := build/lib/agtile_tt_1p20V_25C.lib build/lib/agtile_ss_1p08V_125C.li
 VERILOG   := $(CELLS:%=build/verilog/%.v)
 CHAR      := $(wildcard char/*.tcl)
 
-.PHONY: all views models block layout copy-views test tcltest pending clean
+.PHONY: all views models redraw block layout copy-views test tcltest pending clean
 
-all: views models block
+all: views models redraw block
 
 views: $(GDS) $(LEFS) $(ARRAY_LEFS) $(ARRAY_GDS)
 
@@ -100,27 +100,54 @@ copy-views: views models
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 
-# redraw the leaf cells and the arrays from their drawing scripts
-layout: tech/draw.tcl tech/draw_cell.tcl tech/draw_array.tcl tech/array_cdl.tcl tech/template.tcl tech/files.tcl
+# ------------------------------------------------------------------
+# drawing
+# ------------------------------------------------------------------
+
+DRAW_TOOLS  := tech/draw.tcl tech/template.tcl tech/files.tcl
+ARRAY_TOOLS := $(DRAW_TOOLS) tech/draw_array.tcl tech/array_plan.tcl
+REDRAWN     := $(CELLS:%=build/layout/%.mag) $(ARRAYS:%=build/layout/arrays/%.mag)
+
+# $(call draw_leaf,CELL,FOLDER) and $(call draw_array,ARRAY,FOLDER):
+# Magic runs the script in a run folder of its own and writes the .mag
+# to FOLDER (an array to FOLDER/arrays, placed from the leaves of FOLDER)
+draw_leaf = dir=build/run/draw-$(subst /,-,$(2))-$(1); rm -rf $$dir; mkdir -p $$dir; \
+	rm -f $(2)/$(1).mag; \
+	(cd $$dir && AGTILE_ROOT=$(ROOT) AGTILE_CELL=$(1) AGTILE_LAYOUT=$(ROOT)/$(2) \
+	    $(MAGIC) $(ROOT)/tech/draw_cell.tcl > magic.out 2>&1) \
+	    && test -s $(2)/$(1).mag \
+	    || { cat $$dir/magic.out; exit 1; }
+draw_array = dir=build/run/draw-$(subst /,-,$(2))-$(1); rm -rf $$dir; mkdir -p $$dir; \
+	rm -f $(2)/arrays/$(1).mag; \
+	(cd $$dir && AGTILE_ROOT=$(ROOT) AGTILE_ARRAY=$(1) AGTILE_LAYOUT=$(ROOT)/$(2) \
+	    $(MAGIC) $(ROOT)/tech/draw_array.tcl > magic.out 2>&1) \
+	    && test -s $(2)/arrays/$(1).mag \
+	    || { cat $$dir/magic.out; exit 1; }
+
+# every drawn .mag again under build/layout, held equal to layout/ by
+# signoff's rebuilt
+redraw: $(REDRAWN)
+
+build/layout/%.mag: layout/draw/%.tcl tech/draw_cell.tcl $(DRAW_TOOLS)
+	@$(call draw_leaf,$*,build/layout)
+
+build/layout/arrays/%.mag: layout/arrays/%.tcl layout/arrays/%.rows.tcl $(ARRAY_TOOLS) \
+        $(CELLS:%=build/layout/%.mag)
+	@$(call draw_array,$*,build/layout)
+
+# redraw the committed leaf cells and arrays for the designer
+layout: tech/draw_cell.tcl $(ARRAY_TOOLS) tech/array_cdl.tcl
 	@for cell in $(CELLS); do \
-	    dir=build/run/draw-$$cell; rm -rf $$dir; mkdir -p $$dir; \
-	    (cd $$dir && AGTILE_ROOT=$(ROOT) AGTILE_CELL=$$cell \
-	        $(MAGIC) $(ROOT)/tech/draw_cell.tcl > magic.out 2>&1) \
-	        && test -s layout/$$cell.mag \
-	        || { cat $$dir/magic.out; exit 1; }; \
+	    $(call draw_leaf,$$cell,layout); \
 	    echo "drew layout/$$cell.mag"; \
 	done
 	@for array in $(ARRAYS); do \
-	    dir=build/run/draw-$$array; rm -rf $$dir; mkdir -p $$dir; \
-	    (cd $$dir && AGTILE_ROOT=$(ROOT) AGTILE_ARRAY=$$array \
-	        $(MAGIC) $(ROOT)/tech/draw_array.tcl > magic.out 2>&1) \
-	        && test -s layout/arrays/$$array.mag \
-	        || { cat $$dir/magic.out; exit 1; }; \
+	    $(call draw_array,$$array,layout); \
 	    $(TCLSH) tech/array_cdl.tcl layout/arrays/$$array.rows.tcl schematic/arrays/$$array.cdl || exit 1; \
 	    echo "drew layout/arrays/$$array.mag and schematic/arrays/$$array.cdl"; \
 	done
 
-test: views models block
+test: views models redraw block
 	$(TCLSH) tests/all.tcl
 	@$(MAKE) --no-print-directory pending
 	signoff run signoff/agtile.toml

@@ -137,11 +137,12 @@ proc draw::lef_class {cell} {
     return CORE
 }
 
-# LEF properties, save, and put back the pSD band that Magic drops
-proc draw::finish {root} {
+# LEF properties, save into FOLDER, and put back the pSD band that
+# Magic drops
+proc draw::finish {folder} {
     variable cell
     variable width
-    set path      $root/layout/$cell.mag
+    set path      $folder/$cell.mag
     set generator layout/draw/$cell.tcl
     set lef_class [lef_class $cell]
     property FIXED_BBOX  "0 0 [format %.3f $width] [format %.3f $template::height]"
@@ -202,22 +203,23 @@ proc draw::file_band {cell lines band} {
     return $band
 }
 
-# properties, save, and name the leaf cells by a path relative to the
-# array's folder, as Magic writes the absolute one
-proc draw::finish_array {root name width height} {
-    set path $root/layout/arrays/$name.mag
+# properties, save into FOLDER/arrays, and name the leaf cells of
+# FOLDER by a path relative to the array's folder, as Magic writes the
+# absolute one
+proc draw::finish_array {folder name width height} {
+    set path $folder/arrays/$name.mag
     property FIXED_BBOX "0 0 [format %.3f $width] [format %.3f $height]"
     property LEFclass   BLOCK
     property generator  layout/arrays/$name.tcl
     save $name
 
-    set leaf_folder [file normalize $root/layout]
+    set leaf_folder [file normalize $folder]
     set lines [lmap line [saved_lines $name] {
         if {[string match "use *" $line]} {
             set words [regexp -inline -all {\S+} $line]
             if {[llength $words] == 4} {
                 if {[file normalize [lindex $words 3]] ne $leaf_folder} {
-                    error "draw: $name uses [lindex $words 1] from [lindex $words 3], not layout/"
+                    error "draw: $name uses [lindex $words 1] from [lindex $words 3], not $folder"
                 }
                 set words [lrange $words 0 2]
             }

@@ -6,8 +6,7 @@ source [file join $root tech array_plan.tcl]
 source [file join $root layout arrays ag_tap_array.rows.tcl]
 
 # the junctions the array is for, before anything is drawn
-set folder [file join $root layout]
-set offsets [array_plan::check $rows $folder]
+set offsets [array_plan::check $rows $layout]
 
 # place every row
 foreach row $rows {
@@ -25,11 +24,11 @@ foreach row $rows {
         }
         identify r${index}_$position
         incr position
-        incr site [array_plan::leaf_sites $folder $cell]
+        incr site [array_plan::leaf_sites $layout $cell]
     }
 }
 
-set sites [lindex [array_plan::taps $rows $folder] 0 0]
+set sites [lindex [array_plan::taps $rows $layout] 0 0]
 set width [expr {$sites * $template::site_width}]
 set height [expr {[llength $rows] * $template::height}]
 
@@ -47,5 +46,5 @@ for {set k 0} {$k <= [llength $rows]} {incr k} {
     port $rail use $use
 }
 
-draw::finish_array $root $name $width $height
+draw::finish_array $layout $name $width $height
 puts "$name: [format %.2f $width] x [format %.2f $height] um, tap offsets [lsort -integer $offsets] sites"

@@ -53,4 +53,4 @@ draw::rect m1 1.735 1.57 2.915 1.79
 
 draw::pin X 1.735 1.57 2.915 1.79 output signal
 draw::rail_pins
-draw::finish $root
+draw::finish $layout

@@ -231,4 +231,4 @@ draw::rect m1 10.20 0.44 10.44 2.965
 
 draw::pin PULS 10.20 0.44 10.44 2.965 output signal
 draw::rail_pins
-draw::finish $root
+draw::finish $layout

@@ -6,4 +6,4 @@
 
 draw::begin ag_fill $template::site_width
 draw::rail_pins
-draw::finish $root
+draw::finish $layout

@@ -26,4 +26,4 @@ draw::rect m1 0.61 0.32 0.85 3.04
 
 draw::pin Y 0.61 0.32 0.85 3.04 output signal
 draw::rail_pins
-draw::finish $root
+draw::finish $layout

@@ -306,4 +306,4 @@ foreach {name x1 y1 x2 y2} [list \
 draw::pin PULS 4.415 1.575 5.22 1.785 input signal
 draw::pin Q [expr {$c_s1 - 0.08}] 1.155 [expr {$c_s2a + 0.08}] 1.365 output signal
 draw::rail_pins
-draw::finish $root
+draw::finish $layout

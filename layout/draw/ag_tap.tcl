@@ -26,4 +26,4 @@ draw::contact_row psc 0.335 0.255 0.705
 draw::rect m1 0.205 0.0 0.755 0.465
 
 draw::rail_pins
-draw::finish $root
+draw::finish $layout

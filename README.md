@@ -186,6 +186,8 @@ The array enters signoff/agtile.toml as a `[[cell]]` with `row = false`, the com
 
 Each leaf cell is a committed layout/CELL.mag, written by its drawing script layout/draw/CELL.tcl through the helpers in tech/draw.tcl (`make layout`). The .mag records its generator in the `generator` property. Schematics of the leaf cells are hand-written CDL in schematic/, never extracted from the layout, and the array's is written from its row plan (section 2.1). `make` streams (`gds write`) and abstracts (`lef write`) each .mag into build/ with tech/views.tcl. The committed views in lef/, lib/ and verilog/ are copies (`make copy-views`) that signoff's rebuilt check holds equal to the built ones.
 
+`make` also draws every leaf cell and the tap junction array again from their scripts into build/layout/ (`make redraw`), the array from the leaves drawn there. Two `[[rebuilt]]` entries hold layout/*.mag and layout/arrays/*.mag equal to these, so a script and its committed layout cannot part. The planted fault tests/faults/draw_coordinate_moved.patch moves one coordinate of ag_inv_1's drawing script by one 0.005 um unit, and the rebuilt check fails on layout/ag_inv_1.mag (fault draw_coordinate_moved).
+
 ## 4. Characterisation and models
 
 The Liberty of every cell is the project's own, from tclsh driving ngspice 45 (char/char.tcl) on the flat netlists that `signoff extract` writes into build/extracted/, which are the netlists that signoff simulates. One Liberty file is written for each corner of the locked specification, for the whole library. Verilog models (char/verilog.tcl) are then written from the Liberty.
@@ -317,10 +319,10 @@ Two commands are needed:
 
 | command     | what it does                                                                  |
 |-------------|-------------------------------------------------------------------------------|
-| `make`      | builds every view under build/: GDS, LEF, the netlists of `signoff extract`, Liberty, Verilog, the device leakage table and the routed test block |
+| `make`      | builds every view under build/: GDS, LEF, the netlists of `signoff extract`, Liberty, Verilog, the redrawn layouts, the device leakage table and the routed test block |
 | `make test` | builds, runs the tcltests, prints signoff/pending, then runs `signoff run signoff/agtile.toml` |
 
-`make test` fails when a tcltest fails or when signoff ends SIGNOFF FAIL. The tcltest runner (tests/all.tcl) ends with a line `N passed, N failed`. .ci/run installs what the build uses and calls `make test`.
+`make test` fails when a tcltest fails or when signoff ends SIGNOFF FAIL. The tcltest runner (tests/all.tcl) runs each .test file of its folder, or of the folder it is given, in a tclsh of its own, and ends with a line `N passed, N failed`. A skipped test counts as failed and is named with its constraint, and so do a file that prints no tcltest summary or runs no test, and an empty folder. tests/runner.test runs it on the folders of tests/cases/runner/. .ci/run installs what the build uses and calls `make test`.
 
 The project needs the machine's `signoff` command, with Magic 8.3, KLayout, Netgen and ngspice 45, OpenROAD-flow-scripts in FLOW_HOME (/opt/orfs/flow by default) with OpenROAD and Yosys, and the ihp-sg13g2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which is not a sign-off.
 

@@ -108,20 +108,13 @@ DRAW_TOOLS  := tech/draw.tcl tech/template.tcl tech/files.tcl
 ARRAY_TOOLS := $(DRAW_TOOLS) tech/draw_array.tcl tech/array_plan.tcl
 REDRAWN     := $(CELLS:%=build/layout/%.mag) $(ARRAYS:%=build/layout/arrays/%.mag)
 
-# $(call draw_leaf,CELL,FOLDER) and $(call draw_array,ARRAY,FOLDER):
-# Magic runs the script in a run folder of its own and writes the .mag
-# to FOLDER (an array to FOLDER/arrays, placed from the leaves of FOLDER)
-draw_leaf = dir=build/run/draw-$(subst /,-,$(2))-$(1); rm -rf $$dir; mkdir -p $$dir; \
-	rm -f $(2)/$(1).mag; \
-	(cd $$dir && AGTILE_ROOT=$(ROOT) AGTILE_CELL=$(1) AGTILE_LAYOUT=$(ROOT)/$(2) \
-	    $(MAGIC) $(ROOT)/tech/draw_cell.tcl > magic.out 2>&1) \
-	    && test -s $(2)/$(1).mag \
-	    || { cat $$dir/magic.out; exit 1; }
-draw_array = dir=build/run/draw-$(subst /,-,$(2))-$(1); rm -rf $$dir; mkdir -p $$dir; \
-	rm -f $(2)/arrays/$(1).mag; \
-	(cd $$dir && AGTILE_ROOT=$(ROOT) AGTILE_ARRAY=$(1) AGTILE_LAYOUT=$(ROOT)/$(2) \
-	    $(MAGIC) $(ROOT)/tech/draw_array.tcl > magic.out 2>&1) \
-	    && test -s $(2)/arrays/$(1).mag \
+# $(call draw,KIND,NAME,FOLDER,MAG): Magic runs tech/draw_KIND.tcl for
+# NAME in a run folder of its own and writes MAG, with the leaf cells
+# in FOLDER
+draw = dir=build/run/draw-$(subst /,-,$(3))-$(2); rm -rf $$dir; mkdir -p $$dir; rm -f $(4); \
+	(cd $$dir && AGTILE_ROOT=$(ROOT) AGTILE_NAME=$(2) AGTILE_LAYOUT=$(ROOT)/$(3) \
+	    $(MAGIC) $(ROOT)/tech/draw_$(1).tcl > magic.out 2>&1) \
+	    && test -s $(4) \
 	    || { cat $$dir/magic.out; exit 1; }
 
 # every drawn .mag again under build/layout, held equal to layout/ by
@@ -129,20 +122,20 @@ draw_array = dir=build/run/draw-$(subst /,-,$(2))-$(1); rm -rf $$dir; mkdir -p $
 redraw: $(REDRAWN)
 
 build/layout/%.mag: layout/draw/%.tcl tech/draw_cell.tcl $(DRAW_TOOLS)
-	@$(call draw_leaf,$*,build/layout)
+	@$(call draw,cell,$*,build/layout,$@)
 
 build/layout/arrays/%.mag: layout/arrays/%.tcl layout/arrays/%.rows.tcl $(ARRAY_TOOLS) \
         $(CELLS:%=build/layout/%.mag)
-	@$(call draw_array,$*,build/layout)
+	@$(call draw,array,$*,build/layout,$@)
 
 # redraw the committed leaf cells and arrays for the designer
 layout: tech/draw_cell.tcl $(ARRAY_TOOLS) tech/array_cdl.tcl
 	@for cell in $(CELLS); do \
-	    $(call draw_leaf,$$cell,layout); \
+	    $(call draw,cell,$$cell,layout,layout/$$cell.mag); \
 	    echo "drew layout/$$cell.mag"; \
 	done
 	@for array in $(ARRAYS); do \
-	    $(call draw_array,$$array,layout); \
+	    $(call draw,array,$$array,layout,layout/arrays/$$array.mag); \
 	    $(TCLSH) tech/array_cdl.tcl layout/arrays/$$array.rows.tcl schematic/arrays/$$array.cdl || exit 1; \
 	    echo "drew layout/arrays/$$array.mag and schematic/arrays/$$array.cdl"; \
 	done

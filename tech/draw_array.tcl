@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------
 # draw_array.tcl : runs one array's drawing script inside Magic
 # ------------------------------------------------------------------
-# Magic is started in an empty folder; AGTILE_ROOT and AGTILE_ARRAY
+# Magic is started in an empty folder; AGTILE_ROOT and AGTILE_NAME
 # name the project and the array. AGTILE_LAYOUT is the folder of the
 # leaf cells, and the array goes to its arrays/.
 
 set root   $env(AGTILE_ROOT)
-set array  $env(AGTILE_ARRAY)
+set array  $env(AGTILE_NAME)
 set layout [file normalize $env(AGTILE_LAYOUT)]
 source $root/tech/template.tcl
 source $root/tech/files.tcl

@@ -7,10 +7,15 @@
 set here  [file dirname [file normalize [info script]]]
 set tclsh [info nameofexecutable]
 
-if {[llength $argv] > 1} {
-    puts "usage: tclsh all.tcl ?folder?"
+# a run that cannot start counts as one failure
+proc refuse {message} {
+    puts $message
     puts "0 passed, 1 failed"
     exit 1
+}
+
+if {[llength $argv] > 1} {
+    refuse "usage: tclsh all.tcl ?folder?"
 }
 set folder [expr {[llength $argv] ? [file normalize [lindex $argv 0]] : $here}]
 
@@ -29,17 +34,12 @@ proc show {text} {
 set passed 0
 set failed 0
 
-# no folder, or no test in it, is a failed run
 if {![file isdirectory $folder]} {
-    puts "no folder $folder"
-    puts "0 passed, 1 failed"
-    exit 1
+    refuse "no folder $folder"
 }
 set files [lsort [glob -nocomplain -types f -directory $folder *.test]]
 if {[llength $files] == 0} {
-    puts "no .test file in $folder"
-    puts "0 passed, 1 failed"
-    exit 1
+    refuse "no .test file in $folder"
 }
 
 foreach path $files {
@@ -74,15 +74,15 @@ foreach path $files {
 
     # a skipped test is a failed one, named with its constraint
     set problems {}
-    set named [regexp -all -inline -line $skip_pattern $output]
-    foreach {-> test constraint} $named {
+    set named 0
+    foreach {-> test constraint} [regexp -all -inline -line $skip_pattern $output] {
         lappend problems "FAILED  $test skipped ($constraint)"
+        incr named
     }
-    set unnamed [expr {$skip - [llength $named] / 3}]
-    if {$unnamed > 0} {
-        lappend problems "FAILED  $unnamed skipped with no SKIPPED line"
+    if {$skip > $named} {
+        lappend problems "FAILED  [expr {$skip - $named}] skipped with no SKIPPED line"
     }
-    set file_failed [expr {$fail + max($skip, [llength $named] / 3)}]
+    set file_failed [expr {$fail + max($skip, $named)}]
 
     if {$total == 0} {
         lappend problems "FAILED  no test ran"

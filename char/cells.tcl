@@ -41,6 +41,18 @@ namespace eval cells {
             loads   {0.001 0.004 0.012 0.03 0.08}
             settle  2.0
         }
+        ag_inv_2 {
+            kind    comb
+            outputs {Y "!A"}
+            loads   {0.002 0.008 0.024 0.06 0.16}
+            settle  2.0
+        }
+        ag_inv_4 {
+            kind    comb
+            outputs {Y "!A"}
+            loads   {0.004 0.016 0.048 0.12 0.32}
+            settle  2.0
+        }
         ag_clkbuf_4 {
             kind    comb
             outputs {X "A"}

@@ -1,0 +1,11 @@
+/* leakage_nw.lib : a library header for tests/kit_table.test */
+library (unit_fixture) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  leakage_power_unit : "1nW";
+  time_unit : "1ns";
+  cell (ag_step) {
+    area : 4.8384;
+    cell_leakage_power : 10;
+  }
+}

@@ -1,0 +1,11 @@
+/* load_ff.lib : a library header for tests/kit_table.test */
+library (unit_fixture) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,ff);
+  leakage_power_unit : "1pW";
+  time_unit : "1ns";
+  cell (ag_step) {
+    area : 4.8384;
+    cell_leakage_power : 10;
+  }
+}

@@ -1,0 +1,5 @@
+# agtile
+
+<!-- kit table: begin, written by doc/kit_table.tcl -->
+old
+

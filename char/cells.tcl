@@ -47,6 +47,12 @@ namespace eval cells {
             loads   {0.002 0.01 0.035 0.1 0.25}
             settle  2.0
         }
+        ag_buf_4 {
+            kind    comb
+            outputs {X "A"}
+            loads   {0.002 0.01 0.035 0.1 0.25}
+            settle  2.0
+        }
         ag_dpg {
             kind    pulse
             clock   CLK

@@ -47,6 +47,12 @@ namespace eval cells {
             loads   {0.002 0.01 0.035 0.1 0.25}
             settle  2.0
         }
+        ag_clkbuf_16 {
+            kind    comb
+            outputs {X "A"}
+            loads   {0.004 0.03 0.1 0.3 0.6}
+            settle  2.0
+        }
         ag_dpg {
             kind    pulse
             clock   CLK

@@ -14,7 +14,10 @@ namespace eval cells {
     # and pulse output, and the CLK high and low times in ns between
     # which its min_pulse_width is searched. ag_dpg still makes a full
     # pulse at ss into about 55 fF, so its grid ends at 45 fF, past a
-    # group of four flops (about 37 fF).
+    # group of four flops (about 37 fF). An output whose function is a
+    # constant has no arcs, so a cell with only such outputs takes no
+    # loads or settle, and its outputs get no max_capacitance, as in
+    # the kit's tie cells.
     #
     # A latch names its data, enable and output pins, and its storage
     # nodes with the level each holds as a function of D, PULS and Q.
@@ -46,6 +49,10 @@ namespace eval cells {
             outputs {X "A"}
             loads   {0.002 0.01 0.035 0.1 0.25}
             settle  2.0
+        }
+        ag_tiehl {
+            kind    comb
+            outputs {HI "1" LO "0"}
         }
         ag_dpg {
             kind    pulse
@@ -101,33 +108,50 @@ proc cells::inputs {function} {
     return $names
 }
 
-# Value of a Liberty function (! & * | + ^ and parentheses) for a
-# dict of input values 0 or 1.
+# Value of a Liberty function (! & * | + ^, parentheses and the
+# constants 0 and 1) for a dict of input values 0 or 1.
 proc cells::evaluate {function values} {
     if {[regexp {[^A-Za-z0-9_!&*|+^() \t]} $function bad]} {
         error "evaluate: '$bad' is not a Liberty operator this reader takes, in '$function'"
     }
     set text [string map {* & + |} $function]
     set expression ""
-    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&|^()]} $text] {
+    set operands 0
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[0-9]+|[!&|^()]} $text] {
         switch -- $token {
             ! { append expression "!" }
             & { append expression " && " }
             | { append expression " || " }
             ^ { append expression " ^ " }
             ( - ) { append expression $token }
+            0 - 1 {
+                append expression "($token)"
+                incr operands
+            }
             default {
+                if {[string is digit $token]} {
+                    error "evaluate: '$token' is not a Liberty constant (0 or 1), in '$function'"
+                }
                 if {![dict exists $values $token]} {
                     error "evaluate: no value for $token in '$function'"
                 }
                 append expression "([dict get $values $token] != 0)"
+                incr operands
             }
         }
+    }
+    if {$operands == 0} {
+        error "evaluate: '$function' names no input and no constant"
     }
     if {[catch {expr $expression} result]} {
         error "evaluate: cannot evaluate '$function'"
     }
     return [expr {$result ? 1 : 0}]
+}
+
+# a function of no input, such as a tie cell's "1"
+proc cells::constant {function} {
+    return [expr {[llength [inputs $function]] == 0}]
 }
 
 # every combination of values of a list of pins, first pin slowest

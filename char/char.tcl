@@ -334,22 +334,23 @@ proc char::leakage_states {folder corner cell} {
     set pulse [expr {[dict get $description kind] eq "pulse" ? [dict get $description output] : ""}]
     set result {}
     foreach state $states row $rows {
+        set label [expr {[llength $state] ? "in state [cells::when $state]" : "with no input"}]
         foreach node $nodes {
             if {![dict exists $row node_$node]} {
-                error "$folder: no level of $node in state [cells::when $state]"
+                error "$folder: no level of $node $label"
             }
             set level [dict get $row node_$node]
             if {min(abs($level), abs($level - $vdd)) > $rail_margin * $vdd} {
-                error "$folder: $node rests at $level V in state [cells::when $state], not within [expr {round($rail_margin * 100)}] % of a rail"
+                error "$folder: $node rests at $level V $label, not within [expr {round($rail_margin * 100)}] % of a rail"
             }
             if {[dict exists $functions $node]} {
                 set logic [cells::evaluate [dict get $functions $node] $state]
                 if {($level > $vdd / 2) != $logic} {
-                    error "$folder: $node rests at $level V in state [cells::when $state], where its function gives $logic"
+                    error "$folder: $node rests at $level V $label, where its function gives $logic"
                 }
             }
             if {$node eq $pulse && $level > $vdd / 2} {
-                error "$folder: $node rests at $level V in state [cells::when $state], where a pulse output rests low"
+                error "$folder: $node rests at $level V $label, where a pulse output rests low"
             }
         }
         lappend result [list [cells::when $state] [expr {[dict get $row power] * 1e12}]]
@@ -1889,8 +1890,13 @@ proc char::cell_entry {run corner cell lefs measured {widths {}} {latches {}}} {
                           max_transition [lindex $cells::slews end]]
     }
 
-    # outputs: timing and energy tables
+    # outputs: timing and energy tables, none on a constant
     foreach {output function} [dict get $description outputs] {
+        if {[cells::constant $function]} {
+            lappend pins [dict create name $output direction output \
+                              function [cells::evaluate $function {}]]
+            continue
+        }
         set timing {}
         set power {}
         dict for {pair arc} $merged {

@@ -84,7 +84,8 @@ proc liberty::table_text {indent name template table} {
 # Library text for one corner. Each cell is a dict: name, area,
 # leakage {{when value} ...}, pins {pin dicts in order}, and a latch's
 # latch {names enable data_in}. An input pin may hold constraint arcs
-# in its timing list. Units are ns, pF, pJ and pW.
+# in its timing list. An output whose function is "0" or "1" holds
+# nothing else. Units are ns, pF, pJ and pW.
 proc liberty::text {library corner cells} {
     set vdd  [number [dict get $corner vdd]]
     set temp [number [dict get $corner temp]]
@@ -211,11 +212,25 @@ proc liberty::pin_text {cell pin} {
             }
         }
     } else {
+        set timing [expr {[dict exists $pin timing] ? [dict get $pin timing] : {}}]
+        set power [expr {[dict exists $pin power] ? [dict get $pin power] : {}}]
         if {[dict exists $pin function]} {
             lappend lines "      function : \"[dict get $pin function]\";"
         }
+
+        # a tie output has no arcs and, as in the kit, no max_capacitance
+        if {[dict exists $pin function] && [dict get $pin function] in {0 1}} {
+            if {[llength $timing] || [llength $power] || [dict exists $pin max_capacitance]} {
+                error "cell $cell: output $name is the constant [dict get $pin function] and has arcs or a max_capacitance"
+            }
+            lappend lines "    \}"
+            return [join $lines \n]
+        }
+        if {![dict exists $pin max_capacitance]} {
+            error "cell $cell: output $name has no max_capacitance"
+        }
         lappend lines "      max_capacitance : [number [dict get $pin max_capacitance]];"
-        foreach arc [dict get $pin timing] {
+        foreach arc $timing {
             set type [expr {[dict exists $arc timing_type] ? [dict get $arc timing_type] : "combinational"}]
             lappend lines "      timing () \{"
             lappend lines "        related_pin : \"[dict get $arc related_pin]\";"
@@ -228,7 +243,7 @@ proc liberty::pin_text {cell pin} {
             }
             lappend lines "      \}"
         }
-        foreach arc [dict get $pin power] {
+        foreach arc $power {
             lappend lines "      internal_power () \{"
             lappend lines "        related_pin : \"[dict get $arc related_pin]\";"
             foreach table {rise_power fall_power} {

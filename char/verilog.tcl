@@ -8,12 +8,30 @@ source [file join $here liberty.tcl]
 
 namespace eval verilog {}
 
-# Liberty function as a Verilog expression
+# Liberty function as a Verilog expression, the constants 0 and 1 as
+# one-bit literals
 proc verilog::expression {function} {
     if {[regexp {[^A-Za-z0-9_!&*|+^() \t]} $function bad]} {
         error "expression: '$bad' in '$function' is not an operator this writer takes"
     }
-    return [string map {! ~ * & + |} $function]
+    set text ""
+    set operands 0
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[0-9]+|.} $function] {
+        if {[string is digit -strict $token]} {
+            if {$token ni {0 1}} {
+                error "expression: '$token' in '$function' is not a constant 0 or 1"
+            }
+            set token 1'b$token
+        }
+        if {[regexp {^[A-Za-z0-9_]} $token]} {
+            incr operands
+        }
+        append text $token
+    }
+    if {$operands == 0} {
+        error "expression: '$function' names no input and no constant"
+    }
+    return [string map {! ~ * & + |} $text]
 }
 
 # The specify delay of an arc is the middle entry of its table, the
@@ -134,6 +152,9 @@ proc verilog::model {cell libraries} {
         }
         if {[dict get $pin function] ne "" && [dict size [dict get $pin edges]] > 0} {
             error "$cell: $output has a function and edge arcs, which this writer does not model together"
+        }
+        if {[dict get $pin function] in {0 1} && [dict size [dict get $pin arcs]] > 0} {
+            error "$cell: $output is the constant [dict get $pin function] and has arcs"
         }
         if {[dict get $pin function] eq ""} {
             lassign [pulse $cell $output $libraries] body pulse_paths

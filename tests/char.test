@@ -449,6 +449,119 @@ test char-9.3 {tables of unequal size fail} -body {
 } -returnCodes error -match glob -result {*floating-point number*}
 
 # ------------------------------------------------------------------
+# Liberty functions
+# ------------------------------------------------------------------
+
+foreach {label function values result} {
+    one          1        {}          1
+    zero         0        {}          0
+    not_zero     !0       {}          1
+    input_and_1  {A & 1}  {A 1}       1
+    input_and_0  {A * 0}  {A 1}       0
+    inverter     !A       {A 0}       1
+    xor          {A ^ B}  {A 1 B 1}   0
+} {
+    test char-11.$label "evaluate '$function'" -body {
+        cells::evaluate $function $values
+    } -result $result
+}
+
+foreach {label function result} {
+    two          2        {evaluate: '2' is not a Liberty constant (0 or 1), in '2'}
+    ten          10       {evaluate: '10' is not a Liberty constant (0 or 1), in '10'}
+    two_ones     {1 1}    {evaluate: cannot evaluate '1 1'}
+    one_zero     {1 0}    {evaluate: cannot evaluate '1 0'}
+    empty        {}       {evaluate: '' names no input and no constant}
+    blank        {  }     {evaluate: '  ' names no input and no constant}
+    parentheses  ()       {evaluate: '()' names no input and no constant}
+    bare_not     !        {evaluate: '!' names no input and no constant}
+    no_value     {A & 1}  {evaluate: no value for A in 'A & 1'}
+} {
+    test char-11.$label "evaluate '$function' fails" -body {
+        cells::evaluate $function {}
+    } -returnCodes error -result $result
+}
+
+test char-11.constant {a function of no input is a constant} -body {
+    lmap function {1 0 !0 A !(A&B)} {cells::constant $function}
+} -result {1 1 1 0 0}
+
+# ------------------------------------------------------------------
+# tie cell
+# ------------------------------------------------------------------
+
+test char-12.1 {a cell of constant outputs has no arcs} -body {
+    char::arcs ag_tiehl
+} -result {}
+
+test char-12.2 {its one state has no input and checks both outputs} -body {
+    char::leakage_plan ag_tiehl
+} -result {{{}} {HI LO}}
+
+set template [files::read_text [file join $cases leakage_tie.out]]
+
+foreach {label high low result code} {
+    good      1.2          2.17586E-08  {{{} 30.5271}} ok
+    near_rail 1.081        0.119        {{{} 30.5271}} ok
+    hi_low    2.17586E-08  2.17586E-08  {*: HI rests at 2.17586E-08 V with no input, where its function gives 1} error
+    lo_high   1.2          1.2          {*: LO rests at 1.2 V with no input, where its function gives 0} error
+    swapped   2.17586E-08  1.2          {*: HI rests at 2.17586E-08 V with no input, where its function gives 1} error
+    lo_mid    1.2          0.6          {*: LO rests at 0.6 V with no input, not within 10 % of a rail} error
+} {
+    test char-12.leakage_$label "tie leakage with HI at $high V and LO at $low V" -body {
+        set folder [run_folder tie_$label [string map [list @HI@ $high @LO@ $low] $template]]
+        lmap state [char::leakage_states $folder $tt ag_tiehl] {
+            list [lindex $state 0] [format %.6g [lindex $state 1]]
+        }
+    } -returnCodes $code -match glob -result $result
+}
+
+proc tie_entry {args} {
+    set high [dict merge [dict create name HI direction output function 1] $args]
+    set low [dict create name LO direction output function 0]
+    return [dict create name ag_tiehl area 6.4512 leakage {{{} 30.5271}} pins [list $high $low]]
+}
+
+test char-12.3 {constant pins carry their function and nothing else} -body {
+    liberty::cell_text [tie_entry]
+} -result {  cell (ag_tiehl) {
+    area : 6.4512;
+    cell_leakage_power : 30.5271;
+    pin (HI) {
+      direction : output;
+      function : "1";
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+    }
+  }}
+
+test char-12.4 {a constant pin with an arc fails} -body {
+    liberty::cell_text [tie_entry timing [list [dict create related_pin A timing_sense positive_unate]]]
+} -returnCodes error -result {cell ag_tiehl: output HI is the constant 1 and has arcs or a max_capacitance}
+
+test char-12.5 {a constant pin with a max_capacitance fails} -body {
+    liberty::cell_text [tie_entry max_capacitance 0.01]
+} -returnCodes error -result {cell ag_tiehl: output HI is the constant 1 and has arcs or a max_capacitance}
+
+test char-12.6 {an output with arcs and no max_capacitance fails} -body {
+    set entry [inverter_entry {{!A 9.5} {A 10.25}}]
+    dict set entry pins [list [lindex [dict get $entry pins] 0] \
+                             [dict remove [lindex [dict get $entry pins] 1] max_capacitance]]
+    liberty::cell_text $entry
+} -returnCodes error -result {cell ag_inv_1: output Y has no max_capacitance}
+
+test char-12.7 {the tie's Liberty reads back with both functions} -body {
+    set library [lindex [liberty::groups [liberty::parse [liberty::text agtile_test $tt [list [tie_entry]]]] library] 0]
+    set cell [lindex [liberty::groups [lindex $library 3] cell] 0]
+    lmap pin [liberty::groups [lindex $cell 3] pin] {
+        list [lindex $pin 2 0] [liberty::attribute [lindex $pin 3] function] \
+            [llength [liberty::groups [lindex $pin 3] timing]]
+    }
+} -result {{HI 1 0} {LO 0 0}}
+
+# ------------------------------------------------------------------
 # largest slew and load, simulated again
 # ------------------------------------------------------------------
 

@@ -62,6 +62,53 @@ test verilog-1.4 {an operator outside the subset fails} -body {
 } -returnCodes error -result {expression: '=' in 'A=B' is not an operator this writer takes}
 
 # ------------------------------------------------------------------
+# constants
+# ------------------------------------------------------------------
+
+foreach {label function result} {
+    one        1        1'b1
+    zero       0        1'b0
+    not_zero   !0       ~1'b0
+    input_and  {A&1}    A&1'b1
+    name_digit {A1+B0}  A1|B0
+} {
+    test verilog-4.$label "the expression of '$function'" -body {
+        verilog::expression $function
+    } -result $result
+}
+
+foreach {label function result} {
+    two        2    {expression: '2' in '2' is not a constant 0 or 1}
+    ten        10   {expression: '10' in '10' is not a constant 0 or 1}
+    empty      {}   {expression: '' names no input and no constant}
+    bare_not   !    {expression: '!' names no input and no constant}
+} {
+    test verilog-4.$label "the expression of '$function' fails" -body {
+        verilog::expression $function
+    } -returnCodes error -result $result
+}
+
+test verilog-4.model {a cell of constant outputs has assigns and no specify block} -body {
+    verilog::model ag_tie [list [library tie.lib] [library tie.lib]]
+} -result {// ag_tie.v : written by char/verilog.tcl from the agtile Liberty
+`timescale 1ns/1ps
+`celldefine
+module ag_tie (HI, LO);
+  output HI;
+  output LO;
+  assign HI = 1'b1;
+  assign LO = 1'b0;
+endmodule
+`endcelldefine
+}
+
+test verilog-4.arcs {a constant output with an arc fails} -body {
+    set library $models
+    dict set library ag_five Y function 1
+    verilog::model ag_five [list $library]
+} -returnCodes error -result {ag_five: Y is the constant 1 and has arcs}
+
+# ------------------------------------------------------------------
 # range in every library
 # ------------------------------------------------------------------
 

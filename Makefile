@@ -12,7 +12,7 @@ TCLSH   := tclsh
 KLAYOUT := klayout
 ROOT    := $(CURDIR)
 
-CELLS     := ag_tap ag_fill ag_inv_1 ag_clkbuf_4 ag_dpg ag_ndetsaff
+CELLS     := ag_tap ag_fill ag_inv_1 ag_inv_2 ag_inv_4 ag_buf_4 ag_clkbuf_4 ag_clkbuf_16 ag_tiehl ag_dpg ag_ndetsaff
 ARRAYS    := ag_tap_array
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEFS      := $(CELLS:%=build/lef/%.lef) build/lef/ag_site.lef
@@ -23,7 +23,7 @@ LIBS      := build/lib/agtile_tt_1p20V_25C.lib build/lib/agtile_ss_1p08V_125C.li
 VERILOG   := $(CELLS:%=build/verilog/%.v)
 CHAR      := $(wildcard char/*.tcl)
 
-.PHONY: all views models redraw block layout copy-views test tcltest pending clean
+.PHONY: all views models redraw block layout copy-views kit-table test tcltest pending clean
 
 all: views models redraw block
 
@@ -139,6 +139,11 @@ layout: tech/draw_cell.tcl $(ARRAY_TOOLS) tech/array_cdl.tcl
 	    $(TCLSH) tech/array_cdl.tcl layout/arrays/$$array.rows.tcl schematic/arrays/$$array.cdl || exit 1; \
 	    echo "drew layout/arrays/$$array.mag and schematic/arrays/$$array.cdl"; \
 	done
+
+# README table of each combinational cell beside its kit cell, from the
+# committed tt Liberty
+kit-table:
+	$(TCLSH) doc/kit_table.tcl -readme README.md
 
 test: views models redraw block
 	$(TCLSH) tests/all.tcl

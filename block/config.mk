@@ -18,10 +18,10 @@ export OR_SEED = 1
 # floorplan
 # ------------------------------------------------------------------
 
-# The core rounds to 5 rows of 38 sites, 87 % full before the taps and
-# 92 % after them. At 85 the rows shrink to 36 sites, and ag_dpg,
-# ag_clkbuf_4, ag_inv_1 and a tap no longer fit in one row.
-export CORE_UTILIZATION  = 80
+# The core rounds to 6 rows of 44 sites, 79 % full before the taps and
+# 84 % after them. At 80 the rows shrink to 42 sites, and detailed
+# placement finds no room for ag_dpg.
+export CORE_UTILIZATION  = 75
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 3.36
 export PLACE_DENSITY     = 0.95

@@ -113,7 +113,10 @@ export TAP_CELL_NAME  = @TAP@
 export FILL_CELLS    ?= ag_fill
 export DONT_USE_CELLS += @TAP@ ag_fill
 
-# The library has no tie cell, so tie fanout repair is skipped.
+# Constants map to ag_tiehl. The test block instantiates its tie cell
+# and every signal net is held, so tie fanout repair is skipped.
+export TIEHI_CELL_AND_PORT = ag_tiehl HI
+export TIELO_CELL_AND_PORT = ag_tiehl LO
 export SKIP_REPAIR_TIE_FANOUT = 1
 
 # The library has no antenna diode, so antenna repair is skipped.

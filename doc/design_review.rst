@@ -54,7 +54,7 @@ The plan was reviewed once before any design work, and eleven findings remained 
    * - 8
      - medium
      - The kit's lv nMOS leaks more at longer L, so a long-L nMOS stack leaks several times a single minimum-L device.
-     - Longer L on pMOS only. nMOS devices are cut by stacks at minimum L. The project measures the device table itself. ag_inv_1 and ag_clkbuf_4 lie on the data and clock paths and use minimum L throughout.
+     - Longer L on pMOS only. nMOS devices are cut by stacks at minimum L. The project measures the device table itself. The inverters and buffers lie on the data and clock paths and use minimum L throughout. ag_tiehl, a tie cell, also stays at minimum L, because none of its devices has a drop across it once its outputs rest, so most of its leakage is gate current.
      - bench/device_leakage.sp, whose table is in the README (section 5): at tt the nMOS leaks 23.9 pA per um at L = 0.13 um and 219 pA at 0.5 um, the pMOS 42.0 and 4.67 pA. spec:leak_00 to leak_11 are not built: ``unbuilt:bench:leakage``.
    * - 9
      - medium

@@ -350,34 +350,6 @@ proc kit_table::block {agtile_path kit_path pairs} {
 # README
 # ------------------------------------------------------------------
 
-# The README is read and written as UTF-8 whatever the locale, since
-# the table's area headings hold a non-ASCII character.
-proc kit_table::read_utf8 {path} {
-    if {![file readable $path] || [file isdirectory $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    fconfigure $handle -encoding utf-8
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc kit_table::write_utf8 {path text} {
-    set part $path.part
-    if {[catch {
-        set handle [open $part w]
-        fconfigure $handle -encoding utf-8
-        puts -nonewline $handle $text
-        close $handle
-        file rename -force $part $path
-    } message]} {
-        catch {close $handle}
-        file delete -force $part
-        error "$path: $message"
-    }
-}
-
 # The text between the one marker pair is replaced, and every other
 # character of the file is kept.
 proc kit_table::replace {text block} {
@@ -409,11 +381,12 @@ proc kit_table::replace {text block} {
 }
 
 proc kit_table::replace_file {path block} {
-    set text [read_utf8 $path]
+    # UTF-8 whatever the locale, for the area headings
+    set text [files::read_text $path kit_table utf-8]
     if {[catch {replace $text $block} text]} {
         error "$path: $text"
     }
-    write_utf8 $path $text
+    files::write_text $path $text utf-8
 }
 
 # ------------------------------------------------------------------

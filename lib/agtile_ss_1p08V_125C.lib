@@ -165,6 +165,348 @@ library (agtile_ss_1p08V_125C) {
       }
     }
   }
+  cell (ag_inv_2) {
+    area : 6.4512;
+    cell_leakage_power : 958.226;
+    leakage_power () {
+      value : 263.676;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 958.226;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00590317;
+      rise_capacitance : 0.0059046;
+      fall_capacitance : 0.00590173;
+      max_transition : 1;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.16;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.008, 0.024, 0.06, 0.16");
+          values ( \
+            "0.0202135, 0.0338115, 0.0685486, 0.145729, 0.359598", \
+            "0.0335355, 0.0469597, 0.0818899, 0.159306, 0.373337", \
+            "0.046711, 0.0649392, 0.0999232, 0.177482, 0.391677", \
+            "0.0562671, 0.0797881, 0.118097, 0.195655, 0.409943", \
+            "0.0751807, 0.110961, 0.167291, 0.248143, 0.462473", \
+            "0.0880948, 0.133456, 0.205755, 0.300862, 0.515115", \
+            "0.111839, 0.177071, 0.284898, 0.427958, 0.664331", \
+            "0.127067, 0.206847, 0.34198, 0.524527, 0.813252" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.008, 0.024, 0.06, 0.16");
+          values ( \
+            "0.0156822, 0.0339242, 0.0827521, 0.192915, 0.499079", \
+            "0.0184691, 0.0340757, 0.0827697, 0.19293, 0.499073", \
+            "0.0286702, 0.0401956, 0.0830713, 0.19293, 0.499073", \
+            "0.0372189, 0.0502069, 0.0868083, 0.192929, 0.499073", \
+            "0.0576985, 0.0773683, 0.110116, 0.198296, 0.499079", \
+            "0.0745367, 0.100103, 0.140188, 0.215494, 0.499078", \
+            "0.113319, 0.152517, 0.212855, 0.292988, 0.522826", \
+            "0.145839, 0.195522, 0.273678, 0.374325, 0.578569" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.008, 0.024, 0.06, 0.16");
+          values ( \
+            "0.0185353, 0.030334, 0.0596118, 0.125685, 0.308955", \
+            "0.0320122, 0.0438423, 0.0737769, 0.14008, 0.323484", \
+            "0.045352, 0.0619847, 0.0923695, 0.158794, 0.342319", \
+            "0.0553095, 0.0768314, 0.111092, 0.17749, 0.361077", \
+            "0.076023, 0.108796, 0.160313, 0.231527, 0.415029", \
+            "0.0910019, 0.132756, 0.198973, 0.28578, 0.469116", \
+            "0.120811, 0.181635, 0.280976, 0.411983, 0.622727", \
+            "0.142169, 0.217213, 0.342465, 0.510034, 0.773915" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.008, 0.024, 0.06, 0.16");
+          values ( \
+            "0.0126062, 0.027313, 0.0665316, 0.155066, 0.401201", \
+            "0.0156304, 0.0277756, 0.0665266, 0.155085, 0.401194", \
+            "0.025094, 0.0342108, 0.0671225, 0.155082, 0.401198", \
+            "0.0332479, 0.0441381, 0.0714701, 0.155079, 0.4012", \
+            "0.0529408, 0.0695647, 0.0958975, 0.162236, 0.401197", \
+            "0.069456, 0.0913204, 0.124612, 0.180835, 0.40138", \
+            "0.108181, 0.142533, 0.193657, 0.259628, 0.430817", \
+            "0.140831, 0.185267, 0.252347, 0.336317, 0.490422" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.008, 0.024, 0.06, 0.16");
+          values ( \
+            "0.00554706, 0.00578358, 0.00592139, 0.00597463, 0.00566485", \
+            "0.0052804, 0.00553115, 0.00576973, 0.00591034, 0.00566157", \
+            "0.00537098, 0.00543845, 0.00567011, 0.00586343, 0.00568363", \
+            "0.00539136, 0.00543279, 0.00560289, 0.00580453, 0.00567315", \
+            "0.00557081, 0.00553603, 0.00556271, 0.00570408, 0.00563882", \
+            "0.00583321, 0.00571098, 0.00564586, 0.0056909, 0.00563106", \
+            "0.00672137, 0.0064051, 0.0060866, 0.0058922, 0.00571904", \
+            "0.00772188, 0.00723993, 0.00669874, 0.0062783, 0.00592603" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.008, 0.024, 0.06, 0.16");
+          values ( \
+            "-0.000926323, -0.000696977, -0.000598851, -0.00055497, -0.000535115", \
+            "-0.00126786, -0.000999331, -0.000758988, -0.000630704, -0.000564405", \
+            "-0.00130264, -0.00115415, -0.00090232, -0.000716616, -0.000603347", \
+            "-0.00129354, -0.00119924, -0.000988046, -0.000782795, -0.000636971", \
+            "-0.00109731, -0.00112721, -0.00105757, -0.000890469, -0.000708323", \
+            "-0.00082282, -0.000941696, -0.000992419, -0.000911835, -0.000747283", \
+            "0.000106485, -0.000203153, -0.000525807, -0.000710992, -0.000722881", \
+            "0.00113997, 0.000678193, 0.00013051, -0.000300954, -0.000553491" \
+          );
+        }
+      }
+    }
+  }
+  cell (ag_inv_4) {
+    area : 9.6768;
+    cell_leakage_power : 1916.45;
+    leakage_power () {
+      value : 527.352;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 1916.45;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0114264;
+      rise_capacitance : 0.0114292;
+      fall_capacitance : 0.0114237;
+      max_transition : 1;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.004, 0.016, 0.048, 0.12, 0.32");
+          values ( \
+            "0.0199058, 0.0336479, 0.0682462, 0.145362, 0.359226", \
+            "0.0330792, 0.0465167, 0.081434, 0.158842, 0.372865", \
+            "0.0460478, 0.0644693, 0.0994809, 0.177028, 0.39121", \
+            "0.0554176, 0.0792264, 0.117663, 0.195208, 0.409479", \
+            "0.0739804, 0.110156, 0.166784, 0.247713, 0.46202", \
+            "0.0866488, 0.132479, 0.205129, 0.300436, 0.514669", \
+            "0.109874, 0.175715, 0.284025, 0.42739, 0.663901", \
+            "0.12472, 0.20521, 0.34092, 0.523837, 0.812813" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.004, 0.016, 0.048, 0.12, 0.32");
+          values ( \
+            "0.0153234, 0.0334731, 0.0823489, 0.192522, 0.49868", \
+            "0.0182349, 0.0337247, 0.0823752, 0.19253, 0.498674", \
+            "0.0284426, 0.0399964, 0.0827036, 0.192529, 0.498674", \
+            "0.0369149, 0.0500833, 0.0864864, 0.192528, 0.498675", \
+            "0.0571586, 0.0770671, 0.109929, 0.197972, 0.498678", \
+            "0.0738904, 0.0996886, 0.139975, 0.215222, 0.498681", \
+            "0.112232, 0.151875, 0.212525, 0.292816, 0.522515", \
+            "0.144502, 0.194691, 0.273243, 0.3741, 0.578318" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.004, 0.016, 0.048, 0.12, 0.32");
+          values ( \
+            "0.0182616, 0.0299639, 0.0592089, 0.125274, 0.308543", \
+            "0.0315751, 0.0434665, 0.0733839, 0.139678, 0.323076", \
+            "0.0447128, 0.0615725, 0.0919894, 0.158399, 0.341914", \
+            "0.0545489, 0.0763077, 0.110721, 0.177102, 0.360675", \
+            "0.0749118, 0.108076, 0.159846, 0.231152, 0.414635", \
+            "0.0896399, 0.131868, 0.198407, 0.285396, 0.468729", \
+            "0.118952, 0.180385, 0.280189, 0.411467, 0.622354", \
+            "0.139946, 0.215684, 0.341491, 0.509408, 0.773515" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.004, 0.016, 0.048, 0.12, 0.32");
+          values ( \
+            "0.0125103, 0.0269617, 0.0661889, 0.154755, 0.400879", \
+            "0.0155341, 0.0275094, 0.0662196, 0.154767, 0.400874", \
+            "0.0247815, 0.0340652, 0.0668427, 0.154765, 0.400873", \
+            "0.033009, 0.0440404, 0.0712662, 0.154764, 0.400876", \
+            "0.0524965, 0.0693193, 0.0957974, 0.161987, 0.400878", \
+            "0.0689173, 0.091026, 0.12445, 0.180646, 0.40107", \
+            "0.107216, 0.141997, 0.193406, 0.259505, 0.430593", \
+            "0.139564, 0.184557, 0.251992, 0.336144, 0.490261" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.004, 0.016, 0.048, 0.12, 0.32");
+          values ( \
+            "0.010787, 0.0112751, 0.0115193, 0.0116151, 0.0109779", \
+            "0.0102058, 0.0107034, 0.0111711, 0.0114455, 0.0109498", \
+            "0.0104124, 0.010528, 0.0109805, 0.0113569, 0.0109949", \
+            "0.0104468, 0.0105258, 0.0108522, 0.0112445, 0.0109759", \
+            "0.0108164, 0.0107381, 0.0107818, 0.0110531, 0.0109132", \
+            "0.0113471, 0.011093, 0.0109534, 0.0110323, 0.0109016", \
+            "0.0131367, 0.01249, 0.0118421, 0.0114442, 0.0110862", \
+            "0.015148, 0.0141661, 0.0130709, 0.0122212, 0.0115059" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.004, 0.016, 0.048, 0.12, 0.32");
+          values ( \
+            "-0.00185767, -0.00142214, -0.00123252, -0.00114687, -0.00110823", \
+            "-0.00253473, -0.00201555, -0.00154453, -0.00129418, -0.00116509", \
+            "-0.00260149, -0.00231451, -0.00182304, -0.00146115, -0.00124076", \
+            "-0.00257794, -0.0023976, -0.00198847, -0.00158933, -0.00130593", \
+            "-0.00217557, -0.0022445, -0.00211677, -0.00179551, -0.00144331", \
+            "-0.00162043, -0.00186814, -0.00198054, -0.00183191, -0.00151673", \
+            "0.000250497, -0.000381969, -0.00103851, -0.00141987, -0.00145847", \
+            "0.0023266, 0.00138711, 0.000279106, -0.000594237, -0.00111333" \
+          );
+        }
+      }
+    }
+  }
+  cell (ag_buf_4) {
+    area : 12.9024;
+    cell_leakage_power : 2060.78;
+    leakage_power () {
+      value : 2060.78;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 1290.17;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0041375;
+      rise_capacitance : 0.00413861;
+      fall_capacitance : 0.0041364;
+      max_transition : 1;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.25;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0849964, 0.0982389, 0.129116, 0.200256, 0.361194", \
+            "0.09853, 0.111754, 0.142587, 0.213756, 0.374716", \
+            "0.135538, 0.148649, 0.179322, 0.250502, 0.411593", \
+            "0.185938, 0.19976, 0.23055, 0.301522, 0.462615", \
+            "0.226471, 0.242055, 0.2745, 0.345294, 0.506017", \
+            "0.312781, 0.332503, 0.370214, 0.442263, 0.60217", \
+            "0.378583, 0.401313, 0.444198, 0.518513, 0.677778" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0272744, 0.0378145, 0.0724029, 0.169477, 0.398587", \
+            "0.0272878, 0.0378034, 0.0724188, 0.169487, 0.398585", \
+            "0.0273405, 0.0379427, 0.0724948, 0.169494, 0.398583", \
+            "0.0321806, 0.0412964, 0.0735835, 0.169608, 0.398583", \
+            "0.039238, 0.0479493, 0.0775734, 0.170488, 0.398602", \
+            "0.0562096, 0.0651982, 0.0908725, 0.176189, 0.400035", \
+            "0.0701409, 0.0799082, 0.104352, 0.182966, 0.402528" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0709319, 0.0829226, 0.110494, 0.172131, 0.31024", \
+            "0.0847116, 0.096645, 0.124224, 0.185908, 0.32404", \
+            "0.120746, 0.132564, 0.160127, 0.221962, 0.360229", \
+            "0.163762, 0.176709, 0.205169, 0.266978, 0.405192", \
+            "0.195932, 0.210217, 0.240177, 0.302701, 0.440501", \
+            "0.25949, 0.277187, 0.311552, 0.375758, 0.513585", \
+            "0.303016, 0.32337, 0.362032, 0.428634, 0.566068" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0231493, 0.0325598, 0.0613617, 0.139198, 0.323114", \
+            "0.0231378, 0.0325999, 0.0613725, 0.139198, 0.323114", \
+            "0.0235594, 0.0329926, 0.0615178, 0.139227, 0.323115", \
+            "0.0298795, 0.0378876, 0.0640429, 0.139724, 0.323127", \
+            "0.0362944, 0.0438993, 0.0685294, 0.141635, 0.323365", \
+            "0.0522898, 0.0597531, 0.0812149, 0.148498, 0.326099", \
+            "0.0657685, 0.0737064, 0.0938502, 0.155785, 0.329309" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.00964999, 0.00997259, 0.0105304, 0.0109143, 0.011001", \
+            "0.00947235, 0.00978275, 0.010308, 0.0107112, 0.010817", \
+            "0.00929199, 0.00953369, 0.00996051, 0.0103881, 0.0105906", \
+            "0.00926153, 0.00940658, 0.00973295, 0.0101448, 0.0104185", \
+            "0.00946695, 0.00953705, 0.00976093, 0.0101509, 0.0104571", \
+            "0.0101952, 0.0100567, 0.0101362, 0.0104222, 0.0107454", \
+            "0.0110904, 0.010761, 0.0106914, 0.0108857, 0.0111887" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0150816, 0.0155011, 0.0160213, 0.0162937, 0.016338", \
+            "0.0149961, 0.0153997, 0.0159292, 0.0162335, 0.0162935", \
+            "0.0147707, 0.0150574, 0.0155413, 0.0159514, 0.0161134", \
+            "0.0147965, 0.0149366, 0.0153503, 0.0157961, 0.0160461", \
+            "0.0149348, 0.0150157, 0.0153316, 0.015764, 0.0160593", \
+            "0.0156339, 0.0155014, 0.0156257, 0.0159755, 0.0163157", \
+            "0.0165027, 0.0161776, 0.0161321, 0.0163886, 0.0167234" \
+          );
+        }
+      }
+    }
+  }
   cell (ag_clkbuf_4) {
     area : 12.9024;
     cell_leakage_power : 2016.27;
@@ -273,6 +615,128 @@ library (agtile_ss_1p08V_125C) {
           );
         }
       }
+    }
+  }
+  cell (ag_clkbuf_16) {
+    area : 37.0944;
+    cell_leakage_power : 8067.82;
+    leakage_power () {
+      value : 8067.82;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 3765.21;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0106494;
+      rise_capacitance : 0.0106517;
+      fall_capacitance : 0.010647;
+      max_transition : 1;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.6;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.004, 0.03, 0.1, 0.3, 0.6");
+          values ( \
+            "0.0896885, 0.102166, 0.126109, 0.18235, 0.263419", \
+            "0.103645, 0.116111, 0.140021, 0.196272, 0.277194", \
+            "0.141007, 0.153401, 0.177185, 0.233407, 0.314395", \
+            "0.193242, 0.20599, 0.229867, 0.285926, 0.366874", \
+            "0.236373, 0.250906, 0.276502, 0.332638, 0.413213", \
+            "0.328604, 0.346938, 0.37798, 0.43718, 0.517257", \
+            "0.398947, 0.419881, 0.455728, 0.519071, 0.599163" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.004, 0.03, 0.1, 0.3, 0.6");
+          values ( \
+            "0.0291595, 0.0379819, 0.0612591, 0.133769, 0.247341", \
+            "0.0293092, 0.0379323, 0.0612486, 0.133736, 0.247342", \
+            "0.0292851, 0.0379832, 0.0613559, 0.133769, 0.247349", \
+            "0.0332752, 0.040865, 0.062525, 0.134011, 0.247379", \
+            "0.041072, 0.0482347, 0.0676019, 0.135388, 0.247575", \
+            "0.0597896, 0.0673205, 0.0846929, 0.144266, 0.25111", \
+            "0.0754337, 0.0835796, 0.100925, 0.154711, 0.256544" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.004, 0.03, 0.1, 0.3, 0.6");
+          values ( \
+            "0.088924, 0.101716, 0.126411, 0.18221, 0.260207", \
+            "0.102671, 0.115441, 0.14011, 0.195934, 0.273952", \
+            "0.138912, 0.151566, 0.176121, 0.231998, 0.310104", \
+            "0.187555, 0.200639, 0.225362, 0.281247, 0.359369", \
+            "0.226036, 0.240476, 0.266761, 0.323227, 0.401067", \
+            "0.30454, 0.322124, 0.352722, 0.4123, 0.490445", \
+            "0.36048, 0.380383, 0.414937, 0.478012, 0.556608" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.004, 0.03, 0.1, 0.3, 0.6");
+          values ( \
+            "0.0291782, 0.0382453, 0.0607096, 0.125972, 0.22728", \
+            "0.0293098, 0.0382117, 0.0606565, 0.125976, 0.227273", \
+            "0.0293198, 0.0383364, 0.0607927, 0.125998, 0.227272", \
+            "0.0336924, 0.0415741, 0.0624107, 0.126383, 0.227365", \
+            "0.0410451, 0.0484728, 0.0676291, 0.128447, 0.227871", \
+            "0.0591297, 0.0663851, 0.0835079, 0.138369, 0.233051", \
+            "0.0744988, 0.0820796, 0.0985303, 0.148776, 0.239286" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.004, 0.03, 0.1, 0.3, 0.6");
+          values ( \
+            "0.0382967, 0.0392581, 0.0410184, 0.0427096, 0.0433878", \
+            "0.0379487, 0.0388869, 0.040558, 0.0422773, 0.0429695", \
+            "0.0375027, 0.0382646, 0.0396079, 0.0412797, 0.0421674", \
+            "0.0375393, 0.0378764, 0.0388259, 0.0403476, 0.0413509", \
+            "0.0381974, 0.0382598, 0.0388097, 0.0401921, 0.0412061", \
+            "0.0408447, 0.0399218, 0.0398767, 0.040744, 0.0416306", \
+            "0.044069, 0.0422321, 0.0415162, 0.0419255, 0.0426664" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.004, 0.03, 0.1, 0.3, 0.6");
+          values ( \
+            "0.050639, 0.0517395, 0.0536601, 0.0553022, 0.0559069", \
+            "0.0505383, 0.0516425, 0.0535172, 0.0552126, 0.055847", \
+            "0.0501214, 0.0509203, 0.0524438, 0.0542461, 0.0551135", \
+            "0.0501931, 0.0505995, 0.0517368, 0.0534865, 0.0545392", \
+            "0.0508795, 0.0508874, 0.0516488, 0.0532335, 0.0543361", \
+            "0.0535576, 0.0525819, 0.0525449, 0.0535917, 0.0546255", \
+            "0.0567538, 0.0548984, 0.0541144, 0.0546531, 0.0555341" \
+          );
+        }
+      }
+    }
+  }
+  cell (ag_tiehl) {
+    area : 6.4512;
+    cell_leakage_power : 6.65715;
+    pin (HI) {
+      direction : output;
+      function : "1";
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
     }
   }
   cell (ag_dpg) {

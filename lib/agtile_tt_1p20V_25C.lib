@@ -165,6 +165,342 @@ library (agtile_tt_1p20V_25C) {
       }
     }
   }
+  cell (ag_inv_2) {
+    area : 6.4512;
+    cell_leakage_power : 157.813;
+    leakage_power () {
+      value : 75.3223;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 157.813;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0061428;
+      rise_capacitance : 0.00614484;
+      fall_capacitance : 0.00614077;
+      max_transition : 1;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.16;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.008, 0.024, 0.06, 0.16");
+          values ( \
+            "0.014035, 0.0229418, 0.0452492, 0.0945229, 0.231013", \
+            "0.0252446, 0.0355585, 0.057821, 0.107286, 0.243934", \
+            "0.0339517, 0.0496537, 0.0751535, 0.124625, 0.261387", \
+            "0.0400083, 0.0598654, 0.0919104, 0.142003, 0.278787", \
+            "0.0515892, 0.0802468, 0.127793, 0.192036, 0.3289", \
+            "0.0592427, 0.0943777, 0.153953, 0.23523, 0.379149", \
+            "0.0728102, 0.120991, 0.205353, 0.324394, 0.518931", \
+            "0.0808956, 0.138607, 0.241128, 0.389042, 0.634258" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.008, 0.024, 0.06, 0.16");
+          values ( \
+            "0.0101425, 0.0220783, 0.0535662, 0.124778, 0.322823", \
+            "0.0168117, 0.0244592, 0.0535713, 0.124778, 0.322826", \
+            "0.024905, 0.0343666, 0.0573454, 0.124778, 0.322824", \
+            "0.0317418, 0.0437397, 0.0651569, 0.126107, 0.322819", \
+            "0.0473862, 0.0653623, 0.0941928, 0.143388, 0.322987", \
+            "0.0602314, 0.0829007, 0.11945, 0.170315, 0.330615", \
+            "0.0906357, 0.122963, 0.177023, 0.24971, 0.386775", \
+            "0.11685, 0.156359, 0.223772, 0.315836, 0.466935" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.008, 0.024, 0.06, 0.16");
+          values ( \
+            "0.0126068, 0.0200017, 0.0374573, 0.0767587, 0.186326", \
+            "0.0240348, 0.0331883, 0.0510897, 0.0907835, 0.200472", \
+            "0.0333013, 0.047231, 0.0693555, 0.109052, 0.218811", \
+            "0.0400818, 0.0578659, 0.086096, 0.12733, 0.237087", \
+            "0.0538217, 0.079948, 0.122425, 0.178989, 0.289706", \
+            "0.0637031, 0.0961272, 0.149839, 0.221881, 0.342501", \
+            "0.0834091, 0.128724, 0.206268, 0.313209, 0.48508", \
+            "0.0975507, 0.152391, 0.247764, 0.382001, 0.600101" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.008, 0.024, 0.06, 0.16");
+          values ( \
+            "0.00756618, 0.0167536, 0.0401785, 0.0935289, 0.241863", \
+            "0.0141578, 0.0194734, 0.0403116, 0.0935153, 0.241868", \
+            "0.0215912, 0.0288617, 0.0448443, 0.0935227, 0.241868", \
+            "0.0279453, 0.0374538, 0.0531852, 0.0959008, 0.241868", \
+            "0.0432241, 0.057827, 0.0805614, 0.115095, 0.24306", \
+            "0.0559639, 0.0748844, 0.104103, 0.14316, 0.253483", \
+            "0.0863922, 0.114406, 0.158927, 0.216575, 0.314796", \
+            "0.112781, 0.147754, 0.204469, 0.278597, 0.396089" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.008, 0.024, 0.06, 0.16");
+          values ( \
+            "0.00669478, 0.00716537, 0.00743513, 0.00754433, 0.0075939", \
+            "0.00667462, 0.00676853, 0.00710981, 0.00735029, 0.00749696", \
+            "0.00690374, 0.00688684, 0.00702856, 0.00728344, 0.00750088", \
+            "0.00706192, 0.00704536, 0.00703108, 0.0072286, 0.00746397", \
+            "0.00775537, 0.00751226, 0.00732266, 0.00726266, 0.0074071", \
+            "0.008565, 0.00816372, 0.00775188, 0.00748956, 0.00745208", \
+            "0.0110972, 0.010339, 0.00940519, 0.00859495, 0.00796072", \
+            "0.0137967, 0.0127672, 0.011386, 0.010068, 0.00883361" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.002, 0.008, 0.024, 0.06, 0.16");
+          values ( \
+            "-0.0015119, -0.00113175, -0.000954831, -0.000879818, -0.000839538", \
+            "-0.00180974, -0.00158471, -0.00124089, -0.00102082, -0.000895139", \
+            "-0.00176159, -0.00166631, -0.00142144, -0.0011578, -0.00096418", \
+            "-0.0015996, -0.00160854, -0.00147667, -0.00123929, -0.00101639", \
+            "-0.000937064, -0.00116228, -0.0013078, -0.00126538, -0.00108656", \
+            "-0.000147241, -0.000541951, -0.000920038, -0.00109814, -0.00106074", \
+            "0.00235946, 0.00158723, 0.000655503, -0.000105884, -0.000626965", \
+            "0.00504465, 0.00398885, 0.00258219, 0.001289, 0.000162357" \
+          );
+        }
+      }
+    }
+  }
+  cell (ag_inv_4) {
+    area : 9.6768;
+    cell_leakage_power : 315.626;
+    leakage_power () {
+      value : 150.645;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 315.626;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0119057;
+      rise_capacitance : 0.0119095;
+      fall_capacitance : 0.0119018;
+      max_transition : 1;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.32;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.004, 0.016, 0.048, 0.12, 0.32");
+          values ( \
+            "0.0140554, 0.0228103, 0.0450138, 0.0942779, 0.230771", \
+            "0.0248596, 0.0352913, 0.0575392, 0.106992, 0.243635", \
+            "0.0334077, 0.0493095, 0.0748787, 0.124339, 0.261093", \
+            "0.0393553, 0.0594175, 0.0916079, 0.141728, 0.278497", \
+            "0.0506778, 0.0796236, 0.127391, 0.191759, 0.328618", \
+            "0.0581828, 0.0936322, 0.153463, 0.234897, 0.378874", \
+            "0.0714209, 0.120011, 0.204689, 0.323946, 0.518638", \
+            "0.0792699, 0.137433, 0.240339, 0.388502, 0.633912" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.004, 0.016, 0.048, 0.12, 0.32");
+          values ( \
+            "0.0100553, 0.0217408, 0.0532881, 0.12451, 0.322555", \
+            "0.0167181, 0.0243024, 0.0533137, 0.12452, 0.322568", \
+            "0.0247647, 0.0342769, 0.0571397, 0.124517, 0.322564", \
+            "0.0314193, 0.0435468, 0.0649677, 0.125872, 0.322557", \
+            "0.0468908, 0.0650484, 0.0940419, 0.14322, 0.322737", \
+            "0.059661, 0.0825224, 0.119216, 0.170183, 0.330399", \
+            "0.0897076, 0.122382, 0.176693, 0.249534, 0.38661", \
+            "0.115791, 0.15565, 0.223351, 0.31559, 0.466807" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.004, 0.016, 0.048, 0.12, 0.32");
+          values ( \
+            "0.0125671, 0.0197729, 0.037222, 0.0765142, 0.18608", \
+            "0.0236607, 0.032938, 0.0508547, 0.0905469, 0.20023", \
+            "0.0328247, 0.0469118, 0.0691345, 0.108822, 0.218571", \
+            "0.0394944, 0.0574792, 0.0858312, 0.127104, 0.23685", \
+            "0.0530123, 0.0793877, 0.122072, 0.178745, 0.289475", \
+            "0.0627195, 0.0954487, 0.1494, 0.221592, 0.342276", \
+            "0.082083, 0.127799, 0.20567, 0.312811, 0.484823", \
+            "0.0959788, 0.151289, 0.247036, 0.381519, 0.599797" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.004, 0.016, 0.048, 0.12, 0.32");
+          values ( \
+            "0.00747334, 0.0164491, 0.039962, 0.0933381, 0.241672", \
+            "0.0139249, 0.0192982, 0.0401382, 0.0933142, 0.241673", \
+            "0.0213504, 0.0286553, 0.0447046, 0.0933274, 0.241673", \
+            "0.0277227, 0.0373188, 0.0531021, 0.0957372, 0.241672", \
+            "0.0428078, 0.0576285, 0.0804537, 0.114999, 0.242883", \
+            "0.0554118, 0.0745665, 0.103961, 0.143087, 0.253328", \
+            "0.0856363, 0.113919, 0.15868, 0.216452, 0.314709", \
+            "0.111826, 0.14715, 0.204143, 0.278422, 0.396006" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.004, 0.016, 0.048, 0.12, 0.32");
+          values ( \
+            "0.0131678, 0.0139844, 0.0144624, 0.0146636, 0.0147607", \
+            "0.0130331, 0.0131021, 0.0137736, 0.0142424, 0.0145284", \
+            "0.0133956, 0.0133519, 0.013624, 0.0141188, 0.0145422", \
+            "0.0137242, 0.0136788, 0.013637, 0.0140168, 0.0144732", \
+            "0.0151236, 0.0146232, 0.0142318, 0.0140984, 0.0143691", \
+            "0.0167527, 0.0159328, 0.0150954, 0.0145591, 0.0144662", \
+            "0.021838, 0.0202979, 0.0184122, 0.016779, 0.0154955", \
+            "0.0272511, 0.0251651, 0.0223806, 0.0197309, 0.0172484" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.08, 0.12, 0.235, 0.35, 0.675, 1");
+          index_2 ("0.004, 0.016, 0.048, 0.12, 0.32");
+          values ( \
+            "-0.0029491, -0.00228799, -0.00194983, -0.00180389, -0.00172546", \
+            "-0.00360884, -0.00316615, -0.00250722, -0.00207793, -0.00183322", \
+            "-0.00350115, -0.00333106, -0.00285577, -0.00234333, -0.00196707", \
+            "-0.00317553, -0.0032097, -0.00295803, -0.0024995, -0.00206765", \
+            "-0.00183649, -0.00230205, -0.00260758, -0.00253842, -0.00219874", \
+            "-0.000246279, -0.00105382, -0.00182503, -0.00219589, -0.00213996", \
+            "0.00478913, 0.00322013, 0.00133735, -0.000199355, -0.00125911", \
+            "0.0101745, 0.00803502, 0.00519847, 0.00259696, 0.000327386" \
+          );
+        }
+      }
+    }
+  }
+  cell (ag_buf_4) {
+    area : 12.9024;
+    cell_leakage_power : 364.832;
+    leakage_power () {
+      value : 364.832;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 268.015;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00429477;
+      rise_capacitance : 0.00429622;
+      fall_capacitance : 0.00429332;
+      max_transition : 1;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.25;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0532501, 0.0617829, 0.0816095, 0.127027, 0.229725", \
+            "0.0667568, 0.075222, 0.0949858, 0.140432, 0.243196", \
+            "0.102026, 0.110544, 0.130254, 0.175624, 0.278446", \
+            "0.140372, 0.150547, 0.171705, 0.217066, 0.319547", \
+            "0.169602, 0.181104, 0.203958, 0.249683, 0.351905", \
+            "0.279297, 0.294797, 0.325944, 0.376478, 0.477709" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0176684, 0.0243441, 0.0466803, 0.109253, 0.257471", \
+            "0.0175634, 0.0245855, 0.0466367, 0.109284, 0.257458", \
+            "0.0192183, 0.0255356, 0.0471014, 0.109292, 0.257471", \
+            "0.0258874, 0.031891, 0.0508244, 0.110274, 0.2575", \
+            "0.0315455, 0.0375779, 0.0552633, 0.112182, 0.257982", \
+            "0.0542405, 0.0614673, 0.0785627, 0.125002, 0.262384" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.046387, 0.0539759, 0.0710227, 0.108194, 0.190866", \
+            "0.0596189, 0.0671405, 0.0841837, 0.121418, 0.204128", \
+            "0.0909862, 0.098908, 0.116221, 0.153569, 0.236331", \
+            "0.120639, 0.129832, 0.1488, 0.186868, 0.269427", \
+            "0.141492, 0.151801, 0.172272, 0.211008, 0.293759", \
+            "0.205246, 0.219279, 0.247082, 0.291311, 0.374083" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0151663, 0.0208151, 0.0380087, 0.0845277, 0.195159", \
+            "0.0151503, 0.020829, 0.0380144, 0.0845297, 0.195156", \
+            "0.0177875, 0.0228835, 0.0390166, 0.0847627, 0.195161", \
+            "0.023959, 0.0290187, 0.0435776, 0.0868198, 0.195595", \
+            "0.0293172, 0.0343638, 0.0480183, 0.0893826, 0.196624", \
+            "0.0519724, 0.0576166, 0.0707101, 0.104246, 0.203005" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0120007, 0.0123864, 0.0130979, 0.013623, 0.0138867", \
+            "0.0117702, 0.0121184, 0.0127543, 0.0133638, 0.0136455", \
+            "0.0116002, 0.0117571, 0.0121871, 0.0127385, 0.0131511", \
+            "0.0121578, 0.0121501, 0.0123307, 0.0128069, 0.0132615", \
+            "0.012805, 0.0125901, 0.0126837, 0.0130468, 0.0134931", \
+            "0.0174357, 0.0163069, 0.0156766, 0.0156229, 0.0158869" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 1");
+          index_2 ("0.002, 0.01, 0.035, 0.1, 0.25");
+          values ( \
+            "0.0189245, 0.0194036, 0.0200786, 0.0204419, 0.0205868", \
+            "0.0187487, 0.019161, 0.0198348, 0.0202833, 0.0204788", \
+            "0.0185785, 0.0188665, 0.0194461, 0.0200248, 0.0203736", \
+            "0.0191345, 0.0191357, 0.0194875, 0.020023, 0.0204468", \
+            "0.0197935, 0.0195973, 0.0197822, 0.0202587, 0.0207036", \
+            "0.0245095, 0.0233803, 0.0227655, 0.0228288, 0.0231736" \
+          );
+        }
+      }
+    }
+  }
   cell (ag_clkbuf_4) {
     area : 12.9024;
     cell_leakage_power : 345.454;
@@ -267,6 +603,122 @@ library (agtile_tt_1p20V_25C) {
           );
         }
       }
+    }
+  }
+  cell (ag_clkbuf_16) {
+    area : 37.0944;
+    cell_leakage_power : 1350.2;
+    leakage_power () {
+      value : 1350.2;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 860.014;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0110854;
+      rise_capacitance : 0.0110892;
+      fall_capacitance : 0.0110816;
+      max_transition : 1;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.6;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 1");
+          index_2 ("0.004, 0.03, 0.1, 0.3, 0.6");
+          values ( \
+            "0.0560317, 0.0640301, 0.0794103, 0.115733, 0.167406", \
+            "0.0697317, 0.0776914, 0.0930749, 0.129027, 0.180682", \
+            "0.10566, 0.113625, 0.128913, 0.164791, 0.216474", \
+            "0.146389, 0.155806, 0.172617, 0.208778, 0.260127", \
+            "0.1774, 0.188008, 0.206623, 0.243786, 0.29501", \
+            "0.292412, 0.306298, 0.332264, 0.377324, 0.429173" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 1");
+          index_2 ("0.004, 0.03, 0.1, 0.3, 0.6");
+          values ( \
+            "0.0186312, 0.0243618, 0.0393844, 0.0861028, 0.15952", \
+            "0.018655, 0.0244403, 0.0394045, 0.0861031, 0.159496", \
+            "0.0200195, 0.0251621, 0.0398506, 0.0861849, 0.159523", \
+            "0.0271225, 0.0320824, 0.044678, 0.0877452, 0.159845", \
+            "0.0333686, 0.0384012, 0.0503327, 0.0907317, 0.160996", \
+            "0.0595773, 0.065275, 0.0780948, 0.110423, 0.171372" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 1");
+          index_2 ("0.004, 0.03, 0.1, 0.3, 0.6");
+          values ( \
+            "0.0580459, 0.0662495, 0.0816083, 0.115633, 0.162427", \
+            "0.0711964, 0.0792558, 0.0946665, 0.12872, 0.175532", \
+            "0.104927, 0.112979, 0.128372, 0.162464, 0.209354", \
+            "0.141145, 0.150406, 0.1672, 0.202076, 0.248813", \
+            "0.167393, 0.177651, 0.195935, 0.231956, 0.279003", \
+            "0.253718, 0.266914, 0.291535, 0.334673, 0.383454" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 1");
+          index_2 ("0.004, 0.03, 0.1, 0.3, 0.6");
+          values ( \
+            "0.0189818, 0.0244352, 0.0380888, 0.077005, 0.137587", \
+            "0.01884, 0.0244186, 0.0380655, 0.0770093, 0.137577", \
+            "0.0203627, 0.0252858, 0.0385968, 0.077162, 0.137622", \
+            "0.027229, 0.0320039, 0.0437469, 0.0794493, 0.138383", \
+            "0.033439, 0.0381466, 0.0492378, 0.0831701, 0.140371", \
+            "0.059615, 0.0645737, 0.0757109, 0.103544, 0.153252" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 1");
+          index_2 ("0.004, 0.03, 0.1, 0.3, 0.6");
+          values ( \
+            "0.0481702, 0.0493019, 0.0518378, 0.054263, 0.0552122", \
+            "0.0476839, 0.0486531, 0.0509834, 0.0533162, 0.054353", \
+            "0.0474311, 0.0477733, 0.0492745, 0.0514477, 0.0528061", \
+            "0.0494241, 0.0490098, 0.0492106, 0.0508342, 0.0521614", \
+            "0.0518738, 0.0504548, 0.0503024, 0.0513656, 0.0525368", \
+            "0.0686568, 0.0632279, 0.0595677, 0.0584985, 0.0588273" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 1");
+          index_2 ("0.004, 0.03, 0.1, 0.3, 0.6");
+          values ( \
+            "0.0638657, 0.0651172, 0.0673994, 0.0695298, 0.0703498", \
+            "0.0635317, 0.0646279, 0.0668734, 0.0691076, 0.0700418", \
+            "0.0634888, 0.0639159, 0.0654892, 0.067771, 0.069082", \
+            "0.0655104, 0.0648961, 0.0655875, 0.0674888, 0.0689077", \
+            "0.0681469, 0.0665651, 0.0665497, 0.0679769, 0.0693374", \
+            "0.0852938, 0.0797523, 0.0758903, 0.0750512, 0.0756497" \
+          );
+        }
+      }
+    }
+  }
+  cell (ag_tiehl) {
+    area : 6.4512;
+    cell_leakage_power : 30.5271;
+    pin (HI) {
+      direction : output;
+      function : "1";
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
     }
   }
   cell (ag_dpg) {

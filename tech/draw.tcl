@@ -13,6 +13,10 @@ namespace eval draw {
     variable cont      0.16
     variable cont_gap  0.18
     variable cont_encl 0.07
+
+    # Metal1 of a contact column: half width, and reach past its contacts
+    variable column_half  0.08
+    variable column_reach 0.05
 }
 
 proc draw::um {value} {
@@ -84,6 +88,32 @@ proc draw::contact_row {type yc xlo xhi} {
         rect $type $x [expr {$yc - $half}] [expr {$x + $cont}] [expr {$yc + $half}]
     }
     return [list [lindex $starts 0] [expr {[lindex $starts end] + $cont}]]
+}
+
+# nMOS source contacts from low to high, strapped down to the VSS rail
+proc draw::vss_column {xc low high} {
+    variable column_half
+    variable column_reach
+    lassign [contact_column ndc $xc $low $high] - top
+    rect m1 [expr {$xc - $column_half}] 0.0 [expr {$xc + $column_half}] [expr {$top + $column_reach}]
+}
+
+# pMOS source contacts from low to high, strapped up to the VDD rail
+proc draw::vdd_column {xc low high} {
+    variable column_half
+    variable column_reach
+    lassign [contact_column pdc $xc $low $high] bottom
+    rect m1 [expr {$xc - $column_half}] [expr {$bottom - $column_reach}] [expr {$xc + $column_half}] $template::height
+}
+
+# nMOS and pMOS drain contacts joined on Metal1 across the gap
+proc draw::drain_column {xc n_low n_high p_low p_high} {
+    variable column_half
+    variable column_reach
+    lassign [contact_column ndc $xc $n_low $n_high] bottom
+    lassign [contact_column pdc $xc $p_low $p_high] - top
+    rect m1 [expr {$xc - $column_half}] [expr {$bottom - $column_reach}] \
+        [expr {$xc + $column_half}] [expr {$top + $column_reach}]
 }
 
 # a poly contact with its poly landing and a Metal1 cover

@@ -59,7 +59,7 @@ test block-2.3 {a netlist with exactly the listed cells passes} -body {
 
 test block-2.4 {two missing cells are both named} -body {
     netlist_cells::check [case one_more_cell.toml] [case concatenation.v]
-} -returnCodes error -match glob -result {*concatenation.v: module agtile_block has no instance of ag_fill, ag_inv_1, ag_clkbuf_4, ag_detsaff}
+} -returnCodes error -match glob -result {*concatenation.v: module agtile_block has no instance of ag_fill, ag_inv_1, ag_inv_2, ag_inv_4, ag_buf_4, ag_clkbuf_4, ag_clkbuf_16, ag_tiehl, ag_detsaff}
 
 # ------------------------------------------------------------------
 # garbled or missing netlist

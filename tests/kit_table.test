@@ -318,7 +318,7 @@ test kit_table-7.6 {a begin marker without an end marker fails} -body {
 
 test kit_table-7.7 {a missing README fails} -body {
     kit_table::replace_file [file join $scratch absent.md] "Table line\n"
-} -returnCodes error -match glob -result {cannot read */absent.md}
+} -returnCodes error -match glob -result {kit_table: cannot read */absent.md}
 
 test kit_table-7.8 {-readme writes the table of the named cells into the README} -body {
     set path [scratch_copy readme_one_pair.md]
@@ -359,6 +359,12 @@ test kit_table-8.1 {ag_inv_1 beside sg13g2_inv_1 at 5 fF gives the kit's hand in
         [lrange $row 0 2] [lindex $row 4] [lindex $row 6] [format %.1f [expr {$rise * 1000}]] \
         [format %.1f [expr {$fall * 1000}]] [lindex $row 8] [lindex $row 10] [lindex $row 12]
 } -result {1 1 {ag_inv_1 sg13g2_inv_1 5} 41.5 39.0 41.5 39.0 2.87 82.5 5.443}
+
+test kit_table-8.2 {the README's table is the one that the committed tt Liberty gives} -body {
+    set text [read_utf8 [file join $root README.md]]
+    set block [kit_table::block $agtile_lib $kit_lib $kit_table::pairs]
+    expr {[kit_table::replace $text $block] eq $text}
+} -result 1
 
 file delete -force $scratch
 cleanupTests

@@ -39,30 +39,24 @@ draw::poly_contact 1.415 1.68
 
 # nMOS sources to VSS, the one under the A pin kept 0.18 um below it
 foreach {xc top} [list 0.255 0.88 1.275 0.94 2.295 0.94 3.315 0.94] {
-    lassign [draw::contact_column ndc $xc 0.34 $top] low high
-    draw::rect m1 [expr {$xc - 0.08}] 0.0 [expr {$xc + 0.08}] [expr {$high + 0.05}]
+    draw::vss_column $xc 0.34 $top
 }
 
 # pMOS sources to VDD
 set contact_top [expr {$pdiff_top - 0.07}]
 foreach {xc top} [list 0.255 $contact_top 1.275 $contact_top 2.295 2.99 3.315 2.99] {
-    lassign [draw::contact_column pdc $xc 2.06 $top] low high
-    draw::rect m1 [expr {$xc - 0.08}] [expr {$low - 0.05}] [expr {$xc + 0.08}] 3.36
+    draw::vdd_column $xc 2.06 $top
 }
 
 # Stage 1 drain column, fed to the stage 2 gate contact on track 4.
 # The feed ends flush with the contact and encloses it above and below
 # instead, so that it keeps 0.21 um from the X drain column.
-lassign [draw::contact_column ndc 0.765 0.37 [expr {$ndiff_top - 0.07}]] low
-lassign [draw::contact_column pdc 0.765 2.06 $contact_top] - high
-draw::rect m1 0.685 [expr {$low - 0.05}] 0.845 [expr {$high + 0.05}]
+draw::drain_column 0.765 0.37 [expr {$ndiff_top - 0.07}] 2.06 $contact_top
 draw::rect m1 0.685 1.55 1.495 1.81
 
 # stage 2 drains joined on track 4
 foreach xc {1.785 2.805} {
-    lassign [draw::contact_column ndc $xc 0.37 0.94] low
-    lassign [draw::contact_column pdc $xc 2.06 2.99] - high
-    draw::rect m1 [expr {$xc - 0.08}] [expr {$low - 0.05}] [expr {$xc + 0.08}] [expr {$high + 0.05}]
+    draw::drain_column $xc 0.37 0.94 2.06 2.99
 }
 draw::rect m1 1.705 1.57 2.885 1.79
 

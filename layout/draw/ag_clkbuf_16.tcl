@@ -62,22 +62,13 @@ foreach j {1 3 5 7 9 11 13 15} {
     lappend sources [lindex $stage2_columns $j] $stage2_contact_top
 }
 foreach {xc top} $sources {
-    lassign [draw::contact_column ndc $xc 0.34 $top] low high
-    draw::rect m1 [expr {$xc - 0.08}] 0.0 [expr {$xc + 0.08}] [expr {$high + 0.05}]
-    lassign [draw::contact_column pdc $xc 2.06 2.99] low high
-    draw::rect m1 [expr {$xc - 0.08}] [expr {$low - 0.05}] [expr {$xc + 0.08}] 3.36
-}
-
-# drain columns from the n contacts to the p contacts
-proc drain_column {xc top} {
-    lassign [draw::contact_column ndc $xc 0.37 $top] low
-    lassign [draw::contact_column pdc $xc 2.06 2.99] - high
-    draw::rect m1 [expr {$xc - 0.08}] [expr {$low - 0.05}] [expr {$xc + 0.08}] [expr {$high + 0.05}]
+    draw::vss_column $xc 0.34 $top
+    draw::vdd_column $xc 2.06 2.99
 }
 
 # stage 1 drains to the stage 2 gate contact on track 4
 foreach k {1 3} {
-    drain_column [lindex $stage1_columns $k] $stage1_contact_top
+    draw::drain_column [lindex $stage1_columns $k] 0.37 $stage1_contact_top 2.06 2.99
 }
 draw::rect m1 [expr {[lindex $stage1_columns 1] - 0.08}] 1.60 [expr {$gate_contact + 0.13}] 1.76
 
@@ -86,7 +77,7 @@ draw::rect m1 [expr {[lindex $stage1_columns 1] - 0.08}] 1.60 [expr {$gate_conta
 set drains {}
 foreach j {0 2 4 6 8 10 12 14} {
     set xc [lindex $stage2_columns $j]
-    drain_column $xc $stage2_contact_top
+    draw::drain_column $xc 0.37 $stage2_contact_top 2.06 2.99
     lappend drains $xc
 }
 set bar [list [expr {[lindex $drains 0] - 0.08}] 1.54 [expr {[lindex $drains end] + 0.08}] 1.83]

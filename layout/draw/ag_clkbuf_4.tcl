@@ -29,25 +29,17 @@ draw::poly_contact 1.03 1.68
 
 # sources to the rails
 foreach {xc top} {0.255 0.80 1.305 0.92 2.325 0.92 3.345 0.92} {
-    lassign [draw::contact_column ndc $xc 0.34 $top] low high
-    draw::rect m1 [expr {$xc - 0.08}] 0.0 [expr {$xc + 0.08}] [expr {$high + 0.05}]
-}
-foreach xc {0.255 1.305 2.325 3.345} {
-    lassign [draw::contact_column pdc $xc 2.06 2.99] low high
-    draw::rect m1 [expr {$xc - 0.08}] [expr {$low - 0.05}] [expr {$xc + 0.08}] 3.36
+    draw::vss_column $xc 0.34 $top
+    draw::vdd_column $xc 2.06 2.99
 }
 
 # stage 1 output to the stage 2 gates
-lassign [draw::contact_column ndc 0.765 0.34 0.80] low
-lassign [draw::contact_column pdc 0.765 2.06 2.99] - high
-draw::rect m1 0.685 [expr {$low - 0.05}] 0.845 [expr {$high + 0.05}]
+draw::drain_column 0.765 0.34 0.80 2.06 2.99
 draw::rect m1 0.685 1.60 1.16 1.76
 
 # stage 2 drains joined on track 4
 foreach xc {1.815 2.835} {
-    lassign [draw::contact_column ndc $xc 0.37 0.92] low
-    lassign [draw::contact_column pdc $xc 2.06 2.99] - high
-    draw::rect m1 [expr {$xc - 0.08}] [expr {$low - 0.05}] [expr {$xc + 0.08}] [expr {$high + 0.05}]
+    draw::drain_column $xc 0.37 0.92 2.06 2.99
 }
 draw::rect m1 1.735 1.57 2.915 1.79
 

@@ -21,10 +21,8 @@ draw::left_input A 1.085
 
 # sources to the rails
 foreach xc {0.255 1.275} {
-    draw::contact_column ndc $xc 0.37 0.87
-    draw::rect m1 [expr {$xc - 0.08}] 0.0 [expr {$xc + 0.08}] 0.92
-    lassign [draw::contact_column pdc $xc 2.06 2.99] low
-    draw::rect m1 [expr {$xc - 0.08}] [expr {$low - 0.05}] [expr {$xc + 0.08}] 3.36
+    draw::vss_column $xc 0.37 0.87
+    draw::vdd_column $xc 2.06 2.99
 }
 
 # shared drain on the Y column

@@ -18,17 +18,13 @@ draw::left_input A 2.105
 
 # sources to the rails
 foreach xc {0.255 1.275 2.295} {
-    draw::contact_column ndc $xc 0.37 0.87
-    draw::rect m1 [expr {$xc - 0.08}] 0.0 [expr {$xc + 0.08}] 0.92
-    lassign [draw::contact_column pdc $xc 2.06 2.99] low
-    draw::rect m1 [expr {$xc - 0.08}] [expr {$low - 0.05}] [expr {$xc + 0.08}] 3.36
+    draw::vss_column $xc 0.37 0.87
+    draw::vdd_column $xc 2.06 2.99
 }
 
 # drains joined on track 4
 foreach xc {0.765 1.785} {
-    lassign [draw::contact_column ndc $xc 0.37 0.87] low
-    lassign [draw::contact_column pdc $xc 2.06 2.99] - high
-    draw::rect m1 [expr {$xc - 0.08}] [expr {$low - 0.05}] [expr {$xc + 0.08}] [expr {$high + 0.05}]
+    draw::drain_column $xc 0.37 0.87 2.06 2.99
 }
 draw::rect m1 0.685 1.57 1.865 1.79
 

@@ -26,10 +26,8 @@ draw::poly_contact 1.22 1.68
 
 # sources to the rails
 foreach xc {0.255 1.665} {
-    lassign [draw::contact_column ndc $xc 0.34 0.80] low high
-    draw::rect m1 [expr {$xc - 0.08}] 0.0 [expr {$xc + 0.08}] [expr {$high + 0.05}]
-    lassign [draw::contact_column pdc $xc 2.33 2.99] low high
-    draw::rect m1 [expr {$xc - 0.08}] [expr {$low - 0.05}] [expr {$xc + 0.08}] 3.36
+    draw::vss_column $xc 0.34 0.80
+    draw::vdd_column $xc 2.33 2.99
 }
 
 # HI: pMOS drain and the left gate

@@ -13,15 +13,28 @@ The cells below are drawn and pass signoff's drc, abutment, lvs, pex, lef and or
 | ag_tap      | NWell and substrate ties      | VDD VSS        | 0.96       | 3.226      | none                  |
 | ag_fill     | filler, no devices            | VDD VSS        | 0.48       | 1.613      | sg13g2_fill_1, 1.814  |
 | ag_inv_1    | Y = !A                        | A Y VDD VSS    | 1.44       | 4.838      | sg13g2_inv_1, 5.443   |
+| ag_inv_2    | Y = !A                        | A Y VDD VSS    | 1.92       | 6.451      | sg13g2_inv_2, 7.258   |
+| ag_inv_4    | Y = !A                        | A Y VDD VSS    | 2.88       | 9.677      | sg13g2_inv_4, 10.886  |
+| ag_buf_4    | X = A, data path              | A X VDD VSS    | 3.84       | 12.902     | sg13g2_buf_4, 14.515  |
 | ag_clkbuf_4 | X = A, matched rise and fall  | A X VDD VSS    | 3.84       | 12.902     | sg13g2_buf_4, 14.515  |
+| ag_clkbuf_16 | X = A, matched rise and fall | A X VDD VSS    | 11.04      | 37.094     | sg13g2_buf_16, 45.360 |
+| ag_tiehl    | HI = 1, LO = 0                | HI LO VDD VSS  | 1.92       | 6.451      | sg13g2_tiehi and sg13g2_tielo, 7.258 each |
 | ag_dpg      | PULS pulses high after each CLK edge | CLK PULS VDD VSS | 11.52 | 38.707     | none                  |
 | ag_ndetsaff | pulsed latch, Q = D captured on each PULS pulse | D PULS Q VDD VSS | 15.36 | 51.610 | sg13g2_dfrbp_1, 52.62 (edge-triggered, with reset) |
 
-ag_inv_1 has the kit inverter's devices (nMOS 0.74 um, pMOS 1.12 um, L = 0.13 um). ag_clkbuf_4 has a first stage of 0.60 um and 1.13 um and a second stage of four fingers of 0.72 um and 1.13 um. Its rise and fall delays at tt differ by at most 4.8 % over loads of 5 to 60 fF and input slews of 20 to 200 ps, from the clkbuf bench (bench/clkbuf_skew.sp) in `signoff run` on the extracted netlist. The specification row clkbuf_skew allows 10 %.
+ag_inv_1 has the kit inverter's devices (nMOS 0.74 um, pMOS 1.12 um, L = 0.13 um). ag_inv_2 and ag_inv_4 have two and four fingers of nMOS 0.74 um and pMOS 1.13 um, which is 0.9 % more pMOS than the kit inverters, because ag_inv_1 rises slower than it falls. Neither can be narrower, because two fingers at the 0.51 um gate pitch need 1.32 um of diffusion and 0.105 um of keep-out at each side, over three sites, and four fingers need more than five sites.
+
+ag_clkbuf_4 has a first stage of 0.60 um and 1.13 um and a second stage of four fingers of 0.72 um and 1.13 um. Its rise and fall delays at tt differ by at most 4.8 % over loads of 5 to 60 fF and input slews of 20 to 200 ps, from the clkbuf bench in `signoff run` on the extracted netlist. The specification row clkbuf_skew allows 10 %. The bench (bench/clkbuf_skew.tcl) takes the cell, its loads and its input slews as arguments, runs the grid in one ngspice process and prints the largest skew, 200 |rise - fall| / (rise + fall), with the point where it falls.
+
+ag_clkbuf_16 has a first stage of four fingers of 0.61 um and 1.13 um, a fanout of about four into an output stage of sixteen fingers of 0.67 um and 1.13 um, all on one diffusion strip. Twenty gates at the 0.51 um pitch need 10.2 um, so the cell is 11.04 um (23 sites) wide, against the plan's estimate of 9.6 um, and it has 40 devices. The X bar on track 4 is 0.29 um high, under the 0.30 um at which the wider Metal1 spacing applies. Its rise and fall delays at tt differ by at most 2.9 % over 20 to 250 fF and 20 to 200 ps, from the clkbuf16 bench, which the own row clkbuf16_skew holds within 10 %. The skew moves by about 5.7 % across the input slews at a light load, and the nMOS widths only shift that band, so they centre it. The kit's sg13g2_buf_16 has a first stage of six fingers and 17.05 fF at its input. In a one-off simulation of both extracted cells at tt and 50 ps (not part of `make`), it is 15 to 25 % faster than ag_clkbuf_16 at 20 and 200 fF, and ag_clkbuf_16 takes 11.09 fF.
+
+ag_buf_4 is the data-path buffer. Its first stage is one nMOS of 0.78 um and a pMOS of two 0.90 um fingers, whose second gate ends in the gap, and its output stage has four fingers of 0.74 um and 1.13 um. The first stage is sized so that the buffer is no slower than sg13g2_buf_4 at tt, 50 ps input slew and 5 or 20 fF (section 1.3). In one-off simulations of both extracted cells at those points (not part of `make`), the kit's own first stage (0.74 um and two of 0.84 um) made the cell only 1.7 to 2.2 % faster than sg13g2_buf_4, and the chosen sizes make it 4.2 to 4.7 % faster on both edges and both loads, for 4 % more input capacitance (4.27 against 4.11 fF simulated, or 4.29 fF against the kit Liberty's 3.70 fF).
+
+ag_tiehl ties HI to VDD and LO to VSS with no gate on a rail. MP0 (pMOS 0.80 um) pulls HI up under the gate LO, and MN0 (nMOS 0.60 um) pulls LO down under the gate HI. That pair alone also rests with both devices off (HI low and LO high), so a diode-connected pMOS on HI (MP1, 0.80 um) and a diode-connected nMOS on LO (MN1, 0.60 um) lift HI and pull LO past a threshold from any start. Once the outputs rest, MP1 and MN1 have no drop across them, so most of the cell's 30.5 pW at tt is gate current. tests/tiehl.test starts the extracted cell from HI low and LO high at tt and ss and from both outputs at mid-rail at tt, and each run ends with HI above 98 % of VDD and LO below 2 %. It also compares the Liberty leakage at tt with a plain operating point of the extracted cell (within 5 %), because signoff's arcs check has no arc of ag_tiehl to simulate and does not simulate its leakage. The platform of the test block maps constants to ag_tiehl (section 6).
 
 ag_fill holds the rails, the NWell and the pSD band of one site, so a gap of any number of sites keeps the row's wells and band unbroken. It is a SPACER in LEF and a dont_use cell of area only in Liberty, as ag_tap is.
 
-ag_tap, ag_fill, ag_inv_1 and ag_clkbuf_4 also pass signoff's logic, liberty, arcs and rebuilt checks at tt and ss (section 4). ag_dpg has no static logic, so its pulse bench stands in for logic and arcs (section 1.1), and it passes the liberty and rebuilt checks. ag_ndetsaff passes drc, lvs, pex, lef, original, logic, liberty, arcs and rebuilt at tt and ss. Its setup and hold tables follow the project's own definition, which signoff/agtile.toml states in `[models] differs`, so signoff does not simulate them, and the capture bench proves them on a group instead (section 1.2). The abutment check passes with every cell of the list, and a drawn array of tap junctions passes drc (section 2.1). Every row cell is placed and routed in a test block that passes signoff's routed check (section 6). Every other cell of the plan, the leakage, pulse and comparison benches, and the bank are still listed in signoff/pending under `unbuilt:`.
+ag_tap, ag_fill, the inverters, the buffers and ag_tiehl also pass signoff's logic, liberty, arcs and rebuilt checks at tt and ss (section 4). ag_dpg has no static logic, so its pulse bench stands in for logic and arcs (section 1.1), and it passes the liberty and rebuilt checks. ag_ndetsaff passes drc, lvs, pex, lef, original, logic, liberty, arcs and rebuilt at tt and ss. Its setup and hold tables follow the project's own definition, which signoff/agtile.toml states in `[models] differs`, so signoff does not simulate them, and the capture bench proves them on a group instead (section 1.2). The abutment check passes with every cell of the list, and a drawn array of tap junctions passes drc (section 2.1). Every row cell is placed and routed in a test block that passes signoff's routed check (section 6). ag_detsaff, the leakage, pulse and comparison benches, and the bank are still listed in signoff/pending under `unbuilt:`.
 
 ### 1.1 ag_dpg
 
@@ -111,6 +124,36 @@ The locked row capture_missed and the own rows capture_short_held (at most 0) an
 The PULS slew index stops at the group's own slew. In a one-off characterisation with a fifth entry at 1.25 times that slew (not part of `make`), the narrow pulse at ss, with its edges that slow and its width kept, no longer wrote Q within the 1 ns that a try allows (Q at 0.73 V), so the hold search of that entry could not start. ag_dpg's Liberty allows loads up to 45 fF, which give a slower PULS than a group of four, so timing analysis would extrapolate the flop tables for such a group.
 
 The planted faults tests/faults/saff_no_keeper.patch (SB keeper removed) and tests/faults/saff_swapped_pass.patch (DB into the Q pass stack and DI into the QB stack) change the schematic, the drawing script and the layout, and each patched cell passes drc and lvs. In `signoff run` at this commit, the first is caught by spec:hold_shift (120.6 % of vdd at ss) and the second by logic (Q at 0.142 V where the model says 0, against a limit of 0.12 V). The second patch has a second [[fault]] entry, saff_swapped_pass_capture, which spec:capture_missed catches with 4 missed captures at ss and none at tt. Both catches of the swapped pass stacks are thin, because the pass stacks decide little of the capture (design review finding 21).
+
+### 1.3 Beside the kit cells
+
+The table below sets each combinational cell beside the kit cell of the same function at tt, from lib/agtile_tt_1p20V_25C.lib and the kit's typ Liberty. `make kit-table` writes it with doc/kit_table.tcl, and tests/kit_table.test fails when the table differs from what the committed Liberty gives.
+
+<!-- kit table: begin, written by doc/kit_table.tcl -->
+
+Written by doc/kit_table.tcl from agtile_tt_1p20V_25C.lib and sg13g2_stdcell_typ_1p20V_25C.lib.
+
+| cell         | kit cell                    | load (fF) | rise (ps) | kit rise (ps) | fall (ps) | kit fall (ps) | input capacitance (fF) | kit input capacitance (fF) | leakage (pW) | kit leakage (pW) | area (um²) | kit area (um²) |
+|--------------|-----------------------------|----------:|----------:|--------------:|----------:|--------------:|-----------------------:|---------------------------:|-------------:|-----------------:|-----------:|---------------:|
+| ag_inv_1     | sg13g2_inv_1                |         5 |      43.8 |          41.5 |      40.5 |          39.0 |                   3.23 |                       2.87 |         78.5 |             82.5 |      4.838 |          5.443 |
+| ag_inv_1     | sg13g2_inv_1                |        20 |      86.2 |          90.8 |      74.5 |          81.0 |                   3.23 |                       2.87 |         78.5 |             82.5 |      4.838 |          5.443 |
+| ag_inv_2     | sg13g2_inv_2                |         5 |      33.3 |          31.0 |      31.5 |          29.9 |                   6.14 |                       5.67 |        157.8 |            164.8 |      6.451 |          7.258 |
+| ag_inv_2     | sg13g2_inv_2                |        20 |      56.4 |          56.2 |      50.9 |          51.5 |                   6.14 |                       5.67 |        157.8 |            164.8 |      6.451 |          7.258 |
+| ag_inv_4     | sg13g2_inv_4                |         5 |      28.0 |          25.9 |      26.8 |          25.5 |                  11.91 |                      11.22 |        315.6 |            329.6 |      9.677 |         10.886 |
+| ag_inv_4     | sg13g2_inv_4                |        20 |      41.7 |          38.7 |      38.8 |          36.5 |                  11.91 |                      11.22 |        315.6 |            329.6 |      9.677 |         10.886 |
+| ag_buf_4     | sg13g2_buf_4                |         5 |      74.3 |          90.9 |      66.4 |          80.3 |                   4.29 |                       3.70 |        364.8 |            382.8 |     12.902 |         14.515 |
+| ag_buf_4     | sg13g2_buf_4                |        20 |      87.5 |         103.3 |      77.9 |          90.8 |                   4.29 |                       3.70 |        364.8 |            382.8 |     12.902 |         14.515 |
+| ag_clkbuf_4  | sg13g2_buf_4                |         5 |      83.6 |          90.9 |      82.8 |          80.3 |                   2.97 |                       3.70 |        345.5 |            382.8 |     12.902 |         14.515 |
+| ag_clkbuf_4  | sg13g2_buf_4                |        20 |      97.8 |         103.3 |      96.3 |          90.8 |                   2.97 |                       3.70 |        345.5 |            382.8 |     12.902 |         14.515 |
+| ag_clkbuf_16 | sg13g2_buf_16               |        20 |      79.1 |          74.9 |      80.4 |          81.4 |                  11.09 |                      17.05 |       1350.2 |           1579.7 |     37.094 |         45.360 |
+| ag_clkbuf_16 | sg13g2_buf_16               |       200 |     115.5 |         110.8 |     115.9 |         113.7 |                  11.09 |                      17.05 |       1350.2 |           1579.7 |     37.094 |         45.360 |
+| ag_tiehl     | sg13g2_tiehi + sg13g2_tielo |         - |         - |             - |         - |             - |                      - |                          - |         30.5 |            115.9 |      6.451 |         14.515 |
+
+Delays are cell_rise and cell_fall from the input at an input slew of 0.05 ns, interpolated bilinearly in slew and load within each table's grid. Leakage is the largest of a cell's leakage_power states rather than its cell_leakage_power, which the kit gives as the mean of the states. A cell without states gives its cell_leakage_power, and a row with two kit cells gives the sums of their areas and leakages.
+
+<!-- kit table: end -->
+
+The kit's tables of sg13g2_inv_4 and sg13g2_buf_4 step from 1 to 93.6 fF, and that of sg13g2_buf_16 from 1 to 374.4 fF, so the kit figures at these loads lie on a straight line across a wide step. By the kit's Liberty, ag_clkbuf_4 is 5 to 8 % faster than sg13g2_buf_4 on its rise at these points and 3 to 6 % slower on its fall. In a one-off simulation of both cells as `signoff extract` writes them (tt, 50 ps, 5 and 20 fF, not part of `make`), it is 7 to 18 % slower on both edges, because of its lighter first stage.
 
 ## 2. Template
 
@@ -241,7 +284,7 @@ ag_ndetsaff is characterised as a latch on PULS, with the differences given in t
 | leakage           | six states, PULS low with the four pairs of D and Q and PULS high with Q = D, each settled by a transient whose end voltages become .nodeset lines; a state is refused unless Q, QB, SB and RB lie within 10 % of the rails the state gives them |
 | Verilog           | Q follows D while PULS is high, with specify paths for D and posedge PULS, $setup and $hold against negedge PULS (the larger of the rise and fall middle entries) and $width on posedge PULS |
 
-Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1, 2 to 250 fF for ag_clkbuf_4 and 4 to 45 fF for ag_dpg. The four cells take 90 ngspice runs at the two corners: 8 leakage runs, 6 arc runs, 4 second runs at sharp bends (ag_inv_1 and ag_clkbuf_4) and 72 runs of the min_pulse_width searches. Each run's time is written to build/char/times.txt. With ag_ndetsaff the five cells take 264 runs, 174 of them for ag_ndetsaff (two pulse runs, 32 setup and 32 hold steps, 18 steps of the capture window searches and the arc, bend and leakage runs). `make` at this commit took 82 s for the characterisation with 8 job slots on the 8-core development machine. The setups and holds are searched one after the other, so the latch searches take 16 bisection rounds. At the commit that added ag_dpg, `tclsh char/char.tcl` took 30 s of wall time on the 8 cores of the development machine and 57 to 60 s under `taskset -c 0,1`. One arc loop took 13.3 to 13.5 s for ag_dpg (both CLK edges, 25 points) and 5.7 to 5.9 s for ag_clkbuf_4 under `taskset -c 0,1`, and the run times of the 72 search runs added up to 43 s.
+Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1, 2 to 160 fF for ag_inv_2, 4 to 320 fF for ag_inv_4, 2 to 250 fF for ag_buf_4 and ag_clkbuf_4, 4 to 600 fF for ag_clkbuf_16 and 4 to 45 fF for ag_dpg. ag_tiehl has no input, so it has no arc and no load grid. Its pins carry the functions "1" and "0" alone, as the kit's tie cells do, and its one leakage state is refused unless HI and LO lie within 10 % of their rails. The eleven cells take 292 ngspice runs at the two corners: 174 for ag_ndetsaff (two pulse runs, 32 setup and 32 hold steps, 18 steps of the capture window searches and the arc, bend and leakage runs), 76 for ag_dpg (72 of them in the min_pulse_width searches), six for each inverter and buffer (a leakage run, an arc run and a second run at a sharp bend at each corner) and two for each of ag_tap, ag_fill and ag_tiehl. Each run's time is written to build/char/times.txt. `tclsh char/char.tcl` at the commit that added the five cells took 144.6 s of wall time with 8 job slots on the 8-core development machine, and 441.6 s under `taskset -c 0,1`. The longest runs are the tt arc loops of ag_clkbuf_16 (26.8 s, 35 points with loads up to 600 fF) and of ag_ndetsaff's PULS to Q (25.5 s). The setups and holds are searched one after the other, so the latch searches take 16 bisection rounds.
 
 The table below sets the figures that need no interpolation beside those of the kit cells of the same function. They are taken from lib/ as built by `make` at this commit, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
 
@@ -279,10 +322,14 @@ The test block agtile_block proves that the cells place and route in a real bloc
 
 | instance        | cell        | connection                                  |
 |-----------------|-------------|---------------------------------------------|
-| clock_buffer    | ag_clkbuf_4 | CLK to clk_buffered                         |
+| clock_root      | ag_clkbuf_16 | CLK to clk_root                            |
+| clock_buffer    | ag_clkbuf_4 | clk_root to clk_buffered                    |
 | pulse_generator | ag_dpg      | clk_buffered to puls                        |
 | data_inverter   | ag_inv_1    | D[0] to bit0's D, so Q[0] holds !D[0]       |
+| data_buffer     | ag_buf_4    | D[1] to bit1's D                            |
+| data_inverter_2, data_inverter_4 | ag_inv_2, ag_inv_4 | D[2] through both to bit2's D |
 | bit0 to bit3    | ag_ndetsaff | D, puls to Q[0] to Q[3]                     |
+| id_tie          | ag_tiehl    | HI to ID[1], LO to ID[0]                    |
 | tap, fill       | ag_tap, ag_fill | supplies only, beside those the flow adds |
 
 tests/block.test holds the netlist to the cells of signoff/agtile.toml: a row cell with no instance fails it, as do a garbled netlist and a configuration without its cells list. The same check runs before every flow run.
@@ -291,27 +338,27 @@ The platform is written under build/platform/agtile by block/platform.tcl from t
 
 | file            | content                                                                  |
 |-----------------|--------------------------------------------------------------------------|
-| config.mk       | site ag_site, ag_fill as the only filler, ag_tap and ag_fill dont_use    |
+| config.mk       | site ag_site, ag_fill as the only filler, ag_tap and ag_fill dont_use, ag_tiehl HI and LO as the tie cells |
 | make_tracks.tcl | Metal1 tracks at 0.42 um from the row edge, Metal2 at 0.48 um offset 0.24 um onto the site centres, the kit's tracks above |
 | tapcell.tcl     | ag_tap in every row, so that each site lies within 37 sites (17.76 um) of a tap's middle, from `tap_max_gap` in tech/template.tcl |
 | pdn.tcl         | Metal1 followpins 0.28 um wide, and a Metal4 and Metal5 ring 0.60 um wide in the core margin that carries the supply pins |
 
 The kit's pdn.tcl draws followpins 0.44 um wide, which would leave 0.12 um to a wire on Metal1 track 1 or 7, under M1.b (design review, finding 9). OpenROAD's tapcell staggers the taps of alternate rows, and in rows of 38 sites it left the flipped rows with no tap, so tapcell.tcl places them row by row. The ring stays outside the core because ag_ndetsaff has Metal2 0.325 um from its rail centres, where the via pad of a strap on a rail would short to the Q pin or neck against an OBS (M2.b). In the first run, with Metal4 straps over the core, that shorted Q to VDD.
 
-The block proves routing, not timing. The library's only buffer is ag_clkbuf_4, which OpenROAD's resizer takes for a clock buffer and never inserts, so every resizer call stops with RSZ-0022. block/keep_netlist.tcl therefore marks every signal net dont_touch and takes the resizer and clock tree commands out of the floorplan, resize and CTS stages, and the clock tree is the netlist's own (CLK, ag_clkbuf_4, ag_dpg, PULS). Tie fanout and antenna repair are skipped because the library has no tie cell and no antenna diode yet. OR_SEED is 1.
+The block proves routing, not timing, and its netlist is placed as written. When ag_clkbuf_4 was the library's only buffer, OpenROAD's resizer took it for a clock buffer and every resizer call stopped with RSZ-0022. block/keep_netlist.tcl therefore marks every signal net dont_touch and takes the resizer and clock tree commands out of the floorplan, resize and CTS stages, and the clock tree is the netlist's own (CLK, ag_clkbuf_16, ag_clkbuf_4, ag_dpg, PULS). Whether the resizer now takes ag_buf_4 has not been tried. Tie fanout repair is skipped because the netlist instantiates its tie cell and every signal net is held, and antenna repair because the library has no antenna diode yet. OR_SEED is 1.
 
-The results below are from `taskset -c 0,1 make block NUM_CORES=2` at the commit that added the block, as the flow's 6_report.json gives them.
+The results below are from `taskset -c 0,1 make block NUM_CORES=2` at the commit that added ag_inv_2, ag_inv_4, ag_buf_4, ag_clkbuf_16 and ag_tiehl, as the flow's 6_report.json gives them.
 
 | figure                                 | value                              |
 |----------------------------------------|------------------------------------|
-| core                                   | 5 rows of 38 sites, 306.43 um²     |
-| instances                              | 28: 13 cells with 6 ag_tap (5 from tapcell.tcl), and 15 ag_fill |
-| instance area, taps included           | 282.24 um²                         |
-| core utilisation (CORE_UTILIZATION 80) | 92.1 %                             |
+| core                                   | 6 rows of 44 sites, 425.78 um²     |
+| instances                              | 61: 19 cells with 7 ag_tap (6 from tapcell.tcl), and 42 ag_fill |
+| instance area, taps included           | 358.04 um²                         |
+| core utilisation (CORE_UTILIZATION 75) | 84.1 %                             |
 | detailed route violations              | 0                                  |
-| wall time on 2 cores, platform included | 27 s                              |
+| wall time on 2 cores, platform included | 40 s                              |
 
-At CORE_UTILIZATION 85 the rows shrink to 36 sites, and detailed placement fails because ag_dpg, ag_clkbuf_4, ag_inv_1 and a tap no longer fit in one row. `signoff run signoff/agtile.toml` passes routed on build/block/6_final.odb and .gds: every row cell is used as now drawn, the kit's KLayout deck finds no violation, and LVS matches 155 devices (4 x 29 in the flops, 27 in ag_dpg, 10 in ag_clkbuf_4 and 2 in ag_inv_1). Timing, antennas and density of the block are not checked.
+At CORE_UTILIZATION 80 the rows shrink to 42 sites, and detailed placement fails to place ag_dpg (24 sites). Before the five cells joined, the block used CORE_UTILIZATION 80 in 5 rows of 38 sites, and failed at 85. `signoff run signoff/agtile.toml` passes routed on build/block/6_final.odb and .gds: every row cell is used as now drawn, the kit's KLayout deck finds no violation, and LVS matches 222 devices (4 x 29 in the flops, 40 in ag_clkbuf_16, 27 in ag_dpg, 11 in ag_buf_4, 10 in ag_clkbuf_4, 8 in ag_inv_4, 4 each in ag_inv_2 and ag_tiehl, and 2 in ag_inv_1). Timing, antennas and density of the block are not checked.
 
 ## 7. Building and testing
 

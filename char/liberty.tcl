@@ -10,8 +10,10 @@ namespace eval liberty {}
 # numbers and tables
 # ------------------------------------------------------------------
 
+# Plain decimals only: Tcl's double also takes inf, nan and hex.
 proc liberty::number {value} {
-    if {![string is double -strict $value]} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+        || ![string is double -strict $value]} {
         error "liberty: '$value' is not a number"
     }
     set text [format %.6g $value]
@@ -270,7 +272,12 @@ proc liberty::write {path library corner cells} {
 proc liberty::parse {text} {
     set text [regsub -all {/\*.*?\*/} $text " "]
     set text [regsub -all {\\\n} $text " "]
-    set tokens [regexp -all -inline {"[^"]*"|[A-Za-z0-9_.+\-!&|^*'\[\]]+|[(){}:;,]} $text]
+    set pattern {"[^"]*"|[A-Za-z0-9_.+\-!&|^*'\[\]]+|[(){}:;,]}
+    set tokens [regexp -all -inline $pattern $text]
+    set rest [string trim [regsub -all $pattern $text ""]]
+    if {$rest ne ""} {
+        error "liberty: unexpected character '[string index $rest 0]'"
+    }
     set position 0
     set items [parse_items $tokens position]
     if {$position != [llength $tokens]} {

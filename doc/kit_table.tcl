@@ -31,9 +31,8 @@ namespace eval kit_table {
 # values
 # ------------------------------------------------------------------
 
-# Plain decimals only, so inf, nan and hex never pass as numbers.
 proc kit_table::number {where text} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+    if {[catch {liberty::number $text}]} {
         error "$where: '$text' is not a number"
     }
     return $text

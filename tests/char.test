@@ -257,6 +257,25 @@ test char-4.5 {cell leakage is the worst state, low state first} -body {
     liberty::cell_text [inverter_entry {{!A 9.5} {A 10.25}}]
 } -match glob -result "*\n    cell_leakage_power : 10.25;\n*"
 
+# Tcl's double takes these too, so the Liberty reader must not
+foreach {number value} {4.9 inf 4.10 nan 4.11 0x10 4.12 1e 4.13 1..2} {
+    test char-$number "'$value' is not a Liberty number" -body {
+        liberty::number $value
+    } -returnCodes error -result "liberty: '$value' is not a number"
+}
+
+test char-4.14 {decimals and exponents are Liberty numbers} -body {
+    lmap value {1 -0.5 1e-05 .5 2. +3E2} {liberty::number $value}
+} -result {1 -0.5 1e-05 0.5 2 300}
+
+test char-4.15 {a character outside the Liberty syntax fails the reader} -body {
+    liberty::parse "library (x) \{\n  time_unit = \"1ns\" ;\n\}\n"
+} -returnCodes error -result {liberty: unexpected character '='}
+
+test char-4.16 {comments and line continuations are no stray characters} -body {
+    liberty::parse "library (x) \{ /* a # comment */\n  index_1 (\"1, \\\n 2\");\n\}\n"
+} -result {{group library x {{attribute index_1 {{1,   2}}}}}}
+
 test char-4.6 {cell leakage is the worst state, high state first} -body {
     liberty::cell_text [inverter_entry {{!A 10.25} {A 9.5}}]
 } -match glob -result "*\n    cell_leakage_power : 10.25;\n*"

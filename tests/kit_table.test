@@ -176,7 +176,7 @@ test kit_table-3.2 {a value that is not a number fails} -body {
 
 test kit_table-3.3 {an infinite value fails} -body {
     rows {{ag_infinite kit_step {5}}}
-} -returnCodes error -result {agtile.lib: ag_infinite cell_rise: 'inf' is not a number}
+} -returnCodes error -result {agtile.lib: ag_infinite cell_rise: liberty: 'inf' is not a number}
 
 # ------------------------------------------------------------------
 # units

@@ -356,7 +356,7 @@ The results below are from `taskset -c 0,1 make block NUM_CORES=2` at the commit
 | instance area, taps included           | 358.04 um²                         |
 | core utilisation (CORE_UTILIZATION 75) | 84.1 %                             |
 | detailed route violations              | 0                                  |
-| wall time on 2 cores, platform included | 40 s                              |
+| wall time on 2 cores                   | 40 s, with the platform already written |
 
 At CORE_UTILIZATION 80 the rows shrink to 42 sites, and detailed placement fails to place ag_dpg (24 sites). Before the five cells joined, the block used CORE_UTILIZATION 80 in 5 rows of 38 sites, and failed at 85. `signoff run signoff/agtile.toml` passes routed on build/block/6_final.odb and .gds: every row cell is used as now drawn, the kit's KLayout deck finds no violation, and LVS matches 222 devices (4 x 29 in the flops, 40 in ag_clkbuf_16, 27 in ag_dpg, 11 in ag_buf_4, 10 in ag_clkbuf_4, 8 in ag_inv_4, 4 each in ag_inv_2 and ag_tiehl, and 2 in ag_inv_1). Timing, antennas and density of the block are not checked.
 

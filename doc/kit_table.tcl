@@ -39,12 +39,10 @@ proc kit_table::number {where text} {
 }
 
 proc kit_table::attribute {where body name} {
-    foreach item $body {
-        if {[lindex $item 0] eq "attribute" && [lindex $item 1] eq $name} {
-            return [lindex $item 2]
-        }
+    if {[catch {liberty::attribute $body $name} value]} {
+        error "$where: no $name"
     }
-    error "$where: no $name"
+    return $value
 }
 
 # ------------------------------------------------------------------
@@ -205,14 +203,8 @@ proc kit_table::interpolate {where table slew load} {
     lassign [bracket $where "slew (ns)" [dict get $table index_1] $slew] i t
     lassign [bracket $where "load (pF)" [dict get $table index_2] $load] j u
     set rows [dict get $table values]
-
-    # liberty::table takes inf and hex as numbers, so the corners are checked again
-    set low_low   [number $where [lindex $rows $i $j]]
-    set low_high  [number $where [lindex $rows $i $j+1]]
-    set high_low  [number $where [lindex $rows $i+1 $j]]
-    set high_high [number $where [lindex $rows $i+1 $j+1]]
-    return [expr {(1 - $t) * (1 - $u) * $low_low + (1 - $t) * $u * $low_high
-                  + $t * (1 - $u) * $high_low + $t * $u * $high_high}]
+    return [expr {(1 - $t) * (1 - $u) * [lindex $rows $i $j] + (1 - $t) * $u * [lindex $rows $i $j+1]
+                  + $t * (1 - $u) * [lindex $rows $i+1 $j] + $t * $u * [lindex $rows $i+1 $j+1]}]
 }
 
 # ------------------------------------------------------------------

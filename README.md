@@ -26,7 +26,7 @@ ag_inv_1 has the kit inverter's devices (nMOS 0.74 um, pMOS 1.12 um, L = 0.13 um
 
 ag_clkbuf_4 has a first stage of 0.60 um and 1.13 um and a second stage of four fingers of 0.72 um and 1.13 um. Its rise and fall delays at tt differ by at most 4.8 % over loads of 5 to 60 fF and input slews of 20 to 200 ps, from the clkbuf bench in `signoff run` on the extracted netlist. The specification row clkbuf_skew allows 10 %. The bench (bench/clkbuf_skew.tcl) takes the cell, its loads and its input slews as arguments, runs the grid in one ngspice process and prints the largest skew, 200 |rise - fall| / (rise + fall), with the point where it falls.
 
-ag_clkbuf_16 has a first stage of four fingers of 0.61 um and 1.13 um, a fanout of about four into an output stage of sixteen fingers of 0.67 um and 1.13 um, all on one diffusion strip. Twenty gates at the 0.51 um pitch need 10.2 um, so the cell is 11.04 um (23 sites) wide, against the plan's estimate of 9.6 um, and it has 40 devices. The X bar on track 4 is 0.29 um high, under the 0.30 um at which the wider Metal1 spacing applies. Its rise and fall delays at tt differ by at most 2.9 % over 20 to 250 fF and 20 to 200 ps, from the clkbuf16 bench, which the own row clkbuf16_skew holds within 10 %. The skew moves by about 5.7 % across the input slews at a light load, and the nMOS widths only shift that band, so they centre it. The kit's sg13g2_buf_16 has a first stage of six fingers and 17.05 fF at its input. In a one-off simulation of both extracted cells at tt and 50 ps (not part of `make`), it is 15 to 25 % faster than ag_clkbuf_16 at 20 and 200 fF, and ag_clkbuf_16 takes 11.09 fF.
+ag_clkbuf_16 has a first stage of four fingers of 0.61 um and 1.13 um, a fanout of about four into an output stage of sixteen fingers of 0.67 um and 1.13 um, all on one diffusion strip. Twenty gates at the 0.51 um pitch need 10.2 um, so the cell is 11.04 um (23 sites) wide, against the plan's estimate of 9.6 um, and it has 40 devices. The X bar on track 4 is 0.29 um high, under the 0.30 um at which the wider Metal1 spacing applies. Its rise and fall delays at tt differ by at most 2.9 % over 20 to 250 fF and 20 to 200 ps, from the clkbuf16 bench, which the own row clkbuf16_skew holds within 10 %. In one-off runs of the same grid while the cell was sized (not part of `make`), the signed skew moved by about 5.7 % across the input slews at 20 fF, and the nMOS widths only shifted that band, so they centre it. The kit's sg13g2_buf_16 has a first stage of six fingers and 17.05 fF at its input. In a one-off simulation of both extracted cells at tt and 50 ps (not part of `make`), it is 15 to 25 % faster than ag_clkbuf_16 at 20 and 200 fF, and ag_clkbuf_16 takes 11.09 fF.
 
 ag_buf_4 is the data-path buffer. Its first stage is one nMOS of 0.78 um and a pMOS of two 0.90 um fingers, whose second gate ends in the gap, and its output stage has four fingers of 0.74 um and 1.13 um. The first stage is sized so that the buffer is no slower than sg13g2_buf_4 at tt, 50 ps input slew and 5 or 20 fF (section 1.3). In one-off simulations of both extracted cells at those points (not part of `make`), the kit's own first stage (0.74 um and two of 0.84 um) made the cell only 1.7 to 2.2 % faster than sg13g2_buf_4, and the chosen sizes make it 4.2 to 4.7 % faster on both edges and both loads, for 4 % more input capacitance (4.27 against 4.11 fF simulated, or 4.29 fF against the kit Liberty's 3.70 fF).
 

@@ -3,10 +3,10 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -2048 -1676 5120 2740
-rect -2000 -2028 5072 -1676
+rect -2048 -1676 5216 2740
+rect -2000 -2028 5168 -1676
 << nwell >>
-rect -48 324 3120 740
+rect -48 324 3216 740
 << nmos >>
 rect 89 54 115 174
 rect 299 54 325 174
@@ -26,6 +26,7 @@ rect 2222 54 2248 214
 rect 2398 54 2424 214
 rect 2676 54 2702 214
 rect 2852 54 2878 214
+rect 3021 54 3047 214
 << pmos >>
 rect 89 452 115 612
 rect 299 432 325 612
@@ -38,6 +39,7 @@ rect 2222 412 2248 612
 rect 2381 552 2441 612
 rect 2659 552 2719 612
 rect 2852 412 2878 612
+rect 3021 386 3047 612
 << ndiff >>
 rect 435 174 505 194
 rect 21 130 89 174
@@ -128,13 +130,20 @@ rect 2571 84 2585 116
 rect 2617 84 2676 116
 rect 2571 54 2676 84
 rect 2702 54 2852 214
-rect 2878 184 2983 214
+rect 2878 184 3021 214
 rect 2878 152 2937 184
-rect 2969 152 2983 184
-rect 2878 116 2983 152
+rect 2969 152 3021 184
+rect 2878 116 3021 152
 rect 2878 84 2937 116
-rect 2969 84 2983 116
-rect 2878 54 2983 84
+rect 2969 84 3021 116
+rect 2878 54 3021 84
+rect 3047 184 3147 214
+rect 3047 152 3101 184
+rect 3133 152 3147 184
+rect 3047 116 3147 152
+rect 3047 84 3101 116
+rect 3133 84 3147 116
+rect 3047 54 3147 84
 << pdiff >>
 rect 21 582 89 612
 rect 21 550 35 582
@@ -218,16 +227,27 @@ rect 2793 566 2852 598
 rect 2719 552 2852 566
 rect 2248 412 2323 552
 rect 2777 412 2852 552
-rect 2878 596 2983 612
+rect 2878 596 3021 612
 rect 2878 564 2937 596
-rect 2969 564 2983 596
-rect 2878 528 2983 564
+rect 2969 564 3021 596
+rect 2878 528 3021 564
 rect 2878 496 2937 528
-rect 2969 496 2983 528
-rect 2878 460 2983 496
+rect 2969 496 3021 528
+rect 2878 460 3021 496
 rect 2878 428 2937 460
-rect 2969 428 2983 460
-rect 2878 412 2983 428
+rect 2969 428 3021 460
+rect 2878 412 3021 428
+rect 2953 386 3021 412
+rect 3047 583 3147 612
+rect 3047 551 3101 583
+rect 3133 551 3147 583
+rect 3047 515 3147 551
+rect 3047 483 3101 515
+rect 3133 483 3147 515
+rect 3047 447 3147 483
+rect 3047 415 3101 447
+rect 3133 415 3147 447
+rect 3047 386 3147 415
 << ndiffc >>
 rect 35 98 67 130
 rect 137 98 169 130
@@ -252,6 +272,8 @@ rect 2585 152 2617 184
 rect 2585 84 2617 116
 rect 2937 152 2969 184
 rect 2937 84 2969 116
+rect 3101 152 3133 184
+rect 3101 84 3133 116
 << pdiffc >>
 rect 35 550 67 582
 rect 35 482 67 514
@@ -277,6 +299,9 @@ rect 2761 566 2793 598
 rect 2937 564 2969 596
 rect 2937 496 2969 528
 rect 2937 428 2969 460
+rect 3101 551 3133 583
+rect 3101 483 3133 515
+rect 3101 415 3133 447
 << poly >>
 rect 89 612 115 648
 rect 299 612 325 648
@@ -289,6 +314,7 @@ rect 2222 612 2248 648
 rect 2381 612 2441 648
 rect 2659 612 2719 648
 rect 2852 612 2878 648
+rect 3021 612 3047 648
 rect 89 366 115 452
 rect 299 366 325 432
 rect 1005 366 1031 492
@@ -337,6 +363,7 @@ rect 2427 320 2441 352
 rect 2381 306 2441 320
 rect 2659 352 2719 552
 rect 2852 366 2878 412
+rect 3021 366 3047 386
 rect 2659 320 2673 352
 rect 2705 320 2719 352
 rect 2659 306 2719 320
@@ -344,6 +371,10 @@ rect 2835 352 2895 366
 rect 2835 320 2849 352
 rect 2881 320 2895 352
 rect 2835 306 2895 320
+rect 3004 352 3064 366
+rect 3004 320 3018 352
+rect 3050 320 3064 352
+rect 3004 306 3064 320
 rect 89 174 115 306
 rect 299 174 325 306
 rect 1005 266 1031 306
@@ -364,6 +395,7 @@ rect 2222 214 2248 306
 rect 2398 214 2424 306
 rect 2676 214 2702 306
 rect 2852 214 2878 306
+rect 3021 214 3047 306
 rect 89 18 115 54
 rect 299 18 325 54
 rect 505 18 531 54
@@ -382,6 +414,7 @@ rect 2222 18 2248 54
 rect 2398 18 2424 54
 rect 2676 18 2702 54
 rect 2852 18 2878 54
+rect 3021 18 3047 54
 << polycont >>
 rect 35 320 67 352
 rect 190 320 222 352
@@ -394,8 +427,9 @@ rect 2219 320 2251 352
 rect 2395 320 2427 352
 rect 2673 320 2705 352
 rect 2849 320 2881 352
+rect 3018 320 3050 352
 << metal1 >>
-rect 0 644 3072 700
+rect 0 644 3168 700
 rect 35 582 67 644
 rect 35 514 67 550
 rect 35 472 67 482
@@ -567,6 +601,15 @@ rect 2937 596 2969 644
 rect 2937 528 2969 564
 rect 2937 460 2969 496
 rect 2937 416 2969 428
+rect 3099 583 3142 608
+rect 3099 551 3101 583
+rect 3133 551 3142 583
+rect 3099 515 3142 551
+rect 3099 483 3101 515
+rect 3133 483 3142 515
+rect 3099 447 3142 483
+rect 3099 415 3101 447
+rect 3133 415 3142 447
 rect 2390 310 2432 315
 rect 2673 310 2705 320
 rect 2748 356 2806 357
@@ -574,6 +617,7 @@ rect 2748 316 2757 356
 rect 2797 316 2806 356
 rect 2748 315 2806 316
 rect 2849 352 2881 362
+rect 3013 357 3055 400
 rect 2761 273 2793 315
 rect 2307 231 2515 273
 rect 2131 116 2163 152
@@ -593,6 +637,11 @@ rect 2585 231 2793 273
 rect 2585 184 2617 231
 rect 2585 116 2617 152
 rect 2849 106 2881 320
+rect 3005 356 3063 357
+rect 3005 316 3014 356
+rect 3054 316 3063 356
+rect 3005 315 3063 316
+rect 3013 310 3055 315
 rect 2937 184 2969 194
 rect 2937 116 2969 152
 rect 2585 74 2617 84
@@ -601,7 +650,14 @@ rect 2836 65 2845 105
 rect 2885 65 2894 105
 rect 2836 64 2894 65
 rect 2937 28 2969 84
-rect 0 -28 3072 28
+rect 3099 184 3142 415
+rect 3099 152 3101 184
+rect 3133 152 3142 184
+rect 3099 116 3142 152
+rect 3099 84 3101 116
+rect 3133 84 3142 116
+rect 3099 64 3142 84
+rect 0 -28 3168 28
 << via1 >>
 rect 781 567 821 607
 rect 445 484 485 524
@@ -648,6 +704,11 @@ rect 2025 78 2029 105
 rect 2029 78 2061 105
 rect 2061 78 2065 105
 rect 2025 65 2065 78
+rect 3014 352 3054 356
+rect 3014 320 3018 352
+rect 3018 320 3050 352
+rect 3050 320 3054 352
+rect 3014 316 3054 320
 rect 2845 65 2885 105
 << metal2 >>
 rect 772 567 781 607
@@ -665,7 +726,8 @@ rect 1210 316 1219 356
 rect 1259 316 1937 356
 rect 1977 316 2391 356
 rect 2431 316 2757 356
-rect 2797 316 2806 356
+rect 2797 316 3014 356
+rect 3054 316 3063 356
 rect 334 232 343 272
 rect 383 232 613 272
 rect 653 232 1585 272
@@ -687,19 +749,20 @@ port 1 nsew signal input
 rlabel metal1 1381 160 1477 192 0 SB
 rlabel metal1 1909 160 2005 192 0 RB
 rlabel metal1 2641 231 2737 273 0 QB
+rlabel metal1 2307 231 2515 273 0 QI
 rlabel metal1 883 315 1044 357 0 PULS
 port 2 nsew signal input
-rlabel metal1 2307 231 2515 273 0 Q
+rlabel metal1 3099 64 3142 608 0 Q
 port 3 nsew signal output
-rlabel metal1 0 644 3072 700 0 VDD
+rlabel metal1 0 644 3168 700 0 VDD
 port 4 nsew power bidirectional
-rlabel metal1 0 -28 3072 28 0 VSS
+rlabel metal1 0 -28 3168 28 0 VSS
 port 5 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 3072 672
+string FIXED_BBOX 0 0 3168 672
 string generator layout/draw/ag_ndetsaff.tcl
 string LEFclass CORE
 string LEFsite ag_site
 string LEFsymmetry X Y
-string MASKHINTS_PSD -16 324 3088 672
+string MASKHINTS_PSD -16 324 3184 672
 << end >>

@@ -6,7 +6,7 @@
 # 0.005 um towards the middle of the cell, so that their Metal1
 # landings keep 0.18 um from the rails.
 
-set width 15.36
+set width 15.84
 draw::begin ag_ndetsaff $width
 
 namespace eval saff {
@@ -106,10 +106,10 @@ draw::contact_column pdc 1.815 2.23 2.99
 draw::rect m1 1.735 0.32 1.895 3.04
 
 # ------------------------------------------------------------------
-# PULS pass stacks: RB, DI, Q and SB, DB, QB; precharge MP2
+# PULS pass stacks: RB, DI, QI and SB, DB, QB; precharge MP2
 # ------------------------------------------------------------------
 
-# The RB and SB halves are 0.70 um wide, the Q and QB halves 0.50 um.
+# The RB and SB halves are 0.70 um wide, the QI and QB halves 0.50 um.
 # Each step is 0.235 um past the MN2 or MN6 gate, to meet the source
 # extension rule of the wide device.
 draw::rect ndiff 2.175 0.27 3.20 0.97
@@ -142,8 +142,8 @@ saff::column pdc 5.355 2.53 2.99 2.10 2.99
 # ------------------------------------------------------------------
 # keepers and conditional precharge
 # ------------------------------------------------------------------
-# pMOS: VDD | MP9 Q | SB | MP3 DI | PC | MP4 DB | RB | MP10 QB | VDD
-# nMOS: SB | MN15 Q | KS | MN14 DI | VSS | MN16 DB | KR | MN17 QB | RB
+# pMOS: VDD | MP9 QI | SB | MP3 DI | PC | MP4 DB | RB | MP10 QB | VDD
+# nMOS: SB | MN15 QI | KS | MN14 DI | VSS | MN16 DB | KR | MN17 QB | RB
 # The pMOS widths change at the SB and RB contact centres, so those
 # contacts sit in the narrow part only.
 
@@ -172,7 +172,7 @@ saff::column pdc $b_s0 2.83 2.99 2.78 3.36
 saff::column pdc $b_s4 2.83 2.99 2.78 3.36
 saff::column ndc $b_s2 0.39 0.55 0.0 0.60
 
-# SB: nMOS end to the pMOS drain under the Q gate
+# SB: nMOS end to the pMOS drain under the QI gate
 saff::column ndc $b_s0 0.39 0.55 0.34 0.96
 saff::column pdc $b_s1 2.83 2.99 0.80 3.04
 draw::rect m1 [expr {$b_s0 - 0.08}] 0.80 [expr {$b_s1 + 0.08}] 0.96
@@ -186,10 +186,10 @@ draw::rect m1 [expr {$b_s3 - 0.08}] 0.80 [expr {$b_s4 + 0.08}] 0.96
 saff::column pdc $b_s2 2.53 2.99 2.10 2.99
 
 # ------------------------------------------------------------------
-# latch: Q = !(SB & QB), QB = !(RB & Q)
+# latch: QI = !(SB & QB), QB = !(RB & QI)
 # ------------------------------------------------------------------
-# pMOS: VDD | MP5 SB | Q | MP6 QB | VDD | MP8 Q | QB | MP7 RB | VDD
-# nMOS: VSS | MN10 SB | NQ | MN11 QB | Q , QB | MN13 Q | NQB | MN12 RB | VSS
+# pMOS: VDD | MP5 SB | QI | MP6 QB | VDD | MP8 QI | QB | MP7 RB | VDD
+# nMOS: VSS | MN10 SB | NQ | MN11 QB | QI , QB | MN13 QI | NQB | MN12 RB | VSS
 
 set c_s0  10.735
 set c_g1  11.175
@@ -221,20 +221,42 @@ saff::column pdc $c_s0 2.13 2.99 2.08 3.36
 saff::column pdc $c_s2 2.83 2.99 2.78 3.36
 saff::column pdc $c_s4 2.13 2.99 2.08 3.36
 
-# Q: pMOS drain down to the nMOS drain over the QB gate, the Q pin
+# QI: pMOS drain down to the nMOS drain over the QB gate
 saff::column pdc $c_s1 2.83 2.99 1.155 3.04
 saff::column ndc $c_s2a 0.34 1.00 0.37 1.365
 draw::rect m1 [expr {$c_s1 - 0.08}] 1.155 [expr {$c_s2a + 0.08}] 1.365
 
-# QB: likewise over the Q gate
+# QB: likewise over the QI gate
 saff::column ndc $c_s2b 0.34 1.00 0.37 1.365
 saff::column pdc $c_s3 2.83 2.99 1.155 3.04
 draw::rect m1 [expr {$c_s2b - 0.08}] 1.155 [expr {$c_s3 + 0.08}] 1.365
 
 # ------------------------------------------------------------------
+# output inverter: Q = !QB
+# ------------------------------------------------------------------
+# pMOS: VDD | MP11 QB | Q
+# nMOS: VSS | MN18 QB | Q
+# The sources are the latch's right rail columns. The gate stands
+# 0.415 um off the drain, so that its QB landing keeps 0.18 um from the
+# Q pin, which is widened over the access column at x = 15.60.
+
+set o_g1 15.17
+set o_s1 15.585
+
+draw::rect ndiff $c_s4 0.27 15.735 1.07
+draw::rect pdiff $c_s4 $template::pdiff_y1 15.735 $template::pdiff_y2
+
+saff::gate $o_g1 0.13 0.13
+
+# Q drains
+draw::contact_column ndc $o_s1 0.34 1.00
+draw::contact_column pdc $o_s1 2.00 2.99
+draw::rect m1 15.495 0.32 15.71 3.04
+
+# ------------------------------------------------------------------
 # Metal2 tracks
 # ------------------------------------------------------------------
-# QB runs between quiet nets and away from RB and Q. Capturing a 0
+# QB runs between quiet nets and away from RB and QI. Capturing a 0
 # pulls RB down while QB rises, and with the two on neighbouring tracks
 # that capture did not finish within the pulse after a rising CLK edge.
 
@@ -257,15 +279,17 @@ saff::lane $b_g2 3
 saff::run 3 1.815 $b_g2
 
 # 4: QB
-# The pads on the MP10 and MP6 gates are drawn long to meet the Metal1
-# area rule.
+# The pads on the MP10, MP6 and output gates are drawn long to meet the
+# Metal1 area rule.
 saff::via 6.195 4
 draw::rect m1 [expr {$b_g4 - 0.105}] 1.46 [expr {$b_g4 + 0.105}] 1.91
 saff::via $b_g4 4
 draw::rect m1 [expr {$c_g2 - 0.105}] 1.55 [expr {$c_g2 + 0.105}] 2.00
 saff::via $c_g2 4
 saff::via $c_s3 4
-saff::run 4 6.195 $c_s3
+draw::rect m1 [expr {$o_g1 - 0.105}] 1.55 [expr {$o_g1 + 0.105}] 2.00
+saff::via $o_g1 4
+saff::run 4 6.195 $o_g1
 
 # 5: PC
 saff::via 5.355 5
@@ -274,7 +298,7 @@ saff::run 5 5.355 $b_s2
 
 # 6 and 1: RB
 # RB changes track at the keeper, so that only its left part runs
-# beside Q. The right part shares track 1 with DB.
+# beside QI. The right part shares track 1 with DB.
 saff::via 2.325 6
 saff::via $b_s3 6
 saff::run 6 2.325 $b_s3
@@ -282,7 +306,7 @@ saff::via $b_s4 1
 saff::lane $c_g4 1
 saff::run 1 $b_s4 $c_g4
 
-# 7: Q
+# 7: QI
 saff::via 4.005 7
 saff::lane $b_g1 7
 saff::via $c_s1 7
@@ -298,12 +322,13 @@ saff::cuts
 foreach {name x1 y1 x2 y2} [list \
         SB [expr {$b_s0 + 0.2}] 0.80 [expr {$b_s1 - 0.2}] 0.96 \
         RB [expr {$b_s3 + 0.2}] 0.80 [expr {$b_s4 - 0.2}] 0.96 \
-        QB [expr {$c_s2b + 0.2}] 1.155 [expr {$c_s3 - 0.2}] 1.365] {
+        QB [expr {$c_s2b + 0.2}] 1.155 [expr {$c_s3 - 0.2}] 1.365 \
+        QI [expr {$c_s1 - 0.08}] 1.155 [expr {$c_s2a + 0.08}] 1.365] {
     box values [draw::um $x1] [draw::um $y1] [draw::um $x2] [draw::um $y2]
     label $name c m1
 }
 
 draw::pin PULS 4.415 1.575 5.22 1.785 input signal
-draw::pin Q [expr {$c_s1 - 0.08}] 1.155 [expr {$c_s2a + 0.08}] 1.365 output signal
+draw::pin Q 15.495 0.32 15.71 3.04 output signal
 draw::rail_pins
 draw::finish $layout

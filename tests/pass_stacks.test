@@ -148,16 +148,16 @@ proc log_folder {name log} {
 # state 0: 1.2 V x 2.5 pA into the Q stack, 1.2 V x 2 pA into the QB one
 # state 1: 1.2 V x 1.5 pA, and 1.2 V x (0.4 + 0.1) pA
 test pass_stacks-4.1 {the power in each stack is voltage times current at both of its ends} -body {
-    lassign [stacks::meter_results [log_folder meter meter_op.log] {Q QB}] powers taken
+    lassign [stacks::meter_results [log_folder meter meter_op.out] {Q QB}] powers taken
     list [lmap value $powers {format %.4g $value}] [lmap state $taken {lmap value $state {format %.4g $value}}]
 } -result {{290 310} {{3 2.4} {1.8 0.6}}}
 
 test pass_stacks-4.2 {a meter line short of a field fails} -body {
-    stacks::meter_results [log_folder meter_short meter_op_short.log] {Q QB}
+    stacks::meter_results [log_folder meter_short meter_op_short.out] {Q QB}
 } -returnCodes error -match glob -result {*/meter_short: meter1 has no amps_1_data}
 
 test pass_stacks-4.3 {PULS to Q is read in ps, and a level short of its rail is reported} -body {
-    lassign [stacks::delays [log_folder arc arc_point.log] $tt ag_ndetsaff] rise fall unsettled
+    lassign [stacks::delays [log_folder arc arc_point.out] $tt ag_ndetsaff] rise fall unsettled
     list [format %.4g $rise] [format %.4g $fall] $unsettled
 } -result {302.6 345.4 {{t4 0.0258 0}}}
 
@@ -187,7 +187,7 @@ proc first_step {name bottom top} {
         incr index
     }
     files::write_text [file join $tries run.log] \
-        [string map [list @RESULTS@ [join $lines \n]] [files::read_text [file join $::cases tries.log]]]
+        [string map [list @RESULTS@ [join $lines \n]] [files::read_text [file join $::cases tries.out]]]
     return $run
 }
 

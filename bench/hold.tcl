@@ -12,8 +12,8 @@ namespace eval hold {
     variable fixture   [file join $::here dpg_pulse.sp]
     variable flop      ag_ndetsaff
     variable generator ag_dpg
-    variable inner     {SB RB QB}
-    variable nodes     {SB RB Q QB}
+    variable inner     {SB RB QI QB}
+    variable nodes     {SB RB QI QB}
     variable flops     4
 
     # test current (A) and Q load (F)
@@ -96,7 +96,7 @@ proc hold::nets {lines first last} {
     return [dict keys $nets]
 }
 
-# The netlist with SB, RB and QB appended to the flop's ports.
+# The netlist with SB, RB, QI and QB appended to the flop's ports.
 proc hold::expose {text} {
     variable flop
     variable generator
@@ -156,7 +156,7 @@ proc hold::state {rotation flop} {
 # keeper holds the other at the level of the capture.
 proc hold::expected {node captured data} {
     switch -- $node {
-        Q  { return $captured }
+        QI { return $captured }
         QB { return [expr {!$captured}] }
         SB { return [expr {$data ? !$captured : 1}] }
         RB { return [expr {$data ? 1 : $captured}] }
@@ -396,7 +396,7 @@ proc hold::change_pct {reference row vdd} {
 }
 
 # Settled levels of one run. The transient must have reached its end
-# with PULS low and Q and QB at the rails of the captured level. SB and
+# with PULS low and QI and QB at the rails of the captured level. SB and
 # RB are not held to a rail here: a node that nothing holds can be left
 # anywhere by the last edge, which is what the bench measures.
 proc hold::check_settled {rows vdd clock rotation} {
@@ -422,7 +422,7 @@ proc hold::check_settled {rows vdd clock rotation} {
         if {$level > $margin} {
             error "PULS of flop $k settled at [format %.4f $level] V with $words, not within $percent % of ground"
         }
-        foreach node {Q QB} {
+        foreach node {QI QB} {
             set row [node_row $rows settled_[string tolower $node$k] $vdd "$node in flop $k"]
             set rail [expr {[expected $node $captured $data] ? $vdd : 0.0}]
             set level [dict get $row level]

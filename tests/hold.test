@@ -44,10 +44,10 @@ proc worst {settle run} {
 # netlist
 # ------------------------------------------------------------------
 
-test hold-1.1 {SB, RB and QB are appended to the flop ports, continuation joined} -body {
+test hold-1.1 {SB, RB, QI and QB are appended to the flop ports, continuation joined} -body {
     set text [hold::expose [case cells.spice]]
     list [hold::ports $text ag_ndetsaff] [hold::ports $text ag_dpg]
-} -result {{D PULS Q VDD VSS SB RB QB} {CLK PULS VDD VSS}}
+} -result {{D PULS Q VDD VSS SB RB QI QB} {CLK PULS VDD VSS}}
 
 test hold-1.2 {the device lines of the netlist are kept} -body {
     set text [hold::expose [case cells.spice]]
@@ -93,7 +93,7 @@ test hold-2.1 {every flop sees each of the eight states exactly once} -body {
 test hold-2.2 {levels the state gives each node} -body {
     lmap state {{0 0} {1 1} {0 1} {1 0}} {
         lassign $state captured data
-        lmap node {SB RB Q QB} {hold::expected $node $captured $data}
+        lmap node {SB RB QI QB} {hold::expected $node $captured $data}
     }
 } -result {{1 0 0 1} {0 1 1 0} {1 1 0 1} {1 1 1 0}}
 
@@ -101,7 +101,7 @@ set text [hold::expose [case cells.spice]]
 
 test hold-2.3 {a flop instance and its D source, final level as dc} -body {
     set deck [hold::settle_deck header.spice cells.spice $text high 0]
-    list [regexp -line {^xflop3 D3 F3 Q3 VDD VSS SB3 RB3 QB3 ag_ndetsaff$} $deck] \
+    list [regexp -line {^xflop3 D3 F3 Q3 VDD VSS SB3 RB3 QI3 QB3 ag_ndetsaff$} $deck] \
         [regexp -line {^vd3 D3 0 dc \{vdd\} pwl\(0 \{vdd\} 2e-09 \{vdd\} 2\.1e-09 0 4\.5e-09 0 4\.6e-09 \{vdd\}\)$} $deck] \
         [regexp -line {^vclk CLK 0 dc \{vdd\} pwl\(0 \{vdd\} 1e-09 \{vdd\} 1\.1e-09 0 3e-09 0 3\.1e-09 \{vdd\}\)$} $deck]
 } -result {1 1 1}
@@ -173,7 +173,7 @@ test hold-3.7 {a shift just under 10 % of vdd is reported under the limit} -body
 
 test hold-3.8 {a point without current at half rail counts as a shift of about half vdd} -body {
     list [dict get [figures settle stored_half_rail] shift_max_pct] [worst settle stored_half_rail]
-} -result {50.0040 {largest shift: Q of flop 3, clock stopped high, D 0 captured then changed to 1, with the test current sunk from it, 0.6000 V to 0.0000 V}}
+} -result {50.0040 {largest shift: QI of flop 3, clock stopped high, D 0 captured then changed to 1, with the test current sunk from it, 0.6000 V to 0.0000 V}}
 
 test hold-3.9 {a move from the settled level without current is a shift} -body {
     set moved [lmap shift [shifts settle stored_half_rail] {
@@ -207,7 +207,7 @@ test hold-4.4 {a settling transient that stopped early fails} -body {
 
 test hold-4.5 {a garbled field fails} -body {
     shifts settle garbled_field
-} -returnCodes error -result {results: level is '1.2OOOO', not a finite number, in 'result sink_q2 level=1.2OOOO drop=4.815E-05'}
+} -returnCodes error -result {results: level is '1.2OOOO', not a finite number, in 'result sink_qi2 level=1.2OOOO drop=4.815E-05'}
 
 test hold-4.6 {an unfinished log fails} -body {
     shifts settle unfinished
@@ -362,7 +362,7 @@ proc hand_compare {} {
     set rows [hold::rows [spice::log [file join $run high_1]]]
     set flop [dict get $shift flop]
     set sb [dict get $rows stored_sb$flop level]
-    set q  [dict get $rows stored_q$flop level]
+    set q  [dict get $rows stored_qi$flop level]
 
     # keeper alone
     set folder [file join $run keeper]

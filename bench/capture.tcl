@@ -384,9 +384,12 @@ proc capture::deck {header netlist ports vdd sources load edges} {
         }
         lappend lines "cq$bit Q$bit 0 [format %.5g $load]"
 
-        # Q starts opposite to the first value. Without the nodeset the
-        # .op can settle on the latch's metastable point.
-        lappend lines ".nodeset v(Q$bit)=[expr {$start ? 0 : $vdd}]" ""
+        # Q starts opposite to the first value. The latch nodes behind
+        # the output stage are set too, because without them the .op can
+        # settle on the latch's metastable point.
+        set low [expr {$start ? 0 : $vdd}]
+        set high [expr {$start ? $vdd : 0}]
+        lappend lines ".nodeset v(Q$bit)=$low v(xbit$bit.QI)=$low v(xbit$bit.QB)=$high" ""
         lappend vectors v(f$bit) v(a$bit) v(d$bit) v(q$bit)
     }
 

@@ -252,7 +252,7 @@ proc hold::circuit {title header netlist text clock rotation} {
     for {set k 1} {$k <= $flops} {incr k} {
         lassign [state $rotation $k] captured data
         lappend lines "" "* flop $k, [state_words $clock $captured $data]"
-        set connections [dict create D D$k PULS F$k VDD VDD VSS VSS]
+        set connections [dict create D D$k PULS F$k Q Q$k VDD VDD VSS VSS]
         foreach node $nodes {
             dict set connections $node $node$k
         }

@@ -91,7 +91,7 @@ namespace eval cells {
             data           D
             enable         PULS
             output         Q
-            nodes          {Q Q  QB !Q  SB "!Q | (D ^ Q)"  RB "Q | (D ^ Q)"}
+            nodes          {Q Q  QI Q  QB !Q  SB "!Q | (D ^ Q)"  RB "Q | (D ^ Q)"}
             loads          {0.001 0.004 0.01 0.02 0.03}
             settle         2.0
             driver         ag_dpg

@@ -63,7 +63,7 @@ test array_cdl-1.3 {tap array has one instance for each placed cell} -body {
         }
     }
     list $cells $taps
-} -result {64 18}
+} -result {65 18}
 
 # ------------------------------------------------------------------
 # plans and leaves that fail

@@ -78,12 +78,12 @@ test array_gds-1.4 {tap array taps sit where the row plan puts them} -body {
     list $status [llength $found] [expr {[lsort $found] eq [lsort $wanted]}]
 } -result {0 18 1}
 
-test array_gds-1.5 {tap array places 64 leaves and labels four rails} -body {
+test array_gds-1.5 {tap array places 65 leaves and labels four rails} -body {
     lassign [compose [file join $root layout arrays ag_tap_array.mag]] status output
     set lines [split [read_back] \n]
     list $status [llength [lsearch -all $lines "inst *"]] \
         [lsort [lmap line [lsearch -all -inline $lines "text 8/25 *"] {lindex $line 2}]]
-} -result {0 64 {VDD VDD VSS VSS}}
+} -result {0 65 {VDD VDD VSS VSS}}
 
 # ------------------------------------------------------------------
 # inputs that fail

@@ -180,7 +180,7 @@ test hold-3.9 {a move from the settled level without current is a shift} -body {
         if {[dict get $shift direction] ne "none" || [dict get $shift shift_pct] < 1} continue
         format "%s %s %.4f" [dict get $shift node] [dict get $shift flop] [dict get $shift shift_pct]
     }]
-} -result {{Q 3 50.0000}}
+} -result {{QI 3 50.0000}}
 
 # ------------------------------------------------------------------
 # logs that must fail
@@ -188,7 +188,7 @@ test hold-3.9 {a move from the settled level without current is a shift} -body {
 
 test hold-4.1 {a settled level at half rail fails} -body {
     shifts settled_half_rail run
-} -returnCodes error -result {Q of flop 3 settled at 0.6000 V with clock stopped high, D 0 captured then changed to 1, not within 10 % of 0 V, so the state was not set}
+} -returnCodes error -result {QI of flop 3 settled at 0.6000 V with clock stopped high, D 0 captured then changed to 1, not within 10 % of 0 V, so the state was not set}
 
 # SB and RB are measured against the rail of the state, so a floating
 # node left at the wrong rail by the settling run is a shift, not an
@@ -282,7 +282,7 @@ test hold-5.3 {the command fails when ngspice cannot run the decks} -body {
 # ------------------------------------------------------------------
 
 # In state c1_q0_d1 (flop 3 of run high_1) SB is held at VDD by the
-# long-L pMOS gated by Q alone, so sinking the test current from SB
+# long-L pMOS gated by QI alone, so sinking the test current from SB
 # must move it by the current times that device's output resistance.
 # A separate run biases the device as in the state and reads the
 # slope of its current over the last few mV of Vds. Both runs use the
@@ -292,7 +292,7 @@ set run       [file join $root build run hold_test-[pid]]
 set extracted [file join $root build extracted]
 set delta     2e-3
 
-# The pMOS of the flop with gate Q between SB and VDD, as its X line
+# The pMOS of the flop with gate QI between SB and VDD, as its X line
 # split into drain, gate, source, bulk, model and parameters.
 proc keeper {text} {
     set lines [hold::lines $text]
@@ -304,12 +304,12 @@ proc keeper {text} {
         }
         lassign [lmap token [lrange $line 1 4] {string toupper $token}] drain gate source bulk
         set pair [lsort [list $drain $source]]
-        if {$gate eq "Q" && $pair eq {SB VDD} && [string match *pmos [lindex $line 5]]} {
+        if {$gate eq "QI" && $pair eq {SB VDD} && [string match *pmos [lindex $line 5]]} {
             lappend found [lrange $line 1 end]
         }
     }
     if {[llength $found] != 1} {
-        error "keeper: [llength $found] pMOS devices with gate Q between SB and VDD"
+        error "keeper: [llength $found] pMOS devices with gate QI between SB and VDD"
     }
     return [lindex $found 0]
 }
@@ -317,7 +317,7 @@ proc keeper {text} {
 proc keeper_deck {header device vdd sb q} {
     global delta
     set terminals [lmap token [lrange $device 0 3] {
-        dict get {SB SB Q GATE VDD VDD} [string toupper $token]
+        dict get {SB SB QI GATE VDD VDD} [string toupper $token]
     }]
     set lines [list "* SB keeper output resistance" $header \
         "vvdd VDD 0 $vdd" "vgate GATE 0 dc $q" "vsb SB 0 dc $sb" \

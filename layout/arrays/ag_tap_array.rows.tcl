@@ -16,8 +16,8 @@ set rows {
                 ag_ndetsaff ag_tap ag_dpg ag_tap ag_inv_1 ag_inv_1 ag_tap
                 ag_clkbuf_4 ag_inv_1 ag_tap ag_clkbuf_4}}
     {1 flipped {ag_inv_1 ag_tap ag_inv_1 ag_inv_1 ag_inv_1 ag_inv_1
-                ag_inv_1 ag_tap ag_dpg ag_inv_1 ag_inv_1 ag_inv_1 ag_tap
-                ag_clkbuf_4 ag_inv_1 ag_inv_1 ag_inv_1 ag_inv_1 ag_tap
+                ag_inv_1 ag_tap ag_dpg ag_inv_1 ag_inv_1 ag_inv_1 ag_fill
+                ag_tap ag_clkbuf_4 ag_inv_1 ag_inv_1 ag_inv_1 ag_inv_1 ag_tap
                 ag_inv_1 ag_inv_1 ag_inv_1 ag_tap ag_inv_1 ag_inv_1
                 ag_inv_1 ag_tap ag_inv_1 ag_inv_1 ag_inv_1}}
     {2 normal  {ag_tap ag_inv_1 ag_clkbuf_4 ag_tap ag_tap ag_inv_1

@@ -32,24 +32,25 @@ Xr1_8 r1_8_CLK r1_8_PULS VDD VSS ag_dpg
 Xr1_9 r1_9_A r1_9_Y VDD VSS ag_inv_1
 Xr1_10 r1_10_A r1_10_Y VDD VSS ag_inv_1
 Xr1_11 r1_11_A r1_11_Y VDD VSS ag_inv_1
-Xr1_12 VDD VSS ag_tap
-Xr1_13 r1_13_A r1_13_X VDD VSS ag_clkbuf_4
-Xr1_14 r1_14_A r1_14_Y VDD VSS ag_inv_1
+Xr1_12 VDD VSS ag_fill
+Xr1_13 VDD VSS ag_tap
+Xr1_14 r1_14_A r1_14_X VDD VSS ag_clkbuf_4
 Xr1_15 r1_15_A r1_15_Y VDD VSS ag_inv_1
 Xr1_16 r1_16_A r1_16_Y VDD VSS ag_inv_1
 Xr1_17 r1_17_A r1_17_Y VDD VSS ag_inv_1
-Xr1_18 VDD VSS ag_tap
-Xr1_19 r1_19_A r1_19_Y VDD VSS ag_inv_1
+Xr1_18 r1_18_A r1_18_Y VDD VSS ag_inv_1
+Xr1_19 VDD VSS ag_tap
 Xr1_20 r1_20_A r1_20_Y VDD VSS ag_inv_1
 Xr1_21 r1_21_A r1_21_Y VDD VSS ag_inv_1
-Xr1_22 VDD VSS ag_tap
-Xr1_23 r1_23_A r1_23_Y VDD VSS ag_inv_1
+Xr1_22 r1_22_A r1_22_Y VDD VSS ag_inv_1
+Xr1_23 VDD VSS ag_tap
 Xr1_24 r1_24_A r1_24_Y VDD VSS ag_inv_1
 Xr1_25 r1_25_A r1_25_Y VDD VSS ag_inv_1
-Xr1_26 VDD VSS ag_tap
-Xr1_27 r1_27_A r1_27_Y VDD VSS ag_inv_1
+Xr1_26 r1_26_A r1_26_Y VDD VSS ag_inv_1
+Xr1_27 VDD VSS ag_tap
 Xr1_28 r1_28_A r1_28_Y VDD VSS ag_inv_1
 Xr1_29 r1_29_A r1_29_Y VDD VSS ag_inv_1
+Xr1_30 r1_30_A r1_30_Y VDD VSS ag_inv_1
 Xr2_0 VDD VSS ag_tap
 Xr2_1 r2_1_A r2_1_Y VDD VSS ag_inv_1
 Xr2_2 r2_2_A r2_2_X VDD VSS ag_clkbuf_4

@@ -658,7 +658,11 @@ proc char::shape_folder {run corner_name cell} {
 
 # The latch's fixture deck with the corner's models and the driver's
 # netlist, writing CLK and the enable at the far flop. The fixture's
-# own .control part is replaced.
+# own .control part is replaced, and each of its modelled flop loads
+# by the cell's own netlist with data and output high and the largest
+# load on the output. The modelled loads carry the kit's pre-layout
+# allowance and no wiring, and gave a far-flop fall slew of 79.9 ps at
+# tt where a group of extracted flops gives 70.8 ps.
 proc char::shape_deck {corner cell netlists} {
     variable root
     variable shape_stop
@@ -667,6 +671,11 @@ proc char::shape_deck {corner cell netlists} {
     if {![file readable $netlist]} {
         error "char: no extracted netlist $netlist of the driver of $cell"
     }
+    set own [file join $netlists $cell.spice]
+    if {![file readable $own]} {
+        error "char: no extracted netlist $own of $cell"
+    }
+    set ports [deck::ports $own $cell]
     set path [file join $root [dict get $description fixture]]
     set lines [split [files::read_text $path fixture] \n]
     set end [lsearch -regexp $lines {^\s*\.control}]
@@ -677,8 +686,39 @@ proc char::shape_deck {corner cell netlists} {
     if {[lsearch -regexp [lrange $lines 1 $end-1] "(?i)\\s${probe}(\\s|\$)"] < 0} {
         error "char: fixture $path has no node $probe"
     }
-    set deck [list "[lindex $lines 0], [dict get $corner name]" [spice::header $corner] ".include $netlist"]
-    lappend deck {*}[lrange $lines 1 $end-1]
+
+    set data [dict get $description data]
+    set enable [dict get $description enable]
+    set output [dict get $description output]
+    set load [lindex [dict get $description loads] end]
+    set state [list $data 1 $enable 0 $output 1]
+    set deck [list "[lindex $lines 0], [dict get $corner name]" [spice::header $corner] \
+                  ".include $netlist" ".include $own"]
+    set flops 0
+    foreach line [lrange $lines 1 $end-1] {
+        if {![regexp -nocase {^(x\S+)\s+(\S+)\s+VDD\s+VSS\s+flop_puls\s*$} $line -> name pin]} {
+            lappend deck $line
+            continue
+        }
+        set connections [dict create $data VDD $enable $pin $output ${output}_$name VDD VDD VSS VSS]
+        set nets [lmap port $ports {
+            if {![dict exists $connections $port]} {
+                error "char: $cell has port $port, which the shape deck does not connect"
+            }
+            dict get $connections $port
+        }]
+        lappend deck "$name [join $nets] $cell" "cload_$name ${output}_$name 0 [format %g [expr {$load * 1e-12}]]"
+        set nodeset {}
+        dict for {node function} [dict get $description nodes] {
+            set net [expr {[dict exists $connections $node] ? [dict get $connections $node] : "$name.$node"}]
+            lappend nodeset "v($net)=[expr {[cells::evaluate $function $state] * [dict get $corner vdd]}]"
+        }
+        lappend deck ".nodeset [join $nodeset]"
+        incr flops
+    }
+    if {$flops == 0} {
+        error "char: fixture $path has no flop_puls load to replace"
+    }
     lappend deck ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
         "tran 1e-12 $shape_stop 0 2e-12" "wrdata shape.txt v(clk) v($probe)" ".endc" ".end"
     return [join $deck \n]\n

@@ -342,10 +342,14 @@ proc kit_table::block {agtile_path kit_path pairs} {
 # ------------------------------------------------------------------
 
 # The text between the one marker pair is replaced, and every other
-# character of the file is kept.
-proc kit_table::replace {text block} {
+# character of the file is kept. Other tables pass their own markers.
+proc kit_table::replace {text block {markers ""}} {
     variable begin_marker
     variable end_marker
+    set what "the kit table"
+    if {$markers ne ""} {
+        lassign $markers begin_marker end_marker what
+    }
     set lines [split $text \n]
     set begins {}
     set ends {}
@@ -360,21 +364,21 @@ proc kit_table::replace {text block} {
         incr index
     }
     if {[llength $begins] != 1 || [llength $ends] != 1} {
-        error "[llength $begins] begin and [llength $ends] end markers of the kit table, not one pair"
+        error "[llength $begins] begin and [llength $ends] end markers of $what, not one pair"
     }
     set begin [lindex $begins 0]
     set end   [lindex $ends 0]
     if {$end < $begin} {
-        error "the kit table's end marker comes before its begin marker"
+        error "the end marker of $what comes before its begin marker"
     }
     set middle [split "\n[string trimright $block \n]\n" \n]
     return [join [concat [lrange $lines 0 $begin] $middle [lrange $lines $end end]] \n]
 }
 
-proc kit_table::replace_file {path block} {
+proc kit_table::replace_file {path block {markers ""}} {
     # UTF-8 whatever the locale, for the area headings
     set text [files::read_text $path kit_table utf-8]
-    if {[catch {replace $text $block} text]} {
+    if {[catch {replace $text $block $markers} text]} {
         error "$path: $text"
     }
     files::write_text $path $text utf-8

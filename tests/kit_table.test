@@ -309,7 +309,7 @@ test kit_table-7.4 {a README with two marker pairs fails} -body {
 test kit_table-7.5 {an end marker before the begin marker fails} -body {
     set path [scratch_copy readme_reversed.md]
     kit_table::replace_file $path "Table line\n"
-} -returnCodes error -match glob -result {*/readme_reversed.md: the kit table's end marker comes before its begin marker}
+} -returnCodes error -match glob -result {*/readme_reversed.md: the end marker of the kit table comes before its begin marker}
 
 test kit_table-7.6 {a begin marker without an end marker fails} -body {
     set path [scratch_copy readme_no_end.md]

@@ -1,0 +1,2 @@
+* PULS wire without capacitors
+rpin PULS W0 6

@@ -30,9 +30,17 @@ namespace eval char {
     # halvings of the min_pulse_width bracket after its two ends
     variable width_steps 8
 
-    # a latch's setup point passes while its enable to output delay
-    # stays within this share of the delay with data set early
+    # A latch's setup or hold point passes while its output crosses half
+    # vdd and comes within rail_margin of its rail, each no later than
+    # this share above its time with data set early plus bound_floor (s)
     variable setup_bound 0.05
+    variable bound_floor 2e-12
+
+    # each written setup and hold entry is confirmed by a try that runs
+    # this long (ns) after the enable rests, and stepped back at most
+    # this many times
+    variable confirm_tail 3.0
+    variable confirm_steps 8
 
     # halvings of each latch search bracket after its two ends, and the
     # time (ns) by which the setup and hold brackets reach past the
@@ -912,13 +920,13 @@ proc char::latch_searches {corner cell netlist shapes} {
     return $searches
 }
 
-# Hold searches of every corner and cell whose setups have all
-# finished and that has none yet. A hold's data first moves to the
-# level it captures at the setup that the Liberty will hold for that
-# level and pair of slews (the larger over both pulses), because a
-# later arrival leaves SB or RB less precharged and the latch slower
-# to let go of the old level. Each hold takes the early-data delay of
-# the setup search on its own pulse as its reference.
+# Hold searches of every corner and cell whose setups have all been
+# bisected and confirmed and that has none yet. A hold's data first
+# moves to the level it captures at the setup that the Liberty will
+# hold for that level and pair of slews, because a later arrival
+# leaves SB or RB less precharged and the latch slower to let go of
+# the old level. Each hold takes the early-data times of the setup
+# search on its own pulse as its reference.
 proc char::latch_holds {searches} {
     set setups [dict create]
     set started [dict create]
@@ -941,14 +949,13 @@ proc char::latch_holds {searches} {
         foreach key $keys {
             lassign $key - - - edge pulse enable_slew data_slew
             set setup [dict get $searches $key]
-            set arrive [dict get $setup high]
+            set arrive [latch_written $setup]
             foreach other {narrow wide} {
-                set arrive [expr {max($arrive, [dict get $searches [lreplace $key 4 4 $other] high])}]
+                set arrive [expr {max($arrive, [latch_written [dict get $searches [lreplace $key 4 4 $other]]])}]
             }
             set return [expr {$edge eq "rise" ? "fall" : "rise"}]
             set hold [latch_search [dict get $setup corner] $cell [dict get $setup netlist] hold $return \
-                          $enable_slew $data_slew [dict get $setup shape] $arrive]
-            dict set hold reference [dict get $setup reference]
+                          $enable_slew $data_slew [dict get $setup shape] $arrive [dict get $setup reference]]
             dict set searches [list $corner_name $cell hold $return $pulse $enable_slew $data_slew] $hold
         }
     }
@@ -962,14 +969,20 @@ proc char::latch_holds {searches} {
 # margin after the enable has settled high (failing) to data set the
 # deck's lead before the enable starts to rise (passing). Hold is the
 # time from the enable's falling 50 % point to the data's return, with
-# data set arrive ns before that fall. It is searched from a return at
-# the enable's rising 50 % point, or a data ramp and 10 ps after the
-# arrival if that is later (failing), to one that starts margin after
-# the enable has come back to rest (passing). The capture window is the enable's
-# 50 % width. A pulse narrower than its own edges never peaks, so the
-# bottom of that bracket is raised to 10 ps above them.
-proc char::latch_search {corner cell netlist kind edge enable_slew data_slew shape {arrive ""}} {
+# data set arrive ns before that fall, judged against the early-data
+# times (s) of the setup search as its reference. It is searched from
+# a return at the enable's rising 50 % point, or a data ramp and 10 ps
+# after the arrival if that is later (failing), to one that starts
+# margin after the enable has come back to rest (passing). Data set at
+# the setup can leave the output short of its rail well after the
+# enable rests, so the top also waits margin past the latest time at
+# which the output may still reach its rail. The capture window is the
+# enable's 50 % width. A pulse narrower than its own edges never
+# peaks, so the bottom of that bracket is raised to 10 ps above them.
+proc char::latch_search {corner cell netlist kind edge enable_slew data_slew shape {arrive ""} {reference ""}} {
     variable margin
+    variable setup_bound
+    variable bound_floor
     set lead [expr {$deck::lead * 1e9}]
     set description [cells::get $cell]
     if {$edge ni {rise fall}} {
@@ -985,11 +998,13 @@ proc char::latch_search {corner cell netlist kind edge enable_slew data_slew sha
             set high [expr {$width + $before_rise + $data_ramp / 2.0 + $lead}]
         }
         hold {
-            if {![string is double -strict $arrive]} {
-                error "latch_search: a hold search needs the data's arrival"
+            if {![string is double -strict $arrive] || [llength $reference] != 2
+                || ![string is double -strict [lindex $reference 1]]} {
+                error "latch_search: a hold search needs the data's arrival and the setup's early-data times"
             }
+            set full [expr {((1 + $setup_bound) * [lindex $reference 1] + $bound_floor) * 1e9 - $width}]
             set low [expr {max(-$width, $data_ramp + 0.01 - $arrive)}]
-            set high [expr {$after_fall + $data_ramp / 2.0 + $margin}]
+            set high [expr {max($after_fall, $full) + $data_ramp / 2.0 + $margin}]
         }
         capture {
             lassign [dict get $description widths] low high
@@ -1001,7 +1016,8 @@ proc char::latch_search {corner cell netlist kind edge enable_slew data_slew sha
     }
     return [dict create corner $corner cell $cell netlist $netlist kind $kind edge $edge \
                 enable_slew $enable_slew data_slew $data_slew shape $shape scale $scale \
-                arrive $arrive low $low high $high step 0]
+                arrive $arrive reference $reference low $low high $high step 0 \
+                confirm [expr {$kind eq "capture" ? "none" : ""}] confirmed "" back 0]
 }
 
 # The level that a search's pulse captures. The edge of a hold search
@@ -1011,13 +1027,67 @@ proc char::latch_level {search} {
     return [expr {[dict get $search kind] eq "hold" ? !$rising : $rising}]
 }
 
+# The values (ns) that a search tries next: its bisection, then the
+# entry under confirmation, if any
 proc char::latch_values {search} {
-    return [bisection $search]
+    if {![latch_bisected $search]} {
+        return [bisection $search]
+    }
+    if {[dict get $search confirm] eq "running"} {
+        return [list [dict get $search confirmed]]
+    }
+    return {}
+}
+
+proc char::latch_bisected {search} {
+    variable latch_steps
+    return [expr {[dict get $search step] > $latch_steps}]
+}
+
+proc char::latch_confirming {search} {
+    return [expr {[latch_bisected $search] && [dict get $search confirm] eq "running"}]
 }
 
 proc char::latch_done {search} {
-    variable latch_steps
-    return [expr {[dict get $search step] > $latch_steps}]
+    return [expr {[latch_bisected $search] && [dict get $search confirm] in {none passed}}]
+}
+
+# the value (ns) that a finished search gives its entry
+proc char::latch_written {search} {
+    if {[dict get $search confirm] eq "passed"} {
+        return [dict get $search confirmed]
+    }
+    return [dict get $search high]
+}
+
+# Confirmations of the setup and hold entries whose searches on both
+# pulses have been bisected. An entry is confirmed on the pulse that
+# set it, at first at its bisected value, and the other pulse's search
+# is finished as it stands.
+proc char::latch_confirms {searches} {
+    dict for {key search} $searches {
+        lassign $key - - kind - pulse
+        if {$kind eq "capture" || [dict get $search confirm] ne "" || ![latch_bisected $search]} {
+            continue
+        }
+        set other [lreplace $key 4 4 [expr {$pulse eq "narrow" ? "wide" : "narrow"}]]
+        if {[dict exists $searches $other]} {
+            set partner [dict get $searches $other]
+            if {![latch_bisected $partner]} {
+                continue
+            }
+            set high [dict get $search high]
+            set sets [expr {$pulse eq "narrow" ? $high >= [dict get $partner high] : $high > [dict get $partner high]}]
+        } else {
+            set sets 1
+        }
+        if {$sets} {
+            dict set searches $key [dict replace $search confirm running confirmed [dict get $search high] back 0]
+        } else {
+            dict set searches $key confirm none
+        }
+    }
+    return $searches
 }
 
 # The stored level and the data levels, in order, of a search's
@@ -1036,13 +1106,16 @@ proc char::latch_levels {search} {
 }
 
 # The times (s) of one try of a search at a value (ns): the enable's
-# 50 % rise and fall, its scale, and the data edge (a hold try also
-# has the data's arrival, data_set, before its return). Each try
-# starts at the deck's start, with the enable's first movement or the
-# data edge, so it spends no time before its first edge. Data that a
-# setup try sets early reaches its level the deck's lead before the
-# enable starts to rise.
+# 50 % rise and fall, its scale, the data edge (a hold try also has
+# the data's arrival, data_set, before its return), the enable's
+# return to rest and the stop. Each try starts at the deck's start,
+# with the enable's first movement or the data edge, so it spends no
+# time before its first edge. Data that a setup try sets early
+# reaches its level the deck's lead before the enable starts to rise.
+# A bisection try stops enable_settle after its last edge, and a
+# confirmation no earlier than confirm_tail after the enable rests.
 proc char::latch_try {search value index} {
+    variable confirm_tail
     set early [expr {$deck::start * 1e9}]
     set description [cells::get [dict get $search cell]]
     set kind [dict get $search kind]
@@ -1076,13 +1149,18 @@ proc char::latch_try {search value index} {
         set data_start [expr {$fall + $offset - $data_ramp / 2.0}]
         set last [expr {max($last, $data_start + $data_ramp)}]
     }
+    set rest [expr {$fall + $after_fall}]
     set stop [expr {$last + [dict get $description enable_settle]}]
+    if {[latch_confirming $search]} {
+        set stop [expr {max($stop, $rest + $confirm_tail)}]
+    }
     if {$offset eq ""} {
         set data_start [expr {$stop + 1.0}]
     }
 
     set try [dict create index $index value [expr {$value * 1e-9}] scale $scale]
-    foreach {key time} [list rise $rise fall $fall data_start $data_start data_ramp $data_ramp stop $stop] {
+    foreach {key time} [list rise $rise fall $fall data_start $data_start data_ramp $data_ramp \
+                            rest $rest stop $stop] {
         dict set try $key [expr {$time * 1e-9}]
     }
     if {$kind eq "hold"} {
@@ -1091,19 +1169,32 @@ proc char::latch_try {search value index} {
     return $try
 }
 
-# the running searches by group: corner, cell, kind, data edge and pulse
+# The searches with a try to run, by group: corner, cell, kind, data
+# edge and pulse. Every search of a group is at the same step.
 proc char::latch_groups {searches} {
     set groups [dict create]
     dict for {key search} $searches {
-        if {![latch_done $search]} {
+        if {[llength [latch_values $search]] > 0} {
             dict lappend groups [lrange $key 0 4] $key
+        }
+    }
+    dict for {group keys} $groups {
+        set steps [lsort -unique [lmap key $keys {dict get $searches $key step}]]
+        if {[llength $steps] > 1} {
+            error "char: the searches of [join $group /] are at steps [join $steps {, }]"
         }
     }
     return $groups
 }
 
+# A group's run folder at a search step. Confirmation runs follow the
+# bisection and are counted from 0 again.
 proc char::latch_folder {run group step} {
+    variable latch_steps
     lassign $group corner_name cell kind edge pulse
+    if {$step > $latch_steps} {
+        return [file join $run $corner_name $cell ${kind}_${edge}_${pulse}_confirm_[expr {$step - $latch_steps - 1}]]
+    }
     return [file join $run $corner_name $cell ${kind}_${edge}_${pulse}_$step]
 }
 
@@ -1143,7 +1234,8 @@ proc char::latch_job {run group searches keys} {
                   load [lindex [dict get $description loads] end] \
                   levels [lmap level $data_levels {expr {$level * $vdd}}] \
                   nodeset $nodeset tries $tries shape [dict get $first shape] \
-                  title "[lindex $group 2] tries, data edge [lindex $group 3], [lindex $group 4] pulse"]
+                  title "[lindex $group 2] [expr {[latch_confirming $first] ? "confirmations" : "tries"}],\
+                         data edge [lindex $group 3], [lindex $group 4] pulse"]
     return [list [dict get $corner name]/$cell/[file tail $folder] $folder [spice::prepare $folder $text]]
 }
 
@@ -1156,7 +1248,8 @@ proc char::latch_jobs {run searches} {
 }
 
 # Every running search moved on by its group's finished run. An
-# operating point that has found the other stored level fails.
+# operating point that has found the other stored level fails, and so
+# does a wave that ends before its try's stop.
 proc char::latch_step {run searches} {
     variable rail_margin
     dict for {group keys} [latch_groups $searches] {
@@ -1180,6 +1273,11 @@ proc char::latch_step {run searches} {
                     error "$folder: result line [expr {$index + 1}] is not try $index at $value ns"
                 }
                 set samples [wave [file join $folder try$index.txt]]
+                set stop [dict get [latch_try $search $value $index] stop]
+                if {[lindex $samples end 0] < $stop - 1e-12} {
+                    error "$folder: try $index ends at [format %.4g [expr {[lindex $samples end 0] * 1e9}]] ns,\
+                           before its stop at [format %.4g [expr {$stop * 1e9}]] ns"
+                }
                 set start [lindex $samples 0 2]
                 set stored [expr {[lindex [latch_levels $search] 0] * [dict get $search corner vdd]}]
                 if {abs($start - $stored) > $rail_margin * [dict get $search corner vdd]} {
@@ -1197,18 +1295,34 @@ proc char::latch_step {run searches} {
 
 # The search moved on by the samples of its tries, {value samples}
 # each. The first step runs both ends: the top must pass and the
-# bottom must fail. A setup search takes its early delay from the top.
+# bottom must fail. A setup search takes its early-data times from
+# the top. A failed confirmation steps the entry back by the search's
+# resolution, up to confirm_steps times.
 proc char::latch_next {search folder tries} {
+    variable confirm_steps
     set where "[dict get $search kind] of data [dict get $search edge] at enable slew\
                [dict get $search enable_slew] ns, data slew [dict get $search data_slew] ns"
+    if {[latch_confirming $search]} {
+        if {[latch_passes $search [lindex $tries 1]]} {
+            dict set search confirm passed
+        } elseif {[dict get $search back] >= $confirm_steps} {
+            error "$folder: $where: the entry still fails with the tail at [format %.4g [dict get $search confirmed]] ns,\
+                   $confirm_steps steps back from [format %.4g [dict get $search high]] ns"
+        } else {
+            dict incr search back
+            dict set search confirmed [expr {[dict get $search confirmed] + [dict get $search high] - [dict get $search low]}]
+        }
+        dict incr search step
+        return $search
+    }
     if {[dict get $search step] == 0} {
         lassign $tries low low_samples high high_samples
         if {[dict get $search kind] eq "setup"} {
-            lassign [capture_delay $high_samples [dict get $search corner vdd] [latch_level $search]] captured delay
-            if {!$captured} {
+            lassign [capture_times $high_samples [dict get $search corner vdd] [latch_level $search]] half full stays
+            if {!$stays || $half eq ""} {
                 error "$folder: $where: the output does not capture data set early"
             }
-            dict set search reference $delay
+            dict set search reference [list $half $full]
         }
         if {![latch_passes $search $high_samples]} {
             error "$folder: $where: the top of the search, $high ns, fails"
@@ -1225,26 +1339,23 @@ proc char::latch_next {search folder tries} {
     return $search
 }
 
-# Whether a try passes. Setup: the output captures and its delay from
-# the enable's rise stays within setup_bound of the early delay. Hold:
-# the output keeps the captured level and its delay stays within the
-# same bound of the setup search's early delay. Capture: the output
+# Whether a try passes. Setup and hold: the output crosses half vdd
+# and comes within rail_margin of its rail, each no later than the
+# bound over its early-data time (the setup search's on the same
+# pulse), and stays there to the end of the run. Capture: the output
 # captures.
 proc char::latch_passes {search samples} {
     variable setup_bound
+    variable bound_floor
     set vdd [dict get $search corner vdd]
     set level [latch_level $search]
     switch -- [dict get $search kind] {
-        setup {
-            lassign [capture_delay $samples $vdd $level] captured delay
-            return [expr {$captured && $delay <= (1 + $setup_bound) * [dict get $search reference]}]
-        }
-        hold {
-            if {![keeps $samples $vdd $level]} {
-                return 0
-            }
-            lassign [capture_delay $samples $vdd $level] captured delay
-            return [expr {$captured && $delay <= (1 + $setup_bound) * [dict get $search reference]}]
+        setup - hold {
+            lassign [capture_times $samples $vdd $level] half full stays
+            lassign [dict get $search reference] early_half early_full
+            return [expr {$stays && $half ne ""
+                          && $half <= (1 + $setup_bound) * $early_half + $bound_floor
+                          && $full <= (1 + $setup_bound) * $early_full + $bound_floor}]
         }
         capture {
             return [lindex [capture_delay $samples $vdd $level] 0]
@@ -1294,27 +1405,40 @@ proc char::capture_delay {samples vdd level} {
     return [list 1 [expr {$output - $enable}]]
 }
 
-# Whether the output comes within rail_margin of vdd of the rail of a
-# level and then never leaves that band.
-proc char::keeps {samples vdd level} {
+# The output's times (s) from the enable's first rise through half
+# vdd to its own last crossing of half vdd and to its first arrival
+# within rail_margin of vdd of the rail of a level, each empty if it
+# never comes, and whether it arrives there and never leaves again.
+proc char::capture_times {samples vdd level} {
     variable rail_margin
-    set rail [expr {$level ? $vdd : 0.0}]
-    set reached 0
+    set direction [expr {$level ? "rise" : "fall"}]
+    set band [expr {$level ? (1 - $rail_margin) * $vdd : $rail_margin * $vdd}]
+    set enable [crossing $samples 1 [expr {$vdd / 2.0}] rise first]
+    if {$enable eq ""} {
+        error "capture_times: the enable never rises through [expr {$vdd / 2.0}] V"
+    }
+    set half [crossing $samples 2 [expr {$vdd / 2.0}] $direction last]
+    set full [crossing $samples 2 $band $direction first]
+    if {$full eq ""} {
+        return [list [expr {$half eq "" ? "" : $half - $enable}] "" 0]
+    }
+    set stays 1
     foreach sample $samples {
-        if {abs([lindex $sample 2] - $rail) <= $rail_margin * $vdd} {
-            set reached 1
-        } elseif {$reached} {
-            return 0
+        set output [lindex $sample 2]
+        if {[lindex $sample 0] >= $full && ($level ? $output < $band : $output > $band)} {
+            set stays 0
+            break
         }
     }
-    return $reached
+    return [list [expr {$half eq "" ? "" : $half - $enable}] [expr {$full - $enable}] $stays]
 }
 
 # Setup and hold by kind, data edge, enable slew and data slew, the
 # enable slews, and the capture window, of each corner and cell from
-# the finished searches. Each is the passing end of its bracket, the
-# larger over the narrow and the wide pulse, and the window is the
-# longest over both data levels and both enable slews.
+# the finished searches. Each entry is the larger over the narrow and
+# the wide pulse, as confirmed, and the window is the passing end of
+# its bracket, the longest over both data levels and both enable
+# slews.
 proc char::latch_results {searches} {
     set results [dict create]
     dict for {key search} $searches {
@@ -1322,7 +1446,7 @@ proc char::latch_results {searches} {
         if {![latch_done $search]} {
             error "char: the $kind search of $cell at $corner_name has not finished"
         }
-        set value [dict get $search high]
+        set value [latch_written $search]
         if {$kind eq "capture"} {
             set path [list $corner_name $cell width]
         } else {
@@ -1341,14 +1465,19 @@ proc char::latch_results {searches} {
 }
 
 # One line for each setup and hold entry with its result on each
-# pulse and the resolution of its search (ns), and a note for each row
-# of a table that is not monotonic in enable slew by more than the
-# resolutions of its neighbours. Where the row on each pulse is
-# monotonic, the note says that the pulse setting the entry changes.
+# pulse, the resolution of its search (ns), the larger result, the
+# confirmed entry and the number of steps back it took, a count of
+# the entries stepped back, and a note for each row of a table that
+# is not monotonic in enable slew by more than the resolutions of its
+# neighbours. Where the row on each pulse is monotonic and no entry of
+# it was stepped back, the note says that the pulse setting the entry
+# changes.
 proc char::constraint_report {searches} {
-    set lines [list [format "%-6s %-12s %-5s %-4s %7s %7s %9s %9s %9s" \
-                         corner cell kind edge enable data narrow wide step]]
+    set lines [list [format "%-6s %-12s %-5s %-4s %7s %7s %9s %9s %9s %9s %9s %4s" \
+                         corner cell kind edge enable data narrow wide step bisected confirmed back]]
     set rows [dict create]
+    set entries [dict create]
+    set stepped [dict create]
     foreach key [lsort -dictionary [dict keys $searches]] {
         lassign $key corner_name cell kind edge pulse enable_slew data_slew
         if {$kind eq "capture"} {
@@ -1358,34 +1487,48 @@ proc char::constraint_report {searches} {
         set entry [list $corner_name $cell $kind $edge $data_slew]
         dict set rows $entry $enable_slew $pulse [dict get $search high]
         dict set rows $entry $enable_slew step_$pulse [expr {[dict get $search high] - [dict get $search low]}]
+        dict set rows $entry $enable_slew written_$pulse [latch_written $search]
+        dict set rows $entry $enable_slew back_$pulse [dict get $search back]
     }
     set notes {}
     dict for {entry points} $rows {
         lassign $entry corner_name cell kind edge data_slew
         set values [dict create]
         set steps {}
+        set moved 0
         foreach enable_slew [lsort -real [dict keys $points]] {
             set point [dict get $points $enable_slew]
             foreach pulse {narrow wide} {
                 dict lappend values $pulse [dict get $point $pulse]
             }
-            dict lappend values kept [expr {max([dict get $point narrow], [dict get $point wide])}]
+            set written [expr {max([dict get $point written_narrow], [dict get $point written_wide])}]
+            set back [expr {max([dict get $point back_narrow], [dict get $point back_wide])}]
+            dict lappend values kept $written
             set step [expr {max([dict get $point step_narrow], [dict get $point step_wide])}]
             lappend steps $step
-            lappend lines [format "%-6s %-12s %-5s %-4s %7.3f %7.3f %9.4f %9.4f %9.4f" $corner_name $cell $kind $edge \
-                               $enable_slew $data_slew [dict get $point narrow] [dict get $point wide] $step]
+            set moved [expr {$moved || $back > 0}]
+            dict incr entries [list $corner_name $cell $kind]
+            dict incr stepped [list $corner_name $cell $kind] [expr {$back > 0}]
+            lappend lines [format "%-6s %-12s %-5s %-4s %7.3f %7.3f %9.4f %9.4f %9.4f %9.4f %9.4f %4d" \
+                               $corner_name $cell $kind $edge $enable_slew $data_slew \
+                               [dict get $point narrow] [dict get $point wide] $step \
+                               [expr {max([dict get $point narrow], [dict get $point wide])}] $written $back]
         }
         if {[monotonic [dict get $values kept] $steps]} {
             continue
         }
         set note "note: $corner_name $cell $kind of data $edge at data slew $data_slew ns is not monotonic\
                   in enable slew ([join [lmap value [dict get $values kept] {format %.4f $value}] {, }] ns)"
-        if {[monotonic [dict get $values narrow] $steps] && [monotonic [dict get $values wide] $steps]} {
+        if {!$moved && [monotonic [dict get $values narrow] $steps] && [monotonic [dict get $values wide] $steps]} {
             append note ", because the pulse that sets the larger entry changes along the row"
         }
         lappend notes $note
     }
-    return [join [concat $lines $notes] \n]\n
+    set totals {}
+    dict for {group count} $entries {
+        lappend totals "confirmed: [join $group { }], [dict get $stepped $group] of $count entries stepped back"
+    }
+    return [join [concat $lines $totals $notes] \n]\n
 }
 
 # Whether values rise or fall along their list, each step allowed to
@@ -1602,7 +1745,7 @@ proc char::run {options} {
     lappend jobs {*}[latch_jobs $run $latches]
     set seconds [dict merge $seconds [pool::run $jobs]]
     set searches [width_step $run $searches]
-    set latches [latch_holds [latch_step $run $latches]]
+    set latches [latch_holds [latch_confirms [latch_step $run $latches]]]
 
     # A second pass where a table bends sharply, with the next halving.
     # It runs only the points added: the new slews at every load, and
@@ -1647,10 +1790,10 @@ proc char::run {options} {
     if {[llength $again] > 0} {
         set seconds [dict merge $seconds [pool::run $again]]
         set searches [width_step $run $searches]
-        set latches [latch_holds [latch_step $run $latches]]
+        set latches [latch_holds [latch_confirms [latch_step $run $latches]]]
     }
 
-    # the rest of the halvings
+    # the rest of the halvings, then the confirmations
     while {1} {
         set jobs {}
         dict for {key search} $searches {
@@ -1664,14 +1807,14 @@ proc char::run {options} {
         }
         set seconds [dict merge $seconds [pool::run $jobs]]
         set searches [width_step $run $searches]
-        set latches [latch_holds [latch_step $run $latches]]
+        set latches [latch_holds [latch_confirms [latch_step $run $latches]]]
     }
     set widths [width_worst $searches]
     set constraints [latch_results $latches]
     set report [constraint_report $latches]
     files::write_text [file join $run constraints.txt] $report
     foreach line [split $report \n] {
-        if {[string match "note: *" $line]} {
+        if {[string match "note: *" $line] || [string match "confirmed: *" $line]} {
             puts "char: $line"
         }
     }

@@ -23,7 +23,7 @@ LIBS      := build/lib/agtile_tt_1p20V_25C.lib build/lib/agtile_ss_1p08V_125C.li
 VERILOG   := $(CELLS:%=build/verilog/%.v)
 CHAR      := $(wildcard char/*.tcl)
 
-.PHONY: all views models redraw block layout copy-views kit-table pass-stacks test tcltest pending clean
+.PHONY: all views models redraw block layout copy-views kit-table capture-window pass-stacks test tcltest pending clean
 
 all: views models redraw block
 
@@ -144,6 +144,9 @@ layout: tech/draw_cell.tcl $(ARRAY_TOOLS) tech/array_cdl.tcl
 # committed tt Liberty
 kit-table:
 	$(TCLSH) doc/kit_table.tcl -readme README.md
+
+capture-window:
+	$(TCLSH) doc/capture_window.tcl -readme README.md
 
 # what each PULS pass stack of ag_ndetsaff buys, on the extracted cell
 # and on copies without either stack; the latch nodes that the two

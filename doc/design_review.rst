@@ -88,7 +88,7 @@ A second reading of the plan raised five cases, none of them simulated. Each con
    * - 1
      - Setup bisected on capture alone accepts a late D that is still captured while PULS is high, but Q then switches well after the CLK to Q delay in the Liberty, so timing analysis is optimistic.
      - A setup point passes only if Q captures and CLK to Q stays within a stated few per cent of its early-D delay, for both edges and both D values.
-     - ``unbuilt:case:setup_delay_bound``. ag_ndetsaff's setup and hold searches hold PULS to Q within 5 % of its early-D delay, and bench/capture counts a capture later than 1.05 times that delay plus 2 ps as missed; the bank's is not built.
+     - ``unbuilt:case:setup_delay_bound``. ag_ndetsaff's setup and hold points pass only if Q crosses 50 % and reaches 90 % of its swing each within 1.05 times its early-D time plus 2 ps and then holds its rail, and bench/capture counts a capture later than 1.05 times that delay plus 2 ps as missed; the bank's is not built.
    * - 2
      - The pass devices write Q directly. With Q at the largest table load, a pulse sized at light load can end before Q has switched, and D returning just after the hold time lets the old value come back.
      - Capture window, setup, hold and capture_missed are run with Q at the largest Liberty load, with D changing back at the hold time after each edge.
@@ -161,16 +161,53 @@ A review of ag_dpg and ag_ndetsaff on their extracted netlists added seven findi
      - ``[models] differs`` states the project's setup and hold in signoff/agtile.toml. bench/capture counts a capture only when Q is also no later than 1.05 times its early-D delay plus 2 ps, and runs 32 short cases. capture_missed, capture_short_held and capture_short_cases pass on one group at tt and ss.
    * - 19
      - The hold was searched on an ideal PULS ramp, while the delivered far-flop PULS has a slow tail and needs D held longer.
-     - The setup and hold searches run on the far-flop pulse of bench/dpg_pulse.sp, scaled over a PULS slew index of 0.25 to 1.0 times its own slew, and the holds are searched with D arriving at the written setup. The rows that are not monotonic in PULS slew are stated with their cause in the README (section 1.2). capture_missed passes at tt and ss.
+     - The setup and hold searches run on the far-flop pulse of the group of bench/dpg_pulse.sp with four extracted flops in place of its modelled loads, scaled over a PULS slew index of 0.25 to 1.0 times its own slew, and the holds are searched with D arriving at the written setup. The rows that are not monotonic in PULS slew are stated with their cause in the README (section 1.2). capture_missed passes at tt and ss.
    * - 20
      - A fault that narrowed the pulse below the flop's min_pulse_width_high on PULS still passed dpg_peak.
      - Not built. The pulse_width_margin row belongs to the ag_detsaff characterisation, which is not built (``unbuilt:cell:ag_detsaff``).
    * - 21
      - Neither pass stack decides much, so what each buys is not known.
-     - Not built. The README's pass stack table is part of the comparison study (``unbuilt:doc:comparison``).
+     - doc/pass_stacks.tcl (``make pass-stacks``) runs PULS to Q, the capture window and the leakage of the states with D not equal to Q on the extracted cell and on copies without either stack, at tt and ss, and the README's pass stack table (section 1.2) is taken from doc/pass_stacks.txt. Both stacks stay (finding 28).
    * - 22
      - Setup to the PULS fall grows with the pulse width, so a setup searched on the narrowest pulse was late after a falling CLK edge.
-     - Each setup and hold is searched on the narrowest and on the widest delivered pulse, and the larger is written. The wide pulse sets the setup of a falling D at tt and ss.
+     - Each setup and hold is searched on the narrowest and on the widest delivered pulse, and the larger is written. With the output stage, the wide pulse sets the setup of a rising D at tt and ss, and the narrow pulse that of a falling D.
    * - 23
      - The bank row with ag_dpg and two flops between the first two taps exceeds the 36 um tap spacing.
      - Not built. The row order tap, ag_dpg, tap, two flops, tap, two flops, tap is part of ``unbuilt:bank:ag_bank16``.
+
+5. Findings of the review after the routed block
+================================================
+
+The second review of built work added eight findings. The table below gives what covers each one at this commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - #
+     - finding
+     - covered by
+   * - 24
+     - With Q on the latch node, D at the Liberty setup and hold at once and 30 fF on Q left every flop of a group metastable at tt.
+     - ag_ndetsaff drives Q through an inverter from QB, and its setup and hold points must reach 90 % of the swing on time and hold the rail, with each entry confirmed by a run 3 ns past the pulse. The capture bench's exact cases at both limits at once are not built yet.
+   * - 25
+     - The capture bench set its start state by .nodeset and refused a run before printing its counts.
+     - Not built. The capture bench still starts from a .nodeset, now of Q, QI and QB.
+   * - 26
+     - Deleting one QB pass device passed hold and capture.
+     - The fault saff_no_qb_pass deletes MN9 in schematic, drawing script and layout; signoff's arcs check catches it.
+   * - 27
+     - Strap vias on the rails broke M2.b against ag_ndetsaff's Metal2, and the bank plan drew straps on Metal2 over the rows.
+     - Not built. The strap rule is part of ``unbuilt:bank:ag_bank16``.
+   * - 28
+     - With an output stage, the swapped-pass fault leaves only an internal level wrong, which the logic check does not see.
+     - Both pass stacks stay, and the saff_swapped_pass entries were run on the output-stage cell. The README (section 1.2) and signoff/pending give what each check saw.
+   * - 29
+     - The bank's constraint search did not follow the whole pass rule.
+     - Not built. The rule is part of ``unbuilt:bank:ag_bank16``.
+   * - 30
+     - A 3 ns tail on every bisection try would push the CI past its budget.
+     - The bisection keeps a 1 ns window, and only each written entry is confirmed with the 3 ns tail. The characterisation times are in the README (section 4).
+   * - 31
+     - A clock buffer in one group row would move that row's taps.
+     - Not built. The clock buffer slot is part of ``unbuilt:bank:ag_bank16``.

@@ -11,6 +11,9 @@ source [file join $stacks::root char char.tcl]
 namespace eval stacks {
     variable cell ag_ndetsaff
 
+    # latch nodes that the two pass stacks write
+    variable latch_nodes {QI QB}
+
     # PULS to Q at one point of the Liberty grid: this PULS slew (ns)
     # and the largest load of the cell's grid
     variable enable_slew 0.12
@@ -872,7 +875,7 @@ proc stacks::study {options} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set options [dict create \
         netlist [file join $stacks::root build extracted ag_ndetsaff.spice] \
-        nodes   {QI QB} \
+        nodes   $stacks::latch_nodes \
         run     [file join $stacks::root build pass_stacks] \
         out     [file join $stacks::root doc pass_stacks.txt]]
     if {[llength $argv] % 2} {

@@ -887,30 +887,30 @@ library (agtile_ss_1p08V_125C) {
     }
   }
   cell (ag_ndetsaff) {
-    area : 51.6096;
-    cell_leakage_power : 1346.06;
+    area : 53.2224;
+    cell_leakage_power : 1825.61;
     leakage_power () {
-      value : 1336.4;
+      value : 1815.95;
       when : "!D&!PULS&!Q";
     }
     leakage_power () {
-      value : 1293.03;
+      value : 1439.23;
       when : "!D&!PULS&Q";
     }
     leakage_power () {
-      value : 1251.07;
+      value : 1730.64;
       when : "D&!PULS&!Q";
     }
     leakage_power () {
-      value : 1294.44;
+      value : 1440.63;
       when : "D&!PULS&Q";
     }
     leakage_power () {
-      value : 1346.06;
+      value : 1825.61;
       when : "!D&PULS&!Q";
     }
     leakage_power () {
-      value : 1304.1;
+      value : 1450.29;
       when : "D&PULS&Q";
     }
     latch (IQ, IQN) {
@@ -919,31 +919,31 @@ library (agtile_ss_1p08V_125C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00248708;
-      rise_capacitance : 0.00248677;
-      fall_capacitance : 0.00248739;
+      capacitance : 0.00248589;
+      rise_capacitance : 0.0024848;
+      fall_capacitance : 0.00248698;
       max_transition : 1;
       timing () {
         related_pin : "PULS";
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
-          index_1 ("0.031, 0.063, 0.094, 0.125");
+          index_1 ("0.028, 0.057, 0.085, 0.114");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "0.60757, 0.663275, 0.760776", \
-            "0.566125, 0.614793, 0.723848", \
-            "0.590617, 0.639174, 0.744294", \
-            "0.661493, 0.717894, 0.815225" \
+            "0.748315, 0.799814, 0.891155", \
+            "0.769827, 0.817093, 0.915921", \
+            "0.791706, 0.842552, 0.937379", \
+            "0.820142, 0.874569, 0.963907" \
           );
         }
         fall_constraint (constraint_template) {
-          index_1 ("0.031, 0.063, 0.094, 0.125");
+          index_1 ("0.028, 0.057, 0.085, 0.114");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "0.967561, 1.02204, 1.13223", \
-            "0.977914, 1.02378, 1.13396", \
-            "0.972781, 1.02721, 1.12591", \
-            "0.967648, 1.02135, 1.11786" \
+            "0.654547, 0.705982, 0.810934", \
+            "0.650026, 0.696539, 0.797442", \
+            "0.665072, 0.709473, 0.813568", \
+            "0.709747, 0.759161, 0.850561" \
           );
         }
       }
@@ -951,23 +951,23 @@ library (agtile_ss_1p08V_125C) {
         related_pin : "PULS";
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
-          index_1 ("0.031, 0.063, 0.094, 0.125");
+          index_1 ("0.028, 0.057, 0.085, 0.114");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "0.0757578, 0.0430853, 0.0567752", \
-            "0.101151, 0.0794292, 0.0760213", \
-            "0.137584, 0.0941067, 0.15612", \
-            "0.172174, 0.1259, 0.182727" \
+            "0.0879038, -0.02758, 0.0192214", \
+            "0.0432993, 0.00102007, 0.0536977", \
+            "0.0665046, 0.0272265, 0.0975791", \
+            "0.0902031, 0.0466747, 0.150047" \
           );
         }
         fall_constraint (constraint_template) {
-          index_1 ("0.031, 0.063, 0.094, 0.125");
+          index_1 ("0.028, 0.057, 0.085, 0.114");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "-0.0201132, 0.0430853, 0.247859", \
-            "0.0641306, 0.0368355, 0.195558", \
-            "0.134212, 0.0906618, 0.198963", \
-            "0.289717, 0.231511, 0.211095" \
+            "-0.0261483, 0.00574987, 0.200443", \
+            "-0.0544438, 0.0249072, 0.153185", \
+            "-0.0733443, 0.0700157, 0.196928", \
+            "-0.0659496, -0.0263731, 0.167603" \
           );
         }
       }
@@ -975,11 +975,11 @@ library (agtile_ss_1p08V_125C) {
     pin (PULS) {
       direction : input;
       clock : true;
-      capacitance : 0.00605966;
-      rise_capacitance : 0.00640142;
-      fall_capacitance : 0.00571791;
+      capacitance : 0.00604889;
+      rise_capacitance : 0.00640294;
+      fall_capacitance : 0.00569485;
       max_transition : 1;
-      min_pulse_width_high : 0.334453;
+      min_pulse_width_high : 0.325234;
     }
     pin (Q) {
       direction : output;
@@ -990,51 +990,47 @@ library (agtile_ss_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.376262, 0.395729, 0.43224, 0.489587, 0.54486", \
-            "0.390364, 0.40982, 0.446336, 0.503674, 0.558943", \
-            "0.427932, 0.447357, 0.4838, 0.54107, 0.59629", \
-            "0.533559, 0.552741, 0.588781, 0.645506, 0.700318", \
-            "0.675679, 0.694366, 0.729499, 0.784982, 0.838813", \
-            "0.811712, 0.830583, 0.86558, 0.920199, 0.973098" \
+            "0.60524, 0.639462, 0.688938, 0.751422, 0.803853", \
+            "0.61928, 0.653507, 0.702984, 0.765466, 0.817895", \
+            "0.656214, 0.690403, 0.739831, 0.802264, 0.854662", \
+            "0.758583, 0.792577, 0.841751, 0.903928, 0.956174", \
+            "1.03112, 1.06456, 1.11301, 1.17445, 1.22626" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.181934, 0.202602, 0.243399, 0.309901, 0.373556", \
-            "0.181927, 0.202618, 0.243392, 0.309878, 0.373547", \
-            "0.181946, 0.202621, 0.243369, 0.309827, 0.373442", \
-            "0.181962, 0.202645, 0.243351, 0.309623, 0.373046", \
-            "0.185413, 0.20576, 0.245857, 0.31131, 0.37425", \
-            "0.203821, 0.223175, 0.26107, 0.322995, 0.383204" \
+            "0.0705659, 0.094349, 0.132074, 0.186732, 0.239661", \
+            "0.0705087, 0.0943476, 0.132056, 0.186716, 0.239637", \
+            "0.07044, 0.0942471, 0.131937, 0.186594, 0.239523", \
+            "0.070042, 0.0937184, 0.131312, 0.185956, 0.238951", \
+            "0.068797, 0.0921466, 0.12949, 0.184052, 0.237265" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.800721, 0.835258, 0.902069, 1.01352, 1.12545", \
-            "0.81476, 0.849309, 0.916117, 1.02756, 1.13949", \
-            "0.856409, 0.890972, 0.957789, 1.06923, 1.18114", \
-            "0.995097, 1.02967, 1.09653, 1.20801, 1.31991", \
-            "1.20985, 1.24443, 1.31135, 1.42291, 1.53486", \
-            "1.43162, 1.4662, 1.53315, 1.64478, 1.75677" \
+            "0.790823, 0.811476, 0.841219, 0.881399, 0.918254", \
+            "0.805019, 0.825698, 0.855429, 0.895606, 0.932459", \
+            "0.846904, 0.867574, 0.897298, 0.937467, 0.974316", \
+            "0.985462, 1.00612, 1.03585, 1.07602, 1.11286", \
+            "1.42082, 1.44146, 1.47119, 1.51135, 1.5482" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.320027, 0.341991, 0.39703, 0.518353, 0.653341", \
-            "0.320181, 0.342093, 0.397083, 0.518308, 0.653263", \
-            "0.320389, 0.342239, 0.39714, 0.518241, 0.653125", \
-            "0.320212, 0.342115, 0.397092, 0.518234, 0.653075", \
-            "0.319434, 0.341534, 0.396877, 0.518387, 0.65339", \
-            "0.318875, 0.34115, 0.396789, 0.518611, 0.653756" \
+            "0.0442158, 0.0563446, 0.0794743, 0.120119, 0.162694", \
+            "0.0442809, 0.0563385, 0.0794912, 0.120094, 0.162692", \
+            "0.0442584, 0.0563374, 0.079483, 0.120095, 0.162685", \
+            "0.0442769, 0.0563799, 0.0794109, 0.120119, 0.162678", \
+            "0.044218, 0.0563487, 0.0794801, 0.120124, 0.162703" \
           );
         }
       }
@@ -1042,111 +1038,97 @@ library (agtile_ss_1p08V_125C) {
         related_pin : "PULS";
         timing_type : rising_edge;
         cell_rise (delay_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
-          index_2 ("0.001, 0.004, 0.007, 0.01, 0.02, 0.025, 0.03");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.272022, 0.289307, 0.30575, 0.321591, 0.371597, 0.395415, 0.418612", \
-            "0.283156, 0.300508, 0.317005, 0.332913, 0.383113, 0.407011, 0.43028", \
-            "0.317347, 0.334771, 0.351375, 0.36739, 0.417888, 0.4419, 0.465264", \
-            "0.371343, 0.388884, 0.405582, 0.42169, 0.472449, 0.496555, 0.519996", \
-            "0.428715, 0.446321, 0.463096, 0.47927, 0.530184, 0.554349, 0.577831", \
-            "0.594782, 0.612669, 0.629646, 0.645983, 0.697396, 0.721775, 0.745447", \
-            "0.745385, 0.764785, 0.783, 0.800425, 0.85497, 0.880543, 0.905175" \
+            "0.369132, 0.389747, 0.421332, 0.467131, 0.510894", \
+            "0.380182, 0.400816, 0.43242, 0.478238, 0.522011", \
+            "0.414075, 0.434737, 0.466377, 0.512209, 0.555995", \
+            "0.525101, 0.545751, 0.577399, 0.623235, 0.667006", \
+            "0.851714, 0.871756, 0.902992, 0.948615, 0.99229" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
-          index_2 ("0.001, 0.004, 0.007, 0.01, 0.02, 0.025, 0.03");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.161756, 0.180117, 0.197646, 0.214665, 0.269677, 0.296861, 0.32409", \
-            "0.161634, 0.179947, 0.197453, 0.214424, 0.269388, 0.296581, 0.323792", \
-            "0.161119, 0.179406, 0.196873, 0.213842, 0.268774, 0.295959, 0.323209", \
-            "0.159936, 0.178272, 0.195823, 0.212877, 0.268001, 0.29529, 0.322601", \
-            "0.158377, 0.176928, 0.194671, 0.211848, 0.267342, 0.294758, 0.322173", \
-            "0.159581, 0.177794, 0.195316, 0.212385, 0.267935, 0.295474, 0.322961", \
-            "0.168062, 0.186831, 0.204664, 0.221773, 0.276522, 0.303512, 0.330517" \
+            "0.0438046, 0.0586097, 0.0897185, 0.145592, 0.204154", \
+            "0.0438222, 0.0586433, 0.089779, 0.145668, 0.204187", \
+            "0.0440308, 0.0587309, 0.0898052, 0.145713, 0.204259", \
+            "0.0439144, 0.0586681, 0.0897854, 0.145757, 0.204296", \
+            "0.0411201, 0.0567616, 0.0886639, 0.145208, 0.203992" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
-          index_2 ("0.001, 0.004, 0.007, 0.01, 0.02, 0.025, 0.03");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.320803, 0.357908, 0.383026, 0.402953, 0.455771, 0.479178, 0.501816", \
-            "0.33197, 0.369258, 0.394452, 0.414427, 0.467374, 0.490842, 0.513549", \
-            "0.363531, 0.400753, 0.425947, 0.445934, 0.498964, 0.52249, 0.545263", \
-            "0.411925, 0.4483, 0.473133, 0.492931, 0.545723, 0.569223, 0.591993", \
-            "0.46478, 0.499729, 0.524, 0.543474, 0.595783, 0.619169, 0.64187", \
-            "0.626709, 0.657273, 0.679596, 0.697954, 0.748449, 0.771341, 0.793675", \
-            "0.790215, 0.816056, 0.835927, 0.85281, 0.901271, 0.923666, 0.94563" \
+            "0.389893, 0.410482, 0.440037, 0.479281, 0.514799", \
+            "0.401433, 0.421998, 0.451559, 0.490801, 0.526319", \
+            "0.43344, 0.454004, 0.483563, 0.522809, 0.558331", \
+            "0.533374, 0.553978, 0.583566, 0.622853, 0.658391", \
+            "0.842627, 0.863525, 0.89356, 0.9332, 0.968853" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
-          index_2 ("0.001, 0.004, 0.007, 0.01, 0.02, 0.025, 0.03");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.26005, 0.252157, 0.241226, 0.231033, 0.219324, 0.231724, 0.251022", \
-            "0.260764, 0.25298, 0.242085, 0.231899, 0.219943, 0.232323, 0.251563", \
-            "0.261623, 0.254593, 0.243912, 0.233738, 0.221133, 0.233159, 0.252274", \
-            "0.260129, 0.255925, 0.246173, 0.23621, 0.222977, 0.234373, 0.253182", \
-            "0.257121, 0.255564, 0.248176, 0.238754, 0.225019, 0.235801, 0.254229", \
-            "0.278566, 0.26633, 0.253785, 0.243006, 0.230266, 0.239509, 0.25688", \
-            "0.309104, 0.28922, 0.269975, 0.253362, 0.227448, 0.237496, 0.255701" \
+            "0.0435493, 0.0556349, 0.0780177, 0.116408, 0.157118", \
+            "0.0435178, 0.055647, 0.0779858, 0.116414, 0.157113", \
+            "0.0435046, 0.0556552, 0.0779653, 0.116403, 0.157113", \
+            "0.0435333, 0.0556333, 0.078048, 0.116443, 0.157144", \
+            "0.0439297, 0.0563775, 0.0789378, 0.117244, 0.157717" \
           );
         }
       }
       internal_power () {
         related_pin : "D";
         rise_power (energy_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.045195, 0.0454868, 0.0461066, 0.0471757, 0.0482238", \
-            "0.0451204, 0.0454118, 0.0460313, 0.0471002, 0.048148", \
-            "0.0449744, 0.0452627, 0.0458774, 0.046941, 0.0479856", \
-            "0.045143, 0.045407, 0.0459768, 0.0469807, 0.0479823", \
-            "0.0466475, 0.0468659, 0.0473466, 0.0482208, 0.0491191", \
-            "0.048536, 0.0487214, 0.0491361, 0.049907, 0.050717" \
+            "0.048364, 0.0483526, 0.0483732, 0.0484176, 0.048453", \
+            "0.048291, 0.0482796, 0.0483001, 0.0483442, 0.0483796", \
+            "0.0481486, 0.0481368, 0.0481573, 0.0482015, 0.0482367", \
+            "0.0483312, 0.0483202, 0.0483402, 0.0483836, 0.0484183", \
+            "0.0517809, 0.0517711, 0.0517918, 0.0518351, 0.0518699" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0642142, 0.0638912, 0.0631805, 0.0617455, 0.0596417", \
-            "0.0642264, 0.0639061, 0.0632005, 0.0617739, 0.0596959", \
-            "0.0647488, 0.0644334, 0.0637374, 0.0623245, 0.0602908", \
-            "0.0680497, 0.0677376, 0.0670473, 0.0656316, 0.063626", \
-            "0.0744525, 0.074138, 0.0734398, 0.0719916, 0.0699536", \
-            "0.0815505, 0.0812342, 0.0805297, 0.079055, 0.0769806" \
+            "0.0679912, 0.0679966, 0.0680283, 0.0680736, 0.0681042", \
+            "0.068009, 0.0680139, 0.0680454, 0.0680904, 0.0681208", \
+            "0.0685329, 0.0685378, 0.0685689, 0.0686135, 0.0686437", \
+            "0.0718186, 0.0718231, 0.0718535, 0.0718974, 0.0719273", \
+            "0.0853019, 0.0853055, 0.0853348, 0.0853778, 0.0854071" \
           );
         }
       }
       internal_power () {
         related_pin : "PULS";
         rise_power (energy_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
-          index_2 ("0.001, 0.004, 0.007, 0.01, 0.02, 0.025, 0.03");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0223748, 0.0224392, 0.0225162, 0.0226049, 0.0229154, 0.0229313, 0.022637", \
-            "0.0221121, 0.0221874, 0.0222744, 0.0223727, 0.0227175, 0.0227651, 0.0225244", \
-            "0.021937, 0.0220314, 0.0221364, 0.0222509, 0.0226516, 0.0227551, 0.0226166", \
-            "0.0221687, 0.0222787, 0.0223973, 0.0225235, 0.0229638, 0.0231156, 0.0230769", \
-            "0.0227623, 0.0228793, 0.0230027, 0.023132, 0.0235836, 0.0237619, 0.0237901", \
-            "0.0250109, 0.0251444, 0.0252777, 0.0254125, 0.025875, 0.0260915, 0.0262352", \
-            "0.0272117, 0.0273729, 0.027529, 0.0276814, 0.0281832, 0.0284283, 0.0286424" \
+            "0.0258678, 0.0258576, 0.025864, 0.0258746, 0.0253171", \
+            "0.0256043, 0.025594, 0.0256003, 0.0256141, 0.0251272", \
+            "0.0254155, 0.0254046, 0.0254102, 0.0254292, 0.0250747", \
+            "0.0261584, 0.026148, 0.026154, 0.0261776, 0.026022", \
+            "0.0304455, 0.0304475, 0.0304608, 0.0304829, 0.0304818" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
-          index_2 ("0.001, 0.004, 0.007, 0.01, 0.02, 0.025, 0.03");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0233336, 0.023522, 0.0236031, 0.0236261, 0.0234935, 0.0233318, 0.0230842", \
-            "0.023082, 0.0232785, 0.0233649, 0.0233913, 0.0232675, 0.0231132, 0.0228777", \
-            "0.0227877, 0.0229782, 0.0230619, 0.0230872, 0.0229681, 0.022828, 0.0226199", \
-            "0.022767, 0.0229182, 0.0229784, 0.0229873, 0.0228424, 0.0227072, 0.0225216", \
-            "0.0231715, 0.0232724, 0.0232988, 0.0232825, 0.0230858, 0.0229414, 0.0227612", \
-            "0.0252602, 0.0252592, 0.0252063, 0.0251228, 0.0247581, 0.0245607, 0.024355", \
-            "0.0274928, 0.027452, 0.0273601, 0.027237, 0.0267468, 0.0264979, 0.0262546" \
+            "0.0269014, 0.0269098, 0.0269441, 0.0269921, 0.0270263", \
+            "0.0266442, 0.0266543, 0.0266895, 0.0267383, 0.026773", \
+            "0.0263659, 0.0263761, 0.0264116, 0.026461, 0.0264969", \
+            "0.0268002, 0.0268115, 0.0268495, 0.0269016, 0.0269391", \
+            "0.0312086, 0.0312221, 0.0312611, 0.0313113, 0.0313461" \
           );
         }
       }

@@ -869,30 +869,30 @@ library (agtile_tt_1p20V_25C) {
     }
   }
   cell (ag_ndetsaff) {
-    area : 51.6096;
-    cell_leakage_power : 348.261;
+    area : 53.2224;
+    cell_leakage_power : 429.643;
     leakage_power () {
-      value : 287.367;
+      value : 368.749;
       when : "!D&!PULS&!Q";
     }
     leakage_power () {
-      value : 314.542;
+      value : 354.228;
       when : "!D&!PULS&Q";
     }
     leakage_power () {
-      value : 312.205;
+      value : 393.588;
       when : "D&!PULS&!Q";
     }
     leakage_power () {
-      value : 285.029;
+      value : 324.715;
       when : "D&!PULS&Q";
     }
     leakage_power () {
-      value : 348.261;
+      value : 429.643;
       when : "!D&PULS&!Q";
     }
     leakage_power () {
-      value : 345.923;
+      value : 385.609;
       when : "D&PULS&Q";
     }
     latch (IQ, IQN) {
@@ -901,31 +901,31 @@ library (agtile_tt_1p20V_25C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00257728;
-      rise_capacitance : 0.00257725;
-      fall_capacitance : 0.00257731;
+      capacitance : 0.00257649;
+      rise_capacitance : 0.00257593;
+      fall_capacitance : 0.00257704;
       max_transition : 1;
       timing () {
         related_pin : "PULS";
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
-          index_1 ("0.02, 0.04, 0.06, 0.08");
+          index_1 ("0.018, 0.035, 0.053, 0.071");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "0.399133, 0.448374, 0.533163", \
-            "0.376867, 0.42828, 0.516021", \
-            "0.369942, 0.426543, 0.510613", \
-            "0.419134, 0.47323, 0.538597" \
+            "0.467778, 0.515157, 0.59233", \
+            "0.474224, 0.525375, 0.598747", \
+            "0.491511, 0.537977, 0.617339", \
+            "0.513599, 0.554419, 0.628567" \
           );
         }
         fall_constraint (constraint_template) {
-          index_1 ("0.02, 0.04, 0.06, 0.08");
+          index_1 ("0.018, 0.035, 0.053, 0.071");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "0.641737, 0.689003, 0.768241", \
-            "0.643058, 0.691756, 0.773019", \
-            "0.637768, 0.687182, 0.768973", \
-            "0.633448, 0.683579, 0.765896" \
+            "0.429896, 0.481987, 0.55317", \
+            "0.426045, 0.472899, 0.547531", \
+            "0.414922, 0.461099, 0.532974", \
+            "0.441868, 0.488564, 0.567926" \
           );
         }
       }
@@ -933,23 +933,23 @@ library (agtile_tt_1p20V_25C) {
         related_pin : "PULS";
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
-          index_1 ("0.02, 0.04, 0.06, 0.08");
+          index_1 ("0.018, 0.035, 0.053, 0.071");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "0.0182245, 0.0167457, 0.123279", \
-            "0.0384107, 0.0173088, 0.109716", \
-            "0.0613879, 0.0384756, 0.118741", \
-            "0.0837516, 0.0546014, 0.13187" \
+            "-0.00180879, -0.036835, 0.107675", \
+            "0.0169073, -0.0186006, 0.106481", \
+            "0.0399913, 0.00179903, 0.159746", \
+            "0.0483485, 0.00756122, 0.136755" \
           );
         }
         fall_constraint (constraint_template) {
-          index_1 ("0.02, 0.04, 0.06, 0.08");
+          index_1 ("0.018, 0.035, 0.053, 0.071");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "-0.0198804, 0.0452245, 0.202103", \
-            "0.00926759, 0.0378888, 0.206228", \
-            "0.0542906, 0.0465727, 0.206146", \
-            "0.0910962, 0.0622393, 0.236244" \
+            "-0.0168833, 0.0274999, 0.1568", \
+            "0.0305824, 0.0193461, 0.176084", \
+            "-0.0437414, 0.0317147, 0.169733", \
+            "-0.0414318, 0.0415758, 0.201237" \
           );
         }
       }
@@ -957,11 +957,11 @@ library (agtile_tt_1p20V_25C) {
     pin (PULS) {
       direction : input;
       clock : true;
-      capacitance : 0.00625853;
-      rise_capacitance : 0.00660816;
-      fall_capacitance : 0.00590889;
+      capacitance : 0.00624968;
+      rise_capacitance : 0.00660867;
+      fall_capacitance : 0.0058907;
       max_transition : 1;
-      min_pulse_width_high : 0.237656;
+      min_pulse_width_high : 0.233047;
     }
     pin (Q) {
       direction : output;
@@ -972,51 +972,47 @@ library (agtile_tt_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.227432, 0.239689, 0.26275, 0.298987, 0.333766", \
-            "0.241282, 0.2535, 0.276569, 0.312788, 0.347558", \
-            "0.277665, 0.289817, 0.312782, 0.348863, 0.383535", \
-            "0.374886, 0.386717, 0.409072, 0.444312, 0.478334", \
-            "0.500347, 0.51247, 0.535069, 0.57004, 0.603389", \
-            "0.607444, 0.620453, 0.644502, 0.68135, 0.716198" \
+            "0.363983, 0.384837, 0.415337, 0.454193, 0.487034", \
+            "0.377682, 0.39852, 0.429021, 0.467873, 0.500706", \
+            "0.413067, 0.433842, 0.464265, 0.503043, 0.535834", \
+            "0.506959, 0.527571, 0.557756, 0.59629, 0.628943", \
+            "0.746806, 0.767284, 0.797249, 0.835492, 0.867938" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.113085, 0.126947, 0.153886, 0.196839, 0.237451", \
-            "0.113131, 0.126992, 0.15391, 0.19683, 0.237446", \
-            "0.113225, 0.127056, 0.153921, 0.196757, 0.237307", \
-            "0.114287, 0.128035, 0.154701, 0.197242, 0.237573", \
-            "0.131455, 0.144624, 0.169862, 0.209758, 0.247945", \
-            "0.150659, 0.164371, 0.190204, 0.230365, 0.268036" \
+            "0.0420695, 0.0573096, 0.0815328, 0.116898, 0.151426", \
+            "0.0420341, 0.0572755, 0.0815494, 0.116857, 0.151426", \
+            "0.0418703, 0.0571523, 0.0813315, 0.116683, 0.151258", \
+            "0.0415358, 0.0566036, 0.080792, 0.116066, 0.150744", \
+            "0.0413245, 0.0562709, 0.0801581, 0.115327, 0.149953" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.515425, 0.535554, 0.573418, 0.635647, 0.698053", \
-            "0.52935, 0.549487, 0.587355, 0.649594, 0.712", \
-            "0.572247, 0.592376, 0.630263, 0.692531, 0.75496", \
-            "0.717176, 0.737304, 0.775224, 0.837578, 0.900052", \
-            "0.938865, 0.958981, 0.99694, 1.05936, 1.12189", \
-            "1.16383, 1.18395, 1.22194, 1.28441, 1.34696" \
+            "0.514295, 0.527438, 0.546085, 0.570844, 0.593264", \
+            "0.528199, 0.541373, 0.559994, 0.584758, 0.607178", \
+            "0.570894, 0.584045, 0.602692, 0.62745, 0.649871", \
+            "0.715163, 0.728303, 0.746935, 0.771709, 0.794126", \
+            "1.1609, 1.174, 1.19265, 1.21743, 1.23985" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.185827, 0.195929, 0.226865, 0.294297, 0.368654", \
-            "0.185812, 0.195953, 0.226873, 0.294315, 0.368655", \
-            "0.185688, 0.195833, 0.226838, 0.294315, 0.368688", \
-            "0.184984, 0.195404, 0.226719, 0.294447, 0.3689", \
-            "0.18421, 0.194851, 0.226627, 0.294643, 0.369272", \
-            "0.183884, 0.194649, 0.226569, 0.294738, 0.369417" \
+            "0.0279857, 0.0355684, 0.049481, 0.073909, 0.0993041", \
+            "0.027905, 0.0355269, 0.0495607, 0.073906, 0.0993439", \
+            "0.0279654, 0.0355703, 0.0495043, 0.0739141, 0.0993165", \
+            "0.0279078, 0.0353918, 0.0495589, 0.07386, 0.0993576", \
+            "0.0279721, 0.0355106, 0.0495038, 0.0738803, 0.0993551" \
           );
         }
       }
@@ -1024,111 +1020,97 @@ library (agtile_tt_1p20V_25C) {
         related_pin : "PULS";
         timing_type : rising_edge;
         cell_rise (delay_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
-          index_2 ("0.001, 0.004, 0.01, 0.015, 0.02, 0.025, 0.03");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.163831, 0.174506, 0.194447, 0.210162, 0.225307, 0.240003, 0.254329", \
-            "0.175629, 0.186336, 0.206381, 0.222179, 0.237397, 0.252154, 0.266531", \
-            "0.21111, 0.221894, 0.242091, 0.258007, 0.27332, 0.288153, 0.302589", \
-            "0.266878, 0.27772, 0.298028, 0.314019, 0.329393, 0.344271, 0.35874", \
-            "0.323908, 0.334776, 0.355138, 0.371181, 0.386609, 0.401536, 0.416045", \
-            "0.46496, 0.477253, 0.499831, 0.51742, 0.534285, 0.550547, 0.566277", \
-            "0.584913, 0.598434, 0.62282, 0.641613, 0.659599, 0.677024, 0.694014" \
+            "0.220595, 0.233992, 0.254332, 0.283639, 0.31159", \
+            "0.232307, 0.245744, 0.266097, 0.295414, 0.323377", \
+            "0.267631, 0.281041, 0.301428, 0.330766, 0.358722", \
+            "0.380747, 0.394128, 0.414462, 0.443768, 0.471709", \
+            "0.656996, 0.670062, 0.690214, 0.719451, 0.747404" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
-          index_2 ("0.001, 0.004, 0.01, 0.015, 0.02, 0.025, 0.03");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.101961, 0.113603, 0.135536, 0.153144, 0.170582, 0.187982, 0.205406", \
-            "0.101778, 0.113419, 0.135287, 0.152861, 0.1703, 0.187692, 0.205134", \
-            "0.101, 0.112617, 0.134538, 0.152143, 0.169618, 0.187049, 0.204528", \
-            "0.0995083, 0.11122, 0.13339, 0.151199, 0.168809, 0.186363, 0.203965", \
-            "0.0999724, 0.111574, 0.133563, 0.151363, 0.16893, 0.186524, 0.204155", \
-            "0.108841, 0.12071, 0.143142, 0.161026, 0.178435, 0.195764, 0.213061", \
-            "0.11673, 0.128619, 0.151264, 0.16934, 0.187119, 0.204788, 0.222553" \
+            "0.0283883, 0.0380578, 0.057972, 0.0939396, 0.131705", \
+            "0.0284391, 0.0380928, 0.058049, 0.0940062, 0.131748", \
+            "0.02852, 0.0382158, 0.0580917, 0.0940039, 0.131775", \
+            "0.0281116, 0.0378715, 0.0579443, 0.0939982, 0.131779", \
+            "0.0264756, 0.0367555, 0.0573394, 0.0938516, 0.131906" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
-          index_2 ("0.001, 0.004, 0.01, 0.015, 0.02, 0.025, 0.03");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.191478, 0.213728, 0.241575, 0.258775, 0.273963, 0.288173, 0.301859", \
-            "0.203215, 0.225607, 0.253455, 0.27071, 0.285926, 0.300171, 0.3139", \
-            "0.235159, 0.257239, 0.284928, 0.302144, 0.317354, 0.331612, 0.345367", \
-            "0.285937, 0.306773, 0.333741, 0.350664, 0.365727, 0.37989, 0.393577", \
-            "0.340825, 0.360231, 0.38612, 0.4027, 0.417536, 0.43154, 0.445113", \
-            "0.4936, 0.509236, 0.53204, 0.547567, 0.561742, 0.575182, 0.588376", \
-            "0.623213, 0.637436, 0.65958, 0.675281, 0.689935, 0.704049, 0.717864" \
+            "0.234706, 0.247758, 0.266274, 0.290433, 0.312022", \
+            "0.246614, 0.259666, 0.278163, 0.302332, 0.323923", \
+            "0.27847, 0.291533, 0.310033, 0.334213, 0.355808", \
+            "0.381592, 0.394709, 0.413242, 0.437456, 0.459062", \
+            "0.647021, 0.660429, 0.679508, 0.70433, 0.726205" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
-          index_2 ("0.001, 0.004, 0.01, 0.015, 0.02, 0.025, 0.03");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.161098, 0.157821, 0.144378, 0.136317, 0.136116, 0.142887, 0.153755", \
-            "0.161377, 0.158194, 0.144896, 0.136862, 0.136583, 0.14335, 0.154332", \
-            "0.16013, 0.158702, 0.146177, 0.138161, 0.137697, 0.14429, 0.155173", \
-            "0.159463, 0.157286, 0.148595, 0.140516, 0.139594, 0.145724, 0.156307", \
-            "0.169159, 0.163179, 0.149537, 0.142795, 0.141482, 0.147087, 0.157334", \
-            "0.204958, 0.19086, 0.162639, 0.145541, 0.140543, 0.146102, 0.156743", \
-            "0.228656, 0.209988, 0.173475, 0.151309, 0.146095, 0.152807, 0.164123" \
+            "0.0274835, 0.0350574, 0.048503, 0.0715259, 0.0958581", \
+            "0.0274278, 0.0349015, 0.0485108, 0.0715528, 0.095884", \
+            "0.0274337, 0.0348713, 0.0485305, 0.0715618, 0.0958869", \
+            "0.0273257, 0.0349804, 0.048594, 0.0715961, 0.0958915", \
+            "0.0280256, 0.0360126, 0.0499637, 0.0730216, 0.0970128" \
           );
         }
       }
       internal_power () {
         related_pin : "D";
         rise_power (energy_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0577074, 0.0580799, 0.0588717, 0.0602381, 0.061578", \
-            "0.0575534, 0.0579245, 0.0587148, 0.06008, 0.0614191", \
-            "0.0573606, 0.0577202, 0.0584905, 0.0598322, 0.0611564", \
-            "0.0588449, 0.0591362, 0.059778, 0.0609401, 0.0621274", \
-            "0.0625689, 0.0627889, 0.0632984, 0.0642575, 0.0652731", \
-            "0.066533, 0.0667193, 0.0671526, 0.0679912, 0.0688996" \
+            "0.0618478, 0.0618063, 0.0618096, 0.0618531, 0.0618942", \
+            "0.0616934, 0.0616521, 0.0616554, 0.061699, 0.06174", \
+            "0.0614959, 0.0614553, 0.061459, 0.0615028, 0.0615437", \
+            "0.0629883, 0.0629492, 0.0629538, 0.0629978, 0.0630386", \
+            "0.07072, 0.0706855, 0.0706844, 0.0707324, 0.0707761" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.35, 0.675, 1");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0862124, 0.086102, 0.0859131, 0.0856936, 0.0855381", \
-            "0.086349, 0.0862404, 0.086054, 0.0858385, 0.0856875", \
-            "0.0878857, 0.0877783, 0.0875969, 0.087391, 0.0872496", \
-            "0.0963459, 0.0962392, 0.0960636, 0.0958705, 0.0957413", \
-            "0.111445, 0.111339, 0.111166, 0.110977, 0.110852", \
-            "0.127252, 0.127149, 0.12698, 0.126799, 0.12668" \
+            "0.0910222, 0.0910085, 0.091033, 0.091081, 0.0911157", \
+            "0.0911581, 0.0911428, 0.0911672, 0.0912151, 0.0912498", \
+            "0.092664, 0.0926512, 0.0926762, 0.0927243, 0.092759", \
+            "0.101057, 0.101042, 0.101067, 0.101115, 0.10115", \
+            "0.131904, 0.131891, 0.131915, 0.131963, 0.131998" \
           );
         }
       }
       internal_power () {
         related_pin : "PULS";
         rise_power (energy_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
-          index_2 ("0.001, 0.004, 0.01, 0.015, 0.02, 0.025, 0.03");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.027881, 0.0279497, 0.0281355, 0.0283338, 0.0285627, 0.0288165, 0.0290883", \
-            "0.0275361, 0.027625, 0.0278459, 0.0280681, 0.0283175, 0.0285878, 0.0288715", \
-            "0.0276942, 0.0278123, 0.0280832, 0.0283366, 0.0286091, 0.0288958, 0.0291919", \
-            "0.0289455, 0.0290807, 0.0293734, 0.0296364, 0.0299131, 0.0302003, 0.0304949", \
-            "0.0305779, 0.0307251, 0.0310301, 0.0312962, 0.0315722, 0.0318565, 0.0321473", \
-            "0.0349602, 0.0351645, 0.0355425, 0.0358564, 0.0361728, 0.0364869, 0.0368002", \
-            "0.0388919, 0.0391361, 0.0395851, 0.0399378, 0.0402808, 0.0406184, 0.0409528" \
+            "0.0322893, 0.0322584, 0.0322488, 0.0322735, 0.0323085", \
+            "0.031947, 0.0319148, 0.0319053, 0.0319297, 0.0319647", \
+            "0.0320626, 0.0320302, 0.0320203, 0.0320437, 0.0320772", \
+            "0.0347424, 0.0347167, 0.0347119, 0.0347324, 0.0347583", \
+            "0.0427573, 0.0427534, 0.0427667, 0.0427922, 0.042811" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("0.01, 0.04, 0.12, 0.235, 0.35, 0.675, 1");
-          index_2 ("0.001, 0.004, 0.01, 0.015, 0.02, 0.025, 0.03");
+          index_1 ("0.01, 0.04, 0.12, 0.35, 1");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0294115, 0.0296761, 0.0299444, 0.0300507, 0.0301002, 0.0301132, 0.0301015", \
-            "0.0291051, 0.0293793, 0.0296575, 0.0297678, 0.0298197, 0.0298344, 0.0298241", \
-            "0.0289552, 0.029193, 0.02944, 0.0295374, 0.0295808, 0.0295897, 0.0295752", \
-            "0.0298184, 0.0299483, 0.0300854, 0.0301311, 0.0301379, 0.0301193, 0.0300835", \
-            "0.0313357, 0.0313707, 0.031396, 0.0313825, 0.0313444, 0.0312898, 0.0312246", \
-            "0.035783, 0.0356643, 0.0354942, 0.035366, 0.035231, 0.0350915, 0.0349517", \
-            "0.0398398, 0.0396521, 0.0393897, 0.0391985, 0.0390047, 0.0388083, 0.0386141" \
+            "0.0338706, 0.0338669, 0.0339013, 0.0339603, 0.0340059", \
+            "0.0335627, 0.0335592, 0.0335956, 0.0336561, 0.0337023", \
+            "0.0334487, 0.0334462, 0.0334836, 0.0335463, 0.0335939", \
+            "0.0359254, 0.0359277, 0.0359728, 0.0360403, 0.0360883", \
+            "0.0446317, 0.0446286, 0.0446628, 0.0447213, 0.0447654" \
           );
         }
       }

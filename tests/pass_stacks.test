@@ -300,10 +300,10 @@ test pass_stacks-8.1 {an unknown option stops the study} -body {
 } -result {2 {pass_stacks: unknown option -cells}}
 
 test pass_stacks-8.2 {the default latch nodes are those of the cell with its output stage} -body {
-    set out [file join $scratch default.txt]
-    lassign [command -run [file join $scratch default_run] -out $out] status output
-    list $status $output [file exists $out]
-} -result {1 {pass_stacks: find: no device gated by PULS has a channel terminal on QI, not one} 0}
+    set text [files::read_text [file join $root build extracted ag_ndetsaff.spice] netlist]
+    set parsed [stacks::parse $text ag_ndetsaff]
+    lmap node $stacks::latch_nodes {catch {stacks::find $parsed PULS $node}}
+} -result {0 0}
 
 test pass_stacks-8.3 {three latch nodes are refused before any run} -body {
     command -nodes {Q QB QI} -run [file join $scratch three_run] -out [file join $scratch three.txt]

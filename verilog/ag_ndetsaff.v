@@ -13,11 +13,11 @@ module ag_ndetsaff (D, PULS, Q);
       IQ = 1'bx;
   buf (Q, IQ);
   specify
-    (D => Q) = (0.409, 0.775);
-    (posedge PULS => (Q +: D)) = (0.314, 0.351);
-    $setup(D, negedge PULS, 0.687);
-    $hold(negedge PULS, D, 0.047);
-    $width(posedge PULS, 0.238);
+    (D => Q) = (0.464, 0.603);
+    (posedge PULS => (Q +: D)) = (0.301, 0.310);
+    $setup(D, negedge PULS, 0.538);
+    $hold(negedge PULS, D, 0.032);
+    $width(posedge PULS, 0.233);
   endspecify
 endmodule
 `endcelldefine

@@ -20,7 +20,7 @@ The cells below are drawn and pass signoff's drc, abutment, lvs, pex, lef and or
 | ag_clkbuf_16 | X = A, matched rise and fall | A X VDD VSS    | 11.04      | 37.094     | sg13g2_buf_16, 45.360 |
 | ag_tiehl    | HI = 1, LO = 0                | HI LO VDD VSS  | 1.92       | 6.451      | sg13g2_tiehi and sg13g2_tielo, 7.258 each |
 | ag_dpg      | PULS pulses high after each CLK edge | CLK PULS VDD VSS | 11.52 | 38.707     | none                  |
-| ag_ndetsaff | pulsed latch, Q = D captured on each PULS pulse | D PULS Q VDD VSS | 15.36 | 51.610 | sg13g2_dfrbp_1, 52.62 (edge-triggered, with reset) |
+| ag_ndetsaff | pulsed latch, Q = D captured on each PULS pulse | D PULS Q VDD VSS | 15.84 | 53.222 | sg13g2_dfrbp_1, 52.62 (edge-triggered, with reset) |
 
 ag_inv_1 has the kit inverter's devices (nMOS 0.74 um, pMOS 1.12 um, L = 0.13 um). ag_inv_2 and ag_inv_4 have two and four fingers of nMOS 0.74 um and pMOS 1.13 um, which is 0.9 % more pMOS than the kit inverters, because ag_inv_1 rises slower than it falls. Neither can be narrower, because two fingers at the 0.51 um gate pitch need 1.32 um of diffusion and 0.105 um of keep-out at each side, over three sites, and four fingers need more than five sites.
 
@@ -73,46 +73,66 @@ The planted fault tests/faults/dpg_short_chain.patch cuts the chain to one minim
 
 ### 1.2 ag_ndetsaff
 
-ag_ndetsaff is the NEWDET-SAFF of "Design of a New Power Efficient Explicit-Pulsed Dual Edge Triggered Sense-Amplifier Flip-Flop" (Section III), drawn as a pulsed latch on PULS. It captures D on every pulse, that is after both CLK edges of the ag_dpg that feeds its group. Its sensing stage uses the conditional precharge: SB is precharged only while D is low and RB only while D is high, so a node that already holds its value is not charged again. While PULS is high, SB is fed DB and RB is fed D, so a capture leaves SB = !D and RB = D. The fast symmetric latch makes Q = !(SB & QB) and QB = !(RB & Q), and PULS-gated pass devices write D into Q and DB into QB. Two inverters make the DB and DI that the pass devices carry, so the D pin drives gates only. The devices are listed below (L = 0.13 um unless stated).
+ag_ndetsaff is the NEWDET-SAFF of "Design of a New Power Efficient Explicit-Pulsed Dual Edge Triggered Sense-Amplifier Flip-Flop" (Section III), drawn as a pulsed latch on PULS. It captures D on every pulse, that is after both CLK edges of the ag_dpg that feeds its group. Its sensing stage uses the conditional precharge: SB is precharged only while D is low and RB only while D is high, so a node that already holds its value is not charged again. While PULS is high, SB is fed DB and RB is fed D, so a capture leaves SB = !D and RB = D. The fast symmetric latch makes QI = !(SB & QB) and QB = !(RB & QI), and PULS-gated pass devices write DI into QI and DB into QB. An output inverter drives the Q pin from QB, so the latch's own nodes carry only gates inside the cell and the pin load does not slow the latch. Two inverters make the DB and DI that the pass devices carry, so the D pin drives gates only. The devices are listed below (L = 0.13 um unless stated).
 
 | group         | devices                                                                        | path                |
 |---------------|--------------------------------------------------------------------------------|---------------------|
 | D inverters   | DB: nMOS 0.60 um, pMOS 0.80 um. DI: nMOS 0.60 um, pMOS 0.90 um                 | D to Q              |
 | precharge     | PC: pMOS 0.60 um on PULS. SB and RB: pMOS 0.60 um at L = 0.20 um               | off the D to Q path |
-| pass stacks   | two nMOS each on PULS: 0.70 um into SB and RB, 0.50 um into Q and QB           | PULS to Q           |
+| pass stacks   | two nMOS each on PULS: 0.70 um into SB and RB, 0.50 um into QI and QB          | PULS to Q           |
 | latch         | pMOS 1.00 um on SB and on RB, cross-coupled pMOS 0.30 um at L = 0.30 um, series nMOS 0.80 um | PULS to Q |
-| keepers       | pMOS 0.30 um at L = 0.50 um gated by Q (QB), two stacked nMOS 0.30 um gated by DI and Q (DB and QB) | hold |
+| keepers       | pMOS 0.30 um at L = 0.50 um gated by QI (QB), two stacked nMOS 0.30 um gated by DI and QI (DB and QB) | hold |
+| output stage  | inverter from QB to Q: nMOS 0.80 um, pMOS 1.13 um                              | PULS to Q           |
 
-While PULS is low, SB floats whenever D is high and RB whenever D is low. The SB keeper holds SB = !Q while D is high, and the RB keeper holds RB = !QB while D is low, each through a weak long-L pMOS and a two-nMOS stack that the precharge path overrides when D changes. Each pass path is a stack of two, so that with PULS low and D changed after a capture the full supply falls across two off devices. In design runs on the schematic (not part of `make`), single pass devices raised the leakage of the two states with D not equal to Q from 321 to 347 pW at tt. The PULS gates take 6.99 fF per flop (charge over a 0 to 1.2 V step at tt on the schematic), inside the 7.10 fF of one flop load of bench/dpg_pulse.sp. The SB and RB stacks are 0.70 um wide because a first drawing with 0.50 um stacks and 5.5 fF of RB wiring missed a 1 to 0 capture on the 242 ps pulse at tt.
+While PULS is low, SB floats whenever D is high and RB whenever D is low. The SB keeper holds SB = !QI while D is high, and the RB keeper holds RB = !QB while D is low, each through a weak long-L pMOS and a two-nMOS stack that the precharge path overrides when D changes. Each pass path is a stack of two, so that with PULS low and D changed after a capture the full supply falls across two off devices. In design runs on the schematic (not part of `make`), single pass devices raised the leakage of the two states with D not equal to Q from 321 to 347 pW at tt. The PULS gates take 6.99 fF per flop (charge over a 0 to 1.2 V step at tt on the schematic), inside the 7.10 fF of one flop load of bench/dpg_pulse.sp. The SB and RB stacks are 0.70 um wide because a first drawing with 0.50 um stacks and 5.5 fF of RB wiring missed a 1 to 0 capture on the 242 ps pulse at tt.
 
-The cell is 15.36 um wide. Its internal nets between the device groups run on seven horizontal Metal2 lines, which its LEF lists as obstruction. SB, RB and QB are labelled on Metal1 in the top cell, so the benches reach them on the extracted netlist.
+The cell is 15.84 um wide (33 sites). Its internal nets between the device groups run on seven horizontal Metal2 lines, which its LEF lists as obstruction. The output inverter shares the latch's right source column, and QB reaches its gate on its own Metal2 line. SB, RB, QI and QB are labelled on Metal1 in the top cell, so the benches reach them on the extracted netlist.
 
-The table below gives the figures of lib/ at this commit and of the hold bench (`signoff sim signoff/agtile.toml hold`, extracted netlist). The kit flop sg13g2_dfrbp_1 leaks up to 652 pW (tt) and 3177 pW (ss) in its worst state, by the kit's typ and slow Liberty.
+The table below gives the figures of lib/ at this commit and of the hold bench (`signoff sim signoff/agtile.toml hold`, extracted netlist, which puts its test current into SB, RB, QI and QB). The kit flop sg13g2_dfrbp_1 leaks up to 652 pW (tt) and 3177 pW (ss) in its worst state, by the kit's typ and slow Liberty.
 
 | corner | D cap (fF) | PULS cap (fF) | worst leakage, PULS low (pW) | worst leakage, any state (pW) | min_pulse_width_high on PULS (ns) | hold shift (% of vdd) |
 |--------|-----------:|--------------:|-----------------------------:|------------------------------:|----------------------------------:|----------------------:|
-| tt     | 2.58       | 6.26          | 314.5                        | 348.3                         | 0.238                             | 0.0161                |
-| ss     | 2.49       | 6.06          | 1336.4                       | 1346.1                        | 0.334                             | 0.0270                |
+| tt     | 2.58       | 6.25          | 393.6                        | 429.6                         | 0.233                             | 0.0161                |
+| ss     | 2.49       | 6.05          | 1816.0                       | 1825.6                        | 0.325                             | 0.0270                |
 
-With a quarter of ag_dpg, the worst standby state per bit of a group is 438 pW at tt (67 % of the kit flop) and 2056 pW at ss (65 %).
+Before the output stage, with Q on the latch node, the same columns read 314.5 and 348.3 pW at tt, 1336.4 and 1346.1 pW at ss, and min_pulse_width_high 0.238 and 0.334 ns. The output inverter adds its off device to every state. With a quarter of ag_dpg, the worst standby state per bit of a group is 517.5 pW at tt (79 % of the kit flop, against 438 pW before) and 2536.0 pW at ss (80 %, against 2056 pW).
 
-Setup and hold of D against PULS falling are searched on the pulse that ag_dpg delivers, because the group's PULS has a slow RC tail that keeps the pass stacks on after its 50 % point, and an ideal ramp of the same width gave holds 45 to 104 ps too small (design review, finding 19). The characteriser runs bench/dpg_pulse.sp with the corner's models and takes the narrowest and the widest of its four pulses at the far flop. At this commit these are 242.3 and 288.2 ps at tt and 391.2 and 449.7 ps at ss (50 % to 50 %), within 0.1 ps of the widths that the pulse bench prints in `signoff run` (section 1.1), which uses signoff's own simulator options. Each search scales the rising and the falling part of one of these pulses about its own 50 % point so that the fall takes the PULS slew of the table, and the larger result of the two pulses is written. The PULS slew index is the far-flop fall slew (20 to 80 %) times 0.25, 0.5, 0.75 and 1.0, that is 0.02 to 0.08 ns at tt and 0.031 to 0.125 ns at ss. This spans ag_dpg's own fall transition from its smallest table load (4 fF) to the group. Q carries the largest load (30 fF). A setup point passes only if PULS to Q stays within 5 % of its delay with D set early. A hold point passes only if Q keeps the captured level and meets the same bound, with D moved to the captured level at the written setup of that level and slews. The late arrival matters because D that changes shortly before PULS rises leaves SB or RB partly precharged, and the latch then lets go of the old level more slowly. In one-off runs of the characteriser's hold deck at tt (narrow pulse, PULS slew 0.069 ns, D slew 0.0185 ns, not part of `make`), a hold searched with D set long before the pulse came out below -60 ps, while with D arriving at the setup the same point needed about -15 ps.
+Setup and hold of D against PULS falling are searched on the pulse that ag_dpg delivers, because the group's PULS has a slow RC tail that keeps the pass stacks on after its 50 % point, and an ideal ramp of the same width gave holds 45 to 104 ps too small (design review, finding 19). The characteriser runs the group of bench/dpg_pulse.sp with the corner's models, four extracted ag_ndetsaff in place of the fixture's modelled flop loads (D and Q high, 30 fF on each Q), and takes the narrowest and the widest of its four pulses at the far flop. At this commit these are 244.4 and 289.8 ps at tt and 393.3 and 451.3 ps at ss (50 % to 50 %). Each search scales the rising and the falling part of one of these pulses about its own 50 % point so that the fall takes the PULS slew of the table, and the larger result of the two pulses is written. The PULS slew index is the far-flop fall slew (20 to 80 %) times 0.25, 0.5, 0.75 and 1.0, that is 0.018 to 0.071 ns at tt and 0.028 to 0.114 ns at ss. Q carries the largest load (30 fF).
 
-The table below gives the entries at the far-flop PULS slew (0.08 ns at tt, 0.125 ns at ss) and a D slew of 0.01 ns, from build/char/constraints.txt of `make` at this commit, with the pulse that sets each entry.
+The modelled flop loads of bench/dpg_pulse.sp give a far-flop fall slew of 79.9 ps at tt and 125.5 ps at ss, 12.8 % and 10.2 % slower than four extracted flops on the same wire (70.8 and 113.9 ps). The fixture load takes 7.23 fF of PULS charge per flop at tt, against 5.96 fF for the extracted flop. Most of the difference is the kit model's default pre_layout=1 on the fixture's gate-only devices, which adds a layout allowance that the extracted devices (pre_layout=0) do not carry. It moves the tt slew by 14.5 ps. The flop's own extracted PULS wiring, which the fixture lacks, moves it back by 8.4 ps, and the set of real devices, half of them in off stacks, by a further 3.0 ps. The flop's stored state moves it by 0.1 ps. These splits are from one-off runs on the extracted netlists, not part of `make`. The index was taken on the fixture until this commit (0.08 and 0.125 ns), so the characteriser now runs real flops, and tests/puls_slew.test holds the ratio of the two slews at tt (0.886 within 1 %). bench/dpg_pulse.sp keeps its modelled loads, which are the heavier of the two, as the specification bench of ag_dpg.
+
+A setup or hold point passes only if Q crosses 50 % and reaches 90 % of its swing (10 % for a falling Q) each no later than 1.05 times its early-D time plus 2 ps, and then stays within 10 % of its rail to the end of the run. The early-D times are those of the setup search's top try on the same pulse. Holds are searched with D moved to the captured level at the written setup of that level and slews, because D that changes shortly before PULS rises leaves SB or RB partly precharged, and the latch then lets go of the old level more slowly. The bisection runs each try 1 ns past the pulse. Each written entry is then confirmed by one run that lasts 3 ns past the pulse, on the pulse that set it, and a failed confirmation steps the entry back by the search's resolution, up to 8 times. At this commit one of the 96 entries was stepped back (an ss hold), and build/char/constraints.txt lists the bisected and the confirmed value of each.
+
+The table below gives the entries at the far-flop PULS slew (0.071 ns at tt, 0.114 ns at ss) and a D slew of 0.01 ns, from build/char/constraints.txt of `make` at this commit, with the pulse that sets each entry. The figures before the output stage and the 90 % rule are in brackets (at 0.08 and 0.125 ns).
 
 | corner | setup, D rising (ns) | setup, D falling (ns) | hold, D rising (ns) | hold, D falling (ns) |
 |--------|---------------------:|----------------------:|--------------------:|---------------------:|
-| tt     | 0.419 (narrow)       | 0.633 (wide)          | 0.084 (wide)        | 0.091 (narrow)       |
-| ss     | 0.662 (narrow)       | 0.968 (wide)          | 0.172 (wide)        | 0.290 (narrow)       |
+| tt     | 0.514 wide (0.419)   | 0.442 narrow (0.633)  | 0.048 wide (0.084)  | -0.041 narrow (0.091) |
+| ss     | 0.820 wide (0.662)   | 0.710 narrow (0.968)  | 0.090 narrow (0.172) | -0.066 narrow (0.290) |
 
-The D window at ss is therefore about 1.26 ns around the PULS fall, against 0.72 ns at tt. The setup of a falling D is the longest, because SB is then precharged through the DI pMOS at L = 0.20 um while PULS is low. Six rows of the tables are not monotonic in PULS slew (the characteriser prints a note for each). Three at tt (the setup of a rising D at D slews of 0.01 and 0.12 ns, and the hold of a rising D at 0.35 ns) are V-shaped only because the pulse that sets the entry changes along the row, and each pulse's own row is monotonic. The three setup rows of a rising D at ss are V-shaped on the wide pulse alone, with a dip of 37 to 49 ps at 0.063 ns. Their cause has not been found. Neither is a change of sign, and the capture bench below checks the interpolated tables at the delivered slew.
+With the output stage the latch nodes carry no pin load, so the slow capture of a falling D that set the longest setup before is gone, and the holds shrink, because Q no longer stalls near the latch threshold when D returns early. Five rows of the tables are not monotonic in PULS slew (the characteriser prints a note for each, three at ss and two at tt). None changes sign by more than the resolutions of its neighbours, except the tt hold of a falling D at 0.01 ns (-0.017, 0.031, -0.044 and -0.041 ns), whose second entry comes from the wide pulse. Their cause has not been found. The capture bench below checks the interpolated tables at the delivered slew.
+
+The table below gives the window of D against CLK that timing analysis reads from the Liberty for a group, beside the kit flop. It is a reported figure, not a pass mark. `make capture-window` writes it with doc/capture_window.tcl, and tests/capture_window.test fails when it differs from what lib/ and the kit Liberty give.
+
+<!-- capture window: begin, written by doc/capture_window.tcl -->
+
+Written by doc/capture_window.tcl from lib/ and the kit's typ and slow Liberty (ps).
+
+| corner | setup, CLK rise | hold, CLK rise | setup, CLK fall | hold, CLK fall | ag_ndetsaff window | sg13g2_dfrbp_1 setup | sg13g2_dfrbp_1 hold | sg13g2_dfrbp_1 window |
+|--------|------:|------:|------:|------:|------:|------:|------:|------:|
+| tt | 48.8 | 516.1 | 59.7 | 505.4 | 575.8 | 118.2 | -35.4 | 82.9 |
+| ss | 80.7 | 840.9 | 109.3 | 812.5 | 950.1 | 195.2 | -50.0 | 145.1 |
+
+D and CLK slews are 50.0 ps. The PULS fall delay and slew of each CLK edge are ag_dpg's cell_fall and fall_transition at the group load of 33.8 and 33.0 fF (the PULS wire of bench/dpg_pulse.sp and four PULS pins). Setup is the larger of D rising and falling less that delay, and hold the larger plus it. The window is the larger setup plus the larger hold, over both CLK edges for ag_ndetsaff and the rising edge for sg13g2_dfrbp_1. Tables are read bilinearly and extended linearly past their grid, as timing analysis reads them.
+
+<!-- capture window: end -->
 
 signoff's arcs check would simulate setup and hold with PULS held high for nanoseconds, where the cell works with far smaller values, so signoff/agtile.toml states the definition above in `[models] differs` and signoff does not compare them. The capture bench (bench/capture) proves the tables in both directions instead, on one group of ag_dpg and four ag_ndetsaff at tt and ss, with D driven through ag_inv_1 and Q at 30 fF. It runs three patterns, each scheduled from the PULS falls and slews that it measures at every flop:
 - capture: D set 20 ps before the Liberty setup and returned at the Liberty hold, on every bit and edge. A capture counts only if Q ends within 10 % of its rail and, where Q switches, crosses 50 % no later than 1.05 times its delay with D set early (from a probe run) plus 2 ps.
 - setup short: at every bit, CLK edge and D value, D set 30 % of the D window (setup plus hold) later than the setup.
 - hold short: the same cases with D returned 30 % of the window earlier than the hold.
 
-Each short case follows a normal capture of the opposite value, so it starts from Q at the other rail, and a short case that still captures on time is counted as held. The table below gives the figures of `signoff sim signoff/agtile.toml capture` at this commit.
+Each short case follows a normal capture of the opposite value, so it starts from Q at the other rail, and a short case that still captures on time is counted as held. The run starts from a .nodeset of Q, QI and QB of every flop. The table below gives the figures of `signoff run signoff/agtile.toml` at this commit.
 
 | corner | capture.missed | capture.short_held | capture.short_cases |
 |--------|---------------:|-------------------:|--------------------:|
@@ -121,9 +141,31 @@ Each short case follows a normal capture of the opposite value, so it starts fro
 
 The locked row capture_missed and the own rows capture_short_held (at most 0) and capture_short_cases (exactly 32) hold these. The bank's run of the bench is not built.
 
-The PULS slew index stops at the group's own slew. In a one-off characterisation with a fifth entry at 1.25 times that slew (not part of `make`), the narrow pulse at ss, with its edges that slow and its width kept, no longer wrote Q within the 1 ns that a try allows (Q at 0.73 V), so the hold search of that entry could not start. ag_dpg's Liberty allows loads up to 45 fF, which give a slower PULS than a group of four, so timing analysis would extrapolate the flop tables for such a group.
+The PULS slew index stops at the group's own slew. ag_dpg's Liberty allows loads up to 45 fF, which give a slower PULS than a group of four, so timing analysis would extrapolate the flop tables for such a group.
 
-The planted faults tests/faults/saff_no_keeper.patch (SB keeper removed) and tests/faults/saff_swapped_pass.patch (DB into the Q pass stack and DI into the QB stack) change the schematic, the drawing script and the layout, and each patched cell passes drc and lvs. In `signoff run` at this commit, the first is caught by spec:hold_shift (120.6 % of vdd at ss) and the second by logic (Q at 0.142 V where the model says 0, against a limit of 0.12 V). The second patch has a second [[fault]] entry, saff_swapped_pass_capture, which spec:capture_missed catches with 4 missed captures at ss and none at tt. Both catches of the swapped pass stacks are thin, because the pass stacks decide little of the capture (design review finding 21).
+The latch keeps a PULS pass stack into each of QI and QB. The table below gives what each buys, from doc/pass_stacks.txt (`make pass-stacks` at this commit). Each run uses the extracted netlist of `signoff extract`, or a copy of it without the two devices of one stack and with every parasitic kept. PULS to Q is taken at a PULS slew of 0.12 ns with Q at 30 fF, and the capture window is the characteriser's min_pulse_width search for each D value. The leakage is that of the two states with D not equal to Q, PULS low.
+
+| netlist          | corner | PULS to Q rise / fall (ps) | capture window, D high / low (ps) | leakage, D 0 Q 1 / D 1 Q 0 (pW) |
+|------------------|--------|---------------------------:|----------------------------------:|--------------------------------:|
+| extracted        | tt     | 358.7 / 355.8              | 214.6 / 233.0                     | 354.2 / 393.6                   |
+| extracted        | ss     | 556.0 / 558.3              | 279.1 / 325.2                     | 1439.2 / 1730.6                 |
+| without QI stack | tt     | 388.7 / 331.6              | 228.4 / 214.6                     | 351.3 / 390.7                   |
+| without QI stack | ss     | 608.7 / 513.3              | 311.4 / 283.8                     | 1419.9 / 1711.4                 |
+| without QB stack | tt     | 398.2 / 371.3              | 210.0 or less / 237.7             | 351.3 / 390.7                   |
+| without QB stack | ss     | 612.2 / 582.6              | 251.5 / 329.8                     | 1420.0 / 1711.4                 |
+
+Without the QB stack, PULS to Q is 11 % slower rising and 4 % slower falling at tt (10 % and 4 % at ss), because the output inverter follows QB. Without the QI stack, it is 8 % slower rising and 7 % faster falling at tt (10 % and 8 % at ss), and the capture of a 1 is shorter while that of a 0 is longer. The Liberty keeps the longer capture window of the two D values, so the QI stack costs 2 % of it at tt and 4 % at ss, and the QB stack shortens it by 2 % at tt and 1.4 % at ss. Each stack costs 2.9 pW at tt and 19.2 to 19.3 pW at ss in each state with D not equal to Q, under 1.5 % of the state. Both stay, as the plan keeps them.
+
+The planted faults below change the schematic, the drawing script and the layout of ag_ndetsaff, and each patched cell passes drc and lvs. The table gives the check that catches each in `signoff run` at this commit.
+
+| fault | patch | caught by |
+|-------|-------|-----------|
+| saff_no_keeper | tests/faults/saff_no_keeper.patch, SB keeper removed | spec:hold_shift, 120.6 % of vdd at ss |
+| saff_swapped_pass | tests/faults/saff_swapped_pass.patch, DB into the QI pass stack and DI into the QB stack | arcs: with PULS high the two paths fight, and the tt leakage of !D&PULS&!Q is 154 uW against 429.6 pW, and D to Q falls in 405.9 ps against the table's 560 ps |
+| saff_swapped_pass_capture | the same patch | spec:capture_short_held, 2 short cases held at tt (0 at ss), capture_missed 0 at both corners |
+| saff_no_qb_pass | tests/faults/saff_no_qb_pass.patch, MN9 (the QB pass device on QB) removed | arcs: D to Q rises in 802.9 ps against the table's 429 ps and falls in 432.2 ps against 560 ps at tt |
+
+With Q behind the output stage, the logic check no longer sees the swapped pass stacks, because Q ends at its rail, and the capture bench misses no capture with them. Before the output stage, logic caught them with Q at 0.142 V against a limit of 0.12 V, and capture_missed with 4 missed captures at ss.
 
 ### 1.3 Beside the kit cells
 
@@ -277,14 +319,14 @@ ag_ndetsaff is characterised as a latch on PULS, with the differences given in t
 | group             | `latch (IQ, IQN)` with enable PULS and data_in D, Q function IQ                             |
 | arcs              | D to Q with PULS held high (combinational, positive_unate), and PULS to Q rising_edge with D set 0.8 ns before PULS rises |
 | loads             | 1 to 30 fF                                                                                  |
-| PULS pulse        | setup and hold runs give PULS the narrowest and the widest pulse at the far flop of bench/dpg_pulse.sp, run by the characteriser at each corner, each edge scaled about its 50 % point to the table's PULS slew; the larger result of the two pulses is written (section 1.2) |
-| setup_falling     | D against PULS falling, bisected in 7 halvings over PULS slews of 0.25 to 1.0 times the far-flop fall slew (four points) and D slews of 0.01, 0.12 and 0.35 ns, with Q at 30 fF; a point passes only if Q settles within 10 % of the rail and PULS to Q is at most 1.05 times its delay with D early |
-| hold_falling      | D set at the written setup of the captured level and returned after the pulse, same grid and load, searched once the setups are done; a point passes only if Q reaches the captured rail, never leaves 10 % of it afterwards, and meets the same delay bound |
+| PULS pulse        | setup and hold runs give PULS the narrowest and the widest pulse at the far flop of the group of bench/dpg_pulse.sp, with four extracted flops in place of its modelled loads, run by the characteriser at each corner, each edge scaled about its 50 % point to the table's PULS slew; the larger result of the two pulses is written (section 1.2) |
+| setup_falling     | D against PULS falling, bisected in 7 halvings over PULS slews of 0.25 to 1.0 times the far-flop fall slew (four points) and D slews of 0.01, 0.12 and 0.35 ns, with Q at 30 fF; a point passes only if Q crosses 50 % and reaches 90 % of its swing each no later than 1.05 times its time with D early plus 2 ps, and then stays within 10 % of its rail; each written entry is confirmed by a run 3 ns past the pulse and stepped back until it passes |
+| hold_falling      | D set at the written setup of the captured level and returned after the pulse, same grid and load, searched once the setups are confirmed; the same pass rule and confirmation |
 | min_pulse_width   | min_pulse_width_high on PULS, the shortest PULS width at which Q settles within 10 % of the rail for both D values, at 30 fF and straight PULS ramps of 0.01 and 0.12 ns, the longer kept |
-| leakage           | six states, PULS low with the four pairs of D and Q and PULS high with Q = D, each settled by a transient whose end voltages become .nodeset lines; a state is refused unless Q, QB, SB and RB lie within 10 % of the rails the state gives them |
+| leakage           | six states, PULS low with the four pairs of D and Q and PULS high with Q = D, each settled by a transient whose end voltages become .nodeset lines; a state is refused unless Q, QI, QB, SB and RB lie within 10 % of the rails the state gives them |
 | Verilog           | Q follows D while PULS is high, with specify paths for D and posedge PULS, $setup and $hold against negedge PULS (the larger of the rise and fall middle entries) and $width on posedge PULS |
 
-Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1, 2 to 160 fF for ag_inv_2, 4 to 320 fF for ag_inv_4, 2 to 250 fF for ag_buf_4 and ag_clkbuf_4, 4 to 600 fF for ag_clkbuf_16 and 4 to 45 fF for ag_dpg. ag_tiehl has no input, so it has no arc and no load grid. Its pins carry the functions "1" and "0" alone, as the kit's tie cells do, and its one leakage state is refused unless HI and LO lie within 10 % of their rails. The eleven cells take 292 ngspice runs at the two corners: 174 for ag_ndetsaff (two pulse runs, 32 setup and 32 hold steps, 18 steps of the capture window searches and the arc, bend and leakage runs), 76 for ag_dpg (72 of them in the min_pulse_width searches), six for each inverter and buffer (a leakage run, an arc run and a second run at a sharp bend at each corner) and two for each of ag_tap, ag_fill and ag_tiehl. Each run's time is written to build/char/times.txt. `tclsh char/char.tcl` at the commit that added the five cells took 144.6 s of wall time with 8 job slots on the 8-core development machine, and 441.6 s under `taskset -c 0,1`. The longest runs are the tt arc loops of ag_clkbuf_16 (26.8 s, 35 points with loads up to 600 fF) and of ag_ndetsaff's PULS to Q (25.5 s). The setups and holds are searched one after the other, so the latch searches take 16 bisection rounds.
+Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1, 2 to 160 fF for ag_inv_2, 4 to 320 fF for ag_inv_4, 2 to 250 fF for ag_buf_4 and ag_clkbuf_4, 4 to 600 fF for ag_clkbuf_16 and 4 to 45 fF for ag_dpg. ag_tiehl has no input, so it has no arc and no load grid. Its pins carry the functions "1" and "0" alone, as the kit's tie cells do, and its one leakage state is refused unless HI and LO lie within 10 % of their rails. The eleven cells take 301 ngspice runs at the two corners: 183 for ag_ndetsaff (two pulse runs on the group, 64 setup and 64 hold runs of the bisections, 15 confirmation runs, 32 runs of the capture window searches, and the arc and leakage runs), 76 for ag_dpg (72 of them in the min_pulse_width searches), six for each inverter and buffer (a leakage run, an arc run and a second run at a sharp bend at each corner) and two for each of ag_tap, ag_fill and ag_tiehl. Each run's time is written to build/char/times.txt. `make models` at this commit took 195.8 s of wall time in the characteriser with 8 job slots on the 8-core development machine (144.6 s before the output stage, the full-swing rule and the pulse run on real flops), and CHAR_2CORE s under `taskset -c 0,1` in `.ci/run`. The longest runs are the tt PULS to Q loop of ag_ndetsaff (28.4 s), its ss D to Q loop (26.6 s) and the two pulse runs on the group (19 to 20 s each). The setups, their confirmations, the holds and theirs follow one another, so the latch searches take 18 rounds at tt and 19 at ss, where one hold entry was stepped back.
 
 The table below sets the figures that need no interpolation beside those of the kit cells of the same function. They are taken from lib/ as built by `make` at this commit, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
 
@@ -347,18 +389,18 @@ The kit's pdn.tcl draws followpins 0.44 um wide, which would leave 0.12 um to a 
 
 The block proves routing, not timing, and its netlist is placed as written. When ag_clkbuf_4 was the library's only buffer, OpenROAD's resizer took it for a clock buffer and every resizer call stopped with RSZ-0022. block/keep_netlist.tcl therefore marks every signal net dont_touch and takes the resizer and clock tree commands out of the floorplan, resize and CTS stages, and the clock tree is the netlist's own (CLK, ag_clkbuf_16, ag_clkbuf_4, ag_dpg, PULS). Whether the resizer now takes ag_buf_4 has not been tried. Tie fanout repair is skipped because the netlist instantiates its tie cell and every signal net is held, and antenna repair because the library has no antenna diode yet. OR_SEED is 1.
 
-The results below are from `taskset -c 0,1 make block NUM_CORES=2` at the commit that added ag_inv_2, ag_inv_4, ag_buf_4, ag_clkbuf_16 and ag_tiehl, as the flow's 6_report.json gives them.
+The results below are from `make block` at this commit, as the flow's 6_report.json gives them, except the 2-core wall time, which was taken at the commit that added ag_inv_2, ag_inv_4, ag_buf_4, ag_clkbuf_16 and ag_tiehl.
 
 | figure                                 | value                              |
 |----------------------------------------|------------------------------------|
 | core                                   | 6 rows of 44 sites, 425.78 um²     |
-| instances                              | 61: 19 cells with 7 ag_tap (6 from tapcell.tcl), and 42 ag_fill |
-| instance area, taps included           | 358.04 um²                         |
-| core utilisation (CORE_UTILIZATION 75) | 84.1 %                             |
+| instances                              | 57: 19 cells with 7 ag_tap (6 from tapcell.tcl), and 38 ag_fill |
+| instance area, taps included           | 364.49 um²                         |
+| core utilisation (CORE_UTILIZATION 75) | 85.6 %                             |
 | detailed route violations              | 0                                  |
 | wall time on 2 cores                   | 40 s, with the platform already written |
 
-At CORE_UTILIZATION 80 the rows shrink to 42 sites, and detailed placement fails to place ag_dpg (24 sites). Before the five cells joined, the block used CORE_UTILIZATION 80 in 5 rows of 38 sites, and failed at 85. `signoff run signoff/agtile.toml` passes routed on build/block/6_final.odb and .gds: every row cell is used as now drawn, the kit's KLayout deck finds no violation, and LVS matches 222 devices (4 x 29 in the flops, 40 in ag_clkbuf_16, 27 in ag_dpg, 11 in ag_buf_4, 10 in ag_clkbuf_4, 8 in ag_inv_4, 4 each in ag_inv_2 and ag_tiehl, and 2 in ag_inv_1). Timing, antennas and density of the block are not checked.
+At CORE_UTILIZATION 80 the rows shrink to 42 sites, and detailed placement fails to place ag_dpg (24 sites). Before the five cells joined, the block used CORE_UTILIZATION 80 in 5 rows of 38 sites, and failed at 85. `signoff run signoff/agtile.toml` passes routed on build/block/6_final.odb and .gds: every row cell is used as now drawn, the kit's KLayout deck finds no violation, and LVS matches 230 devices (4 x 31 in the flops, 40 in ag_clkbuf_16, 27 in ag_dpg, 11 in ag_buf_4, 10 in ag_clkbuf_4, 8 in ag_inv_4, 4 each in ag_inv_2 and ag_tiehl, and 2 in ag_inv_1). Timing, antennas and density of the block are not checked.
 
 ## 7. Building and testing
 

@@ -157,6 +157,25 @@ proc stacks::count {devices} {
     return "[llength $names] devices ([join $names {, }])"
 }
 
+# The one device gated by the enable with a channel terminal on a node,
+# other than a device of that name, and the node at its far terminal
+proc stacks::next_device {devices enable node skip single plural} {
+    set found [lmap device $devices {
+        if {[dict get $device name] eq $skip} continue
+        if {![same [dict get $device gate] $enable] || ![on_channel $device $node]} continue
+        set device
+    }]
+    if {[llength $found] != 1} {
+        error "find: [count $found] gated by $enable [expr {[llength $found] < 2 ? $single : $plural}], not one"
+    }
+    set device [lindex $found 0]
+    set far [other_end $device $node]
+    if {[same $far $node]} {
+        error "find: [dict get $device name] has both channel terminals on $node"
+    }
+    return [list $device $far]
+}
+
 # The pass stack into a latch node: the one device gated by the enable
 # with a channel terminal on the node, and the one other device gated
 # by the enable on that device's far terminal, which no third device
@@ -164,32 +183,10 @@ proc stacks::count {devices} {
 # them and the node that the stack carries into the latch.
 proc stacks::find {parsed enable node} {
     set devices [dict get $parsed devices]
-    set outer [lmap device $devices {
-        if {![same [dict get $device gate] $enable] || ![on_channel $device $node]} continue
-        set device
-    }]
-    if {[llength $outer] != 1} {
-        error "find: [count $outer] gated by $enable [expr {[llength $outer] < 2 ? "has" : "have"}] a channel terminal on $node, not one"
-    }
-    set outer [lindex $outer 0]
-    set middle [other_end $outer $node]
-    if {[same $middle $node]} {
-        error "find: [dict get $outer name] has both channel terminals on $node"
-    }
-
-    set inner [lmap device $devices {
-        if {[dict get $device name] eq [dict get $outer name]} continue
-        if {![same [dict get $device gate] $enable] || ![on_channel $device $middle]} continue
-        set device
-    }]
-    if {[llength $inner] != 1} {
-        error "find: [count $inner] gated by $enable [expr {[llength $inner] < 2 ? "follows" : "follow"}] [dict get $outer name] on $middle, not one"
-    }
-    set inner [lindex $inner 0]
-    set data [other_end $inner $middle]
-    if {[same $data $middle]} {
-        error "find: [dict get $inner name] has both channel terminals on $middle"
-    }
+    lassign [next_device $devices $enable $node "" "has a channel terminal on $node" \
+                 "have a channel terminal on $node"] outer middle
+    lassign [next_device $devices $enable $middle [dict get $outer name] \
+                 "follows [dict get $outer name] on $middle" "follow [dict get $outer name] on $middle"] inner data
 
     foreach device $devices {
         if {[dict get $device name] in [list [dict get $outer name] [dict get $inner name]]} {

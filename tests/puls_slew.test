@@ -300,6 +300,19 @@ foreach {number name value} {2 low 0 3 high 1} {
     } -result {within 1 % of 0.886}
 }
 
+# The characteriser's own pulse run (build/char, from `make`) takes its
+# PULS slew index from the narrow pulse at the far flop of four
+# extracted flops with D high, so it must give the slew of this test's
+# run of the same group.
+test puls_slew-4.4 {the characteriser's far-flop slew agrees with the real flops capturing 1} -body {
+    source [file join $root char char.tcl]
+    set path [file join $root build char tt ag_ndetsaff shape shape.txt]
+    set shapes [char::shapes [char::wave $path] 1.2]
+    set own [expr {[dict get $shapes narrow slew] * 1e-9}]
+    set slew [fall_slew [dict get $waveforms high] 1.2]
+    expr {abs($own / $slew - 1) <= $tolerance ? "within 1 %" : "characteriser [ps $own] ps, this run [ps $slew] ps"}
+} -result {within 1 %}
+
 if {$tcltest::numTests(Failed) == 0} {
     file delete -force $run
 }

@@ -95,15 +95,15 @@ The table below gives the figures of lib/ at this commit and of the hold bench (
 | tt     | 2.58       | 6.25          | 393.6                        | 429.6                         | 0.233                             | 0.0161                |
 | ss     | 2.49       | 6.05          | 1816.0                       | 1825.6                        | 0.325                             | 0.0270                |
 
-Before the output stage, with Q on the latch node, the same columns read 314.5 and 348.3 pW at tt, 1336.4 and 1346.1 pW at ss, and min_pulse_width_high 0.238 and 0.334 ns. The output inverter adds its off device to every state. With a quarter of ag_dpg, the worst standby state per bit of a group is 517.5 pW at tt (79 % of the kit flop, against 438 pW before) and 2536.0 pW at ss (80 %, against 2056 pW).
+Before the output stage, with Q on the latch node, lib/ at the commit before this issue (e1df08e) gave in the same columns 314.5 and 348.3 pW at tt, 1336.4 and 1346.1 pW at ss, and min_pulse_width_high 0.238 and 0.334 ns. The output inverter adds its off device to every state. With a quarter of ag_dpg, the worst standby state per bit of a group is 517.5 pW at tt (79 % of the kit flop, against 438 pW before) and 2536.0 pW at ss (80 %, against 2056 pW).
 
 Setup and hold of D against PULS falling are searched on the pulse that ag_dpg delivers, because the group's PULS has a slow RC tail that keeps the pass stacks on after its 50 % point, and an ideal ramp of the same width gave holds 45 to 104 ps too small (design review, finding 19). The characteriser runs the group of bench/dpg_pulse.sp with the corner's models, four extracted ag_ndetsaff in place of the fixture's modelled flop loads (D and Q high, 30 fF on each Q), and takes the narrowest and the widest of its four pulses at the far flop. At this commit these are 244.4 and 289.8 ps at tt and 393.3 and 451.3 ps at ss (50 % to 50 %). Each search scales the rising and the falling part of one of these pulses about its own 50 % point so that the fall takes the PULS slew of the table, and the larger result of the two pulses is written. The PULS slew index is the far-flop fall slew (20 to 80 %) times 0.25, 0.5, 0.75 and 1.0, that is 0.018 to 0.071 ns at tt and 0.028 to 0.114 ns at ss. Q carries the largest load (30 fF).
 
-The modelled flop loads of bench/dpg_pulse.sp give a far-flop fall slew of 79.9 ps at tt and 125.5 ps at ss, 12.8 % and 10.2 % slower than four extracted flops on the same wire (70.8 and 113.9 ps). The fixture load takes 7.23 fF of PULS charge per flop at tt, against 5.96 fF for the extracted flop. Most of the difference is the kit model's default pre_layout=1 on the fixture's gate-only devices, which adds a layout allowance that the extracted devices (pre_layout=0) do not carry. It moves the tt slew by 14.5 ps. The flop's own extracted PULS wiring, which the fixture lacks, moves it back by 8.4 ps, and the set of real devices, half of them in off stacks, by a further 3.0 ps. The flop's stored state moves it by 0.1 ps. These splits are from one-off runs on the extracted netlists, not part of `make`. The index was taken on the fixture until this commit (0.08 and 0.125 ns), so the characteriser now runs real flops, and tests/puls_slew.test holds the ratio of the two slews at tt (0.886 within 1 %). bench/dpg_pulse.sp keeps its modelled loads, which are the heavier of the two, as the specification bench of ag_dpg.
+The modelled flop loads of bench/dpg_pulse.sp give a far-flop fall slew of 79.9 ps at tt and 125.5 ps at ss (the characteriser's pulse run at e1df08e), 12.8 % and 10.2 % slower than four extracted flops on the same wire (70.8 and 113.9 ps, the characteriser's pulse run at this commit). The fixture load takes 7.23 fF of PULS charge per flop at tt, against 5.96 fF for the extracted flop. Most of the difference is the kit model's default pre_layout=1 on the fixture's gate-only devices, which adds a layout allowance that the extracted devices (pre_layout=0) do not carry. It moves the tt slew by 14.5 ps. The flop's own extracted PULS wiring, which the fixture lacks, moves it back by 8.4 ps, and the set of real devices, half of them in off stacks, by a further 3.0 ps. The flop's stored state moves it by 0.1 ps. These splits are from one-off runs on the extracted netlists, not part of `make`. The index was taken on the fixture until this commit (0.08 and 0.125 ns), so the characteriser now runs real flops. tests/puls_slew.test runs both groups at tt and holds the ratio of the two slews (0.886 within 1 %), and it holds the characteriser's slew within 1 % of its own run of the real flops capturing 1. bench/dpg_pulse.sp keeps its modelled loads, which are the heavier of the two, as the specification bench of ag_dpg.
 
 A setup or hold point passes only if Q crosses 50 % and reaches 90 % of its swing (10 % for a falling Q) each no later than 1.05 times its early-D time plus 2 ps, and then stays within 10 % of its rail to the end of the run. The early-D times are those of the setup search's top try on the same pulse. Holds are searched with D moved to the captured level at the written setup of that level and slews, because D that changes shortly before PULS rises leaves SB or RB partly precharged, and the latch then lets go of the old level more slowly. The bisection runs each try 1 ns past the pulse. Each written entry is then confirmed by one run that lasts 3 ns past the pulse, on the pulse that set it, and a failed confirmation steps the entry back by the search's resolution, up to 8 times. At this commit one of the 96 entries was stepped back (an ss hold), and build/char/constraints.txt lists the bisected and the confirmed value of each.
 
-The table below gives the entries at the far-flop PULS slew (0.071 ns at tt, 0.114 ns at ss) and a D slew of 0.01 ns, from build/char/constraints.txt of `make` at this commit, with the pulse that sets each entry. The figures before the output stage and the 90 % rule are in brackets (at 0.08 and 0.125 ns).
+The table below gives the entries at the far-flop PULS slew (0.071 ns at tt, 0.114 ns at ss) and a D slew of 0.01 ns, from build/char/constraints.txt of `make` at this commit, with the pulse that sets each entry. The figures before the output stage and the 90 % rule, from build/char/constraints.txt at e1df08e, are in brackets (at 0.08 and 0.125 ns).
 
 | corner | setup, D rising (ns) | setup, D falling (ns) | hold, D rising (ns) | hold, D falling (ns) |
 |--------|---------------------:|----------------------:|--------------------:|---------------------:|
@@ -326,7 +326,7 @@ ag_ndetsaff is characterised as a latch on PULS, with the differences given in t
 | leakage           | six states, PULS low with the four pairs of D and Q and PULS high with Q = D, each settled by a transient whose end voltages become .nodeset lines; a state is refused unless Q, QI, QB, SB and RB lie within 10 % of the rails the state gives them |
 | Verilog           | Q follows D while PULS is high, with specify paths for D and posedge PULS, $setup and $hold against negedge PULS (the larger of the rise and fall middle entries) and $width on posedge PULS |
 
-Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1, 2 to 160 fF for ag_inv_2, 4 to 320 fF for ag_inv_4, 2 to 250 fF for ag_buf_4 and ag_clkbuf_4, 4 to 600 fF for ag_clkbuf_16 and 4 to 45 fF for ag_dpg. ag_tiehl has no input, so it has no arc and no load grid. Its pins carry the functions "1" and "0" alone, as the kit's tie cells do, and its one leakage state is refused unless HI and LO lie within 10 % of their rails. The eleven cells take 301 ngspice runs at the two corners: 183 for ag_ndetsaff (two pulse runs on the group, 64 setup and 64 hold runs of the bisections, 15 confirmation runs, 32 runs of the capture window searches, and the arc and leakage runs), 76 for ag_dpg (72 of them in the min_pulse_width searches), six for each inverter and buffer (a leakage run, an arc run and a second run at a sharp bend at each corner) and two for each of ag_tap, ag_fill and ag_tiehl. Each run's time is written to build/char/times.txt. `make models` at this commit took 195.8 s of wall time in the characteriser with 8 job slots on the 8-core development machine (144.6 s before the output stage, the full-swing rule and the pulse run on real flops), and 518.9 s under `taskset -c 0,1` in `.ci/run` (441.6 s before). The longest runs are the tt PULS to Q loop of ag_ndetsaff (28.4 s), its ss D to Q loop (26.6 s) and the two pulse runs on the group (19 to 20 s each). The setups, their confirmations, the holds and theirs follow one another, so the latch searches take 18 rounds at tt and 19 at ss, where one hold entry was stepped back.
+Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1, 2 to 160 fF for ag_inv_2, 4 to 320 fF for ag_inv_4, 2 to 250 fF for ag_buf_4 and ag_clkbuf_4, 4 to 600 fF for ag_clkbuf_16 and 4 to 45 fF for ag_dpg. ag_tiehl has no input, so it has no arc and no load grid. Its pins carry the functions "1" and "0" alone, as the kit's tie cells do, and its one leakage state is refused unless HI and LO lie within 10 % of their rails. The eleven cells take 301 ngspice runs at the two corners: 183 for ag_ndetsaff (two pulse runs on the group, 64 setup and 64 hold runs of the bisections, 15 confirmation runs, 32 runs of the capture window searches, and the arc and leakage runs), 76 for ag_dpg (72 of them in the min_pulse_width searches), six for each inverter and buffer (a leakage run, an arc run and a second run at a sharp bend at each corner) and two for each of ag_tap, ag_fill and ag_tiehl. Each run's time is written to build/char/times.txt. `make models` at this commit took 195.8 s of wall time in the characteriser with 8 job slots on the 8-core development machine (144.6 s at dba0826, before the output stage, the full-swing rule and the pulse run on real flops), and 518.9 s under `taskset -c 0,1` in `.ci/run` (441.6 s at dba0826). The longest runs are the tt PULS to Q loop of ag_ndetsaff (28.4 s), its ss D to Q loop (26.6 s) and the two pulse runs on the group (19 to 20 s each). The setups, their confirmations, the holds and theirs follow one another, so the latch searches take 18 rounds at tt and 19 at ss, where one hold entry was stepped back.
 
 The table below sets the figures that need no interpolation beside those of the kit cells of the same function. They are taken from lib/ as built by `make` at this commit, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
 

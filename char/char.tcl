@@ -1079,6 +1079,10 @@ proc char::latch_values {search} {
     return {}
 }
 
+proc char::latch_floored {search} {
+    return [expr {[dict exists $search floor] && [dict get $search floor]}]
+}
+
 proc char::latch_bisected {search} {
     variable latch_steps
     return [expr {[dict get $search step] > $latch_steps}]
@@ -1337,14 +1341,22 @@ proc char::latch_step {run searches} {
 # each. The first step runs both ends: the top must pass and the
 # bottom must fail. A setup search takes its early-data times from
 # the top. A failed confirmation steps the entry back by the search's
-# resolution, up to confirm_steps times.
+# resolution, up to confirm_steps times. A hold or capture search
+# whose bottom already passes ends there with floor set, because the
+# data ramp or the enable ramp allows no shorter try. Its entry is then
+# the bottom, which passes, and a floored entry that fails its
+# confirmation has nothing to step back to.
 proc char::latch_next {search folder tries} {
     variable confirm_steps
+    variable latch_steps
     set where "[dict get $search kind] of data [dict get $search edge] at enable slew\
                [dict get $search enable_slew] ns, data slew [dict get $search data_slew] ns"
     if {[latch_confirming $search]} {
         if {[latch_passes $search [lindex $tries 1]]} {
             dict set search confirm passed
+        } elseif {[latch_floored $search]} {
+            error "$folder: $where: the entry at the bottom of its search fails with the tail at\
+                   [format %.4g [dict get $search confirmed]] ns"
         } elseif {[dict get $search back] >= $confirm_steps} {
             error "$folder: $where: the entry still fails with the tail at [format %.4g [dict get $search confirmed]] ns,\
                    $confirm_steps steps back from [format %.4g [dict get $search high]] ns"
@@ -1368,7 +1380,13 @@ proc char::latch_next {search folder tries} {
             error "$folder: $where: the top of the search, $high ns, fails"
         }
         if {[latch_passes $search $low_samples]} {
-            error "$folder: $where: the bottom of the search, $low ns, already passes"
+            if {[dict get $search kind] eq "setup"} {
+                error "$folder: $where: the bottom of the search, $low ns, already passes"
+            }
+            dict set search high $low
+            dict set search floor 1
+            dict set search step [expr {$latch_steps + 1}]
+            return $search
         }
     } elseif {[latch_passes $search [lindex $tries 1]]} {
         dict set search high [lindex $tries 0]

@@ -211,3 +211,6 @@ The second review of built work added eight findings. The table below gives what
    * - 31
      - A clock buffer in one group row would move that row's taps.
      - Not built. The clock buffer slot is part of ``unbuilt:bank:ag_bank16``.
+   * - 32
+     - Found after the review: at ss, 1.08 V and 25 C under mismatch, a group missed 1-to-0 captures after a rising CLK edge.
+     - MN1 is 0.80 um wide, and the rows capture_early_missed and capture_early_mismatch run the early-D bench.

@@ -9,7 +9,7 @@ rect -2000 -2028 5168 -1676
 rect -48 324 3216 740
 << nmos >>
 rect 89 54 115 174
-rect 299 54 325 174
+rect 299 54 325 214
 rect 505 54 531 194
 rect 567 54 593 194
 rect 673 54 699 154
@@ -41,7 +41,7 @@ rect 2659 552 2719 612
 rect 2852 412 2878 612
 rect 3021 386 3047 612
 << ndiff >>
-rect 435 174 505 194
+rect 231 184 299 214
 rect 21 130 89 174
 rect 21 98 35 130
 rect 67 98 89 130
@@ -50,14 +50,20 @@ rect 115 130 183 174
 rect 115 98 137 130
 rect 169 98 183 130
 rect 115 54 183 98
-rect 231 130 299 174
-rect 231 98 245 130
-rect 277 98 299 130
-rect 231 54 299 98
-rect 325 130 393 174
-rect 325 98 347 130
-rect 379 98 393 130
-rect 325 54 393 98
+rect 231 152 245 184
+rect 277 152 299 184
+rect 231 116 299 152
+rect 231 84 245 116
+rect 277 84 299 116
+rect 231 54 299 84
+rect 325 184 393 214
+rect 325 152 347 184
+rect 379 152 393 184
+rect 325 116 393 152
+rect 325 84 347 116
+rect 379 84 393 116
+rect 325 54 393 84
+rect 435 174 505 194
 rect 435 142 449 174
 rect 481 142 505 174
 rect 435 106 505 142
@@ -251,8 +257,10 @@ rect 3047 386 3147 415
 << ndiffc >>
 rect 35 98 67 130
 rect 137 98 169 130
-rect 245 98 277 130
-rect 347 98 379 130
+rect 245 152 277 184
+rect 245 84 277 116
+rect 347 152 379 184
+rect 347 84 379 116
 rect 449 142 481 174
 rect 449 74 481 106
 rect 617 88 649 120
@@ -376,7 +384,7 @@ rect 3004 320 3018 352
 rect 3050 320 3064 352
 rect 3004 306 3064 320
 rect 89 174 115 306
-rect 299 174 325 306
+rect 299 214 325 306
 rect 1005 266 1031 306
 rect 505 230 1199 266
 rect 505 194 531 230
@@ -466,14 +474,16 @@ rect 383 232 392 272
 rect 334 231 392 232
 rect 35 28 67 98
 rect 124 105 137 106
-rect 245 130 277 140
+rect 245 184 277 194
+rect 245 116 277 152
 rect 169 105 182 106
 rect 124 65 133 105
 rect 173 65 182 105
 rect 124 64 182 65
-rect 245 28 277 98
-rect 347 130 379 231
-rect 347 64 379 98
+rect 245 28 277 84
+rect 347 184 379 231
+rect 347 116 379 152
+rect 347 64 379 84
 rect 449 174 481 483
 rect 604 272 662 273
 rect 604 232 613 272

@@ -888,29 +888,29 @@ library (agtile_ss_1p08V_125C) {
   }
   cell (ag_ndetsaff) {
     area : 53.2224;
-    cell_leakage_power : 1825.61;
+    cell_leakage_power : 1826.99;
     leakage_power () {
-      value : 1815.95;
+      value : 1817.33;
       when : "!D&!PULS&!Q";
     }
     leakage_power () {
-      value : 1439.23;
+      value : 1440.61;
       when : "!D&!PULS&Q";
     }
     leakage_power () {
-      value : 1730.64;
+      value : 1776.42;
       when : "D&!PULS&!Q";
     }
     leakage_power () {
-      value : 1440.63;
+      value : 1486.42;
       when : "D&!PULS&Q";
     }
     leakage_power () {
-      value : 1825.61;
+      value : 1826.99;
       when : "!D&PULS&!Q";
     }
     leakage_power () {
-      value : 1450.29;
+      value : 1496.08;
       when : "D&PULS&Q";
     }
     latch (IQ, IQN) {
@@ -919,9 +919,9 @@ library (agtile_ss_1p08V_125C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00248589;
-      rise_capacitance : 0.0024848;
-      fall_capacitance : 0.00248698;
+      capacitance : 0.00248084;
+      rise_capacitance : 0.00247982;
+      fall_capacitance : 0.00248186;
       max_transition : 1;
       timing () {
         related_pin : "PULS";
@@ -930,20 +930,20 @@ library (agtile_ss_1p08V_125C) {
           index_1 ("0.028, 0.057, 0.085, 0.114");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "0.748315, 0.799814, 0.891155", \
-            "0.769827, 0.817093, 0.915921", \
-            "0.791706, 0.842552, 0.937379", \
-            "0.820142, 0.874569, 0.963907" \
+            "0.748305, 0.799804, 0.901173", \
+            "0.769812, 0.826351, 0.915905", \
+            "0.80096, 0.852523, 0.948846", \
+            "0.820117, 0.874544, 0.963882" \
           );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.028, 0.057, 0.085, 0.114");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "0.654547, 0.705982, 0.810934", \
-            "0.650026, 0.696539, 0.797442", \
-            "0.665072, 0.709473, 0.813568", \
-            "0.709747, 0.759161, 0.850561" \
+            "0.638907, 0.688911, 0.790869", \
+            "0.615776, 0.668698, 0.76511", \
+            "0.596904, 0.642702, 0.742047", \
+            "0.602938, 0.654898, 0.755166" \
           );
         }
       }
@@ -954,20 +954,20 @@ library (agtile_ss_1p08V_125C) {
           index_1 ("0.028, 0.057, 0.085, 0.114");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "0.0879038, -0.02758, 0.0192214", \
-            "0.0432993, 0.00102007, 0.0536977", \
-            "0.0665046, 0.0272265, 0.0975791", \
-            "0.0902031, 0.0466747, 0.150047" \
+            "-0.0121394, -0.0623415, -0.00546315", \
+            "0.0416617, -0.0147386, 0.0429513", \
+            "0.0688964, 0.0472501, 0.065209", \
+            "0.268226, 0.048632, 0.106223" \
           );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.028, 0.057, 0.085, 0.114");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "-0.0261483, 0.00574987, 0.200443", \
-            "-0.0544438, 0.0249072, 0.153185", \
-            "-0.0733443, 0.0700157, 0.196928", \
-            "-0.0659496, -0.0263731, 0.167603" \
+            "0.032611, 0.0201595, 0.142102", \
+            "-0.0545208, -0.00493781, 0.168967", \
+            "-0.0734243, -0.00674226, 0.149129", \
+            "-0.0660226, -0.0264492, 0.185168" \
           );
         }
       }
@@ -975,11 +975,11 @@ library (agtile_ss_1p08V_125C) {
     pin (PULS) {
       direction : input;
       clock : true;
-      capacitance : 0.00604889;
-      rise_capacitance : 0.00640294;
-      fall_capacitance : 0.00569485;
+      capacitance : 0.00604753;
+      rise_capacitance : 0.00640156;
+      fall_capacitance : 0.0056935;
       max_transition : 1;
-      min_pulse_width_high : 0.325234;
+      min_pulse_width_high : 0.288359;
     }
     pin (Q) {
       direction : output;
@@ -993,44 +993,44 @@ library (agtile_ss_1p08V_125C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.60524, 0.639462, 0.688938, 0.751422, 0.803853", \
-            "0.61928, 0.653507, 0.702984, 0.765466, 0.817895", \
-            "0.656214, 0.690403, 0.739831, 0.802264, 0.854662", \
-            "0.758583, 0.792577, 0.841751, 0.903928, 0.956174", \
-            "1.03112, 1.06456, 1.11301, 1.17445, 1.22626" \
+            "0.60885, 0.643117, 0.692647, 0.755186, 0.807648", \
+            "0.622921, 0.65719, 0.706718, 0.769249, 0.821712", \
+            "0.659892, 0.694125, 0.743608, 0.806094, 0.858528", \
+            "0.762598, 0.796644, 0.845884, 0.908124, 0.960411", \
+            "1.03559, 1.06909, 1.11761, 1.17913, 1.23098" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0705659, 0.094349, 0.132074, 0.186732, 0.239661", \
-            "0.0705087, 0.0943476, 0.132056, 0.186716, 0.239637", \
-            "0.07044, 0.0942471, 0.131937, 0.186594, 0.239523", \
-            "0.070042, 0.0937184, 0.131312, 0.185956, 0.238951", \
-            "0.068797, 0.0921466, 0.12949, 0.184052, 0.237265" \
+            "0.0706084, 0.0944611, 0.132194, 0.186859, 0.239761", \
+            "0.0705937, 0.0944056, 0.132196, 0.186844, 0.239779", \
+            "0.0704981, 0.0943221, 0.132082, 0.186727, 0.239672", \
+            "0.070101, 0.0938377, 0.131476, 0.186103, 0.23911", \
+            "0.0689087, 0.0922956, 0.129677, 0.184235, 0.237438" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.790823, 0.811476, 0.841219, 0.881399, 0.918254", \
-            "0.805019, 0.825698, 0.855429, 0.895606, 0.932459", \
-            "0.846904, 0.867574, 0.897298, 0.937467, 0.974316", \
-            "0.985462, 1.00612, 1.03585, 1.07602, 1.11286", \
-            "1.42082, 1.44146, 1.47119, 1.51135, 1.5482" \
+            "0.708947, 0.728869, 0.757965, 0.797769, 0.834462", \
+            "0.723142, 0.743062, 0.772156, 0.811956, 0.848647", \
+            "0.764956, 0.78487, 0.813957, 0.85375, 0.890436", \
+            "0.903468, 0.923366, 0.952434, 0.992222, 1.0289", \
+            "1.33832, 1.35823, 1.38731, 1.4271, 1.46378" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0442158, 0.0563446, 0.0794743, 0.120119, 0.162694", \
-            "0.0442809, 0.0563385, 0.0794912, 0.120094, 0.162692", \
-            "0.0442584, 0.0563374, 0.079483, 0.120095, 0.162685", \
-            "0.0442769, 0.0563799, 0.0794109, 0.120119, 0.162678", \
-            "0.044218, 0.0563487, 0.0794801, 0.120124, 0.162703" \
+            "0.0417221, 0.0540666, 0.0776299, 0.118839, 0.161646", \
+            "0.0417355, 0.0540761, 0.0776376, 0.118838, 0.161636", \
+            "0.0417307, 0.0540699, 0.0776311, 0.118832, 0.161629", \
+            "0.0417572, 0.0539834, 0.0776306, 0.118802, 0.161623", \
+            "0.041739, 0.0540797, 0.0776416, 0.118846, 0.161649" \
           );
         }
       }
@@ -1041,44 +1041,44 @@ library (agtile_ss_1p08V_125C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.369132, 0.389747, 0.421332, 0.467131, 0.510894", \
-            "0.380182, 0.400816, 0.43242, 0.478238, 0.522011", \
-            "0.414075, 0.434737, 0.466377, 0.512209, 0.555995", \
-            "0.525101, 0.545751, 0.577399, 0.623235, 0.667006", \
-            "0.851714, 0.871756, 0.902992, 0.948615, 0.99229" \
+            "0.368898, 0.389517, 0.421109, 0.466917, 0.510685", \
+            "0.379962, 0.400602, 0.432215, 0.47804, 0.521817", \
+            "0.413884, 0.434548, 0.466194, 0.512034, 0.555824", \
+            "0.524955, 0.545608, 0.577261, 0.623106, 0.66688", \
+            "0.851611, 0.871654, 0.902895, 0.948525, 0.992203" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0438046, 0.0586097, 0.0897185, 0.145592, 0.204154", \
-            "0.0438222, 0.0586433, 0.089779, 0.145668, 0.204187", \
-            "0.0440308, 0.0587309, 0.0898052, 0.145713, 0.204259", \
-            "0.0439144, 0.0586681, 0.0897854, 0.145757, 0.204296", \
-            "0.0411201, 0.0567616, 0.0886639, 0.145208, 0.203992" \
+            "0.0438293, 0.0586235, 0.0897323, 0.145602, 0.204172", \
+            "0.0438257, 0.0586689, 0.0897998, 0.145683, 0.204204", \
+            "0.0440298, 0.0587278, 0.0898107, 0.145735, 0.204274", \
+            "0.0439099, 0.0586834, 0.08981, 0.145776, 0.20431", \
+            "0.0411265, 0.0567708, 0.0886814, 0.145222, 0.204002" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.389893, 0.410482, 0.440037, 0.479281, 0.514799", \
-            "0.401433, 0.421998, 0.451559, 0.490801, 0.526319", \
-            "0.43344, 0.454004, 0.483563, 0.522809, 0.558331", \
-            "0.533374, 0.553978, 0.583566, 0.622853, 0.658391", \
-            "0.842627, 0.863525, 0.89356, 0.9332, 0.968853" \
+            "0.339873, 0.359672, 0.388506, 0.427277, 0.462624", \
+            "0.352723, 0.372524, 0.401361, 0.440125, 0.475471", \
+            "0.387543, 0.407324, 0.436139, 0.474911, 0.510261", \
+            "0.494067, 0.513871, 0.542731, 0.58154, 0.616902", \
+            "0.803003, 0.823203, 0.852638, 0.891976, 0.927513" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0435493, 0.0556349, 0.0780177, 0.116408, 0.157118", \
-            "0.0435178, 0.055647, 0.0779858, 0.116414, 0.157113", \
-            "0.0435046, 0.0556552, 0.0779653, 0.116403, 0.157113", \
-            "0.0435333, 0.0556333, 0.078048, 0.116443, 0.157144", \
-            "0.0439297, 0.0563775, 0.0789378, 0.117244, 0.157717" \
+            "0.0410213, 0.0532411, 0.076024, 0.114986, 0.156166", \
+            "0.0409157, 0.0532755, 0.0760181, 0.115026, 0.156142", \
+            "0.0410098, 0.0532237, 0.0759591, 0.114985, 0.156148", \
+            "0.0410086, 0.0532456, 0.0760083, 0.115028, 0.156181", \
+            "0.0418029, 0.0543578, 0.0774609, 0.116234, 0.157075" \
           );
         }
       }
@@ -1088,22 +1088,22 @@ library (agtile_ss_1p08V_125C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.048364, 0.0483526, 0.0483732, 0.0484176, 0.048453", \
-            "0.048291, 0.0482796, 0.0483001, 0.0483442, 0.0483796", \
-            "0.0481486, 0.0481368, 0.0481573, 0.0482015, 0.0482367", \
-            "0.0483312, 0.0483202, 0.0483402, 0.0483836, 0.0484183", \
-            "0.0517809, 0.0517711, 0.0517918, 0.0518351, 0.0518699" \
+            "0.0486354, 0.048624, 0.0486446, 0.0486891, 0.0487245", \
+            "0.0485658, 0.0485543, 0.0485747, 0.0486191, 0.0486545", \
+            "0.0484284, 0.0484165, 0.0484371, 0.0484814, 0.0485166", \
+            "0.0485983, 0.048587, 0.0486072, 0.0486506, 0.0486855", \
+            "0.0520011, 0.0519911, 0.0520117, 0.0520552, 0.05209" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0679912, 0.0679966, 0.0680283, 0.0680736, 0.0681042", \
-            "0.068009, 0.0680139, 0.0680454, 0.0680904, 0.0681208", \
-            "0.0685329, 0.0685378, 0.0685689, 0.0686135, 0.0686437", \
-            "0.0718186, 0.0718231, 0.0718535, 0.0718974, 0.0719273", \
-            "0.0853019, 0.0853055, 0.0853348, 0.0853778, 0.0854071" \
+            "0.0659258, 0.0659422, 0.0659845, 0.0660357, 0.0660677", \
+            "0.0659391, 0.0659553, 0.0659974, 0.0660483, 0.0660802", \
+            "0.0664514, 0.0664673, 0.066509, 0.0665595, 0.0665912", \
+            "0.0697187, 0.069734, 0.069775, 0.0698249, 0.0698562", \
+            "0.0831711, 0.0831857, 0.0832256, 0.0832746, 0.0833051" \
           );
         }
       }
@@ -1113,22 +1113,22 @@ library (agtile_ss_1p08V_125C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0258678, 0.0258576, 0.025864, 0.0258746, 0.0253171", \
-            "0.0256043, 0.025594, 0.0256003, 0.0256141, 0.0251272", \
-            "0.0254155, 0.0254046, 0.0254102, 0.0254292, 0.0250747", \
-            "0.0261584, 0.026148, 0.026154, 0.0261776, 0.026022", \
-            "0.0304455, 0.0304475, 0.0304608, 0.0304829, 0.0304818" \
+            "0.0258591, 0.0258489, 0.0258553, 0.0258658, 0.0253098", \
+            "0.0255962, 0.0255859, 0.0255922, 0.0256059, 0.0251202", \
+            "0.0254078, 0.0253968, 0.0254024, 0.0254213, 0.0250676", \
+            "0.0261528, 0.0261423, 0.0261483, 0.0261718, 0.0260164", \
+            "0.0304408, 0.0304429, 0.0304562, 0.0304783, 0.0304772" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0269014, 0.0269098, 0.0269441, 0.0269921, 0.0270263", \
-            "0.0266442, 0.0266543, 0.0266895, 0.0267383, 0.026773", \
-            "0.0263659, 0.0263761, 0.0264116, 0.026461, 0.0264969", \
-            "0.0268002, 0.0268115, 0.0268495, 0.0269016, 0.0269391", \
-            "0.0312086, 0.0312221, 0.0312611, 0.0313113, 0.0313461" \
+            "0.0258142, 0.0258341, 0.0258796, 0.025935, 0.0259725", \
+            "0.0256073, 0.0256285, 0.025675, 0.0257311, 0.025769", \
+            "0.0254486, 0.0254702, 0.0255171, 0.025574, 0.0256125", \
+            "0.0261852, 0.026208, 0.0262576, 0.0263165, 0.0263554", \
+            "0.0306413, 0.0306608, 0.0307075, 0.0307621, 0.0307982" \
           );
         }
       }

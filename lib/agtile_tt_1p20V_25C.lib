@@ -870,29 +870,29 @@ library (agtile_tt_1p20V_25C) {
   }
   cell (ag_ndetsaff) {
     area : 53.2224;
-    cell_leakage_power : 429.643;
+    cell_leakage_power : 437.86;
     leakage_power () {
-      value : 368.749;
+      value : 376.966;
       when : "!D&!PULS&!Q";
     }
     leakage_power () {
-      value : 354.228;
+      value : 362.445;
       when : "!D&!PULS&Q";
     }
     leakage_power () {
-      value : 393.588;
+      value : 400.153;
       when : "D&!PULS&!Q";
     }
     leakage_power () {
-      value : 324.715;
+      value : 331.279;
       when : "D&!PULS&Q";
     }
     leakage_power () {
-      value : 429.643;
+      value : 437.86;
       when : "!D&PULS&!Q";
     }
     leakage_power () {
-      value : 385.609;
+      value : 392.174;
       when : "D&PULS&Q";
     }
     latch (IQ, IQN) {
@@ -901,9 +901,9 @@ library (agtile_tt_1p20V_25C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00257649;
-      rise_capacitance : 0.00257593;
-      fall_capacitance : 0.00257704;
+      capacitance : 0.00257169;
+      rise_capacitance : 0.00257137;
+      fall_capacitance : 0.00257202;
       max_transition : 1;
       timing () {
         related_pin : "PULS";
@@ -912,20 +912,20 @@ library (agtile_tt_1p20V_25C) {
           index_1 ("0.018, 0.035, 0.053, 0.071");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "0.467778, 0.515157, 0.59233", \
-            "0.474224, 0.525375, 0.598747", \
-            "0.491511, 0.537977, 0.617339", \
-            "0.513599, 0.554419, 0.628567" \
+            "0.46777, 0.523443, 0.592323", \
+            "0.482241, 0.525362, 0.598735", \
+            "0.491493, 0.537959, 0.617321", \
+            "0.513577, 0.564104, 0.639749" \
           );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.018, 0.035, 0.053, 0.071");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "0.429896, 0.481987, 0.55317", \
-            "0.426045, 0.472899, 0.547531", \
-            "0.414922, 0.461099, 0.532974", \
-            "0.441868, 0.488564, 0.567926" \
+            "0.422311, 0.473687, 0.543373", \
+            "0.409971, 0.455393, 0.537274", \
+            "0.389371, 0.43647, 0.520808", \
+            "0.378722, 0.428213, 0.505302" \
           );
         }
       }
@@ -936,20 +936,20 @@ library (agtile_tt_1p20V_25C) {
           index_1 ("0.018, 0.035, 0.053, 0.071");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "-0.00180879, -0.036835, 0.107675", \
-            "0.0169073, -0.0186006, 0.106481", \
-            "0.0399913, 0.00179903, 0.159746", \
-            "0.0483485, 0.00756122, 0.136755" \
+            "-0.0314925, -0.0609401, 0.115089", \
+            "0.0090854, -0.0292936, 0.0769486", \
+            "0.0358116, -0.003881, 0.089803", \
+            "0.0572049, 0.0121161, 0.129887" \
           );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.018, 0.035, 0.053, 0.071");
           index_2 ("0.01, 0.12, 0.35");
           values ( \
-            "-0.0168833, 0.0274999, 0.1568", \
-            "0.0305824, 0.0193461, 0.176084", \
-            "-0.0437414, 0.0317147, 0.169733", \
-            "-0.0414318, 0.0415758, 0.201237" \
+            "0.0182566, 0.00743318, 0.174679", \
+            "-0.0371638, 0.0238364, 0.197212", \
+            "-0.0437907, 0.0423744, 0.17493", \
+            "-0.041486, 0.0138982, 0.16852" \
           );
         }
       }
@@ -957,11 +957,11 @@ library (agtile_tt_1p20V_25C) {
     pin (PULS) {
       direction : input;
       clock : true;
-      capacitance : 0.00624968;
-      rise_capacitance : 0.00660867;
-      fall_capacitance : 0.0058907;
+      capacitance : 0.00624834;
+      rise_capacitance : 0.00660732;
+      fall_capacitance : 0.00588935;
       max_transition : 1;
-      min_pulse_width_high : 0.233047;
+      min_pulse_width_high : 0.214609;
     }
     pin (Q) {
       direction : output;
@@ -975,44 +975,44 @@ library (agtile_tt_1p20V_25C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.363983, 0.384837, 0.415337, 0.454193, 0.487034", \
-            "0.377682, 0.39852, 0.429021, 0.467873, 0.500706", \
-            "0.413067, 0.433842, 0.464265, 0.503043, 0.535834", \
-            "0.506959, 0.527571, 0.557756, 0.59629, 0.628943", \
-            "0.746806, 0.767284, 0.797249, 0.835492, 0.867938" \
+            "0.366221, 0.387084, 0.417623, 0.456518, 0.489375", \
+            "0.379941, 0.400812, 0.431332, 0.470212, 0.503067", \
+            "0.4154, 0.436216, 0.466678, 0.505489, 0.538303", \
+            "0.509653, 0.530283, 0.560508, 0.599085, 0.631766", \
+            "0.75008, 0.770573, 0.80057, 0.838842, 0.87131" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0420695, 0.0573096, 0.0815328, 0.116898, 0.151426", \
-            "0.0420341, 0.0572755, 0.0815494, 0.116857, 0.151426", \
-            "0.0418703, 0.0571523, 0.0813315, 0.116683, 0.151258", \
-            "0.0415358, 0.0566036, 0.080792, 0.116066, 0.150744", \
-            "0.0413245, 0.0562709, 0.0801581, 0.115327, 0.149953" \
+            "0.0421004, 0.0573733, 0.0816354, 0.116952, 0.151518", \
+            "0.042103, 0.0573536, 0.0815817, 0.116955, 0.151479", \
+            "0.0419751, 0.0572032, 0.0814565, 0.116763, 0.151331", \
+            "0.0415599, 0.0567511, 0.0808319, 0.11621, 0.150819", \
+            "0.0413137, 0.0563854, 0.0802161, 0.115414, 0.150033" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.514295, 0.527438, 0.546085, 0.570844, 0.593264", \
-            "0.528199, 0.541373, 0.559994, 0.584758, 0.607178", \
-            "0.570894, 0.584045, 0.602692, 0.62745, 0.649871", \
-            "0.715163, 0.728303, 0.746935, 0.771709, 0.794126", \
-            "1.1609, 1.174, 1.19265, 1.21743, 1.23985" \
+            "0.463995, 0.47667, 0.494872, 0.519368, 0.541659", \
+            "0.477903, 0.490592, 0.508777, 0.533278, 0.555565", \
+            "0.520564, 0.533247, 0.551443, 0.575942, 0.598232", \
+            "0.664813, 0.677445, 0.695664, 0.720167, 0.742461", \
+            "1.10917, 1.12185, 1.14006, 1.16456, 1.18686" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0279857, 0.0355684, 0.049481, 0.073909, 0.0993041", \
-            "0.027905, 0.0355269, 0.0495607, 0.073906, 0.0993439", \
-            "0.0279654, 0.0355703, 0.0495043, 0.0739141, 0.0993165", \
-            "0.0279078, 0.0353918, 0.0495589, 0.07386, 0.0993576", \
-            "0.0279721, 0.0355106, 0.0495038, 0.0738803, 0.0993551" \
+            "0.0263024, 0.0340876, 0.0483447, 0.0730161, 0.0986", \
+            "0.0264207, 0.0339698, 0.0483591, 0.0729953, 0.0985948", \
+            "0.026336, 0.0340763, 0.0483568, 0.073009, 0.0986041", \
+            "0.0264348, 0.033968, 0.0483031, 0.073009, 0.0985816", \
+            "0.0263204, 0.0341089, 0.0483669, 0.0730447, 0.098637" \
           );
         }
       }
@@ -1023,44 +1023,44 @@ library (agtile_tt_1p20V_25C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.220595, 0.233992, 0.254332, 0.283639, 0.31159", \
-            "0.232307, 0.245744, 0.266097, 0.295414, 0.323377", \
-            "0.267631, 0.281041, 0.301428, 0.330766, 0.358722", \
-            "0.380747, 0.394128, 0.414462, 0.443768, 0.471709", \
-            "0.656996, 0.670062, 0.690214, 0.719451, 0.747404" \
+            "0.220433, 0.233827, 0.254173, 0.283486, 0.311438", \
+            "0.232158, 0.245593, 0.265951, 0.295276, 0.32324", \
+            "0.267509, 0.280918, 0.301311, 0.330654, 0.358612", \
+            "0.380665, 0.394046, 0.414385, 0.443697, 0.47164", \
+            "0.656931, 0.669999, 0.690152, 0.719392, 0.747348" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0283883, 0.0380578, 0.057972, 0.0939396, 0.131705", \
-            "0.0284391, 0.0380928, 0.058049, 0.0940062, 0.131748", \
-            "0.02852, 0.0382158, 0.0580917, 0.0940039, 0.131775", \
-            "0.0281116, 0.0378715, 0.0579443, 0.0939982, 0.131779", \
-            "0.0264756, 0.0367555, 0.0573394, 0.0938516, 0.131906" \
+            "0.0283898, 0.0380778, 0.0579874, 0.0939456, 0.131713", \
+            "0.0284471, 0.0380938, 0.0580511, 0.0940143, 0.131758", \
+            "0.0285447, 0.0382276, 0.0581038, 0.0940177, 0.131783", \
+            "0.0281194, 0.0378757, 0.0579504, 0.0940076, 0.131789", \
+            "0.0264709, 0.0367613, 0.0573441, 0.0938579, 0.131911" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.234706, 0.247758, 0.266274, 0.290433, 0.312022", \
-            "0.246614, 0.259666, 0.278163, 0.302332, 0.323923", \
-            "0.27847, 0.291533, 0.310033, 0.334213, 0.355808", \
-            "0.381592, 0.394709, 0.413242, 0.437456, 0.459062", \
-            "0.647021, 0.660429, 0.679508, 0.70433, 0.726205" \
+            "0.205681, 0.218229, 0.236288, 0.260137, 0.281605", \
+            "0.218635, 0.231259, 0.249282, 0.273139, 0.294607", \
+            "0.253146, 0.265707, 0.283767, 0.307628, 0.329101", \
+            "0.360647, 0.373259, 0.391348, 0.415255, 0.43674", \
+            "0.617477, 0.63058, 0.649388, 0.674024, 0.695824" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0274835, 0.0350574, 0.048503, 0.0715259, 0.0958581", \
-            "0.0274278, 0.0349015, 0.0485108, 0.0715528, 0.095884", \
-            "0.0274337, 0.0348713, 0.0485305, 0.0715618, 0.0958869", \
-            "0.0273257, 0.0349804, 0.048594, 0.0715961, 0.0958915", \
-            "0.0280256, 0.0360126, 0.0499637, 0.0730216, 0.0970128" \
+            "0.0259524, 0.0335079, 0.0473089, 0.0705972, 0.0952142", \
+            "0.0258897, 0.0335365, 0.0472985, 0.0706713, 0.095236", \
+            "0.0259628, 0.0334558, 0.0473006, 0.0706133, 0.0952279", \
+            "0.0259051, 0.033459, 0.0473212, 0.0707307, 0.095304", \
+            "0.0271205, 0.0351446, 0.0492191, 0.0724687, 0.0966114" \
           );
         }
       }
@@ -1070,22 +1070,22 @@ library (agtile_tt_1p20V_25C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0618478, 0.0618063, 0.0618096, 0.0618531, 0.0618942", \
-            "0.0616934, 0.0616521, 0.0616554, 0.061699, 0.06174", \
-            "0.0614959, 0.0614553, 0.061459, 0.0615028, 0.0615437", \
-            "0.0629883, 0.0629492, 0.0629538, 0.0629978, 0.0630386", \
-            "0.07072, 0.0706855, 0.0706844, 0.0707324, 0.0707761" \
+            "0.0621837, 0.0621421, 0.0621452, 0.0621888, 0.0622298", \
+            "0.0620359, 0.0619945, 0.0619977, 0.0620413, 0.0620823", \
+            "0.0618486, 0.0618078, 0.0618114, 0.061855, 0.061896", \
+            "0.0632957, 0.0632562, 0.0632607, 0.0633046, 0.0633455", \
+            "0.0709553, 0.0709214, 0.0709188, 0.0709676, 0.0710111" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0910222, 0.0910085, 0.091033, 0.091081, 0.0911157", \
-            "0.0911581, 0.0911428, 0.0911672, 0.0912151, 0.0912498", \
-            "0.092664, 0.0926512, 0.0926762, 0.0927243, 0.092759", \
-            "0.101057, 0.101042, 0.101067, 0.101115, 0.10115", \
-            "0.131904, 0.131891, 0.131915, 0.131963, 0.131998" \
+            "0.0878308, 0.0878334, 0.0878739, 0.0879308, 0.0879678", \
+            "0.0879617, 0.087966, 0.0880062, 0.088063, 0.0880998", \
+            "0.0894618, 0.0894629, 0.0895031, 0.08956, 0.0895969", \
+            "0.0978294, 0.0978318, 0.0978721, 0.0979289, 0.0979657", \
+            "0.128492, 0.128496, 0.128535, 0.128593, 0.128629" \
           );
         }
       }
@@ -1095,22 +1095,22 @@ library (agtile_tt_1p20V_25C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0322893, 0.0322584, 0.0322488, 0.0322735, 0.0323085", \
-            "0.031947, 0.0319148, 0.0319053, 0.0319297, 0.0319647", \
-            "0.0320626, 0.0320302, 0.0320203, 0.0320437, 0.0320772", \
-            "0.0347424, 0.0347167, 0.0347119, 0.0347324, 0.0347583", \
-            "0.0427573, 0.0427534, 0.0427667, 0.0427922, 0.042811" \
+            "0.0322758, 0.0322453, 0.0322368, 0.0322611, 0.0322961", \
+            "0.0319365, 0.0319043, 0.0318947, 0.031919, 0.0319541", \
+            "0.0320545, 0.0320219, 0.0320119, 0.0320354, 0.032069", \
+            "0.0347385, 0.0347129, 0.034708, 0.0347284, 0.0347543", \
+            "0.042756, 0.0427521, 0.0427654, 0.042791, 0.0428096" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.03");
           values ( \
-            "0.0338706, 0.0338669, 0.0339013, 0.0339603, 0.0340059", \
-            "0.0335627, 0.0335592, 0.0335956, 0.0336561, 0.0337023", \
-            "0.0334487, 0.0334462, 0.0334836, 0.0335463, 0.0335939", \
-            "0.0359254, 0.0359277, 0.0359728, 0.0360403, 0.0360883", \
-            "0.0446317, 0.0446286, 0.0446628, 0.0447213, 0.0447654" \
+            "0.0324071, 0.0324197, 0.0324707, 0.0325406, 0.0325898", \
+            "0.0321886, 0.0322025, 0.0322557, 0.0323269, 0.0323767", \
+            "0.0323173, 0.0323308, 0.0323854, 0.0324587, 0.0325093", \
+            "0.0351104, 0.0351312, 0.0351902, 0.0352651, 0.0353148", \
+            "0.0435143, 0.0435193, 0.0435611, 0.0436246, 0.0436706" \
           );
         }
       }

@@ -11,10 +11,11 @@
 .SUBCKT ag_ndetsaff D PULS Q VDD VSS
 *.PININFO D:I PULS:I Q:O VDD:B VSS:B
 
-* D pin on gates only
+* D pin on gates only. MN1 sinks the 0 that the RB and QI stacks
+* write in a 1 to 0 capture, so it is wider than MN0.
 MN0  DB   D    VSS  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 MP0  DB   D    VDD  VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 m=1
-MN1  DI   DB   VSS  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+MN1  DI   DB   VSS  VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
 MP1  DI   DB   VDD  VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
 
 * conditional precharge, SB while D is low, RB while D is high

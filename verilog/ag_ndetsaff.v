@@ -13,11 +13,11 @@ module ag_ndetsaff (D, PULS, Q);
       IQ = 1'bx;
   buf (Q, IQ);
   specify
-    (D => Q) = (0.464, 0.603);
-    (posedge PULS => (Q +: D)) = (0.301, 0.310);
+    (D => Q) = (0.467, 0.551);
+    (posedge PULS => (Q +: D)) = (0.301, 0.284);
     $setup(D, negedge PULS, 0.538);
-    $hold(negedge PULS, D, 0.032);
-    $width(posedge PULS, 0.233);
+    $hold(negedge PULS, D, 0.042);
+    $width(posedge PULS, 0.215);
   endspecify
 endmodule
 `endcelldefine

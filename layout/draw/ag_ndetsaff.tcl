@@ -73,9 +73,12 @@ proc saff::lane {xc k} {
 # input inverters: DB = !D, DI = !DB
 # ------------------------------------------------------------------
 
+# MN1 sinks the 0 that the RB and QI stacks write, so it is wider than
+# MN0. At 0.60 um DI rose to 0.17 V during a 1 to 0 capture at ss,
+# 1.08 V and 25 C, and the write missed in mismatch samples.
 draw::rect ndiff 0.105 0.27 0.915 0.87
 draw::rect pdiff 0.105 2.26 0.915 $template::pdiff_y2
-draw::rect ndiff 1.155 0.27 1.965 0.87
+draw::rect ndiff 1.155 0.27 1.965 1.07
 draw::rect pdiff 1.155 2.16 1.965 $template::pdiff_y2
 
 draw::rect poly 0.445 0.09 0.575 3.24
@@ -85,8 +88,8 @@ draw::rect poly 0.88 1.53 1.625 1.83
 draw::poly_contact 1.03 1.68
 
 # sources to the rails
-foreach xc {0.255 1.305} {
-    lassign [draw::contact_column ndc $xc 0.34 0.80] low high
+foreach {xc top} {0.255 0.80 1.305 1.00} {
+    lassign [draw::contact_column ndc $xc 0.34 $top] low high
     draw::rect m1 [expr {$xc - 0.08}] 0.0 [expr {$xc + 0.08}] [expr {$high + 0.05}]
 }
 foreach {xc bottom} {0.255 2.33 1.305 2.23} {
@@ -101,7 +104,7 @@ draw::rect m1 0.685 0.32 0.845 3.04
 draw::rect m1 0.685 1.60 1.16 1.76
 
 # DI drains
-draw::contact_column ndc 1.815 0.34 0.80
+draw::contact_column ndc 1.815 0.34 1.00
 draw::contact_column pdc 1.815 2.23 2.99
 draw::rect m1 1.735 0.32 1.895 3.04
 

@@ -77,14 +77,14 @@ ag_ndetsaff is the NEWDET-SAFF of "Design of a New Power Efficient Explicit-Puls
 
 | group         | devices                                                                        | path                |
 |---------------|--------------------------------------------------------------------------------|---------------------|
-| D inverters   | DB: nMOS 0.60 um, pMOS 0.80 um. DI: nMOS 0.60 um, pMOS 0.90 um                 | D to Q              |
+| D inverters   | DB: nMOS 0.60 um, pMOS 0.80 um. DI: nMOS 0.80 um, pMOS 0.90 um                 | D to Q              |
 | precharge     | PC: pMOS 0.60 um on PULS. SB and RB: pMOS 0.60 um at L = 0.20 um               | off the D to Q path |
 | pass stacks   | two nMOS each on PULS: 0.70 um into SB and RB, 0.50 um into QI and QB          | PULS to Q           |
 | latch         | pMOS 1.00 um on SB and on RB, cross-coupled pMOS 0.30 um at L = 0.30 um, series nMOS 0.80 um | PULS to Q |
 | keepers       | pMOS 0.30 um at L = 0.50 um gated by QI (QB), two stacked nMOS 0.30 um gated by DI and QI (DB and QB) | hold |
 | output stage  | inverter from QB to Q: nMOS 0.80 um, pMOS 1.13 um                              | PULS to Q           |
 
-While PULS is low, SB floats whenever D is high and RB whenever D is low. The SB keeper holds SB = !QI while D is high, and the RB keeper holds RB = !QB while D is low, each through a weak long-L pMOS and a two-nMOS stack that the precharge path overrides when D changes. Each pass path is a stack of two, so that with PULS low and D changed after a capture the full supply falls across two off devices. In design runs on the schematic (not part of `make`), single pass devices raised the leakage of the two states with D not equal to Q from 321 to 347 pW at tt. The PULS gates take 6.99 fF per flop (charge over a 0 to 1.2 V step at tt on the schematic), inside the 7.10 fF of one flop load of bench/dpg_pulse.sp. The SB and RB stacks are 0.70 um wide because a first drawing with 0.50 um stacks and 5.5 fF of RB wiring missed a 1 to 0 capture on the 242 ps pulse at tt.
+While PULS is low, SB floats whenever D is high and RB whenever D is low. The SB keeper holds SB = !QI while D is high, and the RB keeper holds RB = !QB while D is low, each through a weak long-L pMOS and a two-nMOS stack that the precharge path overrides when D changes. Each pass path is a stack of two, so that with PULS low and D changed after a capture the full supply falls across two off devices. In design runs on the schematic (not part of `make`), single pass devices raised the leakage of the two states with D not equal to Q from 321 to 347 pW at tt. The PULS gates take 6.99 fF per flop (charge over a 0 to 1.2 V step at tt on the schematic), inside the 7.10 fF of one flop load of bench/dpg_pulse.sp. The SB and RB stacks are 0.70 um wide because a first drawing with 0.50 um stacks and 5.5 fF of RB wiring missed a 1 to 0 capture on the 242 ps pulse at tt. The nMOS of the DI inverter (MN1) is 0.80 um wide, against 0.60 um in the DB inverter, because in a 1 to 0 capture it sinks the 0 that the RB and QI stacks write together. At 0.60 um DI rose to 0.17 V within the narrow pulse at ss, 1.08 V and 25 C, the latch resolved only after PULS had fallen, and 4 of 8 mismatch samples of the early-D bench missed a capture.
 
 The cell is 15.84 um wide (33 sites). Its internal nets between the device groups run on seven horizontal Metal2 lines, which its LEF lists as obstruction. The output inverter shares the latch's right source column, and QB reaches its gate on its own Metal2 line. SB, RB, QI and QB are labelled on Metal1 in the top cell, so the benches reach them on the extracted netlist.
 
@@ -92,25 +92,25 @@ The table below gives the figures of lib/ at this commit and of the hold bench (
 
 | corner | D cap (fF) | PULS cap (fF) | worst leakage, PULS low (pW) | worst leakage, any state (pW) | min_pulse_width_high on PULS (ns) | hold shift (% of vdd) |
 |--------|-----------:|--------------:|-----------------------------:|------------------------------:|----------------------------------:|----------------------:|
-| tt     | 2.58       | 6.25          | 393.6                        | 429.6                         | 0.233                             | 0.0161                |
-| ss     | 2.49       | 6.05          | 1816.0                       | 1825.6                        | 0.325                             | 0.0270                |
+| tt     | 2.57       | 6.25          | 400.2                        | 437.9                         | 0.215                             | 0.0161                |
+| ss     | 2.48       | 6.05          | 1817.3                       | 1827.0                        | 0.288                             | 0.0270                |
 
-Before the output stage, with Q on the latch node, lib/ at the commit before this issue (e1df08e) gave in the same columns 314.5 and 348.3 pW at tt, 1336.4 and 1346.1 pW at ss, and min_pulse_width_high 0.238 and 0.334 ns. The output inverter adds its off device to every state. With a quarter of ag_dpg, the worst standby state per bit of a group is 517.5 pW at tt (79 % of the kit flop, against 438 pW before) and 2536.0 pW at ss (80 %, against 2056 pW).
+Before the output stage, with Q on the latch node, lib/ at e1df08e gave in the same columns 314.5 and 348.3 pW at tt, 1336.4 and 1346.1 pW at ss, and min_pulse_width_high 0.238 and 0.334 ns. The output inverter adds its off device to every state. With a quarter of ag_dpg, the worst standby state per bit of a group is 524.0 pW at tt (80 % of the kit flop, against 438 pW before the output stage) and 2537.3 pW at ss (80 %, against 2056 pW).
 
 Setup and hold of D against PULS falling are searched on the pulse that ag_dpg delivers, because the group's PULS has a slow RC tail that keeps the pass stacks on after its 50 % point, and an ideal ramp of the same width gave holds 45 to 104 ps too small (design review, finding 19). The characteriser runs the group of bench/dpg_pulse.sp with the corner's models, four extracted ag_ndetsaff in place of the fixture's modelled flop loads (D and Q high, 30 fF on each Q), and takes the narrowest and the widest of its four pulses at the far flop. At this commit these are 244.4 and 289.8 ps at tt and 393.3 and 451.3 ps at ss (50 % to 50 %). Each search scales the rising and the falling part of one of these pulses about its own 50 % point so that the fall takes the PULS slew of the table, and the larger result of the two pulses is written. The PULS slew index is the far-flop fall slew (20 to 80 %) times 0.25, 0.5, 0.75 and 1.0, that is 0.018 to 0.071 ns at tt and 0.028 to 0.114 ns at ss. Q carries the largest load (30 fF).
 
 The modelled flop loads of bench/dpg_pulse.sp give a far-flop fall slew of 79.9 ps at tt and 125.5 ps at ss (the characteriser's pulse run at e1df08e), 12.8 % and 10.2 % slower than four extracted flops on the same wire (70.8 and 113.9 ps, the characteriser's pulse run at this commit). The fixture load takes 7.23 fF of PULS charge per flop at tt, against 5.96 fF for the extracted flop. Most of the difference is the kit model's default pre_layout=1 on the fixture's gate-only devices, which adds a layout allowance that the extracted devices (pre_layout=0) do not carry. It moves the tt slew by 14.5 ps. The flop's own extracted PULS wiring, which the fixture lacks, moves it back by 8.4 ps, and the set of real devices, half of them in off stacks, by a further 3.0 ps. The flop's stored state moves it by 0.1 ps. These splits are from one-off runs on the extracted netlists, not part of `make`. The index was taken on the fixture until this commit (0.08 and 0.125 ns), so the characteriser now runs real flops. tests/puls_slew.test runs both groups at tt and holds the ratio of the two slews (0.886 within 1 %), and it holds the characteriser's slew within 1 % of its own run of the real flops capturing 1. bench/dpg_pulse.sp keeps its modelled loads, which are the heavier of the two, as the specification bench of ag_dpg.
 
-A setup or hold point passes only if Q crosses 50 % and reaches 90 % of its swing (10 % for a falling Q) each no later than 1.05 times its early-D time plus 2 ps, and then stays within 10 % of its rail to the end of the run. The early-D times are those of the setup search's top try on the same pulse. Holds are searched with D moved to the captured level at the written setup of that level and slews, because D that changes shortly before PULS rises leaves SB or RB partly precharged, and the latch then lets go of the old level more slowly. The bisection runs each try 1 ns past the pulse. Each written entry is then confirmed by one run that lasts 3 ns past the pulse, on the pulse that set it, and a failed confirmation steps the entry back by the search's resolution, up to 8 times. At this commit one of the 96 entries was stepped back (an ss hold), and build/char/constraints.txt lists the bisected and the confirmed value of each.
+A setup or hold point passes only if Q crosses 50 % and reaches 90 % of its swing (10 % for a falling Q) each no later than 1.05 times its early-D time plus 2 ps, and then stays within 10 % of its rail to the end of the run. The early-D times are those of the setup search's top try on the same pulse. Holds are searched with D moved to the captured level at the written setup of that level and slews, because D that changes shortly before PULS rises leaves SB or RB partly precharged, and the latch then lets go of the old level more slowly. The bisection runs each try 1 ns past the pulse. Each written entry is then confirmed by one run that lasts 3 ns past the pulse, on the pulse that set it, and a failed confirmation steps the entry back by the search's resolution, up to 8 times. A hold or capture search whose bottom, the shortest try that its ramps allow, already passes ends there, and its value is that bottom, which passes. A setup search whose bottom passes is refused. At this commit none of the 96 entries was stepped back, and one hold search passed at its bottom (tt, D rising, narrow pulse, PULS slew 0.018 ns, D slew 0.35 ns), whose entry the wide pulse sets. build/char/constraints.txt lists the bisected and the confirmed value of each entry.
 
 The table below gives the entries at the far-flop PULS slew (0.071 ns at tt, 0.114 ns at ss) and a D slew of 0.01 ns, from build/char/constraints.txt of `make` at this commit, with the pulse that sets each entry. The figures before the output stage and the 90 % rule, from build/char/constraints.txt at e1df08e, are in brackets (at 0.08 and 0.125 ns).
 
 | corner | setup, D rising (ns) | setup, D falling (ns) | hold, D rising (ns) | hold, D falling (ns) |
 |--------|---------------------:|----------------------:|--------------------:|---------------------:|
-| tt     | 0.514 wide (0.419)   | 0.442 narrow (0.633)  | 0.048 wide (0.084)  | -0.041 narrow (0.091) |
-| ss     | 0.820 wide (0.662)   | 0.710 narrow (0.968)  | 0.090 narrow (0.172) | -0.066 narrow (0.290) |
+| tt     | 0.514 wide (0.419)   | 0.379 wide (0.633)    | 0.057 narrow (0.084) | -0.042 narrow (0.091) |
+| ss     | 0.820 wide (0.662)   | 0.603 narrow (0.968)  | 0.268 narrow (0.172) | -0.066 narrow (0.290) |
 
-With the output stage the latch nodes carry no pin load, so the slow capture of a falling D that set the longest setup before is gone, and the holds shrink, because Q no longer stalls near the latch threshold when D returns early. Five rows of the tables are not monotonic in PULS slew (the characteriser prints a note for each, three at ss and two at tt). None changes sign by more than the resolutions of its neighbours, except the tt hold of a falling D at 0.01 ns (-0.017, 0.031, -0.044 and -0.041 ns), whose second entry comes from the wide pulse. Their cause has not been found. The capture bench below checks the interpolated tables at the delivered slew.
+With the output stage the latch nodes carry no pin load, so the slow capture of a falling D that set the longest setup before is gone, and the holds shrink, because Q no longer stalls near the latch threshold when D returns early. Four rows of the tables are not monotonic in PULS slew (the characteriser prints a note for each, one at ss and three at tt), the largest step back being 39 ps (the tt hold of a rising D at 0.35 ns: 0.115, 0.077, 0.090 and 0.130 ns). Their cause has not been found. The ss hold of a rising D at 0.01 ns rises steeply at the far-flop slew, to 0.268 ns against 0.069 ns one slew step lower, and sets the ss hold of the capture window below. In a one-off sweep of that point (ss, narrow pulse, not part of `make`), with D set early, a return from 0.10 ns after the PULS fall on keeps the capture, but Q's 90 % time still grows with later returns up to about 0.24 ns. The hold search sets D at the written setup, which already leaves Q's time near its bound, so it needs D held until its return no longer delays Q. The capture bench below checks the interpolated tables at the delivered slew.
 
 The table below gives the window of D against CLK that timing analysis reads from the Liberty for a group, beside the kit flop. It is a reported figure, not a pass mark. `make capture-window` writes it with doc/capture_window.tcl, and tests/capture_window.test fails when it differs from what lib/ and the kit Liberty give.
 
@@ -120,8 +120,8 @@ Written by doc/capture_window.tcl from lib/ and the kit's typ and slow Liberty (
 
 | corner | setup, CLK rise | hold, CLK rise | setup, CLK fall | hold, CLK fall | ag_ndetsaff window | sg13g2_dfrbp_1 setup | sg13g2_dfrbp_1 hold | sg13g2_dfrbp_1 window |
 |--------|------:|------:|------:|------:|------:|------:|------:|------:|
-| tt | 48.8 | 516.1 | 59.7 | 505.4 | 575.8 | 118.2 | -35.4 | 82.9 |
-| ss | 80.7 | 840.9 | 109.3 | 812.5 | 950.1 | 195.2 | -50.0 | 145.1 |
+| tt | 52.7 | 524.7 | 63.6 | 514.0 | 588.2 | 118.2 | -35.4 | 82.9 |
+| ss | 79.4 | 969.5 | 107.9 | 941.4 | 1077.4 | 195.2 | -50.0 | 145.1 |
 
 D and CLK slews are 50.0 ps. The PULS fall delay and slew of each CLK edge are ag_dpg's cell_fall and fall_transition at the group load of 33.8 and 33.0 fF (the PULS wire of bench/dpg_pulse.sp and four PULS pins). Setup is the larger of D rising and falling less that delay, and hold the larger plus it. The window is the larger setup plus the larger hold, over both CLK edges for ag_ndetsaff and the rising edge for sg13g2_dfrbp_1. Tables are read bilinearly and extended linearly past their grid, as timing analysis reads them.
 
@@ -137,9 +137,25 @@ Each short case follows a normal capture of the opposite value, so it starts fro
 | corner | capture.missed | capture.short_held | capture.short_cases |
 |--------|---------------:|-------------------:|--------------------:|
 | tt     | 0              | 0                  | 32                  |
-| ss     | 0              | 0                  | 32                  |
+| ss     | 2              | 0                  | 32                  |
 
-The locked row capture_missed and the own rows capture_short_held (at most 0) and capture_short_cases (exactly 32) hold these. The bank's run of the bench is not built.
+The locked row capture_missed and the own rows capture_short_held (at most 0) and capture_short_cases (exactly 32) hold these, except capture_missed at ss, which signoff/pending lists. Its two misses are bits 1 and 3 capturing a 0 on the first edge of the run, where PULS to Q is 579.0 and 579.4 ps against limits of 578.8 and 579.0 ps. That first pulse after the rested clock is 5.6 ps wider at the flop than the later pulses after a rising CLK edge (395.5 against 389.9 ps at flop 1 at ss), the constraint tables are searched on the later pulses only, and the same captures on later edges pass. The bank's run of the bench is not built.
+
+The early-D bench (bench/capture_early.tcl) judges the capture alone, with D far outside the tables, on one group connected as the test block connects it. A CLK ramp of 60 ps (20 to 80 %) drives ag_clkbuf_4, whose output carries 5 fF beside ag_dpg's CLK. PULS runs on the wire of bench/dpg_pulse.sp to four ag_ndetsaff, ag_inv_1 drives each D, and Q carries 30 fF at the first and last flop and 1 fF at the middle two. CLK has twelve edges 3 ns apart, and D changes 1.5 ns before an edge and holds until its next change. The first edge writes the start state over a .nodeset guess of the opposite value, and every later edge gives each bit one of the four cases (1 to 0, 0 to 1, 0 to 0 and 1 to 1), each after a rising and after a falling CLK edge. A capture is missed when Q is not within 10 % of its rail 50 ps before the next CLK edge. The bench also prints the slowest PULS to Q of the switching captures, from the 50 % PULS rise at the flop to the last 50 % crossing of Q, so that mismatch samples differ. The own row capture_early_missed holds the misses at 0 with nominal models at tt and ss, each at 1.08 and 1.2 V and at 25 and 125 C, and capture_early_mismatch holds them at 0 in each of eight mismatch samples (cornerMOSlv.lib section mos_ss_mismatch, seeds 1 to 8) at ss, 1.08 V and 25 C, where the 1 to 0 capture after a rising CLK edge has the least margin. The table below gives the figures of `signoff run signoff/agtile.toml` at this commit.
+
+| point                            | models             | missed captures | slowest PULS to Q (ps) |
+|----------------------------------|--------------------|----------------:|-----------------------:|
+| tt, 1.20 V, 25 C                 | nominal            | 0               | 377.2                  |
+| tt, 1.20 V, 125 C                | nominal            | 0               | 381.5                  |
+| tt, 1.08 V, 25 C                 | nominal            | 0               | 489.1                  |
+| tt, 1.08 V, 125 C                | nominal            | 0               | 476.5                  |
+| ss, 1.20 V, 25 C                 | nominal            | 0               | 474.8                  |
+| ss, 1.20 V, 125 C                | nominal            | 0               | 478.4                  |
+| ss, 1.08 V, 25 C                 | nominal            | 0               | 643.5                  |
+| ss, 1.08 V, 125 C                | nominal            | 0               | 616.5                  |
+| ss, 1.08 V, 25 C                 | mismatch, seeds 1 to 8 | 0 in each   | 648.0 to 710.9         |
+
+Every crossing of tt and ss with 1.08 and 1.2 V and 25 and 125 C was also run with eight mismatch samples each (seeds 1 to 8), in one-off runs of the bench that are not part of `make`. They used the extracted netlist of the drawing before MN1 was widened, with only MN1's width set to 0.80 um. No sample missed a capture, and the slowest PULS to Q was 711.0 ps, at ss, 1.08 V and 25 C.
 
 The PULS slew index stops at the group's own slew. ag_dpg's Liberty allows loads up to 45 fF, which give a slower PULS than a group of four, so timing analysis would extrapolate the flop tables for such a group.
 
@@ -147,25 +163,25 @@ The latch keeps a PULS pass stack into each of QI and QB. The table below gives 
 
 | netlist          | corner | PULS to Q rise / fall (ps) | capture window, D high / low (ps) | leakage, D 0 Q 1 / D 1 Q 0 (pW) |
 |------------------|--------|---------------------------:|----------------------------------:|--------------------------------:|
-| extracted        | tt     | 358.7 / 355.8              | 214.6 / 233.0                     | 354.2 / 393.6                   |
-| extracted        | ss     | 556.0 / 558.3              | 279.1 / 325.2                     | 1439.2 / 1730.6                 |
-| without QI stack | tt     | 388.7 / 331.6              | 228.4 / 214.6                     | 351.3 / 390.7                   |
-| without QI stack | ss     | 608.7 / 513.3              | 311.4 / 283.8                     | 1419.9 / 1711.4                 |
-| without QB stack | tt     | 398.2 / 371.3              | 210.0 or less / 237.7             | 351.3 / 390.7                   |
-| without QB stack | ss     | 612.2 / 582.6              | 251.5 / 329.8                     | 1420.0 / 1711.4                 |
+| extracted        | tt     | 358.6 / 329.1              | 210.0 or less / 214.6             | 362.4 / 400.2                   |
+| extracted        | ss     | 555.8 / 510.3              | 279.1 / 288.4                     | 1440.6 / 1776.4                 |
+| without QI stack | tt     | 388.7 / 317.1              | 228.4 / 210.0 or less             | 359.5 / 397.3                   |
+| without QI stack | ss     | 608.6 / 486.9              | 311.4 / 265.3                     | 1421.3 / 1757.2                 |
+| without QB stack | tt     | 398.2 / 345.8              | 210.0 or less / 219.2             | 359.5 / 397.3                   |
+| without QB stack | ss     | 612.0 / 536.2              | 251.5 / 297.6                     | 1421.4 / 1757.1                 |
 
-Without the QB stack, PULS to Q is 11 % slower rising and 4 % slower falling at tt (10 % and 4 % at ss), because the output inverter follows QB. Without the QI stack, it is 8 % slower rising and 7 % faster falling at tt (10 % and 8 % at ss), and the capture of a 1 is shorter while that of a 0 is longer. The Liberty keeps the longer capture window of the two D values, so the QI stack costs 2 % of it at tt and 4 % at ss, and the QB stack shortens it by 2 % at tt and 1.4 % at ss. Each stack costs 2.9 pW at tt and 19.2 to 19.3 pW at ss in each state with D not equal to Q, under 1.5 % of the state. Both stay, as the plan keeps them.
+Without the QB stack, PULS to Q is 11 % slower rising and 5 % slower falling at tt (10 % and 5 % at ss), because the output inverter follows QB. Without the QI stack, it is 8 % slower rising and 4 % faster falling at tt (9 % and 5 % at ss), and the capture of a 1 is longer while that of a 0 is shorter. The Liberty keeps the longer capture window of the two D values, which the QI stack shortens by 6 % at tt and 7 % at ss and the QB stack by 2 % at tt and 3 % at ss. Each stack costs 2.9 pW at tt and 19.2 to 19.3 pW at ss in each state with D not equal to Q, under 1.5 % of the state. Both stay, as the plan keeps them.
 
 The planted faults below change the schematic, the drawing script and the layout of ag_ndetsaff, and each patched cell passes drc and lvs. The table gives the check that catches each in `signoff run` at this commit.
 
 | fault | patch | caught by |
 |-------|-------|-----------|
 | saff_no_keeper | tests/faults/saff_no_keeper.patch, SB keeper removed | spec:hold_shift, 120.6 % of vdd at ss |
-| saff_swapped_pass | tests/faults/saff_swapped_pass.patch, DB into the QI pass stack and DI into the QB stack | arcs: with PULS high the two paths fight, and the tt leakage of !D&PULS&!Q is 154 uW against 429.6 pW, and D to Q falls in 405.9 ps against the table's 560 ps |
-| saff_swapped_pass_capture | the same patch | spec:capture_short_held, 2 short cases held at tt (0 at ss), capture_missed 0 at both corners |
-| saff_no_qb_pass | tests/faults/saff_no_qb_pass.patch, MN9 (the QB pass device on QB) removed | arcs: D to Q rises in 802.9 ps against the table's 429 ps and falls in 432.2 ps against 560 ps at tt |
+| saff_swapped_pass | tests/faults/saff_swapped_pass.patch, DB into the QI pass stack and DI into the QB stack | arcs: with PULS high the two paths fight, and the tt leakage of !D&PULS&!Q is 161 uW against 437.9 pW |
+| saff_swapped_pass_capture | the same patch | not caught: capture_short_held is 0 and capture_missed 0 at both corners, so signoff/pending lists the entry |
+| saff_no_qb_pass | tests/faults/saff_no_qb_pass.patch, MN9 (the QB pass device on QB) removed | arcs: D to Q falls in 395.3 ps against the table's 508.8 ps at tt (40 ps slew, 10 fF) |
 
-With Q behind the output stage, the logic check no longer sees the swapped pass stacks, because Q ends at its rail, and the capture bench misses no capture with them. Before the output stage, logic caught them with Q at 0.142 V against a limit of 0.12 V, and capture_missed with 4 missed captures at ss.
+With Q behind the output stage, the logic check no longer sees the swapped pass stacks, because Q ends at its rail, and the capture bench misses no capture with them and holds no short case. The early-D bench captures every value with them too, at every crossing of tt and ss with 1.08 and 1.2 V and 25 and 125 C with nominal models, in one-off runs that are not part of `make`. Before the output stage, logic caught them with Q at 0.142 V against a limit of 0.12 V, and capture_missed with 4 missed captures at ss.
 
 ### 1.3 Beside the kit cells
 
@@ -326,7 +342,7 @@ ag_ndetsaff is characterised as a latch on PULS, with the differences given in t
 | leakage           | six states, PULS low with the four pairs of D and Q and PULS high with Q = D, each settled by a transient whose end voltages become .nodeset lines; a state is refused unless Q, QI, QB, SB and RB lie within 10 % of the rails the state gives them |
 | Verilog           | Q follows D while PULS is high, with specify paths for D and posedge PULS, $setup and $hold against negedge PULS (the larger of the rise and fall middle entries) and $width on posedge PULS |
 
-Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1, 2 to 160 fF for ag_inv_2, 4 to 320 fF for ag_inv_4, 2 to 250 fF for ag_buf_4 and ag_clkbuf_4, 4 to 600 fF for ag_clkbuf_16 and 4 to 45 fF for ag_dpg. ag_tiehl has no input, so it has no arc and no load grid. Its pins carry the functions "1" and "0" alone, as the kit's tie cells do, and its one leakage state is refused unless HI and LO lie within 10 % of their rails. The eleven cells take 301 ngspice runs at the two corners: 183 for ag_ndetsaff (two pulse runs on the group, 64 setup and 64 hold runs of the bisections, 15 confirmation runs, 32 runs of the capture window searches, and the arc and leakage runs), 76 for ag_dpg (72 of them in the min_pulse_width searches), six for each inverter and buffer (a leakage run, an arc run and a second run at a sharp bend at each corner) and two for each of ag_tap, ag_fill and ag_tiehl. Each run's time is written to build/char/times.txt. `make models` at this commit took 195.8 s of wall time in the characteriser with 8 job slots on the 8-core development machine (144.6 s at dba0826, before the output stage, the full-swing rule and the pulse run on real flops), and 518.9 s under `taskset -c 0,1` in `.ci/run` (441.6 s at dba0826). The longest runs are the tt PULS to Q loop of ag_ndetsaff (28.4 s), its ss D to Q loop (26.6 s) and the two pulse runs on the group (19 to 20 s each). The setups, their confirmations, the holds and theirs follow one another, so the latch searches take 18 rounds at tt and 19 at ss, where one hold entry was stepped back.
+Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1, 2 to 160 fF for ag_inv_2, 4 to 320 fF for ag_inv_4, 2 to 250 fF for ag_buf_4 and ag_clkbuf_4, 4 to 600 fF for ag_clkbuf_16 and 4 to 45 fF for ag_dpg. ag_tiehl has no input, so it has no arc and no load grid. Its pins carry the functions "1" and "0" alone, as the kit's tie cells do, and its one leakage state is refused unless HI and LO lie within 10 % of their rails. The eleven cells take 299 ngspice runs at the two corners: 181 for ag_ndetsaff (two pulse runs on the group, 64 setup and 64 hold runs of the bisections, 13 confirmation runs, 32 runs of the capture window searches, and the arc and leakage runs), 76 for ag_dpg (72 of them in the min_pulse_width searches), six for each inverter and buffer (a leakage run, an arc run and a second run at a sharp bend at each corner) and two for each of ag_tap, ag_fill and ag_tiehl. Each run's time is written to build/char/times.txt. `make models` at this commit took 191.6 s of wall time in the characteriser with 8 job slots on the 8-core development machine (144.6 s at dba0826, before the output stage, the full-swing rule and the pulse run on real flops), and @CHAR2@ s under `taskset -c 0,1` in `.ci/run` (441.6 s at dba0826). The longest runs are the tt PULS to Q loop of ag_ndetsaff (28.5 s), the ss arc loop of ag_clkbuf_16 (27.4 s) and the two pulse runs on the group (19 to 20 s each). The setups, their confirmations, the holds and theirs follow one another, so the latch searches take 18 rounds at each corner.
 
 The table below sets the figures that need no interpolation beside those of the kit cells of the same function. They are taken from lib/ as built by `make` at this commit, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
 

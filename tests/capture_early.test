@@ -123,7 +123,7 @@ test early-3.1 {Q just inside 10 % of the rail captures and just outside misses}
     }
 } -result {{1 1 1} {1 2 1} {2 1 1} {2 2 1} {3 1 1} {3 2 1} {4 1 1} {4 2 0}}
 
-test early-3.2 {delays from the PULS rise to the 50 % crossing, by hand} -body {
+test early-3.2 {delays from the PULS rise to the 50 % crossing, as the ramps of the case give them} -body {
     lmap verdict [edge_verdicts [pulses {1.2e-9 4.2e-9}]] {
         dict with verdict {}
         ps $delay

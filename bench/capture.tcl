@@ -358,8 +358,6 @@ proc capture::deck {header netlist ports vdd sources load edges} {
     variable bits
     variable clock_ramp
     variable source_ramp
-    variable step
-    variable max_step
     variable file
 
     set clock {}
@@ -393,11 +391,17 @@ proc capture::deck {header netlist ports vdd sources load edges} {
         lappend vectors v(f$bit) v(a$bit) v(d$bit) v(q$bit)
     }
 
-    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
-    lappend lines "tran $step [format %.5g [stop_time $edges]] 0 $max_step"
-    lappend lines "wrdata $file [join $vectors]"
-    lappend lines "echo \"result run finished=1\"" ".endc" ".end"
+    lappend lines {*}[control_lines [stop_time $edges] $file $vectors]
     return [join $lines \n]\n
+}
+
+# Transient to the stop time, its waveform written to a file
+proc capture::control_lines {stop file vectors} {
+    variable step
+    variable max_step
+    return [list ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
+        "tran $step [format %.5g $stop] 0 $max_step" "wrdata $file [join $vectors]" \
+        "echo \"result run finished=1\"" ".endc" ".end"]
 }
 
 # ------------------------------------------------------------------
@@ -434,16 +438,20 @@ proc capture::collect {folder edges} {
 
 proc capture::read_run {path edges} {
     variable bits
-    set waveform [dpg_pulse::read_waveform $path]
     set columns {time v(clk)}
     for {set bit 1} {$bit <= $bits} {incr bit} {
         lappend columns v(f$bit) v(a$bit) v(d$bit) v(q$bit)
     }
+    return [read_columns $path $columns [stop_time $edges]]
+}
+
+# A waveform that lacks a column or stops short of the stop time fails.
+proc capture::read_columns {path columns stop} {
+    set waveform [dpg_pulse::read_waveform $path]
     foreach column $columns {
         dpg_pulse::column $waveform $column $path
     }
     set end [lindex [dict get $waveform time] end]
-    set stop [stop_time $edges]
     if {$end < $stop * (1 - 1e-6)} {
         error "$path ends at [format %.4g $end] s, before the stop time [format %.4g $stop] s"
     }

@@ -28,46 +28,26 @@ namespace eval early {
     variable loads       {30e-15 1e-15 1e-15 30e-15}
     variable buffer_load 5e-15
 
-    # stimulus, s
-    variable first_edge  1e-9
-    variable half_period 3e-9
+    # stimulus, s; the edges are those of bench/capture.tcl
     variable clock_ramp  [expr {60e-12 / 0.6}]
-    variable source_ramp [expr {50e-12 / 0.6}]
     variable lead        1.5e-9
 
     # Q is read this long before the next CLK edge
     variable sample_before 50e-12
     variable level         0.1
 
-    # transient, s
-    variable step     1e-12
-    variable max_step 5e-12
 }
 
 # ------------------------------------------------------------------
 # pattern
 # ------------------------------------------------------------------
 
-proc early::edge_time {edge} {
-    variable first_edge
-    variable half_period
-    return [expr {$first_edge + ($edge - 1) * $half_period}]
-}
-
-proc early::direction {edge} {
-    return [expr {$edge % 2 ? "rise" : "fall"}]
-}
-
 # value that a bit captures on an edge, both counted from 1
 proc early::value {bit edge {pattern ""}} {
     if {$pattern eq ""} {
         set pattern $::early::pattern
     }
-    set value [lindex $pattern $edge-1]
-    if {$value ni {0 1}} {
-        error "pattern '$pattern' has no value 0 or 1 for edge $edge"
-    }
-    return [expr {$bit % 2 ? $value : 1 - $value}]
+    return [capture::value $bit $edge $pattern]
 }
 
 # Cases each bit meets after edge 1, as a sorted list of
@@ -78,7 +58,7 @@ proc early::coverage {bit {pattern ""}} {
     }
     set found {}
     for {set edge 2} {$edge <= [llength $pattern]} {incr edge} {
-        lappend found [list [direction $edge] [value $bit [expr {$edge - 1}] $pattern] [value $bit $edge $pattern]]
+        lappend found [list [capture::direction $edge] [value $bit [expr {$edge - 1}] $pattern] [value $bit $edge $pattern]]
     }
     return [lsort -unique $found]
 }
@@ -108,18 +88,17 @@ proc early::check_pattern {bits {pattern ""}} {
 # from the start, and each change 1.5 ns before its edge
 proc early::source {bit edges {pattern ""}} {
     variable lead
-    variable source_ramp
     set start [expr {1 - [value $bit 1 $pattern]}]
     set level $start
     set steps {}
     for {set edge 2} {$edge <= $edges} {incr edge} {
         set input [expr {1 - [value $bit $edge $pattern]}]
         if {$input != $level} {
-            lappend steps [list [expr {[edge_time $edge] - $lead}] $input]
+            lappend steps [list [expr {[capture::edge_time $edge] - $lead}] $input]
             set level $input
         }
     }
-    if {[edge_time 1] < $source_ramp} {
+    if {[capture::edge_time 1] < $capture::source_ramp} {
         error "the first CLK edge comes before a source ramp has passed"
     }
     return [list $start $steps]
@@ -135,17 +114,13 @@ proc early::deck {header netlist ports vdd edges {pattern ""}} {
     variable loads
     variable buffer_load
     variable clock_ramp
-    variable source_ramp
-    variable half_period
-    variable step
-    variable max_step
     variable file
 
     set clock {}
     for {set edge 1} {$edge <= $edges} {incr edge} {
-        lappend clock [list [edge_time $edge] [expr {$edge % 2 ? $vdd : 0}]]
+        lappend clock [list [capture::edge_time $edge] [expr {$edge % 2 ? $vdd : 0}]]
     }
-    set stop [expr {[edge_time $edges] + $half_period}]
+    set stop [stop_time $edges]
 
     set lines [list "* ag_ndetsaff early-D capture run, written by bench/capture_early.tcl" \
         ".include $header" ".include $netlist" ""]
@@ -159,7 +134,7 @@ proc early::deck {header netlist ports vdd edges {pattern ""}} {
     for {set bit 1} {$bit <= $bits} {incr bit} {
         lassign [source $bit $edges $pattern] start steps
         set volts [lmap item $steps {list [lindex $item 0] [expr {[lindex $item 1] ? $vdd : 0}]}]
-        lappend lines "va$bit A$bit 0 [capture::pwl [expr {$start ? $vdd : 0}] $volts $source_ramp]"
+        lappend lines "va$bit A$bit 0 [capture::pwl [expr {$start ? $vdd : 0}] $volts $capture::source_ramp]"
         foreach {name cell} {xinv ag_inv_1 xbit ag_ndetsaff} {
             set map [string map [list {{i}} $bit] [dict get $cells $cell]]
             lappend lines [capture::instance $name$bit $cell [dict get $ports $cell] $map]
@@ -175,30 +150,22 @@ proc early::deck {header netlist ports vdd edges {pattern ""}} {
         lappend vectors v(f$bit) v(d$bit) v(q$bit)
     }
 
-    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
-    lappend lines "tran $step [format %.5g $stop] 0 $max_step"
-    lappend lines "wrdata $file [join $vectors]"
-    lappend lines "echo \"result run finished=1\"" ".endc" ".end"
+    lappend lines {*}[capture::control_lines $stop $file $vectors]
     return [join $lines \n]\n
+}
+
+# half a period past the last edge, where the last sample is read
+proc early::stop_time {edges} {
+    return [expr {[capture::edge_time $edges] + $capture::half_period}]
 }
 
 proc early::read_run {path edges} {
     variable bits
-    variable half_period
-    set waveform [dpg_pulse::read_waveform $path]
     set columns {time v(clk)}
     for {set bit 1} {$bit <= $bits} {incr bit} {
         lappend columns v(f$bit) v(d$bit) v(q$bit)
     }
-    foreach column $columns {
-        dpg_pulse::column $waveform $column $path
-    }
-    set end [lindex [dict get $waveform time] end]
-    set stop [expr {[edge_time $edges] + $half_period}]
-    if {$end < $stop * (1 - 1e-6)} {
-        error "$path ends at [format %.4g $end] s, before the stop time [format %.4g $stop] s"
-    }
-    return $waveform
+    return [capture::read_columns $path $columns [stop_time $edges]]
 }
 
 # ------------------------------------------------------------------
@@ -206,9 +173,8 @@ proc early::read_run {path edges} {
 # ------------------------------------------------------------------
 
 proc early::sample_time {edge_time} {
-    variable half_period
     variable sample_before
-    return [expr {$edge_time + $half_period - $sample_before}]
+    return [expr {$edge_time + $capture::half_period - $sample_before}]
 }
 
 # One verdict dict for each bit and edge. Q is read 50 ps before the
@@ -260,7 +226,7 @@ proc early::report {verdicts} {
             incr missed
             set from [expr {$before eq "" ? "the start" : $before}]
             lappend lines [format "missed: bit %d on edge %d (CLK %s), %s to %d, Q at %s V" \
-                $bit $edge [direction $edge] $from $value [capture::volts $q]]
+                $bit $edge [capture::direction $edge] $from $value [capture::volts $q]]
         }
         if {$delay ne "" && ($slowest eq "" || $delay > $slowest)} {
             set slowest $delay

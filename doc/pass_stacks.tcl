@@ -438,8 +438,8 @@ proc stacks::search_jobs {run searches} {
 }
 
 # Every running search moved on by its finished run. A search whose
-# bottom already captures, which the characteriser refuses, ends
-# there with floor set: the window is at most its bottom, the
+# bottom already captures ends there with floor set, as the
+# characteriser ends it: the window is at most its bottom, the
 # narrowest pulse that its ramps allow.
 proc stacks::search_step {run searches} {
     dict for {key search} $searches {
@@ -447,44 +447,10 @@ proc stacks::search_step {run searches} {
             continue
         }
         set inner [lrange $key 1 end]
-        set folder [search_folder $run $key]
-        if {[dict get $search step] == 0 && [floor_passes $folder $inner $search]} {
-            dict set search high [dict get $search low]
-            dict set search floor 1
-            dict set search step [expr {$char::latch_steps + 1}]
-            dict set searches $key $search
-            continue
-        }
-        set found [char::latch_step $folder [dict create $inner $search]]
+        set found [char::latch_step [search_folder $run $key] [dict create $inner $search]]
         dict set searches $key [dict get $found $inner]
     }
     return $searches
-}
-
-# Whether the bottom try of a first step captures, the top one then
-# captured too, and both started from the stored level
-proc stacks::floor_passes {folder key search} {
-    set tries [char::latch_folder $folder [lrange $key 0 4] 0]
-    set rows [spice::results [spice::log $tries]]
-    if {[llength $rows] != 2} {
-        error "$tries: [llength $rows] result lines for 2 tries"
-    }
-    set vdd [dict get $search corner vdd]
-    set stored [expr {[lindex [char::latch_levels $search] 0] * $vdd}]
-    set passes {}
-    foreach index {0 1} {
-        set samples [char::wave [file join $tries try$index.txt]]
-        if {abs([lindex $samples 0 2] - $stored) > $char::rail_margin * $vdd} {
-            error "$tries: try $index starts with the output at [format %g [lindex $samples 0 2]] V,\
-                   not at the stored level [format %g $stored] V"
-        }
-        lappend passes [char::latch_passes $search $samples]
-    }
-    lassign $passes bottom top
-    if {$bottom && !$top} {
-        error "$tries: the bottom of the capture search passes and its top fails"
-    }
-    return $bottom
 }
 
 # ------------------------------------------------------------------
@@ -525,7 +491,7 @@ proc stacks::windows {searches} {
         }
         set edge [lindex $key end-3]
         set value [expr {[dict get $search high] * 1000}]
-        set bound [expr {[dict exists $search floor] && [dict get $search floor]}]
+        set bound [char::latch_floored $search]
         if {$value > [lindex [dict get $found $edge] 0]} {
             dict set found $edge [list $value $bound]
         }

@@ -205,7 +205,7 @@ test pass_stacks-5.2 {a search whose bottom misses goes on as the characteriser'
 
 test pass_stacks-5.3 {a bottom that captures while the top misses fails} -body {
     stacks::search_step [first_step upside capture_taken capture_missed] [dict create $capture_key [capture_search]]
-} -returnCodes error -match glob -result {*/capture_rise_ramp_0: the bottom of the capture search passes and its top fails}
+} -returnCodes error -match glob -result {*/capture_rise_ramp_0: capture of data rise at enable slew 0.12 ns, data slew 0.01 ns: the top of the search, 0.8 ns, fails}
 
 test pass_stacks-5.4 {a try that starts from the other level fails} -body {
     stacks::search_step [first_step flipped capture_other_start capture_taken] [dict create $capture_key [capture_search]]

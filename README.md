@@ -139,7 +139,7 @@ Each short case follows a normal capture of the opposite value, so it starts fro
 | tt     | 0              | 0                  | 32                  |
 | ss     | 2              | 0                  | 32                  |
 
-The locked row capture_missed and the own rows capture_short_held (at most 0) and capture_short_cases (exactly 32) hold these, except capture_missed at ss, which signoff/pending lists. Its two misses are bits 1 and 3 capturing a 0 on the first edge of the run, where PULS to Q is 579.0 and 579.4 ps against limits of 578.8 and 579.0 ps. That first pulse after the rested clock is 5.6 ps wider at the flop than the later pulses after a rising CLK edge (395.5 against 389.9 ps at flop 1 at ss), the constraint tables are searched on the later pulses only, and the same captures on later edges pass. The bank's run of the bench is not built.
+The locked row capture_missed and the own rows capture_short_held (at most 0) and capture_short_cases (exactly 32) hold these, except capture_missed at ss, which signoff/pending lists. Its two misses are bits 1 and 3 capturing a 0 on the first edge of the run, where PULS to Q is 579.0 and 579.4 ps against limits of 578.8 and 579.0 ps. That first pulse after the rested clock is 5.6 ps wider at the flop than the later pulses after a rising CLK edge (395.5 against 389.9 ps at flop 1 at ss, in the probe run of the capture bench in `signoff run` at this commit), the constraint tables are searched on the later pulses only, and the same captures on later edges pass. The bank's run of the bench is not built.
 
 The early-D bench (bench/capture_early.tcl) judges the capture alone, with D far outside the tables, on one group connected as the test block connects it. A CLK ramp of 60 ps (20 to 80 %) drives ag_clkbuf_4, whose output carries 5 fF beside ag_dpg's CLK. PULS runs on the wire of bench/dpg_pulse.sp to four ag_ndetsaff, ag_inv_1 drives each D, and Q carries 30 fF at the first and last flop and 1 fF at the middle two. CLK has twelve edges 3 ns apart, and D changes 1.5 ns before an edge and holds until its next change. The first edge writes the start state over a .nodeset guess of the opposite value, and every later edge gives each bit one of the four cases (1 to 0, 0 to 1, 0 to 0 and 1 to 1), each after a rising and after a falling CLK edge. A capture is missed when Q is not within 10 % of its rail 50 ps before the next CLK edge. The bench also prints the slowest PULS to Q of the switching captures, from the 50 % PULS rise at the flop to the last 50 % crossing of Q, so that mismatch samples differ. The own row capture_early_missed holds the misses at 0 with nominal models at tt and ss, each at 1.08 and 1.2 V and at 25 and 125 C, and capture_early_mismatch holds them at 0 in each of eight mismatch samples (cornerMOSlv.lib section mos_ss_mismatch, seeds 1 to 8) at ss, 1.08 V and 25 C, where the 1 to 0 capture after a rising CLK edge has the least margin. The table below gives the figures of `signoff run signoff/agtile.toml` at this commit.
 

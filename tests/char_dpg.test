@@ -930,5 +930,158 @@ test char_dpg-10.7 {leakage at ss agrees with the device currents of its states}
     leakage_check $ss
 } -result {!CLK {within 25 %} CLK {within 25 %} worst {within 25 %}}
 
+# ------------------------------------------------------------------
+# a stopped clock against the committed Liberty
+# ------------------------------------------------------------------
+
+# The sensor's data path sleeps with its clock stopped, so the first
+# edge after a stop is the ordinary case. Each edge is run from a CLK
+# that rests at its operating point (low before a rising edge, high
+# before a falling one), and both delays and both slews of the pulse
+# must lie within the larger of 5 % and 2 ps of the Liberty in lib/.
+
+# "within" if a measured ns figure lies within the larger of 5 % and
+# 2 ps of the stated one, else how far off it is
+proc rested_within {measured stated} {
+    set allowed [expr {max(0.05 * abs($stated), 0.002)}]
+    if {abs($measured - $stated) <= $allowed + 1e-12} {
+        return within
+    }
+    return [format "off by %+.1f ps" [expr {($measured - $stated) * 1000}]]
+}
+
+foreach {label measured stated result} {
+    inside_share   0.2099  0.2     within
+    past_share     0.2102  0.2     {off by +10.2 ps}
+    below_share    0.1899  0.2     {off by -10.1 ps}
+    inside_ps      0.0219  0.02    within
+    past_ps        0.0221  0.02    {off by +2.1 ps}
+} {
+    test char_dpg-11.tolerance_$label "$measured ns against $stated ns" -body {
+        rested_within $measured $stated
+    } -result $result
+}
+
+# the entry of a table at one slew and load of its own indices
+proc entry_at {table slew load} {
+    set row [lsearch -exact -real [dict get $table index_1] $slew]
+    set column [lsearch -exact -real [dict get $table index_2] $load]
+    if {$row < 0 || $column < 0} {
+        error "no index point at slew $slew, load $load"
+    }
+    return [lindex [dict get $table values] $row $column]
+}
+
+test char_dpg-11.entry {an entry is read at its own index point, and a point off the grid fails} -body {
+    set table [dict create index_1 {0.01 0.04} index_2 {0.004 0.01} values {{1 2} {3 4}}]
+    list [entry_at $table 0.04 0.004] [catch {entry_at $table 0.02 0.004} message] $message
+} -result {3 1 {no index point at slew 0.02, load 0.004}}
+
+# The committed Liberty of a corner, the four tables of each edge of
+# PULS against CLK at one slew (ns) and load (pF), by type and name.
+proc committed_timing {corner slew load} {
+    set path [file join $::root lib [spice::library_name $corner].lib]
+    set found [dict create]
+    foreach cell [liberty::groups [lindex [liberty::read_library $path] 3] cell] {
+        if {[lindex $cell 2 0] ne "ag_dpg"} {
+            continue
+        }
+        foreach pin [liberty::groups [lindex $cell 3] pin] {
+            if {[lindex $pin 2 0] ne "PULS"} {
+                continue
+            }
+            foreach group [liberty::groups [lindex $pin 3] timing] {
+                set type [liberty::attribute [lindex $group 3] timing_type]
+                foreach name {cell_rise rise_transition cell_fall fall_transition} {
+                    set table [liberty::table [lindex [liberty::groups [lindex $group 3] $name] 0]]
+                    dict set found $type $name [entry_at $table $slew $load]
+                }
+            }
+        }
+    }
+    foreach type {rising_edge falling_edge} {
+        if {![dict exists $found $type]} {
+            error "no $type arc of ag_dpg PULS in $path"
+        }
+    }
+    return $found
+}
+
+# Two copies of ag_dpg in one run, each on its own supply: one with CLK
+# resting low that rises, one with CLK resting high that falls, both at
+# one slew (ns, 20 to 80 %) into one load (pF). Each copy starts from
+# the operating point of its resting clock.
+proc rested_run {corner slew load} {
+    set vdd [dict get $corner vdd]
+    set ramp [expr {$slew / 0.6 * 1e-9}]
+    set edge 2e-10
+    set lines [list "* ag_dpg after a stopped clock at [dict get $corner name]" {*}[models $corner] \
+                   ".include $::netlist" "vground VSS 0 0"]
+    foreach {copy from to} [list low 0 $vdd high $vdd 0] {
+        lappend lines "vsupply_$copy VDD_$copy 0 $vdd" \
+            "vclock_$copy CLK_$copy 0 pwl(0 $from $edge $from [expr {$edge + $ramp}] $to)" \
+            "x$copy CLK_$copy PULS_$copy VDD_$copy VSS ag_dpg" \
+            "cload_$copy PULS_$copy 0 [expr {$load * 1e-12}]"
+    }
+    if {[ports] ne "CLK PULS VDD VSS"} {
+        error "ag_dpg has ports '[ports]', not CLK PULS VDD VSS"
+    }
+    set mid [expr {$vdd / 2}]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    lappend lines ".control" "set num_threads=1" "tran 1p [expr {$edge + $ramp + 2.5e-9}] 0 2p"
+    foreach {type copy clock} {rising_edge low rise falling_edge high fall} {
+        lappend lines \
+            "meas tran ${type}_cell_rise trig v(CLK_$copy) val=$mid $clock=1 targ v(PULS_$copy) val=$mid rise=1" \
+            "meas tran ${type}_cell_fall trig v(CLK_$copy) val=$mid $clock=1 targ v(PULS_$copy) val=$mid fall=1" \
+            "meas tran ${type}_rise_transition trig v(PULS_$copy) val=$low rise=1 targ v(PULS_$copy) val=$high rise=1" \
+            "meas tran ${type}_fall_transition trig v(PULS_$copy) val=$high fall=1 targ v(PULS_$copy) val=$low fall=1"
+    }
+    lappend lines ".endc" ".end"
+    set run rested_[dict get $corner name]_${slew}_$load
+    set log [files::read_text [file join [simulate $run [join $lines \n]\n] check.log]]
+    set measured [dict create]
+    foreach type {rising_edge falling_edge} {
+        foreach name {cell_rise rise_transition cell_fall fall_transition} {
+            if {![regexp -line "^${type}_$name\\s*=\\s*(\\S+)" $log -> value]} {
+                error "no ${type}_$name in the run $run"
+            }
+            dict set measured $type $name [expr {$value * 1e9}]
+        }
+    }
+    return $measured
+}
+
+# each table of both edges at one point: measured against committed
+proc rested_check {corner slew load {types {rising_edge falling_edge}} {names {cell_rise rise_transition cell_fall fall_transition}}} {
+    set stated [committed_timing $corner $slew $load]
+    set measured [rested_run $corner $slew $load]
+    set result {}
+    foreach type $types {
+        foreach name $names {
+            lappend result "$type $name" [rested_within [dict get $measured $type $name] [dict get $stated $type $name]]
+        }
+    }
+    return $result
+}
+
+test char_dpg-11.1 {falling_edge cell_rise at ss, 0.01 ns and 4 fF from CLK resting high agrees with lib/} -body {
+    rested_check $ss 0.01 0.004 falling_edge cell_rise
+} -result {{falling_edge cell_rise} within}
+
+set all_within {{rising_edge cell_rise} within {rising_edge rise_transition} within {rising_edge cell_fall} within {rising_edge fall_transition} within {falling_edge cell_rise} within {falling_edge rise_transition} within {falling_edge cell_fall} within {falling_edge fall_transition} within}
+foreach {label corner slew load} {
+    ss_first  ss 0.01 0.004
+    ss_middle ss 0.12 0.02
+    ss_last   ss 1    0.045
+    tt_first  tt 0.01 0.004
+    tt_middle tt 0.12 0.02
+    tt_last   tt 1    0.045
+} {
+    test char_dpg-11.$label "both edges at $corner, $slew ns and $load pF after a stopped clock agree with lib/" -body {
+        rested_check [dict get $corners $corner] $slew $load
+    } -result $all_within
+}
+
 file delete -force $scratch
 cleanupTests

@@ -386,7 +386,8 @@ proc char::pulse_fault {rest peak vdd} {
 
 # Tables of one pulse cell run, checked point by point against the
 # grid. After each clock edge the output must make a full pulse and
-# be settled low again before the next edge.
+# be settled low again before the next edge, in both copies of the
+# cell.
 proc char::pulse_tables {folder corner cell slews loads} {
     variable settled
     set vdd [dict get $corner vdd]
@@ -394,16 +395,18 @@ proc char::pulse_tables {folder corner cell slews loads} {
 
     set tables [dict create]
     foreach {slew load row} [grid_points $folder $slews $loads] {
-        foreach time {t1 t2 t3} {
-            if {abs([dict get $row level_$time]) > $settled * $vdd} {
+        foreach {level time} {level_t1 t1 level_t2 t2 level_t3 t3 rested_level_t1 t1 rested_level_t2 t2} {
+            if {abs([dict get $row $level]) > $settled * $vdd} {
+                set copy [expr {[string match rested_* $level] ? " of the copy whose clock rests high" : ""}]
                 error "$folder: [dict get [cells::get $cell] settle] ns is too short to settle\
-                       at slew $slew, load $load ($output is [dict get $row level_$time] V before $time)"
+                       at slew $slew, load $load ($output$copy is [dict get $row $level] V before $time)"
             }
         }
-        foreach {edge time} {rising t1 falling t2} {
-            set fault [pulse_fault [dict get $row level_$time] [dict get $row ${edge}_peak] $vdd]
+        foreach {edge level copy} {rising level_t1 "" falling level_t2 "" rested_falling rested_level_t1 " from rest"} {
+            set fault [pulse_fault [dict get $row $level] [dict get $row ${edge}_peak] $vdd]
             if {$fault ne ""} {
-                error "$folder: at slew $slew, load $load the pulse after the $edge clock edge $fault"
+                set name [lindex [split $edge _] end]
+                error "$folder: at slew $slew, load $load the pulse after the $name clock edge$copy $fault"
             }
         }
         dict for {key value} [pulse_values $row $vdd [expr {$load * 1e-12}]] {
@@ -414,24 +417,30 @@ proc char::pulse_tables {folder corner cell slews loads} {
 }
 
 # Figures of one grid point in Liberty units (ns, pJ, pF), the timing
-# keyed by edge,table. Each clock edge makes one whole output pulse,
-# whose energy is the charge drawn from VDD over its half period, less
-# the resting current over that time and less the load's C V^2 once.
-# A clock period holds two output rises and two falls, so rise_power
-# and fall_power each carry a quarter of the energy of both pulses.
+# keyed by edge,table. Each edge's delays and transitions are those
+# after a clock that has rested: the rising edge of the copy whose
+# clock rests low, the falling edge of the copy whose clock rests high.
+# The energy is that of a running clock: each clock edge of the first
+# copy makes one whole output pulse, whose energy is the charge drawn
+# from VDD over its half period, less the resting current over that
+# time and less the load's C V^2 once. A clock period holds two output
+# rises and two falls, so rise_power and fall_power each carry a
+# quarter of the energy of both pulses.
 proc char::pulse_values {row vdd load} {
     set values [dict create]
-    set energy 0.0
-    foreach {edge from to} {rising t1 t2 falling t2 t3} {
+    foreach {edge measured} {rising rising falling rested_falling} {
         foreach transition {rise fall} {
-            set delay [dict get $row ${edge}_delay_$transition]
-            set slope [dict get $row ${edge}_transition_$transition]
+            set delay [dict get $row ${measured}_delay_$transition]
+            set slope [dict get $row ${measured}_transition_$transition]
             if {$delay <= 0 || $slope <= 0} {
                 error "point at slew [dict get $row slew]: $edge edge $transition delay $delay s or transition $slope s is not positive"
             }
             dict set values ${edge}_edge,cell_$transition [expr {$delay * 1e9}]
             dict set values ${edge}_edge,${transition}_transition [expr {$slope * 1e9}]
         }
+    }
+    set energy 0.0
+    foreach {edge from to} {rising t1 t2 falling t2 t3} {
         set window [expr {[dict get $row $to] - [dict get $row $from]}]
         set rest [expr {-$vdd * ([dict get $row rest_$from] + [dict get $row rest_$to]) / 2.0}]
         set energy [expr {$energy - $vdd * [dict get $row ${edge}_charge] - $rest * $window - $load * $vdd * $vdd}]

@@ -201,10 +201,16 @@ proc deck::arc {args} {
 # ------------------------------------------------------------------
 
 # Both edges of a pulse cell's clock over every slew (ns) and load
-# (pF). The clock rises at t1 and falls at t2, and each edge gives one
-# output pulse, whose rise and fall delays, transitions, peak and
-# supply charge are measured within the half period that follows.
+# (pF), each after a clock that has rested. The cell's clock rests low,
+# rises at t1 and falls at t2, and each edge gives one output pulse,
+# whose rise and fall delays, transitions, peak and supply charge are
+# measured within the half period that follows. A second copy of the
+# cell in the same run, every net its own with the suffix _rested,
+# has a clock that rests high and falls at t1, so that its pulse
+# follows a falling edge from rest; its delays, transitions, peak and
+# output levels before t1 and t2 are measured with the prefix rested_.
 proc deck::pulse_arc {args} {
+    variable guard
     set options [dict create {*}$args]
     foreach key {cell corner header netlist pin output slews loads settle} {
         if {![dict exists $options $key]} {
@@ -213,23 +219,43 @@ proc deck::pulse_arc {args} {
     }
     dict with options {}
     check_grid pulse_arc $slews $loads $settle
+    set ports [ports $netlist $cell]
+    foreach port [list $pin $output VDD VSS] {
+        if {$port ni $ports} {
+            error "pulse_arc: $cell has no port $port"
+        }
+    }
 
     set lines [grid_head "$cell $pin to $output pulses at [dict get $corner name]" $header \
                    $netlist $cell $pin $output $slews $loads $settle]
+    lappend lines "vin_rested ${pin}_rested 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp} 0 {t2} 0 {t2+ramp} {vdd})"
+    lappend lines "vvdd_rested VDD_rested 0 {vdd}" "vvss_rested VSS_rested 0 0"
+    lappend lines "xrested [join [lmap port $ports {string cat $port _rested}]] $cell"
+    lappend lines "cload_rested ${output}_rested 0 {cload}"
     lappend lines {*}[grid_loop [dict get $corner vdd] $slews $loads $settle]
 
     # one pulse in each half period
     set names {}
-    foreach {edge input_edge from to} {rising rise t1 t2 falling fall t2 t3} {
-        lappend lines "meas tran ${edge}_delay_rise trig v($pin) val=\$&mid $input_edge=1 targ v($output) val=\$&mid td=\$&$from rise=1"
-        lappend lines "meas tran ${edge}_delay_fall trig v($pin) val=\$&mid $input_edge=1 targ v($output) val=\$&mid td=\$&$from fall=1"
-        lappend lines "meas tran ${edge}_transition_rise trig v($output) val=\$&low td=\$&$from rise=1 targ v($output) val=\$&high td=\$&$from rise=1"
-        lappend lines "meas tran ${edge}_transition_fall trig v($output) val=\$&high td=\$&$from fall=1 targ v($output) val=\$&low td=\$&$from fall=1"
-        lappend lines "meas tran ${edge}_peak max v($output) from=\$&$from to=\$&$to"
-        lappend lines "meas tran ${edge}_charge integ i(vvdd) from=\$&$from to=\$&$to"
-        foreach name {delay_rise delay_fall transition_rise transition_fall peak charge} {
-            lappend names ${edge}_$name
+    foreach {prefix edge input_edge from to} {{} rising rise t1 t2 {} falling fall t2 t3 rested_ falling fall t1 t2} {
+        set suffix [expr {$prefix eq "" ? "" : "_rested"}]
+        set input v($pin$suffix)
+        set probe v($output$suffix)
+        set name $prefix$edge
+        lappend lines "meas tran ${name}_delay_rise trig $input val=\$&mid $input_edge=1 targ $probe val=\$&mid td=\$&$from rise=1"
+        lappend lines "meas tran ${name}_delay_fall trig $input val=\$&mid $input_edge=1 targ $probe val=\$&mid td=\$&$from fall=1"
+        lappend lines "meas tran ${name}_transition_rise trig $probe val=\$&low td=\$&$from rise=1 targ $probe val=\$&high td=\$&$from rise=1"
+        lappend lines "meas tran ${name}_transition_fall trig $probe val=\$&high td=\$&$from fall=1 targ $probe val=\$&low td=\$&$from fall=1"
+        lappend lines "meas tran ${name}_peak max $probe from=\$&$from to=\$&$to"
+        lappend names ${name}_delay_rise ${name}_delay_fall ${name}_transition_rise ${name}_transition_fall ${name}_peak
+        if {$prefix eq ""} {
+            lappend lines "meas tran ${name}_charge integ i(vvdd) from=\$&$from to=\$&$to"
+            lappend names ${name}_charge
         }
+    }
+    foreach time {t1 t2} {
+        lappend lines "let before = $time - $guard"
+        lappend lines "meas tran rested_level_$time find v(${output}_rested) at=\$&before"
+        lappend names rested_level_$time
     }
 
     lappend lines {*}[grid_tail $output $names]

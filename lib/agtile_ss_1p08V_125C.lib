@@ -770,7 +770,7 @@ library (agtile_ss_1p08V_125C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.293931, 0.309084, 0.331531, 0.353277, 0.385598", \
+            "0.293855, 0.309008, 0.331456, 0.353201, 0.385522", \
             "0.305694, 0.320833, 0.343288, 0.365028, 0.397356", \
             "0.34053, 0.355681, 0.378112, 0.399866, 0.432183", \
             "0.436788, 0.451919, 0.474333, 0.496089, 0.528407", \
@@ -781,7 +781,7 @@ library (agtile_ss_1p08V_125C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.0308992, 0.0465345, 0.0749222, 0.104605, 0.150001", \
+            "0.0308877, 0.046531, 0.0749208, 0.104605, 0.150003", \
             "0.0308448, 0.0464687, 0.0748891, 0.104599, 0.150012", \
             "0.0309553, 0.046527, 0.0749087, 0.104579, 0.150003", \
             "0.0308989, 0.0464582, 0.0748571, 0.104531, 0.149981", \
@@ -792,8 +792,8 @@ library (agtile_ss_1p08V_125C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.674967, 0.692091, 0.717054, 0.74043, 0.770199", \
-            "0.687527, 0.704648, 0.729613, 0.753003, 0.78284", \
+            "0.674897, 0.692019, 0.716983, 0.740359, 0.770129", \
+            "0.687527, 0.704648, 0.729613, 0.753004, 0.782841", \
             "0.722859, 0.739981, 0.764946, 0.788336, 0.818215", \
             "0.824006, 0.841129, 0.866098, 0.889528, 0.919804", \
             "1.02775, 1.04487, 1.06986, 1.09345, 1.12533" \
@@ -803,7 +803,7 @@ library (agtile_ss_1p08V_125C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.0325935, 0.0495601, 0.0787553, 0.10888, 0.154927", \
+            "0.0325952, 0.0495588, 0.0787547, 0.108879, 0.154925", \
             "0.0325701, 0.0494825, 0.0787556, 0.108876, 0.154915", \
             "0.0325959, 0.0495525, 0.0787514, 0.108875, 0.154915", \
             "0.0325902, 0.0495612, 0.0787582, 0.108879, 0.154902", \
@@ -818,44 +818,44 @@ library (agtile_ss_1p08V_125C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.206425, 0.221474, 0.243865, 0.265613, 0.297965", \
-            "0.221136, 0.236178, 0.258587, 0.280328, 0.312685", \
-            "0.253942, 0.268991, 0.291384, 0.313132, 0.345487", \
-            "0.330748, 0.345799, 0.368181, 0.389919, 0.422266", \
-            "0.470219, 0.485857, 0.508418, 0.530161, 0.562474" \
+            "0.216319, 0.231377, 0.253772, 0.27552, 0.307876", \
+            "0.23063, 0.24568, 0.268096, 0.289842, 0.322195", \
+            "0.263854, 0.278911, 0.301309, 0.323057, 0.355414", \
+            "0.341152, 0.356216, 0.3786, 0.400348, 0.432696", \
+            "0.481752, 0.49738, 0.519942, 0.54169, 0.573994" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.0305736, 0.046115, 0.0746024, 0.104371, 0.149779", \
-            "0.0304694, 0.0460904, 0.0746243, 0.104402, 0.149767", \
-            "0.0305753, 0.04611, 0.0746014, 0.104377, 0.149772", \
-            "0.0306814, 0.0461809, 0.0746255, 0.104383, 0.149796", \
-            "0.0337363, 0.0484392, 0.0758822, 0.105138, 0.150251" \
+            "0.030643, 0.0461555, 0.0746244, 0.104388, 0.149781", \
+            "0.0304752, 0.0461749, 0.0746678, 0.104416, 0.14976", \
+            "0.0306385, 0.0461533, 0.0746215, 0.10439, 0.14977", \
+            "0.0307313, 0.0462344, 0.0746638, 0.104385, 0.149798", \
+            "0.0335426, 0.0483092, 0.0758964, 0.105144, 0.150228" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.649858, 0.666983, 0.691968, 0.715637, 0.748645", \
-            "0.658737, 0.675861, 0.700843, 0.724507, 0.757309", \
-            "0.689746, 0.70687, 0.731854, 0.755511, 0.788244", \
-            "0.788119, 0.805262, 0.830251, 0.853951, 0.88738", \
-            "0.984405, 1.00161, 1.02664, 1.05041, 1.08483" \
+            "0.654687, 0.671812, 0.696796, 0.720452, 0.753284", \
+            "0.66354, 0.680665, 0.705648, 0.729298, 0.76192", \
+            "0.694448, 0.711574, 0.736558, 0.760199, 0.792724", \
+            "0.792885, 0.810022, 0.835007, 0.858697, 0.891967", \
+            "0.992105, 1.0093, 1.03433, 1.0581, 1.09247" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.0330212, 0.0498569, 0.0789232, 0.108964, 0.154881", \
-            "0.0329603, 0.0497947, 0.0789558, 0.108988, 0.154861", \
-            "0.0329714, 0.049748, 0.0789449, 0.108983, 0.154875", \
-            "0.0329569, 0.0498484, 0.0789519, 0.10898, 0.154866", \
-            "0.0329347, 0.0498395, 0.0789567, 0.10898, 0.15484" \
+            "0.0330171, 0.0498586, 0.0789299, 0.108966, 0.154886", \
+            "0.0329656, 0.0497797, 0.0789537, 0.108987, 0.154873", \
+            "0.0329706, 0.0497624, 0.0789367, 0.108979, 0.154889", \
+            "0.0329302, 0.0498404, 0.0789551, 0.108983, 0.154868", \
+            "0.0329874, 0.0498093, 0.0789159, 0.108965, 0.154819" \
           );
         }
       }
@@ -865,22 +865,22 @@ library (agtile_ss_1p08V_125C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.0201777, 0.02033, 0.0204672, 0.020513, 0.0201099", \
+            "0.0201781, 0.0203305, 0.0204677, 0.0205135, 0.0201104", \
             "0.01996, 0.0201123, 0.0202494, 0.0202948, 0.0198841", \
             "0.019701, 0.0198539, 0.019991, 0.0200364, 0.0196254", \
             "0.0194761, 0.0196282, 0.0197652, 0.0198159, 0.019475", \
-            "0.0196187, 0.0197643, 0.0198993, 0.0199626, 0.0197873" \
+            "0.0196187, 0.0197643, 0.0198993, 0.0199627, 0.0197874" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.0201777, 0.02033, 0.0204672, 0.020513, 0.0201099", \
+            "0.0201781, 0.0203305, 0.0204677, 0.0205135, 0.0201104", \
             "0.01996, 0.0201123, 0.0202494, 0.0202948, 0.0198841", \
             "0.019701, 0.0198539, 0.019991, 0.0200364, 0.0196254", \
             "0.0194761, 0.0196282, 0.0197652, 0.0198159, 0.019475", \
-            "0.0196187, 0.0197643, 0.0198993, 0.0199626, 0.0197873" \
+            "0.0196187, 0.0197643, 0.0198993, 0.0199627, 0.0197874" \
           );
         }
       }

@@ -752,9 +752,9 @@ library (agtile_tt_1p20V_25C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.181753, 0.191547, 0.205896, 0.219753, 0.240384", \
-            "0.193721, 0.203514, 0.217864, 0.231722, 0.252352", \
-            "0.227586, 0.237351, 0.251709, 0.265588, 0.286208", \
+            "0.18173, 0.191497, 0.20585, 0.219733, 0.240353", \
+            "0.193721, 0.203515, 0.217864, 0.231723, 0.252352", \
+            "0.227586, 0.237352, 0.251709, 0.265588, 0.286209", \
             "0.300711, 0.310466, 0.324789, 0.338652, 0.359271", \
             "0.421605, 0.431382, 0.445707, 0.459551, 0.480171" \
           );
@@ -763,10 +763,10 @@ library (agtile_tt_1p20V_25C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.0205466, 0.0303458, 0.0484165, 0.0675274, 0.0968596", \
-            "0.0205246, 0.0303217, 0.0484078, 0.0675188, 0.096858", \
-            "0.0202607, 0.0302751, 0.0484413, 0.0675273, 0.096847", \
-            "0.0201428, 0.0301975, 0.0483776, 0.0674788, 0.0967727", \
+            "0.0203513, 0.0303233, 0.0484623, 0.0675408, 0.0968484", \
+            "0.0205248, 0.030322, 0.048408, 0.0675189, 0.0968581", \
+            "0.0202609, 0.0302754, 0.0484415, 0.0675274, 0.0968471", \
+            "0.0201431, 0.0301975, 0.0483777, 0.0674789, 0.0967727", \
             "0.0206251, 0.0303694, 0.048374, 0.0674598, 0.0967261" \
           );
         }
@@ -774,22 +774,22 @@ library (agtile_tt_1p20V_25C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.420984, 0.43156, 0.446689, 0.46062, 0.477772", \
+            "0.420962, 0.431535, 0.44666, 0.460595, 0.477754", \
             "0.433477, 0.444056, 0.459186, 0.473126, 0.49032", \
             "0.467828, 0.478398, 0.493525, 0.50746, 0.524714", \
             "0.550105, 0.560677, 0.575812, 0.589837, 0.607804", \
-            "0.700757, 0.711369, 0.726539, 0.740723, 0.760147" \
+            "0.700757, 0.711369, 0.72654, 0.740723, 0.760147" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.0208015, 0.0308111, 0.0480625, 0.0659904, 0.0935022", \
+            "0.0205895, 0.0307234, 0.0480673, 0.0659516, 0.0935296", \
             "0.0208046, 0.0307725, 0.0480595, 0.065996, 0.0934885", \
             "0.0205974, 0.0307874, 0.0480906, 0.0659473, 0.0935201", \
             "0.0207101, 0.0308152, 0.0480916, 0.0659583, 0.0934591", \
-            "0.0209759, 0.0309747, 0.0481778, 0.066044, 0.093456" \
+            "0.0209763, 0.0309747, 0.0481778, 0.066044, 0.093456" \
           );
         }
       }
@@ -800,44 +800,44 @@ library (agtile_tt_1p20V_25C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.130498, 0.140241, 0.154578, 0.16845, 0.189096", \
-            "0.143659, 0.153404, 0.167733, 0.181597, 0.20225", \
-            "0.171326, 0.181063, 0.195396, 0.209266, 0.229911", \
-            "0.229059, 0.238926, 0.253297, 0.267159, 0.287789", \
-            "0.320899, 0.331384, 0.345999, 0.359868, 0.380483" \
+            "0.136498, 0.146222, 0.160565, 0.17445, 0.195094", \
+            "0.149539, 0.159292, 0.173631, 0.187504, 0.208153", \
+            "0.177639, 0.18736, 0.201701, 0.215585, 0.236228", \
+            "0.23624, 0.246082, 0.260447, 0.274332, 0.294947", \
+            "0.325467, 0.335933, 0.35054, 0.364406, 0.385026" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.0201684, 0.029999, 0.0482524, 0.067405, 0.0967596", \
-            "0.0203273, 0.0301526, 0.0482962, 0.0674468, 0.0967509", \
-            "0.0201482, 0.0299894, 0.0482441, 0.0674017, 0.0967566", \
-            "0.0209755, 0.0306046, 0.0485517, 0.0675983, 0.0968449", \
-            "0.0237963, 0.0328422, 0.0499166, 0.0684431, 0.0973174" \
+            "0.0201141, 0.0301335, 0.0483423, 0.0674631, 0.0967519", \
+            "0.0202664, 0.0300744, 0.0482867, 0.0674275, 0.0967597", \
+            "0.0200915, 0.0301178, 0.0483338, 0.0674584, 0.0967502", \
+            "0.0208302, 0.0306425, 0.0486221, 0.0676069, 0.0968403", \
+            "0.02378, 0.0327951, 0.049916, 0.0684293, 0.0973015" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.412914, 0.423504, 0.438656, 0.452832, 0.472321", \
-            "0.422169, 0.432755, 0.447906, 0.46207, 0.481418", \
-            "0.454479, 0.465074, 0.480227, 0.494408, 0.513923", \
-            "0.542803, 0.553448, 0.568631, 0.582881, 0.603139", \
-            "0.682403, 0.693054, 0.708269, 0.722562, 0.743296" \
+            "0.41594, 0.426527, 0.441674, 0.455845, 0.475235", \
+            "0.425174, 0.43576, 0.450906, 0.465069, 0.484311", \
+            "0.457466, 0.468049, 0.483197, 0.497363, 0.516769", \
+            "0.546586, 0.557227, 0.572409, 0.586649, 0.606848", \
+            "0.689275, 0.699914, 0.715127, 0.729412, 0.750168" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.0210608, 0.0310563, 0.0482367, 0.0660642, 0.0934644", \
-            "0.0210623, 0.0310564, 0.0482365, 0.066065, 0.0934688", \
-            "0.0211044, 0.0310457, 0.0482089, 0.0660756, 0.0934691", \
-            "0.0210409, 0.0309183, 0.0481735, 0.0660501, 0.0934053", \
-            "0.0210978, 0.0309673, 0.048199, 0.0660657, 0.0933873" \
+            "0.0209098, 0.0309567, 0.0482205, 0.0660216, 0.0934462", \
+            "0.0209491, 0.0309453, 0.0482077, 0.0660349, 0.0934607", \
+            "0.0209219, 0.0309951, 0.0482357, 0.0660287, 0.0934359", \
+            "0.0211105, 0.0310218, 0.0482074, 0.0660736, 0.0934283", \
+            "0.0209556, 0.0310274, 0.0482533, 0.0660396, 0.0934187" \
           );
         }
       }
@@ -847,22 +847,22 @@ library (agtile_tt_1p20V_25C) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.0251358, 0.0253259, 0.0255028, 0.0255528, 0.0249592", \
-            "0.0247951, 0.0249846, 0.0251611, 0.0252103, 0.0246043", \
-            "0.0244687, 0.0246579, 0.0248348, 0.024886, 0.0243064", \
+            "0.0251408, 0.0253304, 0.0255071, 0.0255569, 0.0249632", \
+            "0.0247951, 0.0249846, 0.025161, 0.0252103, 0.0246043", \
+            "0.0244687, 0.0246579, 0.0248349, 0.024886, 0.0243064", \
             "0.024383, 0.0245717, 0.0247479, 0.0248114, 0.0244232", \
-            "0.0253178, 0.0254915, 0.0256618, 0.02575, 0.0256141" \
+            "0.0253179, 0.0254915, 0.0256618, 0.02575, 0.0256141" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.01, 0.04, 0.12, 0.35, 1");
           index_2 ("0.004, 0.01, 0.02, 0.03, 0.045");
           values ( \
-            "0.0251358, 0.0253259, 0.0255028, 0.0255528, 0.0249592", \
-            "0.0247951, 0.0249846, 0.0251611, 0.0252103, 0.0246043", \
-            "0.0244687, 0.0246579, 0.0248348, 0.024886, 0.0243064", \
+            "0.0251408, 0.0253304, 0.0255071, 0.0255569, 0.0249632", \
+            "0.0247951, 0.0249846, 0.025161, 0.0252103, 0.0246043", \
+            "0.0244687, 0.0246579, 0.0248349, 0.024886, 0.0243064", \
             "0.024383, 0.0245717, 0.0247479, 0.0248114, 0.0244232", \
-            "0.0253178, 0.0254915, 0.0256618, 0.02575, 0.0256141" \
+            "0.0253179, 0.0254915, 0.0256618, 0.02575, 0.0256141" \
           );
         }
       }

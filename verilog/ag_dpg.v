@@ -14,14 +14,14 @@ module ag_dpg (CLK, PULS);
       pulse = 1'bx;
     else if (previous === 1'b0 || previous === 1'b1) begin
       pulse = 1'b1;
-      pulse <= #0.480 1'b0;
+      pulse <= #0.483 1'b0;
     end
     previous = CLK;
   end
   buf (PULS, pulse);
   specify
     (posedge CLK => (PULS +: 1'b1)) = (0.252, 0.494);
-    (negedge CLK => (PULS +: 1'b1)) = (0.195, 0.480);
+    (negedge CLK => (PULS +: 1'b1)) = (0.202, 0.483);
   endspecify
 endmodule
 `endcelldefine

@@ -60,7 +60,7 @@ The table below gives the pulse bench (dpg) on the extracted netlist, from `sign
 | tt     | 100.05                 | 242.3                       | 288.2                        | 0.0                   |
 | ss     | 100.78                 | 391.3                       | 449.7                        | 0.0                   |
 
-The pulse after the rising CLK edge starts one inverter (CLKB) later than the one after the falling edge: the middle entries of the Liberty put PULS up 0.252 ns after a rising and 0.195 ns after a falling CLK edge at tt. Both arcs are in the Liberty, as rising_edge and falling_edge timing groups, and each edge is timed by its own arc. The shortest CLK high and low times that still give two separate full pulses are written as min_pulse_width_high and min_pulse_width_low on CLK (0.494 and 0.440 ns at tt, 0.787 and 0.689 ns at ss).
+The pulse after the rising CLK edge starts one inverter (CLKB) later than the one after the falling edge: the middle entries of the Liberty put PULS up 0.252 ns after a rising and 0.202 ns after a falling CLK edge at tt. Both arcs are in the Liberty, as rising_edge and falling_edge timing groups, and each edge is timed by its own arc. The shortest CLK high and low times that still give two separate full pulses are written as min_pulse_width_high and min_pulse_width_low on CLK (0.494 and 0.440 ns at tt, 0.787 and 0.689 ns at ss).
 
 The figures below are from lib/ as built by `make` at this commit. One ag_dpg serves a group of four flops, so a quarter of its leakage falls on each bit. The kit flop sg13g2_dfrbp_1 leaks up to 652 pW (tt) and 3177 pW (ss) in its worst state, by the kit's typ and slow Liberty.
 
@@ -120,8 +120,8 @@ Written by doc/capture_window.tcl from lib/ and the kit's typ and slow Liberty (
 
 | corner | setup, CLK rise | hold, CLK rise | setup, CLK fall | hold, CLK fall | ag_ndetsaff window | sg13g2_dfrbp_1 setup | sg13g2_dfrbp_1 hold | sg13g2_dfrbp_1 window |
 |--------|------:|------:|------:|------:|------:|------:|------:|------:|
-| tt | 52.7 | 524.7 | 63.6 | 514.0 | 588.2 | 118.2 | -35.4 | 82.9 |
-| ss | 79.4 | 969.5 | 107.9 | 941.4 | 1077.4 | 195.2 | -50.0 | 145.1 |
+| tt | 52.7 | 524.7 | 60.6 | 516.9 | 585.2 | 118.2 | -35.4 | 82.9 |
+| ss | 79.4 | 969.5 | 103.1 | 946.2 | 1072.7 | 195.2 | -50.0 | 145.1 |
 
 D and CLK slews are 50.0 ps. The PULS fall delay and slew of each CLK edge are ag_dpg's cell_fall and fall_transition at the group load of 33.8 and 33.0 fF (the PULS wire of bench/dpg_pulse.sp and four PULS pins). Setup is the larger of D rising and falling less that delay, and hold the larger plus it. The window is the larger setup plus the larger hold, over both CLK edges for ag_ndetsaff and the rising edge for sg13g2_dfrbp_1. Tables are read bilinearly and extended linearly past their grid, as timing analysis reads them.
 
@@ -320,11 +320,11 @@ ag_dpg is characterised as a pulse cell, with the differences given in the table
 
 | item              | method                                                                                     |
 |-------------------|--------------------------------------------------------------------------------------------|
-| arcs              | a rising_edge and a falling_edge timing group from CLK to PULS; cell_rise is the CLK edge to PULS rising, cell_fall the same edge to the end of the pulse, both at 50 % |
+| arcs              | a rising_edge and a falling_edge timing group from CLK to PULS; cell_rise is the CLK edge to PULS rising, cell_fall the same edge to the end of the pulse, both at 50 %. Each edge is timed after a clock that has rested at its operating point, as after a stop: the rising edge on the cell with CLK resting low, the falling edge on a second copy in the same run with CLK resting high. With CLK high for 1.2 ns before it falls, PULS rises 1.2 to 4.6 % earlier than the falling_edge cell_rise and ends 0.7 to 0.9 % earlier (the characteriser's run at this commit, both corners) |
 | loads             | 4 to 45 fF; at ss a full pulse still reaches about 50 fF, and four flops with their wire take about 37 fF |
 | full pulse        | every grid point must rest below 10 % of vdd before each edge and peak at least 95 % of vdd above that rest, or the run is refused |
 | min_pulse_width   | the shortest CLK high and low phase that gives two separate full pulses at the largest load, bisected in 8 halvings of 0.25 to 1.5 ns at the slews 0.01 and 0.12 ns, keeping the longer of the two. Slower edges take longer than the phase itself and are not searched |
-| internal energy   | the energy of both pulses of a clock period, a quarter of it in each of rise_power and fall_power |
+| internal energy   | the energy of both pulses of a running clock period (CLK rises, and falls 1.2 ns plus the ramp later), a quarter of it in each of rise_power and fall_power |
 | leakage           | the states CLK = 0 and CLK = 1, each with PULS low                                         |
 | Verilog           | PULS pulses high after each CLK edge, with a specify path for posedge and negedge CLK. The chain makes the ss tables lie wholly above the tt ones, so each delay of this cell is held to the range of its own (tt) table, and the ss library need only hold the table |
 
@@ -357,7 +357,7 @@ signoff's arcs check simulates the tables again at one grid point and at sharp b
 
 For ag_ndetsaff, signoff does not simulate setup, hold or min_pulse_width on PULS. The setup and hold tables are checked on the group by the capture bench in both directions (section 1.2), which runs each bit at the tables plus 20 ps and at 30 % of the D window short of them, so a table that were twice too large would leave short cases held, and one taken on the wrong D edge would miss captures. tests/char_saff.test runs min_pulse_width at 1.05 and 0.7 times its value at each corner (Q captures, and does not).
 
-signoff simulates none of ag_dpg's Liberty again, because its pulse bench stands in for logic and arcs. tests/char_dpg.test therefore compares each kind of figure once with a second run or a sum: both CLK to PULS delays at the middle grid point with a separate deck (within 10 %), the CLK capacitance with the charge of the devices that CLK drives, min_pulse_width with runs at 1.05 and 0.7 times each phase (two full pulses, and one merged pulse), and each leakage state with the sum of the device currents of the same .op (within 25 %).
+signoff simulates none of ag_dpg's Liberty again, because its pulse bench stands in for logic and arcs. tests/char_dpg.test therefore compares each kind of figure once with a second run or a sum: both CLK to PULS delays at the middle grid point with a separate deck (within 10 %), both delays and both slews of each edge after a stopped clock (CLK resting at its operating point before the edge) at the first, middle and last grid point of each corner against lib/ (within 5 % or 2 ps), the CLK capacitance with the charge of the devices that CLK drives, min_pulse_width with runs at 1.05 and 0.7 times each phase (two full pulses, and one merged pulse), and each leakage state with the sum of the device currents of the same .op (within 25 %).
 
 ## 5. Device leakage
 

@@ -342,7 +342,7 @@ ag_ndetsaff is characterised as a latch on PULS, with the differences given in t
 | leakage           | six states, PULS low with the four pairs of D and Q and PULS high with Q = D, each settled by a transient whose end voltages become .nodeset lines; a state is refused unless Q, QI, QB, SB and RB lie within 10 % of the rails the state gives them |
 | Verilog           | Q follows D while PULS is high, with specify paths for D and posedge PULS, $setup and $hold against negedge PULS (the larger of the rise and fall middle entries) and $width on posedge PULS |
 
-Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1, 2 to 160 fF for ag_inv_2, 4 to 320 fF for ag_inv_4, 2 to 250 fF for ag_buf_4 and ag_clkbuf_4, 4 to 600 fF for ag_clkbuf_16 and 4 to 45 fF for ag_dpg. ag_tiehl has no input, so it has no arc and no load grid. Its pins carry the functions "1" and "0" alone, as the kit's tie cells do, and its one leakage state is refused unless HI and LO lie within 10 % of their rails. The eleven cells take 299 ngspice runs at the two corners: 181 for ag_ndetsaff (two pulse runs on the group, 64 setup and 64 hold runs of the bisections, 13 confirmation runs, 32 runs of the capture window searches, and the arc and leakage runs), 76 for ag_dpg (72 of them in the min_pulse_width searches), six for each inverter and buffer (a leakage run, an arc run and a second run at a sharp bend at each corner) and two for each of ag_tap, ag_fill and ag_tiehl. Each run's time is written to build/char/times.txt. `make models` at this commit took 191.6 s of wall time in the characteriser with 8 job slots on the 8-core development machine (144.6 s at dba0826, before the output stage, the full-swing rule and the pulse run on real flops), and 634.4 s under `taskset -c 0,1` in `.ci/run`, beside a second run on the other six cores (441.6 s at dba0826). The longest runs are the tt PULS to Q loop of ag_ndetsaff (28.5 s), the ss arc loop of ag_clkbuf_16 (27.4 s) and the two pulse runs on the group (19 to 20 s each). The setups, their confirmations, the holds and theirs follow one another, so the latch searches take 18 rounds at each corner.
+Each half period ends with the output within 2 % of its rail, or the run is refused. The loads are 1 to 80 fF for ag_inv_1, 2 to 160 fF for ag_inv_2, 4 to 320 fF for ag_inv_4, 2 to 250 fF for ag_buf_4 and ag_clkbuf_4, 4 to 600 fF for ag_clkbuf_16 and 4 to 45 fF for ag_dpg. ag_tiehl has no input, so it has no arc and no load grid. Its pins carry the functions "1" and "0" alone, as the kit's tie cells do, and its one leakage state is refused unless HI and LO lie within 10 % of their rails. The eleven cells take 299 ngspice runs at the two corners: 181 for ag_ndetsaff (two pulse runs on the group, 64 setup and 64 hold runs of the bisections, 13 confirmation runs, 32 runs of the capture window searches, and the arc and leakage runs), 76 for ag_dpg (72 of them in the min_pulse_width searches), six for each inverter and buffer (a leakage run, an arc run and a second run at a sharp bend at each corner) and two for each of ag_tap, ag_fill and ag_tiehl. Each run's time is written to build/char/times.txt. `make models` at 14c3e10 took 137.7 s of wall time in the characteriser with 8 job slots on the 8-core development machine (144.6 s at dba0826, before the output stage, the full-swing rule and the pulse run on real flops), and 434.3 s under `taskset -c 0,1` in `.ci/run` at 14c3e10, beside a second run on the other six cores (441.6 s at dba0826). The longest runs of the first are the ss D to Q loop of ag_ndetsaff (17.9 s), the two CLK to PULS runs of ag_dpg, each with its second copy whose clock rests high (16.8 s at tt and 17.8 s at ss), and the ss PULS to Q loop of ag_ndetsaff (15.5 s). The setups, their confirmations, the holds and theirs follow one another, so the latch searches take 18 rounds at each corner.
 
 The table below sets the figures that need no interpolation beside those of the kit cells of the same function. They are taken from lib/ as built by `make` at this commit, and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.
 

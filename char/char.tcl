@@ -395,18 +395,19 @@ proc char::pulse_tables {folder corner cell slews loads} {
 
     set tables [dict create]
     foreach {slew load row} [grid_points $folder $slews $loads] {
-        foreach {level time} {level_t1 t1 level_t2 t2 level_t3 t3 rested_level_t1 t1 rested_level_t2 t2} {
+        set high " of the copy whose clock rests high"
+        foreach {level time copy} [list level_t1 t1 "" level_t2 t2 "" level_t3 t3 "" \
+                                       rested_level_t1 t1 $high rested_level_t2 t2 $high] {
             if {abs([dict get $row $level]) > $settled * $vdd} {
-                set copy [expr {[string match rested_* $level] ? " of the copy whose clock rests high" : ""}]
                 error "$folder: [dict get [cells::get $cell] settle] ns is too short to settle\
                        at slew $slew, load $load ($output$copy is [dict get $row $level] V before $time)"
             }
         }
-        foreach {edge level copy} {rising level_t1 "" falling level_t2 "" rested_falling rested_level_t1 " from rest"} {
-            set fault [pulse_fault [dict get $row $level] [dict get $row ${edge}_peak] $vdd]
+        foreach {measured level edge} {rising level_t1 "rising clock edge" falling level_t2 "falling clock edge"
+                                       rested_falling rested_level_t1 "falling clock edge from rest"} {
+            set fault [pulse_fault [dict get $row $level] [dict get $row ${measured}_peak] $vdd]
             if {$fault ne ""} {
-                set name [lindex [split $edge _] end]
-                error "$folder: at slew $slew, load $load the pulse after the $name clock edge$copy $fault"
+                error "$folder: at slew $slew, load $load the pulse after the $edge $fault"
             }
         }
         dict for {key value} [pulse_values $row $vdd [expr {$load * 1e-12}]] {

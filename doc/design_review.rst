@@ -215,5 +215,5 @@ The second review of built work added eight findings. The table below gives what
      - Found after the review: at ss, 1.08 V and 25 C under mismatch, a group missed 1-to-0 captures after a rising CLK edge.
      - MN1 is 0.80 um wide, and the rows capture_early_missed and capture_early_mismatch run the early-D bench.
    * - 33
-     - Found after the review: ag_dpg's falling_edge arcs followed a rising edge by 1.2 ns; after a stopped clock PULS rose 10.6 ps later at ss.
-     - Each edge is timed from a rested clock; tests/char_dpg.test re-simulates both after a stop.
+     - After the review: ag_dpg's falling_edge arcs followed a rising edge by 1.2 ns; char_dpg-11.1 at 01d88cf put PULS 10.6 ps later after a stopped clock at ss.
+     - Each edge is timed from a rested clock, as char_dpg-11 runs it.

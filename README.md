@@ -291,12 +291,14 @@ Each leaf cell is a committed layout/CELL.mag, written by its drawing script lay
 
 ## 4. Characterisation and models
 
-The Liberty of every cell is the project's own, from tclsh driving ngspice 45 (char/char.tcl) on the flat netlists that `signoff extract` writes into build/extracted/, which are the netlists that signoff simulates. One Liberty file is written for each corner of the locked specification, for the whole library. Verilog models (char/verilog.tcl) are then written from the Liberty.
+The Liberty of every cell is the project's own, from tclsh driving ngspice 45 (char/char.tcl) on the flat netlists that `signoff extract` writes into build/extracted/, which are the netlists that signoff simulates. One Liberty file is written for each corner of the locked specification, for the whole library. Verilog models (char/verilog.tcl) are then written from the Liberty. The cells are characterised and signed off at the two corners of the table below, which span 1.08 to 1.2 V and 25 to 125 C. The figures hold at these corners, and nothing outside that range is verified.
 
 | corner | models                      | supply | temperature | Liberty                               |
 |--------|-----------------------------|-------:|------------:|---------------------------------------|
 | tt     | cornerMOSlv.lib, mos_tt     | 1.20 V | 25 C        | build/lib/agtile_tt_1p20V_25C.lib     |
 | ss     | cornerMOSlv.lib, mos_ss     | 1.08 V | 125 C       | build/lib/agtile_ss_1p08V_125C.lib    |
+
+No Liberty, table or row of the specification covers a temperature below 25 C. One-off runs of the early-D bench (section 1.2) on the extracted netlists of this commit, not part of `make`, at ss and 1.08 V missed no capture at 0, -20 and -40 C with nominal models, nor at -20 and -40 C in any of its eight mismatch samples (seeds 1 to 8). Each of these was run a second time with VDD ramped from 0 over 0.5 ns and every node starting at 0, and missed none either. The slowest PULS to Q grew to 1090.4 ps (-40 C, seed 4), against 616.5 ps at the ss corner, so the ss Liberty does not bound the cell there. The bench refuses a run whose log says that gmin stepping failed on the way to its operating point, which source stepping then found. The nominal runs at -20 and -40 C and seeds 6 and 8 at both temperatures were refused so, and they were judged from their waveforms with the bench's own procedures.
 
 The method is given in the table below.
 
@@ -333,7 +335,7 @@ ag_ndetsaff is characterised as a latch on PULS, with the differences given in t
 | item              | method                                                                                     |
 |-------------------|--------------------------------------------------------------------------------------------|
 | group             | `latch (IQ, IQN)` with enable PULS and data_in D, Q function IQ                             |
-| arcs              | D to Q with PULS held high (combinational, positive_unate), and PULS to Q rising_edge with D set 0.8 ns before PULS rises |
+| arcs              | D to Q with PULS held high (combinational, positive_unate), and PULS to Q rising_edge with D set 0.8 ns before PULS rises and PULS held high. On a group's pulse Q switches after PULS has fallen, so the group's CLK to Q is longer than ag_dpg's cell_rise plus this arc. In the early-D bench (section 1.2, `signoff run signoff/agtile.toml` at this commit) the slowest PULS to Q, Q rising at 30 fF, is 377.2 ps at tt, 1.2 V and 25 C and 616.5 ps at ss, 1.08 V and 125 C, 11 % more than this arc's cell_rise at 30 fF and the PULS rise slew of that capture at the flop (339.1 and 553.6 ps at 75.8 and 114.7 ps, linear between the grid points; the slews read from that run's waveforms) |
 | loads             | 1 to 30 fF                                                                                  |
 | PULS pulse        | setup and hold runs give PULS the narrowest and the widest pulse at the far flop of the group of bench/dpg_pulse.sp, with four extracted flops in place of its modelled loads, run by the characteriser at each corner, each edge scaled about its 50 % point to the table's PULS slew; the larger result of the two pulses is written (section 1.2) |
 | setup_falling     | D against PULS falling, bisected in 7 halvings over PULS slews of 0.25 to 1.0 times the far-flop fall slew (four points) and D slews of 0.01, 0.12 and 0.35 ns, with Q at 30 fF; a point passes only if Q crosses 50 % and reaches 90 % of its swing each no later than 1.05 times its time with D early plus 2 ps, and then stays within 10 % of its rail; each written entry is confirmed by a run 3 ns past the pulse and stepped back until it passes |
